@@ -1,0 +1,185 @@
+"""The whole detector in a bench deck: writes the deck on the sign-off header and netlist, runs ngspice, reads the waveforms."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_SUPPLY = 1.8
+TRIM_TEMPERATURE = 27.0
+VREF = 1.2
+ALPHA = 1 / 60
+CODE_BITS = 7
+MIDSCALE = 64
+RELEASE = 5e-9
+SIGNALS = ["v(xdut.lpp)", "v(xdut.lpn)", "v(dout)", "v(xdut.xcore.sq)", "v(xdut.xcore.rp)",
+           "v(xdut.vgrep)", "v(xdut.vgsq)", "i(vdd)", "i(vref)"]
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or left no waveforms."""
+
+
+@dataclass
+class Conditions:
+    header: Path
+    netlist: Path
+    folder: Path
+    supply: float
+    temperature: float
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def code_bits(code: int) -> list:
+    if not 0 <= code < 2**CODE_BITS:
+        raise ValueError(f"code {code} is outside 0 to {2**CODE_BITS - 1}")
+    return [(code >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+class Detector:
+    """One mismatch sample of the detector at one process corner. Every deck it writes has the same
+    elements in the same order, so every ngspice run draws the same mismatch from the header's seed."""
+
+    def __init__(self, conditions: Conditions, mode: stimulus.Mode):
+        self.conditions = conditions
+        self.mode = mode
+        self.start = 2 * mode.period
+        self.runs = 0
+
+    def symbol_edge(self, k: int) -> float:
+        """The rising clock edge that decides symbol k."""
+        return self.start + (k + 1) * self.mode.period
+
+    def deck(self, title: str, supply: float, temperature: float, code: int, stimulus_file: str, stop: float,
+             data_file: str) -> str:
+        period = self.mode.period
+        slow = supply if self.mode.name == "slow" else 0.0
+        bits = code_bits(code)
+        lines = [
+            title,
+            f".include {self.conditions.header}",
+            f".include {self.conditions.netlist}",
+            f".include {ROOT / 'spice' / 'bakdet.spice'}",
+            "",
+            "* supply and reference",
+            f"Vdd vdd 0 {supply}",
+            f"Vref vref_source 0 {VREF}",
+            "Rref vref_source vref 100",
+            "",
+            "* clock, mode and sleep through 1 kOhm",
+            f"Vclk clk_source 0 pulse(0 {supply} {period - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+            "Rclk clk_source clk 1k",
+            f"Vslow slow_source 0 {slow}",
+            "Rslow slow_source slow 1k",
+            f"Vsleep sleep_source 0 pwl(0 {supply} {RELEASE - 50e-12:.4e} {supply} {RELEASE + 50e-12:.4e} 0)",
+            "Rsleep sleep_source sleep 1k",
+            "",
+            "* code",
+            *[f"Vcode{bit} code{bit}_source 0 {bits[bit] * supply}\nRcode{bit} code{bit}_source code{bit} 1k"
+              for bit in range(CODE_BITS)],
+            "",
+            "* RF source, 2 x 50 Ohm",
+            f".include {stimulus_file}",
+            "Rinp rfp inp 50",
+            "Rinn rfn inn 50",
+            "",
+            "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout bakdet",
+            "Cdout dout 0 20f",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"option temp={temperature}",
+            "save " + " ".join(SIGNALS),
+            f"tran 50p {stop:.6e} 0 0.5n",
+            f"wrdata {data_file} " + " ".join(SIGNALS),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name: str, supply: float, temperature: float, code: int, stop: float, bits=None,
+            amplitude_pp: float = 0.0) -> dict:
+        folder = self.conditions.folder
+        stimulus_file = folder / f"{name}.pwl"
+        if bits:
+            centres = stimulus.pulse_centres(bits, self.mode, self.start)
+            times, values = stimulus.pulse_pwl(centres, amplitude_pp)
+        else:
+            times, values = np.array([0.0, stop]), np.array([0.0, 0.0])
+        stimulus_file.write_text(stimulus.pwl_sources(times, values, "rfp", "rfn"))
+        data_file = folder / f"{name}.dat"
+        data_file.unlink(missing_ok=True)
+        deck_file = folder / f"{name}.sp"
+        deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, {name}", supply, temperature, code,
+                                       stimulus_file.name, stop, data_file.name))
+        log_file = folder / f"{name}.log"
+        with log_file.open("w") as log:
+            result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=1800)
+        self.runs += 1
+        text = log_file.read_text(errors="replace")
+        failed = [line for line in text.splitlines()
+                  if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
+                  or "timestep too small" in line.lower()]
+        if result.returncode != 0 or failed:
+            raise SimulationError(f"ngspice failed on {deck_file} ({result.returncode}): {' | '.join(failed[:3])}")
+        table = measure.read_table(data_file, len(SIGNALS) + 1)
+        waves = {"time": table[:, 0]}
+        for column, signal in enumerate(SIGNALS, start=1):
+            waves[signal] = table[:, column]
+        waves["lp"] = waves["v(xdut.lpp)"] - waves["v(xdut.lpn)"]
+        waves["gate"] = waves["v(xdut.vgrep)"] - waves["v(xdut.vgsq)"]
+        waves["squarer"] = waves["v(xdut.xcore.rp)"] - waves["v(xdut.xcore.sq)"]
+        return waves
+
+    def settled(self, code: int, supply: float, temperature: float, symbols: int = 8) -> dict:
+        """Low-pass output, gate shift and squarer output at zero input, averaged over the last symbol."""
+        stop = self.start + symbols * self.mode.period
+        waves = self.run(f"zero_{code}_{supply:g}v_{temperature:g}c", supply, temperature, code, stop)
+        window = (stop - self.mode.period, stop)
+        return {key: measure.window_mean(waves["time"], waves[key], *window)
+                for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
+
+    def trim(self) -> tuple:
+        """The trim code at 1.8 V and 27 C, and every point the search read."""
+        points = {}
+
+        def output(code):
+            points[code] = self.settled(code, TRIM_SUPPLY, TRIM_TEMPERATURE)
+            return points[code]["lp"]
+
+        code, _ = measure.find_trim(output)
+        return code, points
+
+
+def print_figures(figures: dict) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def gains(points: dict, code: int) -> tuple:
+    """Squarer gain and chain gain, gate to output, from the trim code and the nearest other code the search read."""
+    others = sorted((c for c in points if c != code), key=lambda c: (abs(c - code), c))
+    if not others:
+        raise measure.MeasurementError("the trim search read only one code")
+    low, high = sorted((code, others[0]))
+    shift = points[high]["gate"] - points[low]["gate"]
+    if shift <= 0:
+        raise measure.MeasurementError(f"the gate shift does not rise from code {low} to {high}")
+    return (-(points[high]["squarer"] - points[low]["squarer"]) / shift,
+            -(points[high]["lp"] - points[low]["lp"]) / shift)

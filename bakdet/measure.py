@@ -1,0 +1,201 @@
+"""Measurements that the benches make on ngspice output: pole, trim code, offset, errors, settling."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A measurement that can't be made from what the simulation left."""
+
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def parse_figures(text: str, names) -> dict:
+    """Figures printed as 'name = number'; every name asked for must be there, and a number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"ngspice printed no value for {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_table(path, columns: int, rows: int = 2) -> np.ndarray:
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames: a scale and columns - 1 vectors,
+    in at least the given number of rows."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) - 1 < rows:
+        raise MeasurementError(f"{path} holds {max(len(lines) - 1, 0)} rows of data, fewer than {rows}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise MeasurementError(f"{path}: expected {columns} columns, found {data.shape[-1] if data.ndim == 2 else 'ragged rows'}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    return data
+
+
+def pole_frequency(frequency, magnitude) -> float:
+    """The -3 dB frequency of a low-pass response, against its value at the lowest frequency."""
+    frequency, magnitude = np.asarray(frequency, float), np.abs(np.asarray(magnitude, float))
+    if frequency.size < 3 or frequency.size != magnitude.size:
+        raise MeasurementError("a pole needs at least three points of frequency and magnitude")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    if magnitude[0] <= 0:
+        raise MeasurementError("the response is zero at the lowest frequency")
+    target = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < target)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the response never falls 3 dB below its value at {frequency[0]:.3g} Hz")
+    k = below[0]
+    if k == 0:
+        raise MeasurementError("the response is already 3 dB down at the first point")
+    # interpolate in log frequency and dB
+    f1, f2 = math.log(frequency[k - 1]), math.log(frequency[k])
+    m1, m2 = 20 * math.log10(magnitude[k - 1]), 20 * math.log10(magnitude[k])
+    goal = 20 * math.log10(target)
+    return math.exp(f1 + (goal - m1) * (f2 - f1) / (m2 - m1))
+
+
+def window_mean(time, value, start: float, stop: float) -> float:
+    """Time-weighted mean of a waveform sampled at uneven steps."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if stop <= start:
+        raise MeasurementError("an averaging window must end after it starts")
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the waveform does not cover {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.interp(t, time, value)
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def find_trim(evaluate, low: int = 0, high: int = 127, limit: int = 14) -> tuple:
+    """The code whose output is nearest zero, for an output that falls as the code rises.
+
+    evaluate(code) returns the output at one code. Returns (code, outputs by code)."""
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            if len(seen) >= limit:
+                raise MeasurementError(f"trim search needed more than {limit} evaluations")
+            seen[code] = float(evaluate(code))
+        return seen[code]
+
+    middle = (low + high) // 2
+    first, second = at(middle), at(middle + 4)
+    if second >= first:
+        raise MeasurementError(f"output does not fall as the code rises ({first:.4g} at {middle}, {second:.4g} at {middle + 4})")
+    # secant step toward the zero, then bisect what stays
+    slope = (second - first) / 4
+    guess = int(round(middle - first / slope))
+    guess = min(max(guess, low), high)
+    lo, hi = low, high
+    for code in (middle, middle + 4, guess):
+        if at(code) >= 0:
+            lo = max(lo, code)
+        else:
+            hi = min(hi, code)
+    for neighbour in (guess - 1, guess + 1):
+        if low <= neighbour <= high and lo < neighbour < hi:
+            if at(neighbour) >= 0:
+                lo = neighbour
+            else:
+                hi = neighbour
+    if lo == low and at(low) < 0:
+        return low, seen
+    if hi == high and at(high) >= 0:
+        return high, seen
+    while hi - lo > 1:
+        middle = (lo + hi) // 2
+        if at(middle) >= 0:
+            lo = middle
+        else:
+            hi = middle
+    if at(lo) < 0 or at(hi) >= 0:
+        raise MeasurementError(f"output is not monotonic between codes {lo} and {hi}")
+    code = lo if abs(at(lo)) <= abs(at(hi)) else hi
+    return code, seen
+
+
+def null_point(codes, outputs, gate_shifts) -> float:
+    """The gate shift at which the output crosses zero, interpolated between two codes that bracket it."""
+    (c1, c2), (y1, y2), (g1, g2) = codes, outputs, gate_shifts
+    if c1 == c2 or (y1 >= 0) == (y2 >= 0) and y1 != 0 and y2 != 0:
+        raise MeasurementError(f"codes {c1} and {c2} do not bracket the zero ({y1:.4g}, {y2:.4g})")
+    return g1 + (0 - y1) * (g2 - g1) / (y2 - y1)
+
+
+def decisions(time, dout, instants, supply: float) -> list:
+    """The bit read on dout at each instant: 1, 0, or None where it sits between 20% and 80% of the supply."""
+    time, dout = np.asarray(time, float), np.asarray(dout, float)
+    if time.size < 2 or min(instants) < time[0] or max(instants) > time[-1]:
+        raise MeasurementError("dout does not cover every decision instant")
+    read = []
+    for level in np.interp(instants, time, dout):
+        read.append(1 if level > 0.8 * supply else 0 if level < 0.2 * supply else None)
+    return read
+
+
+def count_errors(expected, decided) -> int:
+    """Symbols decided wrongly or not decided at all."""
+    if len(expected) != len(decided) or not expected:
+        raise MeasurementError(f"{len(expected)} symbols sent against {len(decided)} decided")
+    return sum(1 for want, got in zip(expected, decided) if got is None or got != want)
+
+
+def settling_time(time, value, start: float, final: float, band: float) -> float:
+    """Time from start until the waveform last leaves final +- band."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    after = time >= start
+    if not np.any(after):
+        raise MeasurementError(f"the waveform ends before {start:.4g} s")
+    t, v = time[after], value[after]
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == t.size - 1:
+        raise MeasurementError("the waveform is still outside its band at the end of the run")
+    # interpolate the crossing back into the band
+    edge = final + math.copysign(band, v[k] - final)
+    crossing = t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return float(crossing - start)
+
+
+def settling_against_later(time, value, start: float, shift: float, horizon: float, band: float) -> float:
+    """Time from start until the waveform last differs by more than band from itself one shift later.
+
+    Comparing each instant with the same clock phase later leaves out a ripple that repeats every shift,
+    such as a clock's kick. The waveform must cover start + horizon + shift."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if shift <= 0 or horizon <= 0:
+        raise MeasurementError("shift and horizon must be positive")
+    if time.size < 2 or time[0] > start or time[-1] < start + horizon + shift:
+        raise MeasurementError(f"the waveform does not cover {start:.4g} to {start + horizon + shift:.4g} s")
+    inside = (time >= start) & (time <= start + horizon)
+    t = time[inside]
+    error = value[inside] - np.interp(t + shift, time, value)
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == t.size - 1:
+        raise MeasurementError("the waveform has not settled by the end of the horizon")
+    edge = math.copysign(band, error[k])
+    crossing = t[k] + (edge - error[k]) * (t[k + 1] - t[k]) / (error[k + 1] - error[k])
+    return float(crossing - start)

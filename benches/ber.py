@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Error count of the whole detector on a PRBS7 symbol stream, after trim at 1.8 V and 27 C."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from bakdet import measure, stimulus
+from bakdet.detector import VREF, Conditions, Detector, gains, print_figures
+
+SYMBOLS = {"fast": 64, "slow": 24}
+
+
+def main() -> None:
+    if len(sys.argv) != 2 or sys.argv[1] not in SYMBOLS:
+        sys.exit(f"usage: {sys.argv[0]} fast|slow")
+    mode = stimulus.MODES[sys.argv[1]]
+    amplitude = float(os.environ.get("SIGNOFF_VIN_PP", "0.4"))
+    conditions = Conditions.from_environment()
+    detector = Detector(conditions, mode)
+
+    # trim at 1.8 V and 27 C, then hold trim + N
+    trim_code, points = detector.trim()
+    code = min(trim_code + mode.threshold_steps, 127)
+    squarer_gain, chain_gain = gains(points, trim_code)
+
+    # symbol stream at the corner
+    count = SYMBOLS[mode.name]
+    bits = stimulus.prbs7(stimulus.LEAD_IN_SYMBOLS + count)
+    stop = detector.symbol_edge(len(bits) - 1) + mode.period
+    waves = detector.run(f"{mode.name}_symbols", conditions.supply, conditions.temperature, code, stop, bits, amplitude)
+    time = waves["time"]
+    counted = range(stimulus.LEAD_IN_SYMBOLS, len(bits))
+    reads = [detector.symbol_edge(k) + mode.period / 2 for k in counted]
+    decided = measure.decisions(time, waves["v(dout)"], reads, conditions.supply)
+    errors = measure.count_errors([bits[k] for k in counted], decided)
+
+    # signal at the comparator, just before each deciding edge
+    before = np.interp([detector.symbol_edge(k) - 0.2e-9 for k in counted], time, waves["lp"])
+    ones = [level for k, level in zip(counted, before) if bits[k] and bits[k - 1]]
+    zeros = [level for k, level in zip(counted, before) if not bits[k] and not bits[k - 1]]
+    if not ones or not zeros:
+        raise measure.MeasurementError("the stream has no settled ones or zeros")
+
+    # power over the counted symbols
+    window = (detector.symbol_edge(stimulus.LEAD_IN_SYMBOLS - 1), stop)
+    supply_current = -measure.window_mean(time, waves["i(vdd)"], *window)
+    reference_current = -measure.window_mean(time, waves["i(vref)"], *window)
+    quiet = detector.start - 1e-9
+    figures = {
+        "errors": errors,
+        "undecided": sum(1 for got in decided if got is None),
+        "trim_code": trim_code,
+        "threshold_code": code,
+        "squarer_gain": squarer_gain,
+        "chain_gain": chain_gain,
+        "sq_v": float(np.interp(quiet, time, waves["v(xdut.xcore.sq)"])),
+        "signal_mv": 1e3 * (np.mean(ones) - np.mean(zeros)),
+        "lowest_one_mv": 1e3 * min(ones),
+        "highest_zero_mv": 1e3 * max(zeros),
+        "power_mw": 1e3 * (supply_current * conditions.supply + reference_current * VREF),
+        "ngspice_runs": detector.runs,
+    }
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked
+concrete cases by hand through it. Nothing was simulated in that review. Each finding below names the
+failing case, how serious it is, what we changed, and the bench or run that now covers it. A second
+round of cases, read from the plan and the specification only, follows in its own table; each of those
+was run on the circuit where the circuit exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Driving AC from vref through the ladder and gate networks adds the R_g·Cc pole (1 to 3 ns) to the
+       reading, so a 28 MHz low-pass pole reads 23 to 27 MHz at tt and below 21 MHz at ss_cold.
+     - serious
+     - The pole is the -3 dB point of v(lpp, lpn)/v(sq, rp) from one AC run, so only the low-pass stage
+       is measured. The four nets keep their names in the core.
+     - ``pole`` bench, row pole_fast, every corner
+   * - 2
+     - A StrongARM pair sized for offset loads the pole node with 20 fF in reset and up to 150 fF while
+       deciding, so the pole moves with the clock and each edge kicks about 130 fC into the node.
+     - serious
+     - A resistively loaded preamplifier sits between the low-pass node and the StrongARM, and the pole
+       capacitance is mostly MIM across the outputs. Pole, offset and release run with the clock running.
+     - ``pole``, ``release`` and ``offset`` benches
+   * - 3
+     - The conversion gain of the squarer cannot come from an AC or a step run (AC is linear, and a step
+       decays through R_g·Cc), and the square-law formula underestimates it in moderate inversion, so the
+       model's burst peak would be 29 to 36% low.
+     - serious
+     - The model's conversion gain is measured with a 4 GHz tone of known mean square through the real
+       input network.
+     - ``model`` bench, row model_agreement (not built yet, pending)
+   * - 4
+     - A one-pole model overstates a burst's crest by 10 to 19%, because the squarer node adds a pole near
+       0.3 to 0.7 ns.
+     - serious
+     - The model has two poles, squarer node and low-pass, both fitted from the pole run.
+     - row model_agreement and the model's unit tests (not built yet, pending)
+   * - 5
+     - Sleep release took 70 to 85 ns at ss_cold against 66.7 ns: clamped bias emptied the coupling
+       capacitors, the gate networks then settled slowly, and floating Cs plates were kicked to -0.5 V.
+     - serious
+     - A keeper of at most 1 µA holds vcm in sleep, the pole capacitors sit across the outputs, equalizers
+       short sq to rp and lpp to lpn until the first clock edge after release, and the Cs plates are shorted
+       to their own outputs in fast mode. The row measures both outputs and their difference.
+     - ``release`` bench, rows release_fast and release_slow, every corner
+   * - 6
+     - With the triode loads' gates at vss, the squarer gain rose 32 to 64% from the trim point to
+       ss_cold, and the load and low-pass offsets that the trim cancels through that gain came back as 10
+       to 23 mV (3 sigma) against 10 mV.
+     - serious
+     - The load gates sit at vgp from a diode-connected PMOS on a constant-gm current, so the load follows
+       the bias resistor. Load and low-pass pair W·L are at least 20 µm².
+     - ``offset`` bench, row offset_trimmed at ss_cold and ff_hot; the trimming benches print the
+       squarer gain
+   * - 7
+     - At ss, 1.62 V, 85 C the squarer current rose while a gate-at-vss load barely strengthened, so sq
+       fell to 0.5 to 0.86 V and the low-pass tail lost its headroom.
+     - serious
+     - The vgp bias of finding 6 keeps the load's drop near 0.3 V; sq must stay at or above 0.95 V there.
+     - ``make crossings`` (ss, 1.62 V, 85 C); the trimming benches print sq's voltage
+   * - 8
+     - With the fast threshold at 4 steps, ones at ff_hot clear it by 10.1 mV, less than the 10.3 mV of
+       trimmed and comparator offsets together.
+     - serious
+     - The fast threshold is 3 steps, set from the measured settled signal.
+     - rows fast_errors and slow_errors; the stretch row fast_300mv is printed
+   * - 9
+     - The gate resistors load the gates against Cgg at 4 GHz, so 0.85 of v² reaches the gates, not 0.90.
+     - minor
+     - The gain budget uses 0.85, and the model's tone run includes the input network.
+     - ``model`` bench (pending)
+   * - 10
+     - The pole window left out the MIM's edge term and the passives at the opposite temperature; over the
+       crossings RL·C spans 0.73 to 1.34 of typical.
+     - minor
+     - The fast pole is aimed at 28.4 MHz. A crossing that misses is listed with its figure.
+     - ``pole`` at the three corners in CI; ``make crossings``
+   * - 11
+     - Offset terms were misstated (ladder DNL, comparator pair at short L, the squarer's fT at L = 0.18 µm).
+     - minor
+     - Budget corrected; the preamplifier divides the latch's offset; the squarer's fT is stated.
+     - ``offset`` bench, row offset_untrimmed
+   * - 12
+     - A pulse source sampled every 5 ps through the whole run forces about 240k breakpoints.
+     - minor
+     - Breakpoints only inside pulses.
+     - ``tests/test_stimulus.py``; CPU time of ``fast_ber`` in the results table
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In slow mode at ss, 1.62 V, -20 C the outputs sit near 0.87 V, where a standard-Vt switch for Cs
+       hardly conducts, so the slow pole stays near 22 MHz while no row judges it.
+     - serious
+     - The Cs switch conducts at the outputs' common mode at every corner, and a row of our own holds
+       the slow pole to 7.5 MHz within 30%.
+     - ``pole`` bench, row pole_slow, every corner
+   * - 2
+     - A trim search that sees only the comparator's sign finds the two codes between which the decision
+       flips, not the nearer one, so the residue is one-sided (mean 3.5 mV), and mean plus 3 sigma exceeds
+       10 mV.
+     - serious
+     - The logic search is not built yet. Its description asks for a half-step shift of the mid-scale
+       divider during the search, and offset_trimmed is to run with the logic's code once it exists.
+     - pending with the logic search
+   * - 3
+     - The symbol clock keeps running in sleep, so an ungated input inverter and sequencer clock nodes
+       draw dynamic current (1.2 µA for every 10 fF at 60 MHz) that a static sleep deck never sees.
+     - serious
+     - The sleep deck runs the 60 MHz clock. The clock is gated with sleep at its first gate and the
+       sequencer is reset from sleep.
+     - ``sleep`` bench, row sleep_current at ff_hot
+   * - 4
+     - An AC analysis has no clock edge, so the equalizers' state at the operating point is whichever
+       latch solution the solver finds; an equalizer left on makes a 17 MHz pole read 22.7 MHz. Code 127
+       also drives the outputs 0.44 V from their working point.
+     - serious
+     - The pole deck sets the sequencer's released state with .nodeset and its post script refuses the
+       run unless eq is at its off level. The code is 67 (mid-scale plus three steps), close to the
+       working point.
+     - ``pole`` bench

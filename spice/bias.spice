@@ -1,0 +1,72 @@
+* bakdet bias: beta multiplier on res_high_po with start-up, sleep clamps and vcm keeper
+.subckt bakdet_bias vdd vss sleep vcm vbn vgp
+.param rb_length=14 keep_length=5 keep_diode_length=4
+
+* sleep input
+xmn_sleep_in sleepb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_sleep_in sleepb sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_sleep_buf sleep_on sleepb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_sleep_buf sleep_on sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* beta multiplier, K = 4
+* The branch current reads as @m.<instance>.xmn_beta_diode.msky130_fd_pr__nfet_01v8[id], or as v(beta_r) across R_B.
+* 2.5 uA/um at L = 1 um keeps the pair in moderate inversion, gm/ID about 13 (tables/nfet_01v8_gmid.csv)
+xmp_beta_diode beta_p beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_beta_mirror beta_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_beta_diode beta_n beta_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_beta_wide1 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_beta_wide2 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_beta_wide3 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_beta_wide4 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R_B about 7.1 kOhm sets 10 uA at tt
+xrb beta_r vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_length}
+
+* start-up
+* L = 15 um is the longest pfet_01v8 that the ss models accept.
+xmp_start_pull1 start_mid1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_start_pull2 start_gate vss start_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_start_detect start_gate beta_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A weak kick limits the overshoot on vcm at release.
+xmn_start_kick beta_p start_gate start_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_start_enable start_mid2 sleepb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcm, 100 uA into a copy of one squarer device
+* A full copy tracks the squarer without narrow-width error, and its 0.7 kOhm lets vcm settle the
+* 3 pF of gate networks behind the trim dividers in about 10 ns after release.
+xmp_vcm vcm beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=10 ad=23.2 as=23.2 pd=170 ps=170
+xmn_vcm_switch vcm sleepb vcm_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_vcm vcm_drain vcm vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 ad=2.784 as=2.784 pd=19.78 ps=19.78
+
+* vbn, 10 uA
+xmp_vbn vbn beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_vbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vgp, 15 uA
+xmn_vgp vgp beta_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp_vgp vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sleep clamps
+xmp_clamp_beta beta_p sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_clamp_beta beta_n sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_clamp_vgp vgp sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_clamp_vbn vbn sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vcm keeper
+* The keeper's own diode replaces the squarer's unit diode in sleep, scaled to the keeper current.
+xmp_keep_switch keep_mid1 sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep1 keep_mid2 vss keep_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep2 vcm vss keep_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={keep_length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_keep_switch vcm sleep_on keep_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_keep_diode keep_drain vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={keep_diode_length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads, estimates until drawn
+cw_beta_p beta_p vss 5f
+cw_beta_n beta_n vss 5f
+cw_beta_r beta_r vss 3f
+cw_start start_gate vss 2f
+cw_vcm vcm vss 5f
+cw_vbn vbn vss 5f
+cw_vgp vgp vss 5f
+cw_sleepb sleepb vss 2f
+cw_sleep_on sleep_on vss 2f
+.ends bakdet_bias

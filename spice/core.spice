@@ -1,0 +1,30 @@
+* bakdet detector core
+.include squarer.spice
+.include lpamp.spice
+.subckt bakdet_core vdd vss inp inn vgsq vgrep vgp vbn sleep slow eq lpp lpn
+
+* sleep input, drives the footers
+XMSLN awake sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSLP awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slow input
+XMSW1N slowb slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSW1P slowb slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSW2N slowi slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSW2P slowi slowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* eq input
+XMEQ1N eqb eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEQ1P eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEQ2N eqi eqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEQ2P eqi eqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* squarer and replica
+XSQUARER vdd vss inp inn vgsq vgrep vgp awake sq rp bakdet_squarer
+
+* low-pass amplifier
+XLPAMP vdd vss sq rp vbn awake slowi slowb eqi eqb lpp lpn bakdet_lpamp
+
+* wire load estimates, to be removed once drawn
+CWAWAKE awake vss 5f
+.ends bakdet_core

@@ -1,0 +1,48 @@
+* bakdet squarer and replica
+.subckt bakdet_squarer vdd vss inp inn vgsq vgrep vgp awake sq rp
+.param wsq=9.6 lsq=0.18 wload=40 lload=1 lgate=5 wcc=19.2
+
+* coupling capacitors, 0.75 pF each
+XCCP inp gsqp sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
+XCCN inn gsqn sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
+
+* squarer gate resistors, 3 kOhm
+XRGP gsqp vgsq vss sky130_fd_pr__res_high_po w=0.69 l={lgate}
+XRGN gsqn vgsq vss sky130_fd_pr__res_high_po w=0.69 l={lgate}
+
+* replica gate networks
+* The replica gates get the same resistor and capacitor as the squarer gates, so a move of vcm
+* or a trim step settles on both sides with the same time constant.
+XRGA grepa vgrep vss sky130_fd_pr__res_high_po w=0.69 l={lgate}
+XRGB grepb vgrep vss sky130_fd_pr__res_high_po w=0.69 l={lgate}
+XCRA grepa vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
+XCRB grepb vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
+
+* squarer pair
+* L = 0.18 um halves the current of L = 0.15 um at the same gate voltage, so 100 uA flows at
+* gm/ID 14 with vcm from the W=1.2 L=0.15 diode; fT near 25 GHz (tables/nfet_01v8_gmid.csv)
+XMSQP sq gsqp ssq vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
+XMSQN sq gsqn ssq vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
+
+* replica pair
+XMRPA rp grepa srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
+XMRPB rp grepb srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
+
+* triode loads
+* W = 20 x 2 um of the vgp diode drops 0.22 V at 200 uA, so G_sq is 4.7 at tt; a larger drop
+* brings the load near saturation at ff_hot
+XMLSQ sq vgp vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
+XMLRP rp vgp vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
+
+* sleep footers
+XMFSQ ssq awake vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=12
+XMFRP srp awake vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=12
+
+* wire load estimates, to be removed once drawn
+CWSQ sq vss 5f
+CWRP rp vss 5f
+CWGP gsqp vss 2f
+CWGN gsqn vss 2f
+CWGA grepa vss 2f
+CWGB grepb vss 2f
+.ends bakdet_squarer

@@ -1,0 +1,195 @@
+import math
+
+import numpy as np
+import pytest
+
+from bakdet import measure
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# pole
+
+def one_pole(frequency, pole):
+    return 1 / np.sqrt(1 + (frequency / pole)**2)
+
+
+def test_pole_of_one_pole_response():
+    frequency = np.logspace(5, 9, 201)
+    assert measure.pole_frequency(frequency, 45 * one_pole(frequency, 28.4e6)) == pytest.approx(28.4e6, rel=0.01)
+
+
+def test_pole_of_two_poles_is_the_lower_cascade_point():
+    frequency = np.logspace(5, 10, 301)
+    response = one_pole(frequency, 7.5e6) * one_pole(frequency, 500e6)
+    assert measure.pole_frequency(frequency, response) == pytest.approx(7.5e6, rel=0.02)
+
+
+def test_pole_from_an_ngspice_file():
+    data = measure.read_table(CASES / "ngspice_ac_lowpass.dat", 2)
+    assert measure.pole_frequency(data[:, 0], data[:, 1]) == pytest.approx(1e7, rel=1e-3)
+
+
+def test_pole_needs_a_fall():
+    frequency = np.logspace(5, 7, 50)
+    with pytest.raises(measure.MeasurementError, match="never falls"):
+        measure.pole_frequency(frequency, one_pole(frequency, 1e9))
+
+
+def test_pole_refuses_falling_frequencies():
+    frequency = np.logspace(9, 5, 50)
+    with pytest.raises(measure.MeasurementError, match="rise"):
+        measure.pole_frequency(frequency, one_pole(frequency, 1e7))
+
+
+@pytest.mark.parametrize("name, columns", [("ngspice_truncated.dat", 2), ("ngspice_header_only.dat", 2),
+                                           ("missing.dat", 2), ("ngspice_ac_lowpass.dat", 3)])
+def test_garbled_tables_fail(name, columns):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(CASES / name, columns)
+
+
+# figures
+
+def test_figures_are_read_by_name():
+    assert measure.parse_figures("a = 1\nfast_mhz = 2.5e1\n", ["fast_mhz"]) == {"fast_mhz": 25.0}
+
+
+def test_failed_measure_is_missing():
+    with pytest.raises(measure.MeasurementError, match="fast_hz"):
+        measure.parse_figures((CASES / "ngspice_failed_measure.log").read_text(), ["fast_hz", "current_ua"])
+
+
+def test_empty_log_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.parse_figures("", ["current_ua"])
+
+
+# trim code
+
+def linear_output(offset_codes, step=7e-3):
+    """Output at zero input: falls one step a code and crosses zero offset_codes above mid-scale."""
+    return lambda code: -step * (code - 64 - offset_codes)
+
+
+@pytest.mark.parametrize("offset_codes, expected", [(0.3, 64), (0.7, 65), (-20.4, 44), (37.6, 102), (-63.8, 0)])
+def test_trim_picks_the_nearest_code(offset_codes, expected):
+    code, seen = measure.find_trim(linear_output(offset_codes))
+    assert code == expected
+    assert len(seen) <= 14
+
+
+def test_trim_of_a_compressing_output():
+    # tanh compression far from the zero, as a saturating low-pass stage gives
+    code, _ = measure.find_trim(lambda c: 0.4 * math.tanh(-(c - 90.2) / 8))
+    assert code == 90
+
+
+def test_trim_saturates_at_the_ends():
+    assert measure.find_trim(linear_output(80))[0] == 127
+    assert measure.find_trim(linear_output(-80))[0] == 0
+
+
+def test_trim_refuses_a_swapped_polarity():
+    with pytest.raises(measure.MeasurementError, match="does not fall"):
+        measure.find_trim(lambda code: 7e-3 * (code - 70))
+
+
+def test_null_point_interpolates_in_either_order():
+    assert measure.null_point((70, 71), (3e-3, -4e-3), (1.0e-3, 1.2e-3)) == pytest.approx(1.0e-3 + 0.2e-3 * 3 / 7)
+    assert measure.null_point((71, 70), (-4e-3, 3e-3), (1.2e-3, 1.0e-3)) == pytest.approx(1.0e-3 + 0.2e-3 * 3 / 7)
+
+
+def test_null_point_needs_a_bracket():
+    with pytest.raises(measure.MeasurementError, match="bracket"):
+        measure.null_point((70, 71), (3e-3, 1e-3), (1.0e-3, 1.2e-3))
+
+
+# averaging
+
+def test_window_mean_of_uneven_samples():
+    time = np.array([0, 1, 1.5, 4, 10.0])
+    value = 2 * time + 1
+    assert measure.window_mean(time, value, 2, 6) == pytest.approx(9.0)
+
+
+def test_window_mean_outside_the_run_fails():
+    with pytest.raises(measure.MeasurementError, match="cover"):
+        measure.window_mean([0, 1, 2], [0, 0, 0], 1, 3)
+
+
+# decisions and errors
+
+def test_errors_count_wrong_and_undecided_symbols():
+    time = np.linspace(0, 10, 1001)
+    dout = np.where((time > 2) & (time < 4), 1.8, 0.0)
+    dout[(time > 7) & (time < 8)] = 0.9
+    decided = measure.decisions(time, dout, [1, 3, 5, 7.5], 1.8)
+    assert decided == [0, 1, 0, None]
+    assert measure.count_errors([0, 1, 1, 0], decided) == 2
+    assert measure.count_errors([1, 0, 0, 0], decided) == 3
+
+
+def test_errors_need_equal_streams():
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors([1, 0, 1], [1, 0])
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors([], [])
+
+
+def test_decisions_outside_the_run_fail():
+    with pytest.raises(measure.MeasurementError, match="cover"):
+        measure.decisions([0, 1, 2], [0, 0, 0], [1, 3], 1.8)
+
+
+# settling
+
+def test_settling_of_an_exponential():
+    tau = 5e-9
+    time = np.linspace(0, 200e-9, 4001)
+    value = 0.028 * np.exp(-np.maximum(time - 10e-9, 0) / tau)
+    settled = measure.settling_time(time, value, 10e-9, 0.0, 1e-3)
+    assert settled == pytest.approx(tau * math.log(28), rel=0.01)
+
+
+def test_settling_takes_the_last_exit_from_the_band():
+    time = np.linspace(0, 100, 10001)
+    value = np.where(time < 60, 0.0, 0.0)
+    value[(time > 20) & (time < 30)] = 5e-3
+    value[(time > 50) & (time < 55)] = -5e-3
+    assert measure.settling_time(time, value, 10, 0.0, 1e-3) == pytest.approx(45, abs=0.02)
+
+
+def test_settling_still_outside_at_the_end_fails():
+    with pytest.raises(measure.MeasurementError, match="still outside"):
+        measure.settling_time([0, 1, 2], [0, 0, 1], 0, 0, 1e-3)
+
+
+def test_a_single_operating_point_row_is_read_when_asked():
+    data = measure.read_table(CASES / "ngspice_operating_point.dat", 3, rows=1)
+    assert data.shape == (1, 3)
+    with pytest.raises(measure.MeasurementError, match="fewer than 2"):
+        measure.read_table(CASES / "ngspice_operating_point.dat", 3)
+
+
+def test_settling_against_later_ignores_a_periodic_ripple():
+    tau, period = 5e-9, 16.667e-9
+    time = np.linspace(0, 600e-9, 60001)
+    ripple = 4e-3 * np.sin(2 * np.pi * time / period)
+    value = 1.05 + ripple + 0.028 * np.exp(-np.maximum(time - 10e-9, 0) / tau)
+    settled = measure.settling_against_later(time, value, 10e-9, 20 * period, 10 * period, 1e-3)
+    assert settled == pytest.approx(tau * math.log(28), rel=0.02)
+    # against a fixed final value the ripple keeps the wave outside 1 mV to the end
+    assert measure.settling_time(time, value, 10e-9, 1.05, 1e-3) > 500e-9
+
+
+def test_settling_against_later_of_a_falling_and_a_rising_wave():
+    time = np.linspace(0, 100, 10001)
+    falling = 0.01 * np.exp(-time / 5)
+    assert measure.settling_against_later(time, falling, 0, 50, 40, 1e-3) == pytest.approx(5 * math.log(10), rel=0.01)
+    assert measure.settling_against_later(time, -falling, 0, 50, 40, 1e-3) == pytest.approx(5 * math.log(10), rel=0.01)
+
+
+def test_settling_against_later_needs_the_whole_span():
+    with pytest.raises(measure.MeasurementError, match="cover"):
+        measure.settling_against_later(np.linspace(0, 10, 11), np.zeros(11), 0, 8, 4, 1e-3)
