@@ -116,9 +116,12 @@ def find_trim(evaluate, low: int = 0, high: int = 127, limit: int = 14) -> tuple
                 lo = neighbour
             else:
                 hi = neighbour
+    # past either end the inner neighbour gives the slope for an extrapolated offset
     if lo == low and at(low) < 0:
+        at(low + 1)
         return low, seen
     if hi == high and at(high) >= 0:
+        at(high - 1)
         return high, seen
     while hi - lo > 1:
         middle = (lo + hi) // 2
@@ -132,10 +135,28 @@ def find_trim(evaluate, low: int = 0, high: int = 127, limit: int = 14) -> tuple
     return code, seen
 
 
-def null_point(codes, outputs, gate_shifts) -> float:
-    """The gate shift at which the output crosses zero, interpolated between two codes that bracket it."""
+def bracket(points: dict, code: int) -> tuple:
+    """The trim code and the code next to it on the other side of the zero, in rising order.
+
+    points maps codes to dicts with the output under "lp". At the ends of the range, where no code
+    on the other side exists, the pair is the end code and its inner neighbour."""
+    if code not in points:
+        raise MeasurementError(f"the search did not read code {code}")
+    other = code + 1 if points[code]["lp"] >= 0 else code - 1
+    if other < 0 or other > max(127, code):
+        other = code + 1 if code == 0 else code - 1
+    if other not in points:
+        raise MeasurementError(f"the search read no neighbour of code {code} on the other side of the zero")
+    return tuple(sorted((code, other)))
+
+
+def null_point(codes, outputs, gate_shifts, extrapolate: bool = False) -> float:
+    """The gate shift at which the output crosses zero, interpolated between two codes that bracket it,
+    or extrapolated past the end of the range where asked."""
     (c1, c2), (y1, y2), (g1, g2) = codes, outputs, gate_shifts
-    if c1 == c2 or (y1 >= 0) == (y2 >= 0) and y1 != 0 and y2 != 0:
+    if c1 == c2 or y1 == y2:
+        raise MeasurementError(f"codes {c1} and {c2} give no slope ({y1:.4g}, {y2:.4g})")
+    if not extrapolate and (y1 >= 0) == (y2 >= 0) and y1 != 0 and y2 != 0:
         raise MeasurementError(f"codes {c1} and {c2} do not bracket the zero ({y1:.4g}, {y2:.4g})")
     return g1 + (0 - y1) * (g2 - g1) / (y2 - y1)
 

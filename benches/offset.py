@@ -18,11 +18,9 @@ def main() -> None:
 
     # trim at 1.8 V and 27 C
     trim_code, points = detector.trim()
-    neighbour = trim_code + 1 if trim_code + 1 in points else trim_code - 1
-    if neighbour not in points:
-        raise measure.MeasurementError(f"the search read no neighbour of code {trim_code}")
-    pair = sorted((trim_code, neighbour))
-    untrimmed = measure.null_point(pair, [points[c]["lp"] for c in pair], [points[c]["gate"] for c in pair])
+    pair = measure.bracket(points, trim_code)
+    untrimmed = measure.null_point(pair, [points[c]["lp"] for c in pair], [points[c]["gate"] for c in pair],
+                                   extrapolate=trim_code in (0, 127))
 
     # held at the corner
     held = detector.settled(trim_code, conditions.supply, conditions.temperature)

@@ -11,8 +11,9 @@ xmp_sleep_buf sleep_on sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * beta multiplier, K = 4
 * The branch current reads as @m.<instance>.xmn_beta_diode.msky130_fd_pr__nfet_01v8[id], or as v(beta_r) across R_B.
 * 2.5 uA/um at L = 1 um keeps the pair in moderate inversion, gm/ID about 13 (tables/nfet_01v8_gmid.csv)
-xmp_beta_diode beta_p beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp_beta_mirror beta_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The multiplier drives only its own mirror and one branch, so its loop settles in a few ns after release.
+xmp_beta_diode beta_p beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_beta_mirror beta_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_beta_diode beta_n beta_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_beta_wide1 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_beta_wide2 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,29 +27,44 @@ xrb beta_r vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_length}
 xmp_start_pull1 start_mid1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_start_pull2 start_gate vss start_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_start_detect start_gate beta_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* A weak kick limits the overshoot on vcm at release.
 xmn_start_kick beta_p start_gate start_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_start_enable start_mid2 sleepb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* branch reference, 20 uA
+xmp_branch bias_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_branch bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* source rail, 40 uA
+* L = 0.5 um keeps the rail's gate area small; its diode and copies all sit near 1 V of drain.
+xmn_feed bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_feed bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vcm, 100 uA into a copy of one squarer device
 * A full copy tracks the squarer without narrow-width error, and its 0.7 kOhm lets vcm settle the
 * 3 pF of gate networks behind the trim dividers in about 10 ns after release.
-xmp_vcm vcm beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=10 ad=23.2 as=23.2 pd=170 ps=170
+xmp_vcm vcm bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xmn_vcm_switch vcm sleepb vcm_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn_vcm vcm_drain vcm vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 ad=2.784 as=2.784 pd=19.78 ps=19.78
 
-* vbn, 10 uA
-xmp_vbn vbn beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn_vbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbn, 40 uA
+* Four times the W=2 L=1 unit of the tails, so the 210 uA of tails hang on a fast node.
+xmp_vbn vbn bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_vbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* vgp, 15 uA
-xmn_vgp vgp beta_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_vgp vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vgp, 80 uA
+* 20 uA/um at L = 1 um puts the lvt diode about 0.9 V over threshold, so the W = 36 um loads at
+* 200 uA stay deep in triode and follow the bias.
+xmn_vgp vgp bias_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp_vgp vgp_diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmn_vgp_diode_switch vgp_diode sleepb vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sleep clamps
+* vgp rests at vss, so at release the lvt diode pulls it up from below instead of the sink slewing it down from vdd.
 xmp_clamp_beta beta_p sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clamp_beta beta_n sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_clamp_vgp vgp sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_clamp_branch bias_n sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_clamp_feed bias_p sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_clamp_vgp vgp sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clamp_vbn vbn sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vcm keeper
@@ -67,6 +83,8 @@ cw_start start_gate vss 2f
 cw_vcm vcm vss 5f
 cw_vbn vbn vss 5f
 cw_vgp vgp vss 5f
+cw_bias_n bias_n vss 5f
+cw_bias_p bias_p vss 5f
 cw_sleepb sleepb vss 2f
 cw_sleep_on sleep_on vss 2f
 .ends bakdet_bias

@@ -1,6 +1,6 @@
 * bakdet squarer and replica
 .subckt bakdet_squarer vdd vss inp inn vgsq vgrep vgp awake sq rp
-.param wsq=9.6 lsq=0.18 wload=40 lload=1 lgate=5 wcc=19.2
+.param wsq=9.6 lsq=0.18 wload=22 lload=1.2 lgate=5 wcc=19.2
 
 * coupling capacitors, 0.75 pF each
 XCCP inp gsqp sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
@@ -29,10 +29,10 @@ XMRPA rp grepa srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as=
 XMRPB rp grepb srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
 
 * triode loads
-* W = 20 x 2 um of the vgp diode drops 0.22 V at 200 uA, so G_sq is 4.7 at tt; a larger drop
-* brings the load near saturation at ff_hot
-XMLSQ sq vgp vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
-XMLRP rp vgp vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
+* lvt devices at vgp from an lvt diode at 20 uA/um keep the load about 0.9 V over threshold at
+* 0.25 V of drop, deep in triode at 1.62 V, so G_sq follows the bias.
+XMLSQ sq vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
+XMLRP rp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
 
 * sleep footers
 XMFSQ ssq awake vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=12

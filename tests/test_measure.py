@@ -193,3 +193,24 @@ def test_settling_against_later_of_a_falling_and_a_rising_wave():
 def test_settling_against_later_needs_the_whole_span():
     with pytest.raises(measure.MeasurementError, match="cover"):
         measure.settling_against_later(np.linspace(0, 10, 11), np.zeros(11), 0, 8, 4, 1e-3)
+
+
+@pytest.mark.parametrize("offset_codes", [-20.6, -20.4, 13.2, 13.8])
+def test_bracket_holds_the_zero_on_either_side(offset_codes):
+    output = linear_output(offset_codes)
+    code, seen = measure.find_trim(output)
+    points = {c: {"lp": v} for c, v in seen.items()}
+    low, high = measure.bracket(points, code)
+    assert high == low + 1 and code in (low, high)
+    assert points[low]["lp"] >= 0 > points[high]["lp"]
+
+
+def test_null_point_past_the_end_of_the_range():
+    output = linear_output(-70)
+    code, seen = measure.find_trim(output)
+    points = {c: {"lp": v} for c, v in seen.items()}
+    pair = measure.bracket(points, code)
+    assert code == 0 and pair == (0, 1)
+    gate = {c: (c - 64) * 0.156e-3 for c in pair}
+    shift = measure.null_point(pair, [points[c]["lp"] for c in pair], [gate[c] for c in pair], extrapolate=True)
+    assert shift == pytest.approx(-70 * 0.156e-3, rel=1e-6)

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Fast and slow pole of the low-pass amplifier: the -3 dB point of v(lpp, lpn)/v(sq, rp), AC from vref."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bakdet import measure
+from bakdet.detector import ROOT, VREF, Conditions, SimulationError, code_bits
+
+# mid-scale plus the fast threshold keeps the outputs near their working point
+CODE = 67
+PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
+
+
+def deck(conditions: Conditions, mode: str, analysis: str) -> str:
+    supply, period = conditions.supply, PERIODS[mode]
+    bits = code_bits(CODE)
+    lines = [
+        f"Pole of the low-pass amplifier, {mode} mode, {analysis}",
+        f".include {conditions.header}",
+        f".include {conditions.netlist}",
+        f".include {ROOT / 'spice' / 'bakdet.spice'}",
+        "",
+        "* supply and reference",
+        f"Vdd vdd 0 {supply}",
+        f"Vref vref_source 0 {VREF} ac 1",
+        "Rref vref_source vref 100",
+        "",
+        "* clock, mode and sleep through 1 kOhm",
+        f"Vclk clk_source 0 pulse(0 {supply} {period / 2:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+        "Rclk clk_source clk 1k",
+        f"Vslow slow_source 0 {supply if mode == 'slow' else 0}",
+        "Rslow slow_source slow 1k",
+        f"Vsleep sleep_source 0 pwl(0 {supply} 2n {supply} 2.1n 0)" if analysis == "release" else "Vsleep sleep_source 0 0",
+        "Rsleep sleep_source sleep 1k",
+        "",
+        "* code",
+        *[f"Vcode{bit} code{bit}_source 0 {bits[bit] * supply}\nRcode{bit} code{bit}_source code{bit} 1k" for bit in range(7)],
+        "",
+        "* RF inputs terminated in the source's 50 Ohm",
+        "Rinp inp 0 50",
+        "Rinn inn 0 50",
+        "",
+        "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout bakdet",
+        "Cdout dout 0 20f",
+        "",
+    ]
+    if analysis == "release":
+        # a low clock phase after the first edges, where the sequencer has released the equalizers
+        stop = 4 * period
+        lines += [".control", "set num_threads=1", f"tran 100p {stop:.6e} 0 0.5n", f"wrnodev {mode}_state.inc",
+                  ".endc", ".end"]
+    else:
+        lines += [f".include {mode}_nodeset.inc", ".control", "set num_threads=1", "set wr_singlescale",
+                  "set wr_vecnames", "op", f"wrdata {mode}_op.dat v(xdut.eq) v(vdd)", "ac dec 40 100k 2g",
+                  "let ratio = mag((v(xdut.lpp)-v(xdut.lpn))/(v(xdut.xcore.sq)-v(xdut.xcore.rp)))",
+                  f"wrdata {mode}_ac.dat ratio", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(conditions: Conditions, name: str, text: str) -> None:
+    path = conditions.folder / f"{name}.sp"
+    path.write_text(text)
+    with (conditions.folder / f"{name}.log").open("w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=conditions.folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = (conditions.folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or any(line.lower().startswith(("error", "fatal")) for line in text.splitlines()):
+        raise SimulationError(f"ngspice failed on {path}")
+
+
+def pole(conditions: Conditions, mode: str) -> float:
+    # An AC analysis sees no clock edge, and the operating point alone leaves the sequencer's latch at its
+    # metastable point with the equalizers half on. Every node is therefore set from a short transient
+    # that has released them, and the run is refused unless eq is off.
+    ngspice(conditions, f"{mode}_release", deck(conditions, mode, "release"))
+    state = (conditions.folder / f"{mode}_state.inc").read_text()
+    (conditions.folder / f"{mode}_nodeset.inc").write_text(state.replace(".ic ", ".nodeset "))
+    ngspice(conditions, f"{mode}_ac", deck(conditions, mode, "ac"))
+    operating = measure.read_table(conditions.folder / f"{mode}_op.dat", 3, rows=1)
+    eq, supply = operating[0, 1], operating[0, 2]
+    if eq > 0.1 * supply:
+        raise measure.MeasurementError(f"{mode} mode: the equalizers are on (eq = {eq:.3f} V) at the operating point")
+    response = measure.read_table(conditions.folder / f"{mode}_ac.dat", 2)
+    return measure.pole_frequency(response[:, 0], response[:, 1])
+
+
+def main() -> None:
+    conditions = Conditions.from_environment()
+    for mode in PERIODS:
+        print(f"{mode}_mhz = {pole(conditions, mode) / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()
