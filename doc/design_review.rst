@@ -137,7 +137,9 @@ Second review
        latch solution the solver finds; an equalizer left on makes a 17 MHz pole read 22.7 MHz. Code 127
        also drives the outputs 0.44 V from their working point.
      - serious
-     - The pole deck sets the sequencer's released state with .nodeset and its post script refuses the
-       run unless eq is at its off level. The code is 67 (mid-scale plus three steps), close to the
+     - Held. Without help the slow-mode operating point had eq fully on, and a ``.nodeset`` on the
+       latch alone was dropped by gmin stepping, leaving eq at 0.33 V at ss_cold. The pole bench now
+       sets every node from a short transient that has released the sequencer, and refuses the run
+       unless eq is below 10% of the supply. The code is 67 (mid-scale plus three steps), close to the
        working point.
-     - ``pole`` bench
+     - ``pole`` bench, every corner

@@ -52,7 +52,7 @@ xmp_vbn vbn bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xmn_vbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vgp, 80 uA
-* 20 uA/um at L = 1 um puts the lvt diode about 0.9 V over threshold, so the W = 36 um loads at
+* W/L = 4 at 80 uA puts the lvt diode about 0.85 V over threshold, so the W/L = 18 loads at
 * 200 uA stay deep in triode and follow the bias.
 xmn_vgp vgp bias_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmp_vgp vgp_diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.392 as=1.392 pd=10.18 ps=10.18

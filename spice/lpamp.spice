@@ -1,6 +1,6 @@
 * bakdet low-pass amplifier
 .subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb lpp lpn
-.param win=36 lin=1 lload=42 wfix=8.2 wslow=14.25
+.param win=36 lin=1 lload=42 wfix=4.9 wground=10.5 wslow=14.46
 
 * input pair
 * W*L = 36 um2 for offset; 2.1 uA/um at L = 1 um gives gm/ID near 13.5 (tables/nfet_01v8_gmid.csv)
@@ -17,11 +17,15 @@ XMTAIL tail vbn foot vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * sleep footer
 XMFOOT foot awake vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=15
 
-* fixed pole capacitor, two mirrored halves of 140 fF
+* fixed pole capacitors, 230 fF from each output to vss and two mirrored halves of 52 fF across
+* The comparator kicks both outputs by about 20 mV of common mode at every clock edge. The grounded
+* part holds that kick down and still lets the common mode settle in about 3 ns at release.
+XCGP lpp vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
+XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
 XCFIXA lpp lpn sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
 XCFIXB lpn lpp sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
 
-* slow-mode capacitor, two halves of 415 fF
+* slow-mode capacitor, two halves of 430 fF
 * Each half hangs from one output. Slow mode switches its free plate to the other output; fast
 * mode shorts that plate to its own output, so no plate floats and both outputs see the same load.
 XCSLOWA lpp slowa sky130_fd_pr__cap_mim_m3_1 w={wslow} l={wslow}

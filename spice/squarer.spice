@@ -29,8 +29,8 @@ XMRPA rp grepa srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as=
 XMRPB rp grepb srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
 
 * triode loads
-* lvt devices at vgp from an lvt diode at 20 uA/um keep the load about 0.9 V over threshold at
-* 0.25 V of drop, deep in triode at 1.62 V, so G_sq follows the bias.
+* lvt devices at vgp keep the loads about 0.85 V over threshold at 0.2 to 0.4 V of drop, deep in
+* triode even at 1.62 V, so G_sq follows the bias (4.3 to 5.0 over the three corners).
 XMLSQ sq vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
 XMLRP rp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
 
