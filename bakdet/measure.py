@@ -198,19 +198,24 @@ def settling_time(time, value, start: float, final: float, band: float) -> float
     return float(crossing - start)
 
 
-def settling_against_later(time, value, start: float, shift: float, horizon: float, band: float) -> float:
+def settling_against_later(time, value, start: float, shift: float, horizon: float, band: float,
+                           jitter: float = 0.0) -> float:
     """Time from start until the waveform last differs by more than band from itself one shift later.
 
     Comparing each instant with the same clock phase later leaves out a ripple that repeats every shift,
-    such as a clock's kick. The waveform must cover start + horizon + shift."""
+    such as a clock's kick. On a kick's steep edge a few picoseconds between the two time grids already
+    look like millivolts, so each instant may match the later wave anywhere within +- jitter.
+    The waveform must cover start + horizon + shift + jitter."""
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if shift <= 0 or horizon <= 0:
-        raise MeasurementError("shift and horizon must be positive")
-    if time.size < 2 or time[0] > start or time[-1] < start + horizon + shift:
+    if shift <= 0 or horizon <= 0 or jitter < 0:
+        raise MeasurementError("shift and horizon must be positive, and jitter not negative")
+    if time.size < 2 or time[0] > start or time[-1] < start + horizon + shift + jitter:
         raise MeasurementError(f"the waveform does not cover {start:.4g} to {start + horizon + shift:.4g} s")
     inside = (time >= start) & (time <= start + horizon)
     t = time[inside]
-    error = value[inside] - np.interp(t + shift, time, value)
+    candidates = np.array([value[inside] - np.interp(t + shift + offset, time, value)
+                           for offset in np.linspace(-jitter, jitter, 9 if jitter else 1)])
+    error = candidates[np.abs(candidates).argmin(axis=0), np.arange(t.size)]
     outside = np.nonzero(np.abs(error) > band)[0]
     if outside.size == 0:
         return 0.0

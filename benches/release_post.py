@@ -13,6 +13,8 @@ from bakdet import measure
 PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
 BAND = 1e-3
 HORIZON = 10
+# the time grids of two clock periods may differ by a few ps on the kick's edge
+JITTER = 25e-12
 
 
 def release_time(data, period: float) -> float:
@@ -21,7 +23,7 @@ def release_time(data, period: float) -> float:
     if len(falling) != 1:
         raise measure.MeasurementError(f"sleep falls {len(falling)} times in the run, not once")
     release = time[falling[0]]
-    return max(measure.settling_against_later(time, wave, release, 20 * period, HORIZON * period, BAND)
+    return max(measure.settling_against_later(time, wave, release, 20 * period, HORIZON * period, BAND, JITTER)
                for wave in (lpp, lpn, lpp - lpn))
 
 

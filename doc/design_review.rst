@@ -143,3 +143,39 @@ Second review
        unless eq is below 10% of the supply. The code is 67 (mid-scale plus three steps), close to the
        working point.
      - ``pole`` bench, every corner
+
+Changes to the plan since the review
+------------------------------------
+
+Simulation of the first cut changed the plan in the places below. These changes have not yet had a
+review of their own, and that review stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Change
+     - Why
+     - Run that shows it
+   * - Triode loads and their vgp diode are pfet_01v8_lvt.
+     - A standard-Vt diode leaves the loads only 0.4 V over threshold at 1.62 V, so a 0.3 V drop is not
+       deep triode and the squarer gain moved by a factor of two over the corners.
+     - ``fast_ber`` prints the squarer gain at every corner
+   * - vcm comes from an exact copy of one squarer device at 100 µA, and the trim dividers are 5 kΩ at
+       the vcm end.
+     - A 10 µA diode and 21 kΩ dividers gave vcm a 50 ns time constant into the gate networks, and the
+       squarer gain followed it after release. The narrow diode also set the squarer current 2.5 times
+       too high.
+     - ``release`` bench
+   * - The beta multiplier drives one branch, which feeds NMOS and PMOS rails for vcm, vbn and vgp.
+     - The 100 µA vcm mirror inside the multiplier's loop slowed its settling to about 100 ns.
+     - ``release`` and ``startup`` benches
+   * - Most of the fixed pole capacitance (230 fF) goes from each output to vss, with 52 fF across.
+     - The comparator's clock kicks both outputs by about 20 mV of common mode at each edge, and a
+       capacitor only across the outputs gives the common mode nothing. The common mode still settles
+       in about 3 ns.
+     - ``pole`` and ``release`` benches
+   * - vgp rests at vss in sleep, with its diode switched open.
+     - Rising from below at release is faster than slewing down from vdd. The footers hold the squarer
+       current at zero in sleep.
+     - ``sleep`` and ``release`` benches

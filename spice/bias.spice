@@ -44,7 +44,7 @@ xmp_feed bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 
 * 3 pF of gate networks behind the trim dividers in about 10 ns after release.
 xmp_vcm vcm bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xmn_vcm_switch vcm sleepb vcm_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn_vcm vcm_drain vcm vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.18 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xmn_vcm vcm_drain vcm vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * vbn, 40 uA
 * Four times the W=2 L=1 unit of the tails, so the 210 uA of tails hang on a fast node.

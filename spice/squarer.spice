@@ -1,12 +1,12 @@
 * bakdet squarer and replica
 .subckt bakdet_squarer vdd vss inp inn vgsq vgrep vgp awake sq rp
-.param wsq=9.6 lsq=0.18 wload=22 lload=1.2 lgate=5 wcc=19.2
+.param wsq=24 lsq=0.18 wload=22 lload=1.2 lgate=1.5 wcc=19.2
 
 * coupling capacitors, 0.75 pF each
 XCCP inp gsqp sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 XCCN inn gsqn sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 
-* squarer gate resistors, 3 kOhm
+* squarer gate resistors, 1.2 kOhm
 XRGP gsqp vgsq vss sky130_fd_pr__res_high_po w=0.69 l={lgate}
 XRGN gsqn vgsq vss sky130_fd_pr__res_high_po w=0.69 l={lgate}
 
@@ -19,8 +19,8 @@ XCRA grepa vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 XCRB grepb vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 
 * squarer pair
-* L = 0.18 um halves the current of L = 0.15 um at the same gate voltage, so 100 uA flows at
-* gm/ID 14 with vcm from the W=1.2 L=0.15 diode; fT near 25 GHz (tables/nfet_01v8_gmid.csv)
+* W*L = 4.3 um2 keeps the squarer and replica offset near 1.6 mV sigma at the gate, inside the trim
+* range; 100 uA at 4.2 uA/um gives gm/ID about 17 and fT above 12 GHz (tables/nfet_01v8_gmid.csv)
 XMSQP sq gsqp ssq vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
 XMSQN sq gsqn ssq vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
 

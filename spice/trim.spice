@@ -1,6 +1,6 @@
 * bakdet trim: 7-bit R-2R ladder on a switched vref rail and the two gate-bias dividers
 .subckt bakdet_trim vdd vss vref vcm sleep code0 code1 code2 code3 code4 code5 code6 vgsq vgrep
-.param unit_length=176 series_length=176.9 top_length=36 bottom_length=4.86
+.param unit_length=176 series_length=176.9 top_length=7.77 bottom_length=1.5
 
 * sleep input
 xmn_sleep_in sleepb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -97,8 +97,8 @@ xr_mid_bottom_a mid_bottom mid_bottom_mid vss sky130_fd_pr__res_high_po w=0.69 l
 xr_mid_bottom_b mid_bottom_mid mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
 
 * gate-bias divider to vgrep
-* About 5 kOhm at the vcm end keeps the gate networks' settling near 10 ns, and 0.3 MOhm in all
-* loads vcm with at most 1.5 uA.
+* About 2.5 kOhm at the vcm end keeps the gate networks' settling near 5 ns, so the ladder's swing at
+* release has died out within three symbols. With the ladder's 84 kOhm each divider loads vcm with at most about 5 uA.
 xr_grep_top0 ladder6 grep_top0 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
 xr_grep_top1 grep_top0 grep_top1 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
 xr_grep_top2 grep_top1 grep_top2 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}

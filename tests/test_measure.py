@@ -214,3 +214,30 @@ def test_null_point_past_the_end_of_the_range():
     gate = {c: (c - 64) * 0.156e-3 for c in pair}
     shift = measure.null_point(pair, [points[c]["lp"] for c in pair], [gate[c] for c in pair], extrapolate=True)
     assert shift == pytest.approx(-70 * 0.156e-3, rel=1e-6)
+
+
+def kicked_wave(time, period, lag):
+    """A 20 mV kick, 150 ps rising and 2 ns decaying, at every clock edge, on a settling exponential."""
+    phase = np.mod(time - lag, period)
+    kick = 20e-3 * np.where(phase < 150e-12, phase / 150e-12, np.exp(-(phase - 150e-12) / 2e-9))
+    return 1.1 + kick + 0.028 * np.exp(-np.maximum(time - 10e-9, 0) / 5e-9)
+
+
+def test_settling_against_later_forgives_a_grid_shift_on_the_kick():
+    period = 16.667e-9
+    # a 5 ps grid resolves the kick's edge, as ngspice's steps do there
+    time = np.arange(0, 600e-9, 5e-12)
+    value = kicked_wave(time, period, 0.0)
+    value_late = kicked_wave(time, period, 12e-12)
+    mixed = np.where(time > 300e-9, value_late, value)
+    plain = measure.settling_against_later(time, mixed, 10e-9, 20 * period, 10 * period, 1e-3)
+    forgiving = measure.settling_against_later(time, mixed, 10e-9, 20 * period, 10 * period, 1e-3, jitter=25e-12)
+    assert plain > 100e-9
+    assert forgiving == pytest.approx(5e-9 * math.log(28), rel=0.05)
+
+
+def test_jitter_does_not_hide_a_slow_error():
+    time = np.linspace(0, 600e-9, 60001)
+    value = 1.1 + 0.028 * np.exp(-time / 20e-9)
+    settled = measure.settling_against_later(time, value, 0, 333e-9, 166e-9, 1e-3, jitter=25e-12)
+    assert settled == pytest.approx(20e-9 * math.log(28), rel=0.01)
