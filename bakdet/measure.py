@@ -225,3 +225,42 @@ def settling_against_later(time, value, start: float, shift: float, horizon: flo
     edge = math.copysign(band, error[k])
     crossing = t[k] + (edge - error[k]) * (t[k + 1] - t[k]) / (error[k + 1] - error[k])
     return float(crossing - start)
+
+
+def phase_margin(frequency, loop_gain) -> tuple:
+    """Unity-gain frequency and phase margin in degrees of a complex loop gain T(f), for a loop that
+    is stable when T is positive at low frequency (negative feedback already in the sign of T)."""
+    frequency, loop_gain = np.asarray(frequency, float), np.asarray(loop_gain, complex)
+    if frequency.size < 3 or frequency.size != loop_gain.size:
+        raise MeasurementError("a loop gain needs at least three points of frequency and gain")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, not above 1")
+    if loop_gain[0].real <= 0:
+        raise MeasurementError("the loop gain is not positive at low frequency, so the feedback is not negative")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the loop gain is still above 1 at {frequency[-1]:.3g} Hz")
+    k = below[0]
+    # interpolate the crossing in log frequency and dB, and the phase linearly there
+    f1, f2 = math.log(frequency[k - 1]), math.log(frequency[k])
+    m1, m2 = 20 * math.log10(magnitude[k - 1]), 20 * math.log10(magnitude[k])
+    share = m1 / (m1 - m2)
+    crossing = math.exp(f1 + share * (f2 - f1))
+    phase = np.unwrap(np.angle(loop_gain))
+    at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return crossing, 180.0 + math.degrees(at_crossing)
+
+
+def double_injection(voltage_ratio, current_ratio) -> np.ndarray:
+    """Loop gain from Middlebrook's voltage and current injection ratios, T = (Tv Ti - 1)/(Tv + Ti + 2),
+    exact whatever the impedances on either side of the break."""
+    tv, ti = np.asarray(voltage_ratio, complex), np.asarray(current_ratio, complex)
+    if tv.shape != ti.shape or tv.size == 0:
+        raise MeasurementError("the two injection runs must cover the same frequencies")
+    denominator = tv + ti + 2
+    if np.any(np.abs(denominator) == 0):
+        raise MeasurementError("the injection ratios give no loop gain (Tv + Ti + 2 = 0)")
+    return (tv * ti - 1) / denominator

@@ -15,7 +15,7 @@ CODE = 67
 PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
 
 
-def deck(conditions: Conditions, mode: str, analysis: str) -> str:
+def deck(conditions: Conditions, mode: str, analysis: str, probes=None) -> str:
     supply, period = conditions.supply, PERIODS[mode]
     bits = code_bits(CODE)
     lines = [
@@ -26,7 +26,7 @@ def deck(conditions: Conditions, mode: str, analysis: str) -> str:
         "",
         "* supply and reference",
         f"Vdd vdd 0 {supply}",
-        f"Vref vref_source 0 {VREF} ac 1",
+        f"Vref vref_source 0 {VREF}" + (" ac 1" if probes is None else ""),
         "Rref vref_source vref 100",
         "",
         "* clock, mode and sleep through 1 kOhm",
@@ -54,10 +54,13 @@ def deck(conditions: Conditions, mode: str, analysis: str) -> str:
         lines += [".control", "set num_threads=1", f"tran 100p {stop:.6e} 0 0.5n", f"wrnodev {mode}_state.inc",
                   ".endc", ".end"]
     else:
+        # AC from vref for the pole, or from the given source for a loop gain
+        if probes is None:
+            probes = ["alter vref acmag=1", "ac dec 40 100k 2g",
+                      "let ratio = mag((v(xdut.lpp)-v(xdut.lpn))/(v(xdut.xcore.sq)-v(xdut.xcore.rp)))",
+                      f"wrdata {mode}_ac.dat ratio"]
         lines += [f".include {mode}_nodeset.inc", ".control", "set num_threads=1", "set wr_singlescale",
-                  "set wr_vecnames", "op", f"wrdata {mode}_op.dat v(xdut.eq) v(vdd)", "ac dec 40 100k 2g",
-                  "let ratio = mag((v(xdut.lpp)-v(xdut.lpn))/(v(xdut.xcore.sq)-v(xdut.xcore.rp)))",
-                  f"wrdata {mode}_ac.dat ratio", ".endc", ".end"]
+                  "set wr_vecnames", "op", f"wrdata {mode}_op.dat v(xdut.eq) v(vdd)", *probes, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -72,18 +75,24 @@ def ngspice(conditions: Conditions, name: str, text: str) -> None:
         raise SimulationError(f"ngspice failed on {path}")
 
 
-def pole(conditions: Conditions, mode: str) -> float:
-    # An AC analysis sees no clock edge, and the operating point alone leaves the sequencer's latch at its
-    # metastable point with the equalizers half on. Every node is therefore set from a short transient
-    # that has released them, and the run is refused unless eq is off.
+def released_ac(conditions: Conditions, mode: str, probes=None) -> None:
+    """An AC run from the released operating point.
+
+    An AC analysis sees no clock edge, and the operating point alone leaves the sequencer's latch at its
+    metastable point with the equalizers half on. Every node is therefore set from a short transient
+    that has released them, and the run is refused unless eq is off."""
     ngspice(conditions, f"{mode}_release", deck(conditions, mode, "release"))
     state = (conditions.folder / f"{mode}_state.inc").read_text()
     (conditions.folder / f"{mode}_nodeset.inc").write_text(state.replace(".ic ", ".nodeset "))
-    ngspice(conditions, f"{mode}_ac", deck(conditions, mode, "ac"))
+    ngspice(conditions, f"{mode}_ac", deck(conditions, mode, "ac", probes))
     operating = measure.read_table(conditions.folder / f"{mode}_op.dat", 3, rows=1)
     eq, supply = operating[0, 1], operating[0, 2]
     if eq > 0.1 * supply:
         raise measure.MeasurementError(f"{mode} mode: the equalizers are on (eq = {eq:.3f} V) at the operating point")
+
+
+def pole(conditions: Conditions, mode: str) -> float:
+    released_ac(conditions, mode)
     response = measure.read_table(conditions.folder / f"{mode}_ac.dat", 2)
     return measure.pole_frequency(response[:, 0], response[:, 1])
 

@@ -147,8 +147,10 @@ Second review
 Changes to the plan since the review
 ------------------------------------
 
-Simulation of the first cut changed the plan in the places below. These changes have not yet had a
-review of their own, and that review stands in the pending list.
+Simulation of the first cut changed the plan in the places below. The first five were then reviewed
+in the same way as the plan, by a reviewer who had no part in them, with hand calculation and short
+runs at the corners and crossings; that review follows this table. The monitor loop on vcm came out
+of that review and has not had one of its own.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +163,8 @@ review of their own, and that review stands in the pending list.
      - A standard-Vt diode leaves the loads only 0.4 V over threshold at 1.62 V, so a 0.3 V drop is not
        deep triode and the squarer gain moved by a factor of two over the corners.
      - ``fast_ber`` prints the squarer gain at every corner
-   * - vcm comes from an exact copy of one squarer device at 100 µA, and the trim dividers are 5 kΩ at
-       the vcm end.
+   * - vcm comes from an exact copy of one squarer device, and the trim dividers are 2.5 kΩ at the vcm
+       end (5 kΩ at first).
      - A 10 µA diode and 21 kΩ dividers gave vcm a 50 ns time constant into the gate networks, and the
        squarer gain followed it after release. The narrow diode also set the squarer current 2.5 times
        too high.
@@ -179,3 +181,59 @@ review of their own, and that review stands in the pending list.
      - Rising from below at release is faster than slewing down from vdd. The footers hold the squarer
        current at zero in sleep.
      - ``sleep`` and ``release`` benches
+   * - A monitor loop sets the squarer current: a copy of one squarer device on half a squarer load at
+       vgp is compared with a half load carrying a reference current, and an amplifier trims the copy's
+       source current until the two drains match. vcm follows the copy through an lvt follower.
+     - A diode-connected copy sits at 0.7 V of drain while the squarer drains sit near vdd - 0.3 V, so
+       DIBL let the squarer carry up to twice the copy's current at ff and the chain gain reached 92.
+     - ``fast_ber`` prints the squarer and chain gain at every corner; ``offset`` at ff_hot
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The vcm copy did not set the squarer current: 226 against 141 µA at ff_hot and 59 against 69 µA at
+       ss_cold, so the squarer gain ran from 3.3 to 12.3. At ff_hot one trim step was 17.8 mV at the
+       comparator, and the rounding residue alone gave 15.4 mV of 3 sigma against 10 mV.
+     - serious
+     - The squarer and its copies are written with literal sizes, so they share one model bin, and the
+       monitor loop sets the squarer current.
+     - ``offset`` at ss_cold and ff_hot; ``fast_ber`` prints the gains
+   * - 2
+     - The loop that sets vcm is a feedback amplifier, and no bench shows its stability.
+     - minor
+     - The bias has a 0 V break and a 0 A injection source between the follower and vcm, and the
+       ``loop`` bench reads the loop gain by Middlebrook's double injection from the released operating
+       point. A row of our own holds the phase margin to at least 45 degrees.
+     - ``loop`` bench, row vcm_loop_margin, every corner
+   * - 3
+     - Figures in the notes and netlist comments were taken without ngspice's hsa mode, which sign-off
+       uses and which moves the ss and ff results.
+     - minor
+     - The squarer and its copies are now written with literal sizes (the cause, a model bin edge at
+       L = 0.18 µm, showed only in hsa mode), and the gains in the squarer's comments are from hsa runs.
+       Older notes say where their figures were taken without it.
+     - ``fast_ber`` prints
+   * - 4
+     - The fast pole reads 21.7 to 22.0 MHz at two crossings (typical devices with passives high at
+       85 C, and ss at 1.62 V, 85 C) before extraction, and about 24 fF of wiring on each output would
+       take it below 21 MHz.
+     - minor
+     - Kept for the drawn core, whose extracted pole is a row, and for the crossings run.
+     - pending with the layout and the crossings
+   * - 5
+     - The 0.35 µm-wide resistor at the vcm end of each trim divider has a large head mismatch, about
+       0.5 mV of offset drift at a chain gain of 47.
+     - minor
+     - Not changed yet. The resistor is still 0.35 µm wide (2.5 kΩ, not the 5 kΩ this table gave
+       first); the offset rows pass with it at ss_cold and ff_hot.
+     - ``offset`` bench

@@ -1,6 +1,6 @@
 * bakdet bias: beta multiplier on res_high_po with start-up, sleep clamps and vcm keeper
 .subckt bakdet_bias vdd vss sleep vcm vbn vgp
-.param rb_length=14 keep_length=5 keep_diode_length=4
+.param rb_length=14 keep_length=5 keep_diode_length=3
 
 * sleep input
 xmn_sleep_in sleepb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,12 +39,50 @@ xmn_branch bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32
 xmn_feed bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp_feed bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* vcm, 100 uA into a copy of one squarer device
-* A full copy tracks the squarer without narrow-width error, and its 0.7 kOhm lets vcm settle the
-* 3 pF of gate networks behind the trim dividers in about 10 ns after release.
-xmp_vcm vcm bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xmn_vcm_switch vcm sleepb vcm_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn_vcm vcm_drain vcm vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* vcm, a copy of one squarer device at the squarer current
+* The copy's drain drives an lvt follower whose source is vcm, so vcm is the gate voltage at which the
+* copy takes what its PMOS sources give, at a drain of 1.2 to 1.3 V. The footer share in its source
+* matches the squarer's footers. Sizes are literal, since L = 0.18 um is a model bin edge (squarer.spice).
+xmp_vcm vcm_sense bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xmp_vcm_trim_switch trim_source sleep_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_vcm_trim vcm_sense vcm_trim trim_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn_vcm vcm_sense vcm vcm_source vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmn_vcm_switch vcm_source sleepb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=6
+* W = 200 um keeps the follower near weak inversion, so vcm_sense stays 0.3 V below vdd at ss, 1.62 V, -20 C.
+xmn_follower vdd vcm_sense vcm_drive vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+xmn_follower_sink vcm_drive bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* loop break, 0 V and 0 A; the loop bench drives AC on each in turn to read the gain of both loops
+* through vcm by double injection
+vloop vcm vcm_drive dc 0 ac 0
+iloop 0 vcm dc 0 ac 0
+* 0.2 pF on vcm_sense keeps the loop's crossing well below the pole at vcm.
+xc_sense vcm_sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* squarer current monitor, 110 uA
+* A second copy on half a squarer load sits where the squarer drains sit, beside half a load that
+* carries 110 uA from the vbn rail. The trim amplifier sets the copy's source current until both
+* halves drop the same voltage. The squarer current then follows the bias, and not DIBL at the squarer
+* drains (vdd - 0.2 to 0.4 V) or the headroom of the copy's PMOS sources.
+xmp_monitor_load monitor vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1.2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmn_monitor monitor vcm monitor_source vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmn_monitor_switch monitor_source sleepb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=6
+xmp_target_load target vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1.2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmn_target_sink target bias_n vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
+
+* trim amplifier, 20 uA
+* vcm_trim rests at vss in sleep, so at release the trim device gives its full current and vcm_sense
+* rises at once; the amplifier then pulls it back within about 15 ns. 0.2 pF damps the trim loop.
+xmn_trim_in_target trim_drain_a target trim_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_trim_in_monitor trim_drain_b monitor trim_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The transmission gates open in sleep, when both inputs sit at vdd and would join the two clamps.
+xmp_trim_switch_a trim_mirror sleep_on trim_drain_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_trim_switch_a trim_mirror sleepb trim_drain_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_trim_switch_b vcm_trim sleep_on trim_drain_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_trim_switch_b vcm_trim sleepb trim_drain_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_trim_mirror trim_mirror trim_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_trim_out vcm_trim trim_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_trim_tail trim_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_trim vcm_trim vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * vbn, 40 uA
 * Four times the W=2 L=1 unit of the tails, so the 210 uA of tails hang on a fast node.
@@ -63,8 +101,11 @@ xmn_vgp_diode_switch vgp_diode sleepb vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xmp_clamp_beta beta_p sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clamp_beta beta_n sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clamp_branch bias_n sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_clamp_mirror trim_mirror sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_clamp_feed bias_p sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clamp_vgp vgp sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_clamp_sense vcm_sense sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_clamp_trim vcm_trim sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clamp_vbn vbn sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vcm keeper
@@ -81,6 +122,10 @@ cw_beta_n beta_n vss 5f
 cw_beta_r beta_r vss 3f
 cw_start start_gate vss 2f
 cw_vcm vcm vss 5f
+cw_vcm_sense vcm_sense vss 5f
+cw_monitor monitor vss 3f
+cw_target target vss 3f
+cw_vcm_trim vcm_trim vss 2f
 cw_vbn vbn vss 5f
 cw_vgp vgp vss 5f
 cw_bias_n bias_n vss 5f

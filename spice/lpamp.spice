@@ -1,6 +1,6 @@
 * bakdet low-pass amplifier
 .subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb lpp lpn
-.param win=36 lin=1 lload=42 wfix=4.9 wground=10.5 wslow=14.46
+.param win=36 lin=1 lload=42 wfix=4.9 wground=10.5 wslow=14.7
 
 * input pair
 * W*L = 36 um2 for offset; 2.1 uA/um at L = 1 um gives gm/ID near 13.5 (tables/nfet_01v8_gmid.csv)
@@ -25,7 +25,7 @@ XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
 XCFIXA lpp lpn sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
 XCFIXB lpn lpp sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
 
-* slow-mode capacitor, two halves of 430 fF
+* slow-mode capacitor, two halves of 445 fF
 * Each half hangs from one output. Slow mode switches its free plate to the other output; fast
 * mode shorts that plate to its own output, so no plate floats and both outputs see the same load.
 XCSLOWA lpp slowa sky130_fd_pr__cap_mim_m3_1 w={wslow} l={wslow}

@@ -1,6 +1,6 @@
 * bakdet squarer and replica
 .subckt bakdet_squarer vdd vss inp inn vgsq vgrep vgp awake sq rp
-.param wsq=24 lsq=0.18 wload=22 lload=1.2 lgate=1.5 wcc=19.2
+.param wload=22 lload=1.2 lgate=1.5 wcc=19.2
 
 * coupling capacitors, 0.75 pF each
 XCCP inp gsqp sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
@@ -21,16 +21,20 @@ XCRB grepb vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 * squarer pair
 * W*L = 4.3 um2 keeps the squarer and replica offset near 1.6 mV sigma at the gate, inside the trim
 * range; 100 uA at 4.2 uA/um gives gm/ID about 17 and fT above 12 GHz (tables/nfet_01v8_gmid.csv)
-XMSQP sq gsqp ssq vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
-XMSQN sq gsqn ssq vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
+* L = 0.18 um is the edge between two model bins. A literal length lands in the 0.18 to 0.25 um bin,
+* but any expression on the instance line gives 0.17999 um and the bin below, which at ss and ff
+* differs by up to 1.7x in current. The squarer, the replica and the vcm copy in bias.spice are
+* therefore all written with literal sizes.
+XMSQP sq gsqp ssq vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMSQN sq gsqn ssq vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * replica pair
-XMRPA rp grepa srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
-XMRPB rp grepb srp vss sky130_fd_pr__nfet_01v8 w={wsq} l={lsq} ad={0.29*wsq} as={0.29*wsq} pd={2*(wsq+0.29)} ps={2*(wsq+0.29)}
+XMRPA rp grepa srp vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMRPB rp grepb srp vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * triode loads
 * lvt devices at vgp keep the loads about 0.85 V over threshold at 0.2 to 0.4 V of drop, deep in
-* triode even at 1.62 V, so G_sq follows the bias (4.3 to 5.0 over the three corners).
+* triode even at 1.62 V, so G_sq follows the bias (4.7 to 5.5 over the corners).
 XMLSQ sq vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
 XMLRP rp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wload} as={0.29*wload} pd={2*(wload+0.29)} ps={2*(wload+0.29)}
 

@@ -241,3 +241,59 @@ def test_jitter_does_not_hide_a_slow_error():
     value = 1.1 + 0.028 * np.exp(-time / 20e-9)
     settled = measure.settling_against_later(time, value, 0, 333e-9, 166e-9, 1e-3, jitter=25e-12)
     assert settled == pytest.approx(20e-9 * math.log(28), rel=0.01)
+
+
+# loop stability
+
+def two_pole_loop(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # T = 100 / ((1 + s/1 MHz)(1 + s/100 MHz)): unity at 78.6 MHz, margin 52.6 degrees
+    frequency = np.logspace(4, 10, 601)
+    crossing, margin = measure.phase_margin(frequency, two_pole_loop(frequency, 100, 1e6, 100e6))
+    assert crossing == pytest.approx(78.6e6, rel=0.01)
+    assert margin == pytest.approx(52.6, abs=0.3)
+
+
+def test_phase_margin_falls_as_the_second_pole_comes_in():
+    frequency = np.logspace(4, 10, 601)
+    wide = measure.phase_margin(frequency, two_pole_loop(frequency, 100, 1e6, 100e6))[1]
+    close = measure.phase_margin(frequency, two_pole_loop(frequency, 100, 1e6, 10e6))[1]
+    assert close < 25 < 45 < wide
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(4, 10, 601)
+    with pytest.raises(measure.MeasurementError, match="not negative"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 100, 1e6, 100e6))
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(4, 6, 101)
+    with pytest.raises(measure.MeasurementError, match="still above 1"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 1e9, 1e10))
+    with pytest.raises(measure.MeasurementError, match="not above 1"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 0.5, 1e6, 1e8))
+
+
+@pytest.mark.parametrize("impedance_ratio", [0.01, 0.5, 3.0])
+def test_double_injection_recovers_the_loop_gain(impedance_ratio):
+    # with r = Zs/Zl: Tv = T(1 + r) + r, Ti = T(1 + 1/r) + 1/r
+    frequency = np.logspace(4, 10, 601)
+    loop = two_pole_loop(frequency, 100, 1e6, 100e6)
+    r = impedance_ratio * (1 + 1j * frequency / 300e6)
+    voltage_ratio = loop * (1 + r) + r
+    current_ratio = loop * (1 + 1 / r) + 1 / r
+    assert np.allclose(measure.double_injection(voltage_ratio, current_ratio), loop)
+    # voltage injection alone is wrong where the source impedance is not small
+    if impedance_ratio >= 0.5:
+        crossing = np.argmax(np.abs(loop) < 1)
+        assert abs(voltage_ratio[crossing]) > 1.1
+
+
+def test_double_injection_needs_matching_runs():
+    with pytest.raises(measure.MeasurementError):
+        measure.double_injection(np.ones(5), np.ones(4))

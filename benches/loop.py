@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Loop gain of the bias loops that set vcm, by double injection at the break between the follower and vcm."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from bakdet import measure
+from bakdet.detector import Conditions
+from pole import released_ac
+
+# The break's positive side is vcm (the loop's input) and its negative side the follower's source (the
+# loop's output). The voltage run injects in series, the current run into vcm from ground.
+PROBES = ["alter v.xdut.xbias.vloop acmag=1", "ac dec 40 10k 10g",
+          "let voltage_ratio = -v(xdut.xbias.vcm_drive)/v(xdut.vcm)",
+          "let voltage_real = real(voltage_ratio)", "let voltage_imag = imag(voltage_ratio)",
+          "wrdata fast_voltage.dat voltage_real voltage_imag",
+          "alter v.xdut.xbias.vloop acmag=0", "alter i.xdut.xbias.iloop acmag=1", "ac dec 40 10k 10g",
+          "let returned = i(v.xdut.xbias.vloop)",
+          "let current_ratio = returned/(1 - returned)",
+          "let current_real = real(current_ratio)", "let current_imag = imag(current_ratio)",
+          "wrdata fast_current.dat current_real current_imag"]
+
+
+def main() -> None:
+    conditions = Conditions.from_environment()
+    released_ac(conditions, "fast", PROBES)
+    voltage = measure.read_table(conditions.folder / "fast_voltage.dat", 3)
+    current = measure.read_table(conditions.folder / "fast_current.dat", 3)
+    if not np.allclose(voltage[:, 0], current[:, 0]):
+        raise measure.MeasurementError("the two injection runs have different frequencies")
+    loop = measure.double_injection(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
+    crossing, margin = measure.phase_margin(voltage[:, 0], loop)
+    print(f"dc_gain_db = {20 * np.log10(abs(loop[0])):.3f}")
+    print(f"crossing_mhz = {crossing / 1e6:.4f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -42,6 +42,7 @@ The trim code is the code at which the low-pass differential output at zero inpu
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
+| `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source between the follower and vcm, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
@@ -67,7 +68,7 @@ make test               # unit tests, then signoff run signoff/bakdet.toml
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `squarer.spice`, `lpamp.spice`, `core.spice` (cell `bakdet_core`), `comparator.spice`, `trim.spice`, `bias.spice`, and the top level `bakdet.spice` |
-| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `release.sp`, `sleep.sp`, `startup.sp` |
+| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp` |
 | `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling |
 | `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py` |
