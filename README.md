@@ -15,6 +15,68 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
  beta-multiplier bias ──► vcm, vbn, vgp ┘               sleep gates every block
 ```
 
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and from one run of `signoff run signoff/bakdet.toml` on commit ef9ad8b, in a fresh clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst value over corners and samples is given, with where it occurred. Its verdict was SIGNOFF OPEN: every row whose part is built was met, and the six rows marked pending wait for the model and the logic search.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typ: fast mode, errors in 64 symbols at 400 mVpp, nominal devices | 0 | 0 | tt | met |
+| function_corners: the same at every corner | 0 | 0 | every corner | met |
+| fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | met |
+| slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | met |
+| offset_trimmed: comparator input, trimmed at 1.8 V and 27 C and held, 3 sigma of 30 | ±10 mV | -7.10 mV | ff_hot (6.93 mV at ss_cold) | met |
+| offset_untrimmed: replica gate, 3 sigma of 30 | ±10 mV | -5.72 mV | tt | met |
+| pole_fast | 21 to 39 MHz | 22.83 MHz | ss_cold (35.25 at ff_hot) | met |
+| pole_slow (our own row) | 5.25 to 9.75 MHz | 5.40 MHz | ss_cold (9.53 at ff_hot) | met |
+| release_fast | 66.67 ns | 60.23 ns | ss_cold | met |
+| release_slow | 250 ns | 142.6 ns | ss_cold | met |
+| power_fast, supply and reference | 4 mW | 2.21 mW | tt | met |
+| sleep_current, clock running | 5 µA | 1.45 µA | ff_hot | met |
+| startup_ramp, beta-multiplier branch | at least 5 µA | 7.36 µA | ss_cold | met |
+| startup_release | at least 5 µA | 7.36 µA | ss_cold | met |
+| vcm_loop_margin (our own row) | at least 45° | 83.4° | tt | met |
+| fast_300mv (stretch) | 0 | 0 | every corner | met, gates nothing |
+| model_agreement | 15% | | | pending, the model is not built |
+| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | pending, the logic search is not built |
+
+The planted fault `ungated_clock` was caught: with the comparator's clock gate tied on, the sleep current read 50.8 µA.
+
+The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Squarer gain, gate to sq - rp | 5.20 | 4.92 | 5.44 |
+| Chain gain, replica gate to the comparator input | 46.4 | 43.9 | 48.0 |
+| sq at the corner | 1.48 V | 1.46 V | 1.59 V |
+| Settled signal at the comparator, 400 mVpp | 97 mV | 96 mV | 78 mV |
+| Lowest one and highest zero against the threshold | 75 / -22 mV | 77 / -17 mV | 56 / -22 mV |
+| Power | 2.21 mW | 1.45 mW | 3.39 mW |
+| Loop gain at DC, crossing, phase margin | 56.5 dB, 170 MHz, 83° | 35.1 dB, 146 MHz, 88° | 53.5 dB, 201 MHz, 85° |
+
+The same run took 29 minutes of wall time on 8 cores, 27 of them in the specification check. Each run is one single-threaded ngspice job:
+
+| Bench | Runs | CPU time in all | Longest run |
+|---|---|---|---|
+| fast_ber | 18 | 87 min | 5.5 min |
+| slow_ber | 9 | 70 min | 9.2 min |
+| offset | 90 | 41 min | 1.7 min |
+| release | 3 | 1.0 min | 0.3 min |
+| pole, loop, sleep, startup | 10 | 1.0 min | 0.2 min |
+
+## Tools and set-up
+
+The project needs ngspice, Python 3 with venv, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/bakdet.toml` at every corner; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in `signoff/pending` with its reason.
+
+On a fresh machine two commands do everything:
+
+```
+make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 symbols (MODE=slow: 24 symbols)
+make test               # unit tests, then signoff run signoff/bakdet.toml
+```
+
+`make typ` and `make test` create `.venv` with numpy and pytest on first use. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -45,23 +107,6 @@ The trim code is the code at which the low-pass differential output at zero inpu
 | `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source between the follower and vcm, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
-
-## Results
-
-RESULTS_TABLE
-
-## Tools and set-up
-
-The project needs ngspice, Python 3 with venv, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/bakdet.toml` at every corner; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in `signoff/pending` with its reason.
-
-On a fresh machine two commands do everything:
-
-```
-make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 symbols (MODE=slow: 24 symbols)
-make test               # unit tests, then signoff run signoff/bakdet.toml
-```
-
-`make typ` and `make test` create `.venv` with numpy and pytest on first use. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples.
 
 ## Layout of the project
 
