@@ -11,7 +11,7 @@ XMINN lpn rp tail vss sky130_fd_pr__nfet_01v8 w={win} l={lin} ad={0.29*win} as={
 XRLP lpp vdd vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 XRLN lpn vdd vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 
-* tail, 15 copies of the vbn diode
+* tail, 15 units of W = 2 um on the vbn rail (5 uA/um), 150 uA
 XMTAIL tail vbn foot vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
 
 * sleep footer
@@ -32,7 +32,7 @@ XCSLOWA lpp slowa sky130_fd_pr__cap_mim_m3_1 w={wslow} l={wslow}
 XCSLOWB lpn slowb_plate sky130_fd_pr__cap_mim_m3_1 w={wslow} l={wslow}
 
 * slow-mode switches
-* The outputs sit near 0.87 V at ss, 1.62 V, -20 C, where only the lvt NMOS side conducts well.
+* The outputs sit about 0.5 V below vdd, where at 1.62 V and -20 C only the lvt NMOS side conducts well.
 XMSAN slowa slow lpn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSAP slowa slowb lpn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSBN slowb_plate slow lpp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,7 +20,7 @@ XCRB grepb vss sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 
 * squarer pair
 * W*L = 4.3 um2 keeps the squarer and replica offset near 1.6 mV sigma at the gate, inside the trim
-* range; 100 uA at 4.2 uA/um gives gm/ID about 17 and fT above 12 GHz (tables/nfet_01v8_gmid.csv)
+* range; about 110 uA at 4.6 uA/um gives gm/ID near 17 and fT above 12 GHz (tables/nfet_01v8_gmid.csv)
 * L = 0.18 um is the edge between two model bins. A literal length lands in the 0.18 to 0.25 um bin,
 * but any expression on the instance line gives 0.17999 um and the bin below, which at ss and ff
 * differs by up to 1.7x in current. The squarer, the replica and the vcm copy in bias.spice are
