@@ -64,7 +64,7 @@ class Detector:
         return self.start + (k + 1) * self.mode.period
 
     def deck(self, title: str, supply: float, temperature: float, code: int, stimulus_file: str, stop: float,
-             data_file: str) -> str:
+             data_file: str, half_step: bool = False) -> str:
         period = self.mode.period
         slow = supply if self.mode.name == "slow" else 0.0
         bits = code_bits(code)
@@ -90,13 +90,15 @@ class Detector:
             "* code",
             *[f"Vcode{bit} code{bit}_source 0 {bits[bit] * supply}\nRcode{bit} code{bit}_source code{bit} 1k"
               for bit in range(CODE_BITS)],
+            f"Vhalf half_source 0 {supply if half_step else 0}",
+            "Rhalf half_source half_step 1k",
             "",
             "* RF source, 2 x 50 Ohm",
             f".include {stimulus_file}",
             "Rinp rfp inp 50",
             "Rinn rfn inn 50",
             "",
-            "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout bakdet",
+            "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step bakdet",
             "Cdout dout 0 20f",
             "",
             ".control",
@@ -113,7 +115,7 @@ class Detector:
         return "\n".join(lines) + "\n"
 
     def run(self, name: str, supply: float, temperature: float, code: int, stop: float, bits=None,
-            amplitude_pp: float = 0.0) -> dict:
+            amplitude_pp: float = 0.0, half_step: bool = False) -> dict:
         folder = self.conditions.folder
         stimulus_file = folder / f"{name}.pwl"
         if bits:
@@ -126,7 +128,7 @@ class Detector:
         data_file.unlink(missing_ok=True)
         deck_file = folder / f"{name}.sp"
         deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, {name}", supply, temperature, code,
-                                       stimulus_file.name, stop, data_file.name))
+                                       stimulus_file.name, stop, data_file.name, half_step))
         log_file = folder / f"{name}.log"
         with log_file.open("w") as log:
             result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
@@ -147,23 +149,31 @@ class Detector:
         waves["squarer"] = waves["v(xdut.xcore.rp)"] - waves["v(xdut.xcore.sq)"]
         return waves
 
-    def settled(self, code: int, supply: float, temperature: float, symbols: int = 8) -> dict:
-        """Low-pass output, gate shift and squarer output at zero input, averaged over the last symbol."""
+    def settled(self, code: int, supply: float, temperature: float, symbols: int = 8,
+                half_step: bool = False) -> dict:
+        """Low-pass output, gate shift and squarer output at zero input, averaged over the last symbol,
+        and the comparator's decision, the majority of the last three."""
         stop = self.start + symbols * self.mode.period
-        waves = self.run(f"zero_{code}_{supply:g}v_{temperature:g}c", supply, temperature, code, stop)
+        name = f"zero_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
+        waves = self.run(name, supply, temperature, code, stop, half_step=half_step)
         window = (stop - self.mode.period, stop)
-        return {key: measure.window_mean(waves["time"], waves[key], *window)
-                for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
+        figures = {key: measure.window_mean(waves["time"], waves[key], *window)
+                   for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
+        reads = [self.symbol_edge(k) + self.mode.period / 2 for k in range(symbols - 4, symbols - 1)]
+        decided = measure.decisions(waves["time"], waves["v(dout)"], reads, supply)
+        figures["decision"] = measure.majority(decided)
+        return figures
 
     def trim(self) -> tuple:
-        """The trim code at 1.8 V and 27 C, and every point the search read."""
+        """The trim code at 1.8 V and 27 C, found through the comparator with the half step applied,
+        and every point the search read (each half a step above its code)."""
         points = {}
 
-        def output(code):
-            points[code] = self.settled(code, TRIM_SUPPLY, TRIM_TEMPERATURE)
-            return points[code]["lp"]
+        def probe(code):
+            points[code] = self.settled(code, TRIM_SUPPLY, TRIM_TEMPERATURE, half_step=True)
+            return points[code]["decision"], points[code]["lp"]
 
-        code, _ = measure.find_trim(output)
+        code, _ = measure.find_flip(probe)
         return code, points
 
 

@@ -83,71 +83,77 @@ def window_mean(time, value, start: float, stop: float) -> float:
     return float(np.trapezoid(v, t) / (stop - start))
 
 
-def find_trim(evaluate, low: int = 0, high: int = 127, limit: int = 14) -> tuple:
-    """The code whose output is nearest zero, for an output that falls as the code rises.
+def find_flip(probe, low: int = 0, high: int = 127, limit: int = 12) -> tuple:
+    """The trim code from the comparator's decisions, taken with the half step applied.
 
-    evaluate(code) returns the output at one code. Returns (code, outputs by code)."""
+    probe(code) returns (decision, output) with the gate difference half a step above the code: the
+    comparator's bit (1 or 0) and the low-pass output. The output falls as the code rises, so the trim
+    code is the lowest code that decides 0, or high where every code below it decides 1. The outputs
+    only aim the first probes; the decisions alone fix the code. Returns (code, probes by code)."""
     seen = {}
 
     def at(code):
         if code not in seen:
             if len(seen) >= limit:
-                raise MeasurementError(f"trim search needed more than {limit} evaluations")
-            seen[code] = float(evaluate(code))
+                raise MeasurementError(f"trim search needed more than {limit} probes")
+            decision, output = probe(code)
+            if decision not in (0, 1):
+                raise MeasurementError(f"code {code} gave no decision ({decision!r})")
+            seen[code] = (int(decision), float(output))
         return seen[code]
 
-    middle = (low + high) // 2
-    first, second = at(middle), at(middle + 4)
-    if second >= first:
-        raise MeasurementError(f"output does not fall as the code rises ({first:.4g} at {middle}, {second:.4g} at {middle + 4})")
-    # secant step toward the zero, then bisect what stays
-    slope = (second - first) / 4
-    guess = int(round(middle - first / slope))
-    guess = min(max(guess, low), high)
-    lo, hi = low, high
-    for code in (middle, middle + 4, guess):
-        if at(code) >= 0:
+    # lo decides 1 (or lies below the range), hi decides 0 (or is the top code)
+    lo, hi = low - 1, high
+
+    def take(code):
+        nonlocal lo, hi
+        decision = at(code)[0]
+        if decision and code >= hi or not decision and code <= lo:
+            raise MeasurementError(f"decisions are not monotonic in the code near {code}")
+        if decision:
             lo = max(lo, code)
         else:
             hi = min(hi, code)
-    for neighbour in (guess - 1, guess + 1):
-        if low <= neighbour <= high and lo < neighbour < hi:
-            if at(neighbour) >= 0:
-                lo = neighbour
-            else:
-                hi = neighbour
-    # past either end the inner neighbour gives the slope for an extrapolated offset
-    if lo == low and at(low) < 0:
-        at(low + 1)
-        return low, seen
-    if hi == high and at(high) >= 0:
-        at(high - 1)
-        return high, seen
+
+    # secant from two probes near mid-scale, then the pair around its nearest code
+    middle = (low + high) // 2
+    take(middle)
+    take(middle + 4)
+    (_, first), (_, second) = seen[middle], seen[middle + 4]
+    if second >= first:
+        raise MeasurementError(f"output does not fall as the code rises ({first:.4g} at {middle}, {second:.4g} at {middle + 4})")
+    crossing = middle + 0.5 - first * 4 / (second - first)
+    guess = min(max(int(round(crossing)), low), high)
+    for code in (guess - 1, guess):
+        if low <= code < high and code not in seen:
+            take(code)
+
     while hi - lo > 1:
-        middle = (lo + hi) // 2
-        if at(middle) >= 0:
-            lo = middle
-        else:
-            hi = middle
-    if at(lo) < 0 or at(hi) >= 0:
-        raise MeasurementError(f"output is not monotonic between codes {lo} and {hi}")
-    code = lo if abs(at(lo)) <= abs(at(hi)) else hi
-    return code, seen
+        take((lo + hi) // 2)
+    return hi, seen
 
 
-def bracket(points: dict, code: int) -> tuple:
-    """The trim code and the code next to it on the other side of the zero, in rising order.
+def analog_null(seen: dict) -> float:
+    """The code at which the low-pass output crosses zero, from probes taken half a step above their codes.
 
-    points maps codes to dicts with the output under "lp". At the ends of the range, where no code
-    on the other side exists, the pair is the end code and its inner neighbour."""
-    if code not in points:
-        raise MeasurementError(f"the search did not read code {code}")
-    other = code + 1 if points[code]["lp"] >= 0 else code - 1
-    if other < 0 or other > max(127, code):
-        other = code + 1 if code == 0 else code - 1
-    if other not in points:
-        raise MeasurementError(f"the search read no neighbour of code {code} on the other side of the zero")
-    return tuple(sorted((code, other)))
+    seen maps codes to (decision, output) as find_flip leaves them. Interpolates between the two nearest
+    codes on either side of the zero, or extrapolates from the two codes nearest it."""
+    if len(seen) < 2:
+        raise MeasurementError("the analog null needs at least two probed codes")
+    codes = sorted(seen)
+    outputs = [seen[c][1] for c in codes]
+    pair = None
+    for k in range(len(codes) - 1):
+        if (outputs[k] >= 0) != (outputs[k + 1] >= 0):
+            pair = (k, k + 1)
+            break
+    if pair is None:
+        nearest = sorted(range(len(codes)), key=lambda k: abs(outputs[k]))[:2]
+        pair = tuple(sorted(nearest))
+    (c1, c2), (y1, y2) = (codes[pair[0]], codes[pair[1]]), (outputs[pair[0]], outputs[pair[1]])
+    if y1 == y2:
+        raise MeasurementError(f"codes {c1} and {c2} give no slope")
+    return c1 + 0.5 + (0 - y1) * (c2 - c1) / (y2 - y1)
 
 
 def null_point(codes, outputs, gate_shifts, extrapolate: bool = False) -> float:
@@ -170,6 +176,15 @@ def decisions(time, dout, instants, supply: float) -> list:
     for level in np.interp(instants, time, dout):
         read.append(1 if level > 0.8 * supply else 0 if level < 0.2 * supply else None)
     return read
+
+
+def majority(decided) -> int:
+    """The bit that most of an odd number of reads gave; a read that is neither 1 nor 0 fails."""
+    if not decided or len(decided) % 2 == 0:
+        raise MeasurementError(f"a majority needs an odd number of reads, not {len(decided)}")
+    if any(bit not in (0, 1) for bit in decided):
+        raise MeasurementError(f"dout was not decided in every read ({decided})")
+    return int(2 * sum(decided) > len(decided))
 
 
 def count_errors(expected, decided) -> int:

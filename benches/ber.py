@@ -50,7 +50,10 @@ def main() -> None:
     window = (detector.symbol_edge(stimulus.LEAD_IN_SYMBOLS - 1), stop)
     supply_current = -measure.window_mean(time, waves["i(vdd)"], *window)
     reference_current = -measure.window_mean(time, waves["i(vref)"], *window)
-    quiet = detector.start - 1e-9
+
+    # sq settled, over the second half of zeros that follow zeros
+    quiet = [measure.window_mean(time, waves["v(xdut.xcore.sq)"], detector.symbol_edge(k) - mode.period / 2,
+                                 detector.symbol_edge(k)) for k in counted if not bits[k] and not bits[k - 1]]
     figures = {
         "errors": errors,
         "undecided": sum(1 for got in decided if got is None),
@@ -58,7 +61,7 @@ def main() -> None:
         "threshold_code": code,
         "squarer_gain": squarer_gain,
         "chain_gain": chain_gain,
-        "sq_v": float(np.interp(quiet, time, waves["v(xdut.xcore.sq)"])),
+        "sq_v": float(np.mean(quiet)),
         "signal_mv": 1e3 * (np.mean(ones) - np.mean(zeros)),
         "lowest_one_mv": 1e3 * min(ones),
         "highest_zero_mv": 1e3 * max(zeros),

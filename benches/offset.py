@@ -12,26 +12,30 @@ from bakdet.detector import TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions, Detector,
 
 def main() -> None:
     conditions = Conditions.from_environment()
-    # the specification judges slow mode cold and fast mode hot
-    mode = stimulus.SLOW if conditions.temperature < TRIM_TEMPERATURE else stimulus.FAST
-    detector = Detector(conditions, mode)
 
-    # trim at 1.8 V and 27 C
-    trim_code, points = detector.trim()
-    pair = measure.bracket(points, trim_code)
-    untrimmed = measure.null_point(pair, [points[c]["lp"] for c in pair], [points[c]["gate"] for c in pair],
-                                   extrapolate=trim_code in (0, 127))
+    # trim at 1.8 V and 27 C through the comparator, in fast mode
+    fast = Detector(conditions, stimulus.FAST)
+    trim_code, points = fast.trim()
+    probes = {code: (point["decision"], point["lp"]) for code, point in points.items()}
+    null = measure.analog_null(probes)
+    analog_code = int(min(max(round(null), 0), 127))
 
-    # held at the corner
-    held = detector.settled(trim_code, conditions.supply, conditions.temperature)
-    if (conditions.supply, conditions.temperature) == (TRIM_SUPPLY, TRIM_TEMPERATURE):
-        assert abs(held["lp"] - points[trim_code]["lp"]) < 1e-4, "the held run does not repeat the trim run"
+    # untrimmed: the gate shift at the analog null, interpolated between the two probes nearest it
+    codes = sorted(points, key=lambda code: (abs(code + 0.5 - null), code))[:2]
+    untrimmed = measure.null_point(codes, [points[c]["lp"] for c in codes], [points[c]["gate"] for c in codes],
+                                   extrapolate=True)
+
+    # held at the corner in both modes
+    held_fast = fast.settled(trim_code, conditions.supply, conditions.temperature)
+    held_slow = Detector(conditions, stimulus.SLOW).settled(trim_code, conditions.supply, conditions.temperature)
     print_figures({
-        "trimmed_mv": 1e3 * held["lp"],
+        "trimmed_mv": 1e3 * held_fast["lp"],
+        "trimmed_slow_mv": 1e3 * held_slow["lp"],
         "untrimmed_mv": 1e3 * untrimmed,
         "trim_code": trim_code,
-        "residue_mv": 1e3 * points[trim_code]["lp"],
-        "mode_slow": int(mode is stimulus.SLOW),
+        "analog_code": analog_code,
+        "code_difference": trim_code - analog_code,
+        "ngspice_runs": fast.runs + 1,
     })
 
 

@@ -31,12 +31,14 @@ Rcode3 code3_source code3 1k
 Rcode2 code2_source code2 1k
 Rcode1 code1_source code1 1k
 Rcode0 code0_source code0 1k
+Vhalf half_source 0 0
+Rhalf half_source half_step 1k
 
 * RF inputs terminated in the source's 50 Ohm
 Rinp inp 0 50
 Rinn inn 0 50
 
-Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout bakdet
+Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step bakdet
 Cdout dout 0 20f
 
 .control

@@ -18,12 +18,13 @@ Rcode3 code3 0 1k
 Rcode2 code2 0 1k
 Rcode1 code1 0 1k
 Rcode0 code0 0 1k
+Rhalf half_step 0 1k
 
 * RF inputs terminated in the source's 50 Ohm
 Rinp inp 0 50
 Rinn inn 0 50
 
-Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout bakdet
+Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step bakdet
 Cdout dout 0 20f
 
 .control

@@ -1,5 +1,5 @@
 * bakdet trim: 7-bit R-2R ladder on a switched vref rail and the two gate-bias dividers
-.subckt bakdet_trim vdd vss vref vcm sleep code0 code1 code2 code3 code4 code5 code6 vgsq vgrep
+.subckt bakdet_trim vdd vss vref vcm sleep code0 code1 code2 code3 code4 code5 code6 half_step vgsq vgrep
 .param unit_length=176 series_length=176.9 top_length=7.77 bottom_length=1.5
 
 * sleep input
@@ -42,33 +42,46 @@ xmn_code6_a drive6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmn_code6_b drive6 sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_code6_a code6_mid code6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_code6_b drive6 sleep_on code6_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_half_a drive_half half_step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_half_b drive_half sleep_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_half_a half_mid half_step vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_half_b drive_half sleep_on half_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit drivers on the rail
 * On resistances near 1 kOhm against 2R = 168 kOhm; the series R is longer by half their mean.
-xmp_driver_bit0 bit0 drive0 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The wells sit on vref, which stays up in sleep, while the rail floats.
+xmp_driver_bit0 bit0 drive0 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit0 bit0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_bit1 bit1 drive1 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_bit1 bit1 drive1 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit1 bit1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_bit2 bit2 drive2 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_bit2 bit2 drive2 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit2 bit2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_bit3 bit3 drive3 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_bit3 bit3 drive3 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit3 bit3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_bit4 bit4 drive4 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_bit4 bit4 drive4 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit4 bit4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_bit5 bit5 drive5 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_bit5 bit5 drive5 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit5 bit5 drive5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_bit6 bit6 drive6 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_bit6 bit6 drive6 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit6 bit6 drive6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_end end sleepb rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_half bit_half drive_half rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_driver_half bit_half drive_half vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_driver_end end sleepb rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_end end sleepb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_mid_top mid_top vss rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_mid_top mid_top vss rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_mid_top mid_top vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_driver_mid_bottom mid_bottom sleepb rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_driver_mid_bottom mid_bottom sleepb rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_mid_bottom mid_bottom sleepb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* R-2R ladder, V_L = vref*D/128 at node ladder6
+* R-2R ladder, V_L = vref*(D + half_step/2)/128 at node ladder6
+* The half-step section below bit 0 replaces the 2R termination and shows ladder0 the same 2R, so
+* the seven code bits keep their weights. It moves the gate difference by half a step while the trim
+* search runs, and the decision then flips at the code nearest the null.
 xr_end_a end end_mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
-xr_end_b end_mid ladder0 vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
+xr_end_b end_mid ladder_half vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
+xr_leg_half_a bit_half leg_half_mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
+xr_leg_half_b leg_half_mid ladder_half vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
+xr_series0 ladder_half ladder0 vss sky130_fd_pr__res_high_po w=0.69 l={series_length}
 xr_leg0_a bit0 leg0_mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
 xr_leg0_b leg0_mid ladder0 vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
 xr_leg1_a bit1 leg1_mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}

@@ -67,32 +67,93 @@ def test_empty_log_fails():
 
 # trim code
 
-def linear_output(offset_codes, step=7e-3):
-    """Output at zero input: falls one step a code and crosses zero offset_codes above mid-scale."""
-    return lambda code: -step * (code - 64 - offset_codes)
+def comparator(null, offset=0.0, step=7e-3, shape=None):
+    """Probes of a detector whose output falls one step a code and crosses zero at the code null; the
+    comparator decides 1 above its own offset. Each probe sits half a step above its code."""
+    def probe(code):
+        x = code + 0.5 - null
+        output = -step * x if shape is None else shape(x)
+        return int(output > offset), output
+    return probe
 
 
-@pytest.mark.parametrize("offset_codes, expected", [(0.3, 64), (0.7, 65), (-20.4, 44), (37.6, 102), (-63.8, 0)])
-def test_trim_picks_the_nearest_code(offset_codes, expected):
-    code, seen = measure.find_trim(linear_output(offset_codes))
+@pytest.mark.parametrize("null, expected", [(64.3, 64), (64.7, 65), (43.6, 44), (101.6, 102), (0.2, 0), (126.6, 127)])
+def test_trim_picks_the_nearest_code(null, expected):
+    code, seen = measure.find_flip(comparator(null))
     assert code == expected
-    assert len(seen) <= 14
+    assert len(seen) <= 12
+
+
+def test_a_good_guess_takes_four_probes():
+    code, seen = measure.find_flip(comparator(80.2))
+    assert code == 80 and sorted(seen) == [63, 67, 79, 80]
+
+
+def test_the_comparator_offset_moves_the_code():
+    # 10.5 mV of comparator offset is 1.5 steps: the decision flips where the output crosses the offset
+    assert measure.find_flip(comparator(70.2, offset=10.5e-3))[0] == 69
+    assert measure.find_flip(comparator(70.2, offset=-10.5e-3))[0] == 72
 
 
 def test_trim_of_a_compressing_output():
     # tanh compression far from the zero, as a saturating low-pass stage gives
-    code, _ = measure.find_trim(lambda c: 0.4 * math.tanh(-(c - 90.2) / 8))
+    code, _ = measure.find_flip(comparator(90.2, shape=lambda x: -0.4 * math.tanh(x / 8)))
     assert code == 90
 
 
 def test_trim_saturates_at_the_ends():
-    assert measure.find_trim(linear_output(80))[0] == 127
-    assert measure.find_trim(linear_output(-80))[0] == 0
+    assert measure.find_flip(comparator(150))[0] == 127
+    assert measure.find_flip(comparator(-20))[0] == 0
 
 
 def test_trim_refuses_a_swapped_polarity():
+    def swapped(code):
+        return int(code > 70), 7e-3 * (code - 70)
     with pytest.raises(measure.MeasurementError, match="does not fall"):
-        measure.find_trim(lambda code: 7e-3 * (code - 70))
+        measure.find_flip(swapped)
+
+
+def test_trim_refuses_decisions_out_of_order():
+    # a decision of 0 at mid-scale against an output that crosses zero near code 80
+    honest = comparator(80.2)
+
+    def glitch(code):
+        decision, output = honest(code)
+        return (0 if code == 63 else decision), output
+    with pytest.raises(measure.MeasurementError, match="monotonic"):
+        measure.find_flip(glitch)
+
+
+def test_trim_refuses_an_undecided_probe():
+    with pytest.raises(measure.MeasurementError, match="no decision"):
+        measure.find_flip(lambda code: (None, 0.0))
+
+
+@pytest.mark.parametrize("null", [64.3, 20.8, 0.4])
+def test_analog_null_of_the_probes(null):
+    _, seen = measure.find_flip(comparator(null))
+    assert measure.analog_null(seen) == pytest.approx(null, abs=1e-6)
+
+
+def test_analog_null_sees_past_a_comparator_offset():
+    _, seen = measure.find_flip(comparator(70.2, offset=10.5e-3))
+    assert measure.analog_null(seen) == pytest.approx(70.2, abs=1e-6)
+
+
+def test_analog_null_needs_two_probes():
+    with pytest.raises(measure.MeasurementError, match="two"):
+        measure.analog_null({64: (1, 3e-3)})
+
+
+@pytest.mark.parametrize("reads, expected", [([1, 1, 0], 1), ([0, 1, 0], 0), ([0, 0, 0], 0), ([1, 1, 1], 1)])
+def test_majority(reads, expected):
+    assert measure.majority(reads) == expected
+
+
+@pytest.mark.parametrize("reads", [[], [1, 0], [1, None, 1]])
+def test_majority_refuses_even_or_undecided_reads(reads):
+    with pytest.raises(measure.MeasurementError):
+        measure.majority(reads)
 
 
 def test_null_point_interpolates_in_either_order():
@@ -195,25 +256,11 @@ def test_settling_against_later_needs_the_whole_span():
         measure.settling_against_later(np.linspace(0, 10, 11), np.zeros(11), 0, 8, 4, 1e-3)
 
 
-@pytest.mark.parametrize("offset_codes", [-20.6, -20.4, 13.2, 13.8])
-def test_bracket_holds_the_zero_on_either_side(offset_codes):
-    output = linear_output(offset_codes)
-    code, seen = measure.find_trim(output)
-    points = {c: {"lp": v} for c, v in seen.items()}
-    low, high = measure.bracket(points, code)
-    assert high == low + 1 and code in (low, high)
-    assert points[low]["lp"] >= 0 > points[high]["lp"]
-
-
 def test_null_point_past_the_end_of_the_range():
-    output = linear_output(-70)
-    code, seen = measure.find_trim(output)
-    points = {c: {"lp": v} for c, v in seen.items()}
-    pair = measure.bracket(points, code)
-    assert code == 0 and pair == (0, 1)
-    gate = {c: (c - 64) * 0.156e-3 for c in pair}
-    shift = measure.null_point(pair, [points[c]["lp"] for c in pair], [gate[c] for c in pair], extrapolate=True)
-    assert shift == pytest.approx(-70 * 0.156e-3, rel=1e-6)
+    # two probes below the null, extrapolated to it
+    shift = measure.null_point((0, 1), (-3.5e-3 - 7e-3 * 0, -3.5e-3 - 7e-3), (-64 * 0.156e-3, -63 * 0.156e-3),
+                               extrapolate=True)
+    assert shift == pytest.approx(-64.5 * 0.156e-3, rel=1e-6)
 
 
 def kicked_wave(time, period, lag):
