@@ -128,6 +128,20 @@ def find_flip(probe, low: int = 0, high: int = 127, limit: int = 12) -> tuple:
         if low <= code < high and code not in seen:
             take(code)
 
+    # more secant steps through the two outputs nearest zero, while they land inside the bracket
+    for _ in range(3):
+        if hi - lo <= 1:
+            break
+        (c1, (_, y1)), (c2, (_, y2)) = sorted(seen.items(), key=lambda item: abs(item[1][1]))[:2]
+        if y1 == y2:
+            break
+        guess = int(round(c1 + 0.5 - y1 * (c2 - c1) / (y2 - y1)))
+        fresh = [code for code in (guess - 1, guess) if lo < code < hi and code not in seen]
+        if not fresh:
+            break
+        for code in fresh:
+            take(code)
+
     while hi - lo > 1:
         take((lo + hi) // 2)
     return hi, seen

@@ -95,10 +95,12 @@ def test_the_comparator_offset_moves_the_code():
     assert measure.find_flip(comparator(70.2, offset=-10.5e-3))[0] == 72
 
 
-def test_trim_of_a_compressing_output():
+@pytest.mark.parametrize("null, expected", [(90.2, 90), (36.6, 37), (120.4, 120)])
+def test_trim_of_a_compressing_output(null, expected):
     # tanh compression far from the zero, as a saturating low-pass stage gives
-    code, _ = measure.find_flip(comparator(90.2, shape=lambda x: -0.4 * math.tanh(x / 8)))
-    assert code == 90
+    code, seen = measure.find_flip(comparator(null, shape=lambda x: -0.4 * math.tanh(x / 50)))
+    assert code == expected
+    assert len(seen) <= 6
 
 
 def test_trim_saturates_at_the_ends():

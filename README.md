@@ -88,18 +88,19 @@ make test               # unit tests, then signoff run signoff/bakdet.toml
 | `slow` | in | 1 selects slow mode, 0 fast mode |
 | `sleep` | in | 1 power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
+| `half_step` | in | 1 moves the replica's gate bias by half a ladder step, for the trim search |
 | `dout` | out | the decided bit, valid from a rising clock edge until the next one |
 
 Every digital input enters its block through a small inverter. The nets `sq`, `rp`, `lpp` and `lpn` keep these names because the benches probe them.
 
 ## How the detector is trimmed and judged
 
-The trim code is the code at which the low-pass differential output at zero input is nearest zero. The benches find it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, by a secant step and bisection over transient runs with the clock running (`bakdet/measure.py`, `find_trim`). They then hold it and move to the corner's supply and temperature. The threshold code is the trim code plus 3 steps in either mode. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The benches search it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input (`bakdet/measure.py`, `find_flip`): two probes near mid-scale aim a secant at the null, the pair of codes around it is probed, and bisection on the decisions closes any gap. They then hold the code and move to the corner's supply and temperature. The threshold code is the trim code plus 3 steps in either mode, with `half_step` low. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` |
-| `offset` | trim, then the low-pass output at zero input at the corner, clock running; slow mode below 27 C, fast mode otherwise | `trimmed_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition) |
+| `offset` | trim in fast mode, then the low-pass output at zero input at the corner with the trim code held, clock running, in fast and in slow mode | `trimmed_mv` and `trimmed_slow_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition), and for reading `analog_code`, the code nearest the analog null, with `code_difference` from the trim code |
 | `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz` |
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
