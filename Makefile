@@ -10,11 +10,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MODES := fast slow
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: tables typ corners mc check test
+.PHONY: tables typ corners mc check test layout layout-plot
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 
 tables: $(PYTHON)
 	$(PYTHON) scripts/tables.py
@@ -40,3 +40,7 @@ check: $(PYTHON)
 
 test: check
 	$(SIGNOFF) run $(CONFIG)
+
+layout: $(PYTHON)
+	$(PYTHON) layout/core.py
+	$(SIGNOFF) run signoff/core.toml

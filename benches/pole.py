@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fast and slow pole of the low-pass amplifier: the -3 dB point of v(lpp, lpn)/v(sq, rp), AC from vref."""
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -14,14 +15,18 @@ from bakdet.detector import ROOT, VREF, Conditions, SimulationError, code_bits
 CODE = 67
 PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
 
+# blocks that stay schematic when the netlist holds only the drawn core
+CORE_BLOCKS = ["bias.spice", "trim.spice", "comparator.spice"]
 
-def deck(conditions: Conditions, mode: str, analysis: str, probes=None) -> str:
+
+def deck(conditions: Conditions, mode: str, analysis: str, probes=None, blocks=()) -> str:
     supply, period = conditions.supply, PERIODS[mode]
     bits = code_bits(CODE)
     lines = [
         f"Pole of the low-pass amplifier, {mode} mode, {analysis}",
         f".include {conditions.header}",
         f".include {conditions.netlist}",
+        *[f".include {ROOT / 'spice' / block}" for block in blocks],
         f".include {ROOT / 'spice' / 'bakdet.spice'}",
         "",
         "* supply and reference",
@@ -75,32 +80,37 @@ def ngspice(conditions: Conditions, name: str, text: str) -> None:
         raise SimulationError(f"ngspice failed on {path}")
 
 
-def released_ac(conditions: Conditions, mode: str, probes=None) -> None:
+def released_ac(conditions: Conditions, mode: str, probes=None, blocks=()) -> None:
     """An AC run from the released operating point.
 
     An AC analysis sees no clock edge, and the operating point alone leaves the sequencer's latch at its
     metastable point with the equalizers half on. Every node is therefore set from a short transient
     that has released them, and the run is refused unless eq is off."""
-    ngspice(conditions, f"{mode}_release", deck(conditions, mode, "release"))
+    ngspice(conditions, f"{mode}_release", deck(conditions, mode, "release", blocks=blocks))
     state = (conditions.folder / f"{mode}_state.inc").read_text()
     (conditions.folder / f"{mode}_nodeset.inc").write_text(state.replace(".ic ", ".nodeset "))
-    ngspice(conditions, f"{mode}_ac", deck(conditions, mode, "ac", probes))
+    ngspice(conditions, f"{mode}_ac", deck(conditions, mode, "ac", probes, blocks))
     operating = measure.read_table(conditions.folder / f"{mode}_op.dat", 3, rows=1)
     eq, supply = operating[0, 1], operating[0, 2]
     if eq > 0.1 * supply:
         raise measure.MeasurementError(f"{mode} mode: the equalizers are on (eq = {eq:.3f} V) at the operating point")
 
 
-def pole(conditions: Conditions, mode: str) -> float:
-    released_ac(conditions, mode)
+def pole(conditions: Conditions, mode: str, blocks=()) -> float:
+    released_ac(conditions, mode, blocks=blocks)
     response = measure.read_table(conditions.folder / f"{mode}_ac.dat", 2)
     return measure.pole_frequency(response[:, 0], response[:, 1])
 
 
 def main() -> None:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--core", action="store_true",
+                        help="the netlist holds only bakdet_core; include the other blocks' schematics")
+    arguments = parser.parse_args()
     conditions = Conditions.from_environment()
+    blocks = CORE_BLOCKS if arguments.core else ()
     for mode in PERIODS:
-        print(f"{mode}_mhz = {pole(conditions, mode) / 1e6:.4f}")
+        print(f"{mode}_mhz = {pole(conditions, mode, blocks) / 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+"""Draw bakdet_core into build/layout/bakdet_core.gds."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+GRID = 0.005
+
+# GDS layers (layer, datatype)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+MET3_LABEL = (70, 5)
+
+# routing: one M3 track per net in each channel, M1 stubs from the device row, M4 stubs from the capacitors
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.8
+STUB_WIDTH = 0.23
+SPINE_PITCH = 0.8
+ITEM_GAP = 1.5
+
+# metal 3 keeps 1.34 um from a MIM capacitor that it does not belong to
+CAP_CLEARANCE = 1.0
+
+
+def snap(value: float) -> float:
+    return round(value / GRID) * GRID
+
+
+def rectangle(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    rectangle(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# schematic
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    w: float = 0.0
+    l: float = 0.0
+    nf: int = 1
+    m: int = 1
+
+    @property
+    def total_width(self) -> float:
+        return self.w * self.m
+
+
+@dataclass
+class Subcircuit:
+    ports: list
+    params: dict = field(default_factory=dict)
+    lines: list = field(default_factory=list)
+
+
+def evaluate(text: str, params: dict) -> float:
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    return float(eval(text, {"__builtins__": {}}, dict(params)))
+
+
+def read_spice(path: Path, subcircuits: dict) -> None:
+    """Subcircuits of a deck and of its includes, with joined continuation lines."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_spice(path.parent / words[1].strip("\"'"), subcircuits)
+        elif keyword == ".subckt":
+            current = Subcircuit(ports=[word.lower() for word in words[2:] if "=" not in word])
+            subcircuits[words[1].lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif keyword == ".param" and current is not None:
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
+                current.params[name.lower()] = evaluate(value, current.params)
+        elif current is not None:
+            current.lines.append(line)
+
+
+def flatten(subcircuits: dict, name: str, nets: dict, prefix: str, devices: dict) -> None:
+    subcircuit = subcircuits[name]
+    for line in subcircuit.lines:
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        assignments = dict((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line))
+        positional = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+        target = positional[-1].lower()
+        local = [word.lower() for word in positional[:-1]]
+        mapped = [nets.get(net, prefix + net) for net in local]
+        if target in subcircuits:
+            flatten(subcircuits, target, dict(zip(subcircuits[target].ports, mapped)),
+                    prefix + words[0].lower() + "_", devices)
+            continue
+        device = Device(name=words[0].upper(), model=target, nets=mapped)
+        for key in ("w", "l", "nf", "m"):
+            if key in assignments:
+                value = evaluate(assignments[key], subcircuit.params)
+                setattr(device, key, int(round(value)) if key in ("nf", "m") else value)
+        devices[device.name] = device
+
+
+def schematic() -> dict:
+    subcircuits = {}
+    read_spice(ROOT / "spice" / "core.spice", subcircuits)
+    core = subcircuits["bakdet_core"]
+    devices = {}
+    flatten(subcircuits, "bakdet_core", {port: port for port in core.ports}, "", devices)
+    return devices
+
+
+# placed items and their pins
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+    layer: str  # "m1" from the device row, "m4" from the capacitor row
+
+
+@dataclass
+class Item:
+    cell: gdstk.Cell
+    width: float
+    height: float
+    up: list = field(default_factory=list)    # pins to the channel above, local coordinates
+    down: list = field(default_factory=list)  # pins to the channel below
+    left: float = 0.0                         # left edge of the drawing in local coordinates
+    bottom: float = 0.0
+    spines: list = field(default_factory=list)
+
+
+# transistors
+
+@dataclass
+class Island:
+    fingers: int
+    width: float
+    length: float
+    gate: str
+    source: str
+    drain: str
+
+
+def islands_of(device: Device, fingers: int, parts: int = 1) -> list:
+    """A schematic device split into parts of equal fingers, each finger of equal width."""
+    drain, gate, source = device.nets[:3]
+    finger_width = snap(device.total_width / (fingers * parts))
+    return [Island(fingers, finger_width, device.l, gate, source, drain) for _ in range(parts)]
+
+
+def dummy_of(island: Island, net: str) -> Island:
+    return Island(island.fingers, island.width, island.length, net, net, net)
+
+
+def contacts(low: float, high: float, size: float, pitch: float, margin: float) -> list:
+    count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-9) + 1)
+    first = snap((low + high) / 2 - (count - 1) / 2 * pitch)
+    return [round(first + index * pitch, 3) for index in range(count)]
+
+
+def mos_group(name: str, islands: list, polarity: str, lvt: bool, bulk: str) -> Item:
+    """A row of transistor islands inside one tap ring, diffusion tops aligned.
+
+    Gates are contacted above the diffusion and leave upwards on M1, sources and drains leave
+    downwards on M1, and the ring is contacted at its two lower corners."""
+    cell = gdstk.Cell(name)
+    top = 0.0
+    x = 0.0
+    gates, strips, gate_x = [], [], []
+    diff_extents = []
+    bottom = 0.0
+    for island in islands:
+        length = island.length
+        strip = max(0.36, 0.54 - length)
+        pitch = length + strip
+        outer = (strip - 0.17) / 2 + 0.17 + 0.06
+        x_diff0 = x
+        first_poly = x_diff0 + outer + length / 2
+        x_diff1 = first_poly + (island.fingers - 1) * pitch + length / 2 + outer
+        y_diff0 = top - island.width
+        rectangle(cell, DIFF, x_diff0, y_diff0, x_diff1, top)
+        diff_extents.append((x_diff0, y_diff0, x_diff1, top))
+        bottom = min(bottom, y_diff0)
+
+        # gates and their contacts
+        pad = max(0.33, length)
+        for finger in range(island.fingers):
+            center = first_poly + finger * pitch
+            rectangle(cell, POLY, center - length / 2, y_diff0 - 0.13, center + length / 2, top + 0.155)
+            rectangle(cell, POLY, center - pad / 2, top + 0.155, center + pad / 2, top + 0.485)
+            square(cell, LICON, center, top + 0.32, 0.17)
+            rectangle(cell, LI, center - pad / 2, top + 0.235, center + pad / 2, top + 0.405)
+            square(cell, MCON, center, top + 0.32, 0.17)
+            rectangle(cell, MET1, center - 0.145, top + 0.205, center + 0.145, top + 0.435)
+            gates.append(Pin(island.gate, center, top + 0.32, "m1"))
+            gate_x.append(center)
+
+        # source and drain strips
+        for index in range(island.fingers + 1):
+            center = first_poly - pitch / 2 + index * pitch
+            net = island.source if index % 2 == 0 else island.drain
+            for y in contacts(y_diff0, top, 0.17, 0.34, 0.08):
+                square(cell, LICON, center, y, 0.17)
+            for y in contacts(y_diff0, top, 0.17, 0.36, 0.06):
+                square(cell, MCON, center, y, 0.17)
+            rectangle(cell, LI, center - 0.085, y_diff0, center + 0.085, top)
+            rectangle(cell, MET1, center - 0.115, y_diff0, center + 0.115, top)
+            strips.append(Pin(net, center, y_diff0, "m1"))
+        x = x_diff1 + 0.4
+
+    # one contact strip over every gate pad, as npc may not be split
+    rectangle(cell, NPC, min(gate_x) - 0.185, top + 0.135, max(gate_x) + 0.185, top + 0.505)
+
+    # implants and threshold adjust over the diffusion
+    x_left = min(extent[0] for extent in diff_extents)
+    x_right = max(extent[2] for extent in diff_extents)
+    implant = NSDM if polarity == "n" else PSDM
+    rectangle(cell, implant, x_left - 0.125, bottom - 0.125, x_right + 0.125, top + 0.125)
+    if lvt:
+        rectangle(cell, LVTN, x_left - 0.18, bottom - 0.18, x_right + 0.18, top + 0.18)
+
+    # tap ring
+    ring_x0, ring_x1 = x_left - 0.34 - 0.085, x_right + 0.34 + 0.085
+    ring_y0, ring_y1 = bottom - 0.70 - 0.085, top + 0.745 + 0.085
+    tap_implant = PSDM if polarity == "n" else NSDM
+    for x0, y0, x1, y1 in ((ring_x0, ring_y0, ring_x1, ring_y0), (ring_x0, ring_y1, ring_x1, ring_y1),
+                           (ring_x0, ring_y0, ring_x0, ring_y1), (ring_x1, ring_y0, ring_x1, ring_y1)):
+        rectangle(cell, TAP, x0 - 0.085, y0 - 0.085, x1 + 0.085, y1 + 0.085)
+        rectangle(cell, LI, x0 - 0.085, y0 - 0.085, x1 + 0.085, y1 + 0.085)
+        rectangle(cell, tap_implant, x0 - 0.21, y0 - 0.21, x1 + 0.21, y1 + 0.21)
+    for y in (ring_y0, ring_y1):
+        for x_contact in contacts(ring_x0, ring_x1, 0.17, 0.34, 0.17):
+            square(cell, LICON, x_contact, y, 0.17)
+    for x_side in (ring_x0, ring_x1):
+        for y_contact in contacts(ring_y0 + 0.34, ring_y1 - 0.34, 0.17, 0.34, 0.0):
+            square(cell, LICON, x_side, y_contact, 0.17)
+    bulk_pins = []
+    for x_side in (ring_x0, ring_x1):
+        square(cell, MCON, x_side, ring_y0, 0.17)
+        rectangle(cell, MET1, x_side - 0.145, ring_y0 - 0.115, x_side + 0.145, ring_y0 + 0.115)
+        bulk_pins.append(Pin(bulk, x_side, ring_y0, "m1"))
+    if polarity == "p":
+        rectangle(cell, NWELL, ring_x0 - 0.265, ring_y0 - 0.265, ring_x1 + 0.265, ring_y1 + 0.265)
+
+    # the inner implant must not reach the ring's
+    left, right = ring_x0 - 0.3, ring_x1 + 0.3
+    low, high = ring_y0 - 0.3, ring_y1 + 0.3
+    item = Item(cell, right - left, high - low, up=gates, down=strips + bulk_pins, left=left, bottom=low)
+    return item
+
+
+# kit generators
+
+def magic_devices(requests: list) -> dict:
+    """Draw resistors and capacitors with the kit's own generators, one GDS file each."""
+    folder = BUILD / "devices"
+    folder.mkdir(parents=True, exist_ok=True)
+    script = ["proc make {name type params} {",
+              "  load $name -quiet",
+              "  box values 0 0 0 0",
+              "  sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]",
+              "  gds write $name.gds",
+              "}"]
+    for name, kind, params in requests:
+        values = " ".join(f"{key} {value}" for key, value in params.items())
+        script.append(f"make {name} {kind} {{{values}}}")
+    script.append("quit -noprompt")
+    (folder / "draw.tcl").write_text("\n".join(script) + "\n")
+    for stale in folder.glob("*.gds"):
+        stale.unlink()
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "draw.tcl"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    (folder / "draw.log").write_text(result.stdout + result.stderr)
+    cells = {}
+    for name, _, _ in requests:
+        path = folder / f"{name}.gds"
+        if result.returncode != 0 or not path.exists():
+            sys.exit(f"magic did not draw {name}; see {folder / 'draw.log'}")
+        library = gdstk.read_gds(str(path))
+        cell = [candidate for candidate in library.top_level() if candidate.name == name][0]
+        cells[name] = cell
+    return cells
+
+
+def resistor_pads(generated: gdstk.Cell, count: int) -> tuple:
+    """The M1 end pads of a generated resistor array, left to right."""
+    pads = [polygon.bounding_box() for polygon in generated.polygons if (polygon.layer, polygon.datatype) == MET1]
+    tops = sorted((pad for pad in pads if pad[0][1] > 0), key=lambda pad: pad[0][0])
+    bottoms = sorted((pad for pad in pads if pad[0][1] < 0), key=lambda pad: pad[0][0])
+    if len(tops) != count or len(bottoms) != count:
+        sys.exit(f"{generated.name}: expected {count} resistors, found {len(tops)} pads on top")
+    return tops, bottoms
+
+
+def center(box) -> float:
+    return (box[0][0] + box[1][0]) / 2
+
+
+def resistor_array(generated: gdstk.Cell, nets: list) -> Item:
+    """A generated resistor array in the device row, each resistor's first net on top."""
+    tops, bottoms = resistor_pads(generated, len(nets))
+    up = [Pin(first, center(pad), pad[1][1] - 0.2, "m1") for (first, _), pad in zip(nets, tops)]
+    down = [Pin(second, center(pad), pad[0][1] + 0.2, "m1") for (_, second), pad in zip(nets, bottoms)]
+    (x0, y0), (x1, y1) = generated.bounding_box()
+    return Item(generated, x1 - x0, y1 - y0, up=up, down=down, left=x0, bottom=y0)
+
+
+def stack_to_m4(cell, x, y):
+    square(cell, VIA1, x, y, 0.15)
+    square(cell, MET2, x, y, 0.38)
+    square(cell, VIA2, x, y, 0.2)
+    square(cell, MET3, x, y, 0.5)
+    square(cell, VIA3, x, y, 0.2)
+    square(cell, MET4, x, y, 0.4)
+
+
+def strapped_resistor_array(generated: gdstk.Cell, name: str, nets: list, strap: str) -> Item:
+    """A generated resistor array in the capacitor row: the top ends share one strap, which leaves
+    on both sides, and the bottom ends leave downwards on M4."""
+    tops, bottoms = resistor_pads(generated, len(nets))
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(generated))
+    (x0, y0), (x1, y1) = generated.bounding_box()
+    strap_y0, strap_y1 = min(pad[0][1] for pad in tops), max(pad[1][1] for pad in tops)
+    side = 1.0
+    rectangle(cell, MET1, x0 - side - 0.25, strap_y0, x1 + side + 0.25, strap_y1)
+    down = []
+    for x in (x0 - side, x1 + side):
+        stack_to_m4(cell, x, (strap_y0 + strap_y1) / 2)
+        down.append(Pin(strap, x, (strap_y0 + strap_y1) / 2, "m4"))
+    for net, pad in zip(nets, bottoms):
+        y = (pad[0][1] + pad[1][1]) / 2
+        stack_to_m4(cell, center(pad), y)
+        down.append(Pin(net, center(pad), y, "m4"))
+    return Item(cell, x1 - x0 + 2 * side + 1.0, y1 - y0, down=down, left=x0 - side - 0.5, bottom=y0)
+
+
+def capacitor(cell: gdstk.Cell, top_net: str, bottom_net: str) -> Item:
+    """Pins of a generated MIM capacitor: the top plate's M4 and the bottom plate's M4 strip."""
+    plates = sorted((polygon.bounding_box() for polygon in cell.polygons
+                     if (polygon.layer, polygon.datatype) == MET4),
+                    key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    strip, plate = plates[0], plates[-1]
+    down = [Pin(top_net, (plate[0][0] + plate[1][0]) / 2, plate[0][1] + 0.2, "m4"),
+            Pin(bottom_net, (strip[0][0] + strip[1][0]) / 2, strip[0][1] + 0.2, "m4")]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Item(cell, x1 - x0, y1 - y0, down=down, left=x0, bottom=y0)
+
+
+def mirrored(item: Item, name: str) -> Item:
+    """A capacitor flipped left to right, so that a pair is symmetric about the space between them."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(item.cell, x_reflection=True, rotation=math.pi))
+    pins = [Pin(pin.net, -pin.x, pin.y, pin.layer) for pin in item.down]
+    return Item(cell, item.width, item.height, down=pins, left=-(item.left + item.width), bottom=item.bottom)
+
+
+def spine_column(nets: list) -> Item:
+    cell = gdstk.Cell(f"spines_{'_'.join(nets)}")
+    return Item(cell, len(nets) * SPINE_PITCH, 0.0, left=-SPINE_PITCH / 2, bottom=0.0,
+                spines=[(net, index * SPINE_PITCH) for index, net in enumerate(nets)])
+
+
+# channels
+
+def via_stack(cell, x, y):
+    square(cell, MET1, x, y, 0.32)
+    square(cell, VIA1, x, y, 0.15)
+    square(cell, MET2, x, y, 0.38)
+    square(cell, VIA2, x, y, 0.2)
+
+
+def assign_tracks(spans: dict, fixed: list) -> dict:
+    """Tracks for the nets of one channel, fixed pairs first and the rest packed from the left."""
+    tracks, ends = {}, []
+    for net in fixed:
+        if net in spans:
+            tracks[net] = len(ends)
+            ends.append(math.inf)
+    for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1][0]):
+        if net in tracks:
+            continue
+        for index, end in enumerate(ends):
+            if end + 1.2 < low:
+                tracks[net] = index
+                ends[index] = high
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(high)
+    return tracks
+
+
+def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fixed: list, pairs: list):
+    """Route one channel; direction +1 puts track 0 next to the row below, -1 next to the row above."""
+    spans = {}
+    for net, x in [(pin.net, pin.x) for pin in pins] + spines:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for first, second in pairs:
+        if first in spans and second in spans:
+            low = min(spans[first][0], spans[second][0])
+            high = max(spans[first][1], spans[second][1])
+            spans[first] = spans[second] = (low, high)
+    tracks = assign_tracks(spans, fixed)
+    if os.environ.get("LAYOUT_DEBUG"):
+        print(sorted((round(high - low, 1), net, round(low, 1), tracks[net]) for net, (low, high) in spans.items()))
+    count = max(tracks.values()) + 1 if tracks else 0
+    track_y = {net: base + direction * (0.6 + index * TRACK_PITCH) for net, index in tracks.items()}
+    for net, (low, high) in spans.items():
+        y = track_y[net]
+        rectangle(cell, MET3, low - 0.4, y - TRACK_WIDTH / 2, high + 0.4, y + TRACK_WIDTH / 2)
+    for pin in pins:
+        y = track_y[pin.net]
+        if pin.layer == "m1":
+            rectangle(cell, MET1, pin.x - STUB_WIDTH / 2, pin.y, pin.x + STUB_WIDTH / 2, y)
+            via_stack(cell, pin.x, y)
+        else:
+            rectangle(cell, MET4, pin.x - 0.2, pin.y, pin.x + 0.2, y - direction * 0.2)
+            square(cell, VIA3, pin.x, y, 0.2)
+    return {net: (low, track_y[net]) for net, (low, _) in spans.items()}, 0.6 + count * TRACK_PITCH + 0.4
+
+
+# floorplan
+
+def main() -> None:
+    devices = schematic()
+    device = devices.__getitem__
+
+    # squarer and replica: one array of two-finger islands, each device twice, dummies at the ends
+    square_units = {name: islands_of(device(name), 2, 2) for name in ("XMSQP", "XMSQN", "XMRPA", "XMRPB")}
+    order = ["XMSQP", "XMRPA", "XMRPB", "XMSQN", "XMSQN", "XMRPB", "XMRPA", "XMSQP"]
+    used = {name: 0 for name in square_units}
+    square_islands = []
+    for name in order:
+        square_islands.append(square_units[name][used[name]])
+        used[name] += 1
+    square_islands = [dummy_of(square_islands[0], "vss")] + square_islands + [dummy_of(square_islands[-1], "vss")]
+
+    # squarer and replica footers, ABBA
+    footer_sq = islands_of(device("XMFSQ"), max(1, device("XMFSQ").m // 2), 2)
+    footer_rp = islands_of(device("XMFRP"), max(1, device("XMFRP").m // 2), 2)
+    footer_islands = [footer_sq[0], footer_rp[0], footer_rp[1], footer_sq[1]]
+
+    # triode loads, ABBA with dummies
+    load_sq = islands_of(device("XMLSQ"), 2, 2)
+    load_rp = islands_of(device("XMLRP"), 2, 2)
+    load_islands = [dummy_of(load_sq[0], "vdd"), load_sq[0], load_rp[0], load_rp[1], load_sq[1],
+                    dummy_of(load_sq[0], "vdd")]
+
+    # low-pass input pair, ABBA with dummies
+    input_p = islands_of(device("XMINP"), 2, 2)
+    input_n = islands_of(device("XMINN"), 2, 2)
+    input_islands = [dummy_of(input_p[0], "vss"), input_p[0], input_n[0], input_n[1], input_p[1],
+                     dummy_of(input_p[0], "vss")]
+
+    # tail and its footer
+    tail = device("XMTAIL")
+    foot = device("XMFOOT")
+    tail_islands = islands_of(tail, tail.m) + islands_of(foot, foot.m)
+
+    # input inverters
+    inverter_n = [islands_of(device(name), 1)[0] for name in ("XMSLN", "XMSW1N", "XMSW2N", "XMEQ1N", "XMEQ2N")]
+    inverter_p = [islands_of(device(name), 1)[0] for name in ("XMSLP", "XMSW1P", "XMSW2P", "XMEQ1P", "XMEQ2P")]
+
+    # slow-mode switches, plate shorts and equalizers
+    def fingers_for(name):
+        return max(1, math.ceil(device(name).total_width / 4.5))
+    def islands(names):
+        return [islands_of(device(name), fingers_for(name))[0] for name in names]
+
+
+    # resistors and capacitors from the kit's generators
+    def capacitor_params(name):
+        return {"w": device(name).w, "l": device(name).l}
+
+    def resistor_request(cell_name, names):
+        first = device(names[1])
+        params = {"w": first.w, "l": first.l, "nx": len(names), "guard": 0}
+        return cell_name, f"sky130_fd_pr__res_high_po_{resistor_kind(first.w)}", params
+
+    def resistor_nets(names, dummy):
+        return [(dummy, dummy) if name in ("vss", "vdd") else tuple(device(name).nets[:2]) for name in names]
+
+    # resistors interleaved, dummies at the ends
+    gate_resistors = ["vss", "XRGA", "XRGP", "XRGN", "XRGB", "vss"]
+    load_resistors = ["vdd", "XRLP", "XRLN", "vdd"]
+    capacitors = ["XCCP", "XCRA", "XCRB", "XCCN", "XCSLOWA", "XCGP", "XCFIXA", "XCFIXB", "XCGN", "XCSLOWB"]
+    requests = [resistor_request("gate_resistors", gate_resistors),
+                resistor_request("load_resistors", load_resistors)]
+    requests += [(name.lower(), "sky130_fd_pr__cap_mim_m3_1", capacitor_params(name)) for name in capacitors]
+    generated = magic_devices(requests)
+
+    # device row, left to right
+    lowpass_pair = mos_group("lowpass_pair", input_islands, "n", False, "vss")
+    row = [
+        mos_group("inverters_n", inverter_n, "n", False, "vss"),
+        mos_group("inverters_p", inverter_p, "p", False, "vdd"),
+        spine_column(["awake", "slowb", "slowi", "eqb", "eqi"]),
+        resistor_array(generated["gate_resistors"], resistor_nets(gate_resistors, "vss")),
+        spine_column(["vss", "vdd"]),
+        mos_group("lowpass_tail", tail_islands, "n", False, "vss"),
+        mos_group("squarer_footers", footer_islands, "n", False, "vss"),
+        mos_group("squarer", square_islands, "n", False, "vss"),
+        mos_group("squarer_loads", load_islands, "p", True, "vdd"),
+        mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", True, "vss"),
+        mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", False, "vdd"),
+        spine_column(["sq", "rp"]),
+        lowpass_pair,
+        spine_column(["xlpamp_slowa"]),
+        mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", True, "vss"),
+        mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", False, "vdd"),
+        spine_column(["lpp", "lpn"]),
+        mos_group("output_equalizer_n", islands(["XMEQLN"]), "n", True, "vss"),
+        mos_group("output_equalizer_p", islands(["XMEQLP"]), "p", False, "vdd"),
+        mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", False, "vdd"),
+        mos_group("switches_b_n", islands(["XMFBN", "XMSBN"]), "n", True, "vss"),
+        spine_column(["xlpamp_slowb_plate"]),
+    ]
+
+    # capacitor row: input capacitors over the squarer, pole capacitors mirrored over the low-pass amplifier
+    items = {name: capacitor(generated[name.lower()], *device(name).nets[:2]) for name in capacitors}
+    for name in ("XCRB", "XCCN", "XCFIXB", "XCGN", "XCSLOWB"):
+        items[name] = mirrored(items[name], f"{name.lower()}_mirrored")
+    if any(device(name).nets[1] != "vdd" for name in load_resistors[1:-1]):
+        sys.exit("the load resistors' strap assumes that their second ends are on vdd")
+    load_array = strapped_resistor_array(generated["load_resistors"], "load_resistor_array",
+                                         [nets[0] for nets in resistor_nets(load_resistors, "vdd")], "vdd")
+    top_row = [items[name] for name in capacitors[:7]] + [load_array] + [items[name] for name in capacitors[7:]]
+
+    top = gdstk.Cell("bakdet_core")
+    row_pins_up, row_pins_down, spines = [], [], []
+    row_height = max(item.height for item in row)
+
+    # x positions of the device row
+    x = 0.0
+    placements = []
+    for item in row:
+        offset = x - item.left
+        placements.append(offset)
+        for pin in item.up:
+            row_pins_up.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer))
+        for pin in item.down:
+            row_pins_down.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer))
+        for net, spine_x in item.spines:
+            spines.append((net, spine_x + offset))
+        x += item.width + ITEM_GAP
+    row_width = x
+
+    # x positions of the capacitor row: the load resistors' centre over the spines of lpp and lpn, so that
+    # the two outputs mirror each other, and the input capacitors to the left
+    axis = sum(x for net, x in spines if net in ("lpp", "lpn")) / 2
+    middle = top_row.index(load_array)
+    pole_start = axis - sum(item.width + ITEM_GAP for item in top_row[4:middle]) - load_array.width / 2
+    input_width = sum(item.width + ITEM_GAP for item in top_row[:4])
+    x = min(0.0, pole_start - input_width)
+    cap_placements, cap_pins = [], []
+    for index, item in enumerate(top_row):
+        if index == 4:
+            x = pole_start
+        offset = x - item.left
+        cap_placements.append(offset)
+        for pin in item.down:
+            cap_pins.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer))
+        x += item.width + ITEM_GAP
+
+    pairs = [("sq", "rp")]
+    fixed = ["sq", "rp", "lpp", "lpn"]
+
+    # channel below the device row
+    lower_spines = [(net, x) for net, x in spines]
+    scratch = gdstk.Cell("scratch")
+    _, lower_height = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_down], lower_spines,
+                                   0.0, -1, fixed, pairs)
+    row_bottom = lower_height
+    lower_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_down]
+    lower_tracks, _ = draw_channel(top, lower_pins, lower_spines, row_bottom, -1, fixed, pairs)
+
+    # channel above the device row
+    row_top = row_bottom + row_height
+    _, upper_height = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_up + cap_pins],
+                                   spines, 0.0, 1, fixed, pairs)
+    cap_bottom = row_top + upper_height + CAP_CLEARANCE
+    upper_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_up]
+    upper_pins += [Pin(pin.net, pin.x, pin.y + cap_bottom, pin.layer) for pin in cap_pins]
+    upper_tracks, _ = draw_channel(top, upper_pins, spines, row_top, 1, fixed, pairs)
+
+    # spines between the channels
+    for net, spine_x in spines:
+        if net not in lower_tracks or net not in upper_tracks:
+            sys.exit(f"spine {net} has no track in one of the channels")
+        low, high = lower_tracks[net][1], upper_tracks[net][1]
+        rectangle(top, MET2, spine_x - 0.15, low, spine_x + 0.15, high)
+        for y in (low, high):
+            square(top, MET2, spine_x, y, 0.38)
+            square(top, VIA2, spine_x, y, 0.2)
+    for net in set(lower_tracks) & set(upper_tracks):
+        if net not in dict(spines):
+            sys.exit(f"{net} has tracks above and below the device row but no spine")
+
+    # place the cells
+    for item, offset in zip(row, placements):
+        if item.spines:
+            continue
+        top.add(gdstk.Reference(item.cell, (snap(offset), snap(row_bottom - item.bottom))))
+    for item, offset in zip(top_row, cap_placements):
+        top.add(gdstk.Reference(item.cell, (snap(offset), snap(cap_bottom - item.bottom))))
+
+    # labels on the tracks
+    ports = ["vdd", "vss", "inp", "inn", "vgsq", "vgrep", "vgp", "vbn", "sleep", "slow", "eq", "lpp", "lpn",
+             "sq", "rp"]
+    for net in ports:
+        tracks = upper_tracks if net in upper_tracks else lower_tracks
+        if net not in tracks:
+            sys.exit(f"port {net} has no track")
+        left, y = tracks[net]
+        top.add(gdstk.Label(net, (snap(left), snap(y)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+    library = gdstk.Library("bakdet", unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(BUILD / "bakdet_core.gds"))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"bakdet_core: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def resistor_kind(width: float) -> str:
+    kinds = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+    for value, name in kinds.items():
+        if abs(width - value) < 1e-6:
+            return name
+    sys.exit(f"res_high_po has no width {width}")
+
+
+if __name__ == "__main__":
+    main()
