@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MODES := fast slow
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: tables typ corners mc check test layout layout-plot
+.PHONY: tables typ corners mc check test layout layout-gds layout-plot
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -41,6 +41,11 @@ check: $(PYTHON)
 test: check
 	$(SIGNOFF) run $(CONFIG)
 
-layout: $(PYTHON)
+layout-gds: $(PYTHON)
 	$(PYTHON) layout/core.py
+
+layout: layout-gds
 	$(SIGNOFF) run signoff/core.toml
+
+layout-plot: layout-gds
+	$(PYTHON) layout/plot.py

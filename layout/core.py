@@ -29,6 +29,7 @@ TRACK_PITCH = 0.8
 STUB_WIDTH = 0.23
 SPINE_PITCH = 0.8
 ITEM_GAP = 1.5
+ISLAND_GAP = 0.4
 
 # metal 3 keeps 1.34 um from a MIM capacitor that it does not belong to
 CAP_CLEARANCE = 1.0
@@ -239,7 +240,7 @@ def mos_group(name: str, islands: list, polarity: str, lvt: bool, bulk: str) -> 
             rectangle(cell, LI, center - 0.085, y_diff0, center + 0.085, top)
             rectangle(cell, MET1, center - 0.115, y_diff0, center + 0.115, top)
             strips.append(Pin(net, center, y_diff0, "m1"))
-        x = x_diff1 + 0.4
+        x = x_diff1 + ISLAND_GAP
 
     # one contact strip over every gate pad, as npc may not be split
     rectangle(cell, NPC, min(gate_x) - 0.185, top + 0.135, max(gate_x) + 0.185, top + 0.505)
@@ -389,10 +390,19 @@ def mirrored(item: Item, name: str) -> Item:
     return Item(cell, item.width, item.height, down=pins, left=-(item.left + item.width), bottom=item.bottom)
 
 
+def flipped(item: Item, name: str) -> Item:
+    """A device group upside down: its sources and drains leave upwards and its gates downwards."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(item.cell, x_reflection=True))
+    up = [Pin(pin.net, pin.x, -pin.y, pin.layer) for pin in item.down]
+    down = [Pin(pin.net, pin.x, -pin.y, pin.layer) for pin in item.up]
+    return Item(cell, item.width, item.height, up=up, down=down, left=item.left, bottom=-(item.bottom + item.height))
+
+
 def spine_column(nets: list) -> Item:
-    cell = gdstk.Cell(f"spines_{'_'.join(nets)}")
+    cell = gdstk.Cell(f"spines_{'_'.join(net for net in nets if net)}")
     return Item(cell, len(nets) * SPINE_PITCH, 0.0, left=-SPINE_PITCH / 2, bottom=0.0,
-                spines=[(net, index * SPINE_PITCH) for index, net in enumerate(nets)])
+                spines=[(net, index * SPINE_PITCH) for index, net in enumerate(nets) if net])
 
 
 # channels
@@ -405,10 +415,13 @@ def via_stack(cell, x, y):
 
 
 def assign_tracks(spans: dict, fixed: list) -> dict:
-    """Tracks for the nets of one channel, fixed pairs first and the rest packed from the left."""
+    """Tracks for the nets of one channel, fixed ones first (None keeps a track empty), the rest packed
+    from the left."""
     tracks, ends = {}, []
     for net in fixed:
-        if net in spans:
+        if net is None:
+            ends.append(math.inf)
+        elif net in spans:
             tracks[net] = len(ends)
             ends.append(math.inf)
     for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1][0]):
@@ -437,8 +450,6 @@ def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fi
             high = max(spans[first][1], spans[second][1])
             spans[first] = spans[second] = (low, high)
     tracks = assign_tracks(spans, fixed)
-    if os.environ.get("LAYOUT_DEBUG"):
-        print(sorted((round(high - low, 1), net, round(low, 1), tracks[net]) for net, (low, high) in spans.items()))
     count = max(tracks.values()) + 1 if tracks else 0
     track_y = {net: base + direction * (0.6 + index * TRACK_PITCH) for net, index in tracks.items()}
     for net, (low, high) in spans.items():
@@ -526,30 +537,27 @@ def main() -> None:
     generated = magic_devices(requests)
 
     # device row, left to right
-    lowpass_pair = mos_group("lowpass_pair", input_islands, "n", False, "vss")
+    lowpass_pair = flipped(mos_group("lowpass_pair", input_islands, "n", False, "vss"), "lowpass_pair_flipped")
     row = [
         mos_group("inverters_n", inverter_n, "n", False, "vss"),
         mos_group("inverters_p", inverter_p, "p", False, "vdd"),
         spine_column(["awake", "slowb", "slowi", "eqb", "eqi"]),
         resistor_array(generated["gate_resistors"], resistor_nets(gate_resistors, "vss")),
         spine_column(["vss", "vdd"]),
-        mos_group("lowpass_tail", tail_islands, "n", False, "vss"),
+        flipped(mos_group("lowpass_tail", tail_islands, "n", False, "vss"), "lowpass_tail_flipped"),
         mos_group("squarer_footers", footer_islands, "n", False, "vss"),
         mos_group("squarer", square_islands, "n", False, "vss"),
         mos_group("squarer_loads", load_islands, "p", True, "vdd"),
         mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", True, "vss"),
         mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", False, "vdd"),
-        spine_column(["sq", "rp"]),
+        # the low-pass amplifier upside down, so that its outputs meet the capacitors above without a spine
+        flipped(mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", False, "vdd"), "switches_a_p_flipped"),
+        flipped(mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", True, "vss"), "switches_a_n_flipped"),
         lowpass_pair,
-        spine_column(["xlpamp_slowa"]),
-        mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", True, "vss"),
-        mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", False, "vdd"),
-        spine_column(["lpp", "lpn"]),
-        mos_group("output_equalizer_n", islands(["XMEQLN"]), "n", True, "vss"),
-        mos_group("output_equalizer_p", islands(["XMEQLP"]), "p", False, "vdd"),
-        mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", False, "vdd"),
-        mos_group("switches_b_n", islands(["XMFBN", "XMSBN"]), "n", True, "vss"),
-        spine_column(["xlpamp_slowb_plate"]),
+        flipped(mos_group("output_equalizer_n", islands(["XMEQLN"]), "n", True, "vss"), "output_equalizer_n_flipped"),
+        flipped(mos_group("output_equalizer_p", islands(["XMEQLP"]), "p", False, "vdd"), "output_equalizer_p_flipped"),
+        flipped(mos_group("switches_b_n", islands(["XMFBN", "XMSBN"]), "n", True, "vss"), "switches_b_n_flipped"),
+        flipped(mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", False, "vdd"), "switches_b_p_flipped"),
     ]
 
     # capacitor row: input capacitors over the squarer, pole capacitors mirrored over the low-pass amplifier
@@ -581,9 +589,9 @@ def main() -> None:
         x += item.width + ITEM_GAP
     row_width = x
 
-    # x positions of the capacitor row: the load resistors' centre over the spines of lpp and lpn, so that
-    # the two outputs mirror each other, and the input capacitors to the left
-    axis = sum(x for net, x in spines if net in ("lpp", "lpn")) / 2
+    # x positions of the capacitor row: the load resistors' centre over the low-pass pair, so that the two
+    # outputs mirror each other, and the input capacitors to the left
+    axis = placements[row.index(lowpass_pair)] + lowpass_pair.left + lowpass_pair.width / 2
     middle = top_row.index(load_array)
     pole_start = axis - sum(item.width + ITEM_GAP for item in top_row[4:middle]) - load_array.width / 2
     input_width = sum(item.width + ITEM_GAP for item in top_row[:4])
@@ -599,7 +607,8 @@ def main() -> None:
         x += item.width + ITEM_GAP
 
     pairs = [("sq", "rp")]
-    fixed = ["sq", "rp", "lpp", "lpn"]
+    # the outputs keep an empty track on either side, as coupling between them counts twice in the pole
+    fixed = ["sq", "rp", None, "lpp", None, "lpn", None]
 
     # channel below the device row
     lower_spines = [(net, x) for net, x in spines]
