@@ -302,6 +302,8 @@ def magic_devices(requests: list) -> dict:
     (folder / "draw.tcl").write_text("\n".join(script) + "\n")
     for stale in folder.glob("*.gds"):
         stale.unlink()
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set; it must name the folder that holds sky130A")
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "draw.tcl"], cwd=folder,
                             capture_output=True, text=True, timeout=300)
