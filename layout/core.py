@@ -31,6 +31,9 @@ SPINE_PITCH = 0.8
 ITEM_GAP = 1.5
 ISLAND_GAP = 0.4
 
+# lower edge of the widest width bin of the MOS models
+WIDEST_BIN = 7.0
+
 # metal 3 keeps 1.34 um from a MIM capacitor that it does not belong to
 CAP_CLEARANCE = 1.0
 
@@ -129,16 +132,21 @@ def flatten(subcircuits: dict, name: str, nets: dict, prefix: str, devices: dict
             if key in assignments:
                 value = evaluate(assignments[key], subcircuit.params)
                 setattr(device, key, int(round(value)) if key in ("nf", "m") else value)
+        if device.nf != 1:
+            sys.exit(f"{device.name}: nf is not drawn; give its fingers as m")
+        if device.name in devices:
+            sys.exit(f"{device.name} appears twice in the schematic")
         devices[device.name] = device
 
 
-def schematic() -> dict:
+def schematic() -> tuple:
+    """The ports of bakdet_core and its devices, flattened."""
     subcircuits = {}
     read_spice(ROOT / "spice" / "core.spice", subcircuits)
     core = subcircuits["bakdet_core"]
     devices = {}
     flatten(subcircuits, "bakdet_core", {port: port for port in core.ports}, "", devices)
-    return devices
+    return core.ports, devices
 
 
 # placed items and their pins
@@ -176,8 +184,13 @@ class Island:
 
 
 def islands_of(device: Device, fingers: int, parts: int = 1) -> list:
-    """A schematic device split into parts of equal fingers, each finger of equal width."""
+    """A schematic device split into parts of equal fingers, each finger of equal width.
+
+    The kit's models are binned by width as well as length, and every width from 7 um up shares one
+    bin, so a device drawn 7 um wide or more in the schematic keeps fingers of at least 7 um."""
     drain, gate, source = device.nets[:3]
+    while fingers > 1 and device.total_width / (fingers * parts) < min(WIDEST_BIN, device.w) - 1e-9:
+        fingers -= 1
     finger_width = snap(device.total_width / (fingers * parts))
     return [Island(fingers, finger_width, device.l, gate, source, drain) for _ in range(parts)]
 
@@ -276,11 +289,9 @@ def mos_group(name: str, islands: list, polarity: str, lvt: bool, bulk: str) -> 
     if polarity == "p":
         rectangle(cell, NWELL, ring_x0 - 0.265, ring_y0 - 0.265, ring_x1 + 0.265, ring_y1 + 0.265)
 
-    # the inner implant must not reach the ring's
     left, right = ring_x0 - 0.3, ring_x1 + 0.3
     low, high = ring_y0 - 0.3, ring_y1 + 0.3
-    item = Item(cell, right - left, high - low, up=gates, down=strips + bulk_pins, left=left, bottom=low)
-    return item
+    return Item(cell, right - left, high - low, up=gates, down=strips + bulk_pins, left=left, bottom=low)
 
 
 # kit generators
@@ -378,7 +389,8 @@ def capacitor(cell: gdstk.Cell, top_net: str, bottom_net: str) -> Item:
                      if (polygon.layer, polygon.datatype) == MET4),
                     key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
     strip, plate = plates[0], plates[-1]
-    down = [Pin(top_net, (plate[0][0] + plate[1][0]) / 2, plate[0][1] + 0.2, "m4"),
+    # the top plate leaves at its edge next to the strip, which faces the capacitors' axis of symmetry
+    down = [Pin(top_net, plate[1][0] - 0.3, plate[0][1] + 0.2, "m4"),
             Pin(bottom_net, (strip[0][0] + strip[1][0]) / 2, strip[0][1] + 0.2, "m4")]
     (x0, y0), (x1, y1) = cell.bounding_box()
     return Item(cell, x1 - x0, y1 - y0, down=down, left=x0, bottom=y0)
@@ -463,7 +475,7 @@ def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fi
             rectangle(cell, MET1, pin.x - STUB_WIDTH / 2, pin.y, pin.x + STUB_WIDTH / 2, y)
             via_stack(cell, pin.x, y)
         else:
-            rectangle(cell, MET4, pin.x - 0.2, pin.y, pin.x + 0.2, y - direction * 0.2)
+            rectangle(cell, MET4, pin.x - 0.17, pin.y, pin.x + 0.17, y - direction * 0.17)
             square(cell, VIA3, pin.x, y, 0.2)
     return {net: (low, track_y[net]) for net, (low, _) in spans.items()}, 0.6 + count * TRACK_PITCH + 0.4
 
@@ -471,7 +483,7 @@ def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fi
 # floorplan
 
 def main() -> None:
-    devices = schematic()
+    ports, devices = schematic()
     device = devices.__getitem__
 
     # squarer and replica: one array of two-finger islands, each device twice, dummies at the ends
@@ -510,12 +522,9 @@ def main() -> None:
     inverter_n = [islands_of(device(name), 1)[0] for name in ("XMSLN", "XMSW1N", "XMSW2N", "XMEQ1N", "XMEQ2N")]
     inverter_p = [islands_of(device(name), 1)[0] for name in ("XMSLP", "XMSW1P", "XMSW2P", "XMEQ1P", "XMEQ2P")]
 
-    # slow-mode switches, plate shorts and equalizers
-    def fingers_for(name):
-        return max(1, math.ceil(device(name).total_width / 4.5))
+    # slow-mode switches, plate shorts and equalizers, fingers of at most 4.5 um
     def islands(names):
-        return [islands_of(device(name), fingers_for(name))[0] for name in names]
-
+        return [islands_of(device(name), max(1, math.ceil(device(name).total_width / 4.5)))[0] for name in names]
 
     # resistors and capacitors from the kit's generators
     def capacitor_params(name):
@@ -531,8 +540,10 @@ def main() -> None:
 
     # resistors interleaved, dummies at the ends
     gate_resistors = ["vss", "XRGA", "XRGP", "XRGN", "XRGB", "vss"]
-    load_resistors = ["vdd", "XRLP", "XRLN", "vdd"]
-    capacitors = ["XCCP", "XCRA", "XCRB", "XCCN", "XCSLOWA", "XCGP", "XCFIXA", "XCFIXB", "XCGN", "XCSLOWB"]
+    load_resistors = ["vdd", "XRLP", "vdd", "XRLN", "vdd"]
+    input_capacitors = ["XCCP", "XCRA", "XCRB", "XCCN"]
+    pole_capacitors = ["XCSLOWA", "XCGP", "XCFIXA", "XCFIXB", "XCGN", "XCSLOWB"]
+    capacitors = input_capacitors + pole_capacitors
     requests = [resistor_request("gate_resistors", gate_resistors),
                 resistor_request("load_resistors", load_resistors)]
     requests += [(name.lower(), "sky130_fd_pr__cap_mim_m3_1", capacitor_params(name)) for name in capacitors]
@@ -562,15 +573,18 @@ def main() -> None:
         flipped(mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", False, "vdd"), "switches_b_p_flipped"),
     ]
 
-    # capacitor row: input capacitors over the squarer, pole capacitors mirrored over the low-pass amplifier
+    # capacitor row: input capacitors, then the pole capacitors mirrored about the load resistors
     items = {name: capacitor(generated[name.lower()], *device(name).nets[:2]) for name in capacitors}
     for name in ("XCRB", "XCCN", "XCFIXB", "XCGN", "XCSLOWB"):
         items[name] = mirrored(items[name], f"{name.lower()}_mirrored")
-    if any(device(name).nets[1] != "vdd" for name in load_resistors[1:-1]):
+    if any(device(name).nets[1] != "vdd" for name in load_resistors if name != "vdd"):
         sys.exit("the load resistors' strap assumes that their second ends are on vdd")
     load_array = strapped_resistor_array(generated["load_resistors"], "load_resistor_array",
                                          [nets[0] for nets in resistor_nets(load_resistors, "vdd")], "vdd")
-    top_row = [items[name] for name in capacitors[:7]] + [load_array] + [items[name] for name in capacitors[7:]]
+    half = len(pole_capacitors) // 2
+    pole_row = [items[name] for name in pole_capacitors[:half]] + [load_array] + \
+        [items[name] for name in pole_capacitors[half:]]
+    top_row = [items[name] for name in input_capacitors] + pole_row
 
     top = gdstk.Cell("bakdet_core")
     row_pins_up, row_pins_down, spines = [], [], []
@@ -589,18 +603,16 @@ def main() -> None:
         for net, spine_x in item.spines:
             spines.append((net, spine_x + offset))
         x += item.width + ITEM_GAP
-    row_width = x
 
     # x positions of the capacitor row: the load resistors' centre over the low-pass pair, so that the two
     # outputs mirror each other, and the input capacitors to the left
     axis = placements[row.index(lowpass_pair)] + lowpass_pair.left + lowpass_pair.width / 2
-    middle = top_row.index(load_array)
-    pole_start = axis - sum(item.width + ITEM_GAP for item in top_row[4:middle]) - load_array.width / 2
-    input_width = sum(item.width + ITEM_GAP for item in top_row[:4])
+    pole_start = axis - sum(item.width + ITEM_GAP for item in pole_row[:half]) - load_array.width / 2
+    input_width = sum(item.width + ITEM_GAP for item in top_row[:len(input_capacitors)])
     x = min(0.0, pole_start - input_width)
     cap_placements, cap_pins = [], []
     for index, item in enumerate(top_row):
-        if index == 4:
+        if index == len(input_capacitors):
             x = pole_start
         offset = x - item.left
         cap_placements.append(offset)
@@ -612,14 +624,13 @@ def main() -> None:
     # the outputs keep an empty track on either side, as coupling between them counts twice in the pole
     fixed = ["sq", "rp", None, "lpp", None, "lpn", None]
 
-    # channel below the device row
-    lower_spines = [(net, x) for net, x in spines]
+    # channel below the device row, its height from a trial routing first
     scratch = gdstk.Cell("scratch")
-    _, lower_height = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_down], lower_spines,
+    _, lower_height = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_down], spines,
                                    0.0, -1, fixed, pairs)
     row_bottom = lower_height
     lower_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_down]
-    lower_tracks, _ = draw_channel(top, lower_pins, lower_spines, row_bottom, -1, fixed, pairs)
+    lower_tracks, _ = draw_channel(top, lower_pins, spines, row_bottom, -1, fixed, pairs)
 
     # channel above the device row
     row_top = row_bottom + row_height
@@ -652,9 +663,7 @@ def main() -> None:
         top.add(gdstk.Reference(item.cell, (snap(offset), snap(cap_bottom - item.bottom))))
 
     # labels on the tracks
-    ports = ["vdd", "vss", "inp", "inn", "vgsq", "vgrep", "vgp", "vbn", "sleep", "slow", "eq", "lpp", "lpn",
-             "sq", "rp"]
-    for net in ports:
+    for net in ports + ["sq", "rp"]:
         tracks = upper_tracks if net in upper_tracks else lower_tracks
         if net not in tracks:
             sys.exit(f"port {net} has no track")

@@ -52,7 +52,7 @@ def test_nets_are_flattened_with_the_instance_prefix(tmp_path):
 
 
 def test_the_project_schematic_keeps_its_literal_squarer_length():
-    devices = core.schematic()
+    _, devices = core.schematic()
     for name in ("XMSQP", "XMSQN", "XMRPA", "XMRPB"):
         assert devices[name].l == 0.18
         assert devices[name].total_width == 24
@@ -74,3 +74,12 @@ def test_a_garbled_size_fails(tmp_path):
 def test_a_missing_include_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         flat(tmp_path, ".include nowhere.spice\n" + DECK)
+
+
+def test_wide_devices_keep_their_width_bin():
+    device = core.Device("XMSQP", "sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"], w=24, l=0.18)
+    islands = core.islands_of(device, 2, 2)
+    assert [island.fingers for island in islands] == [1, 1]
+    assert islands[0].width == pytest.approx(12)
+    narrow = core.Device("XMIN", "sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"], w=36, l=1)
+    assert core.islands_of(narrow, 2, 2)[0].width == pytest.approx(9)
