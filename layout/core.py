@@ -24,9 +24,9 @@ MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44
 MET3_LABEL = (70, 5)
 
 # routing: one M3 track per net in each channel, M1 stubs from the device row, M4 stubs from the capacitors
-TRACK_WIDTH = 0.4
+TRACK_WIDTH = 0.34
 TRACK_PITCH = 0.8
-STUB_WIDTH = 0.23
+STUB_WIDTH = 0.17
 SPINE_PITCH = 0.8
 ITEM_GAP = 1.5
 ISLAND_GAP = 0.4
@@ -34,8 +34,8 @@ ISLAND_GAP = 0.4
 # lower edge of the widest width bin of the MOS models
 WIDEST_BIN = 7.0
 
-# metal 3 keeps 1.34 um from a MIM capacitor that it does not belong to
-CAP_CLEARANCE = 1.0
+# metal 3 keeps 1.2 um from the bottom plate of a MIM capacitor that it does not belong to
+CAP_CLEARANCE = 1.3
 
 
 def snap(value: float) -> float:
@@ -169,6 +169,7 @@ class Item:
     left: float = 0.0                         # left edge of the drawing in local coordinates
     bottom: float = 0.0
     spines: list = field(default_factory=list)
+    top_aligned: bool = False                 # sits at the top of the device row
 
 
 # transistors
@@ -410,7 +411,8 @@ def flipped(item: Item, name: str) -> Item:
     cell.add(gdstk.Reference(item.cell, x_reflection=True))
     up = [Pin(pin.net, pin.x, -pin.y, pin.layer) for pin in item.down]
     down = [Pin(pin.net, pin.x, -pin.y, pin.layer) for pin in item.up]
-    return Item(cell, item.width, item.height, up=up, down=down, left=item.left, bottom=-(item.bottom + item.height))
+    return Item(cell, item.width, item.height, up=up, down=down, left=item.left, bottom=-(item.bottom + item.height),
+                top_aligned=True)
 
 
 def spine_column(nets: list) -> Item:
@@ -477,7 +479,7 @@ def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fi
         else:
             rectangle(cell, MET4, pin.x - 0.17, pin.y, pin.x + 0.17, y - direction * 0.17)
             square(cell, VIA3, pin.x, y, 0.2)
-    return {net: (low, track_y[net]) for net, (low, _) in spans.items()}, 0.6 + count * TRACK_PITCH + 0.4
+    return {net: (low, high, track_y[net]) for net, (low, high) in spans.items()}, 0.6 + count * TRACK_PITCH + 0.4
 
 
 # floorplan
@@ -557,13 +559,14 @@ def main() -> None:
         spine_column(["awake", "slowb", "slowi", "eqb", "eqi"]),
         resistor_array(generated["gate_resistors"], resistor_nets(gate_resistors, "vss")),
         spine_column(["vss", "vdd"]),
-        flipped(mos_group("lowpass_tail", tail_islands, "n", False, "vss"), "lowpass_tail_flipped"),
+        mos_group("lowpass_tail", tail_islands, "n", False, "vss"),
         mos_group("squarer_footers", footer_islands, "n", False, "vss"),
         mos_group("squarer", square_islands, "n", False, "vss"),
         mos_group("squarer_loads", load_islands, "p", True, "vdd"),
         mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", True, "vss"),
         mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", False, "vdd"),
         # the low-pass amplifier upside down, so that its outputs meet the capacitors above without a spine
+        spine_column(["xlpamp_tail"]),
         flipped(mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", False, "vdd"), "switches_a_p_flipped"),
         flipped(mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", True, "vss"), "switches_a_n_flipped"),
         lowpass_pair,
@@ -590,16 +593,18 @@ def main() -> None:
     row_pins_up, row_pins_down, spines = [], [], []
     row_height = max(item.height for item in row)
 
-    # x positions of the device row
+    # positions in the device row, upside-down groups at its top so that their outputs reach the channel above
     x = 0.0
-    placements = []
+    placements, lifts = [], []
     for item in row:
         offset = x - item.left
+        lift = row_height - item.height if item.top_aligned else 0.0
         placements.append(offset)
+        lifts.append(lift)
         for pin in item.up:
-            row_pins_up.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer))
+            row_pins_up.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom + lift, pin.layer))
         for pin in item.down:
-            row_pins_down.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer))
+            row_pins_down.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom + lift, pin.layer))
         for net, spine_x in item.spines:
             spines.append((net, spine_x + offset))
         x += item.width + ITEM_GAP
@@ -616,36 +621,43 @@ def main() -> None:
             x = pole_start
         offset = x - item.left
         cap_placements.append(offset)
-        for pin in item.down:
-            cap_pins.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer))
+        cap_pins.append([Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer) for pin in item.down])
         x += item.width + ITEM_GAP
 
     pairs = [("sq", "rp")]
-    # the outputs keep an empty track on either side, as coupling between them counts twice in the pole
-    fixed = ["sq", "rp", None, "lpp", None, "lpn", None]
+    # The outputs keep an empty track on either side, as coupling between them counts twice in the pole,
+    # and the supplies come next, so that the capacitors over the low-pass amplifier sit low.
+    lower_fixed = ["sq", "rp", "vss", "vdd"]
+    upper_fixed = ["lpp", None, "lpn", None, "vss", "vdd"]
 
     # channel below the device row, its height from a trial routing first
     scratch = gdstk.Cell("scratch")
     _, lower_height = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_down], spines,
-                                   0.0, -1, fixed, pairs)
+                                   0.0, -1, lower_fixed, pairs)
     row_bottom = lower_height
     lower_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_down]
-    lower_tracks, _ = draw_channel(top, lower_pins, spines, row_bottom, -1, fixed, pairs)
+    lower_tracks, _ = draw_channel(top, lower_pins, spines, row_bottom, -1, lower_fixed, pairs)
 
-    # channel above the device row
+    # channel above the device row; each capacitor sits just above the tracks that pass under it
     row_top = row_bottom + row_height
-    _, upper_height = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_up + cap_pins],
-                                   spines, 0.0, 1, fixed, pairs)
-    cap_bottom = row_top + upper_height + CAP_CLEARANCE
+    every_cap_pin = [pin for pins in cap_pins for pin in pins]
+    trial, _ = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_up + every_cap_pin],
+                            spines, 0.0, 1, upper_fixed, pairs)
+    cap_bottoms = []
+    for item, offset in zip(top_row, cap_placements):
+        x0, x1 = offset + item.left, offset + item.left + item.width
+        under = [y for low, high, y in trial.values() if low - 0.4 < x1 + CAP_CLEARANCE and high + 0.4 > x0 - CAP_CLEARANCE]
+        cap_bottoms.append(row_top + max(under, default=0.0) + TRACK_WIDTH / 2 + CAP_CLEARANCE)
     upper_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_up]
-    upper_pins += [Pin(pin.net, pin.x, pin.y + cap_bottom, pin.layer) for pin in cap_pins]
-    upper_tracks, _ = draw_channel(top, upper_pins, spines, row_top, 1, fixed, pairs)
+    for pins, bottom in zip(cap_pins, cap_bottoms):
+        upper_pins += [Pin(pin.net, pin.x, pin.y + bottom, pin.layer) for pin in pins]
+    upper_tracks, _ = draw_channel(top, upper_pins, spines, row_top, 1, upper_fixed, pairs)
 
     # spines between the channels
     for net, spine_x in spines:
         if net not in lower_tracks or net not in upper_tracks:
             sys.exit(f"spine {net} has no track in one of the channels")
-        low, high = lower_tracks[net][1], upper_tracks[net][1]
+        low, high = lower_tracks[net][2], upper_tracks[net][2]
         rectangle(top, MET2, spine_x - 0.15, low, spine_x + 0.15, high)
         for y in (low, high):
             square(top, MET2, spine_x, y, 0.38)
@@ -655,19 +667,19 @@ def main() -> None:
             sys.exit(f"{net} has tracks above and below the device row but no spine")
 
     # place the cells
-    for item, offset in zip(row, placements):
+    for item, offset, lift in zip(row, placements, lifts):
         if item.spines:
             continue
-        top.add(gdstk.Reference(item.cell, (snap(offset), snap(row_bottom - item.bottom))))
-    for item, offset in zip(top_row, cap_placements):
-        top.add(gdstk.Reference(item.cell, (snap(offset), snap(cap_bottom - item.bottom))))
+        top.add(gdstk.Reference(item.cell, (snap(offset), snap(row_bottom - item.bottom + lift))))
+    for item, offset, bottom in zip(top_row, cap_placements, cap_bottoms):
+        top.add(gdstk.Reference(item.cell, (snap(offset), snap(bottom - item.bottom))))
 
     # labels on the tracks
     for net in ports + ["sq", "rp"]:
         tracks = upper_tracks if net in upper_tracks else lower_tracks
         if net not in tracks:
             sys.exit(f"port {net} has no track")
-        left, y = tracks[net]
+        left, _, y = tracks[net]
         top.add(gdstk.Label(net, (snap(left), snap(y)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
     library = gdstk.Library("bakdet", unit=1e-6, precision=5e-9)
