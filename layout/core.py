@@ -29,13 +29,14 @@ TRACK_PITCH = 0.8
 STUB_WIDTH = 0.17
 SPINE_PITCH = 0.8
 ITEM_GAP = 1.5
+CAPACITOR_GAP = 1.3
 ISLAND_GAP = 0.4
 
 # lower edge of the widest width bin of the MOS models
 WIDEST_BIN = 7.0
 
 # metal 3 keeps 1.2 um from the bottom plate of a MIM capacitor that it does not belong to
-CAP_CLEARANCE = 1.3
+CAP_CLEARANCE = 1.22
 
 
 def snap(value: float) -> float:
@@ -612,8 +613,8 @@ def main() -> None:
     # x positions of the capacitor row: the load resistors' centre over the low-pass pair, so that the two
     # outputs mirror each other, and the input capacitors to the left
     axis = placements[row.index(lowpass_pair)] + lowpass_pair.left + lowpass_pair.width / 2
-    pole_start = axis - sum(item.width + ITEM_GAP for item in pole_row[:half]) - load_array.width / 2
-    input_width = sum(item.width + ITEM_GAP for item in top_row[:len(input_capacitors)])
+    pole_start = axis - sum(item.width + CAPACITOR_GAP for item in pole_row[:half]) - load_array.width / 2
+    input_width = sum(item.width + CAPACITOR_GAP for item in top_row[:len(input_capacitors)])
     x = min(0.0, pole_start - input_width)
     cap_placements, cap_pins = [], []
     for index, item in enumerate(top_row):
@@ -622,13 +623,13 @@ def main() -> None:
         offset = x - item.left
         cap_placements.append(offset)
         cap_pins.append([Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer) for pin in item.down])
-        x += item.width + ITEM_GAP
+        x += item.width + CAPACITOR_GAP
 
     pairs = [("sq", "rp")]
     # The outputs keep an empty track on either side, as coupling between them counts twice in the pole,
     # and the supplies come next, so that the capacitors over the low-pass amplifier sit low.
     lower_fixed = ["sq", "rp", "vss", "vdd"]
-    upper_fixed = ["lpp", None, "lpn", None, "vss", "vdd"]
+    upper_fixed = ["lpp", None, None, "lpn", "vss", "vdd"]
 
     # channel below the device row, its height from a trial routing first
     scratch = gdstk.Cell("scratch")
