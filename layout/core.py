@@ -649,6 +649,14 @@ def main() -> None:
         x0, x1 = offset + item.left, offset + item.left + item.width
         under = [y for low, high, y in trial.values() if low - 0.4 < x1 + CAP_CLEARANCE and high + 0.4 > x0 - CAP_CLEARANCE]
         cap_bottoms.append(row_top + max(under, default=0.0) + TRACK_WIDTH / 2 + CAP_CLEARANCE)
+
+    # mirrored pairs at one height
+    for group in (range(len(input_capacitors)), range(len(input_capacitors), len(top_row))):
+        first, last = group[0], group[-1]
+        for index in range(len(group) // 2):
+            pair = (first + index, last - index)
+            height = max(cap_bottoms[pair[0]], cap_bottoms[pair[1]])
+            cap_bottoms[pair[0]] = cap_bottoms[pair[1]] = height
     upper_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_up]
     for pins, bottom in zip(cap_pins, cap_bottoms):
         upper_pins += [Pin(pin.net, pin.x, pin.y + bottom, pin.layer) for pin in pins]
