@@ -17,7 +17,7 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run of `signoff run signoff/bakdet.toml` on commit ef9ad8b, in a fresh clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst value over corners and samples is given, with where it occurred. Its verdict was SIGNOFF OPEN: every row whose part is built was met, and the six rows marked pending wait for the model and the logic search.
+Every figure below comes from the schematic (the drawn core is judged on its own, under Layout) and from one run of `signoff run signoff/bakdet.toml` on commit ef9ad8b, in a fresh clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst value over corners and samples is given, with where it occurred. Its verdict was SIGNOFF OPEN: every row whose part is built was met, and the six rows marked pending wait for the model and the logic search.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The same run took 29 minutes of wall time on 8 cores, 27 of them in the specific
 
 ## Tools and set-up
 
-The project needs ngspice, Python 3 with venv, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/bakdet.toml` at every corner; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in `signoff/pending` with its reason.
+The project needs ngspice, Python 3 with venv, make, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout for the layout, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/bakdet.toml` at every corner; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in `signoff/pending` with its reason.
 
 On a fresh machine two commands do everything:
 
@@ -75,7 +75,7 @@ make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 sym
 make test               # unit tests, then signoff run signoff/bakdet.toml
 ```
 
-`make typ` and `make test` create `.venv` with numpy and pytest on first use. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples.
+`make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples.
 
 ## Ports
 
@@ -108,6 +108,44 @@ The trim code is the code at which the low-pass differential output at zero inpu
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
+## Layout
+
+The drawn core, `bakdet_core`, holds the squarer, its replica, the low-pass amplifier and their sleep devices. `layout/core.py` draws it with gdstk. It reads every size (w, l, m and the `.param` values) from `spice/core.spice` and the files that it includes, draws the resistors and MIM capacitors with the kit's own Magic generators, draws the transistors itself, and places and wires them, so a resize in the schematic needs no edit of the script. `make layout` then runs `signoff run signoff/core.toml`: DRC in KLayout and Magic, extraction with capacitance, LVS in Netgen, and the pole bench on the extracted core with the bias, trim ladder and comparator included as schematics (`benches/pole.py --core`).
+
+![The drawn core](doc/layout.png)
+
+*The drawn core, plotted by `make layout-plot` on commit 3fe574c. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
+
+Each transistor group sits in its own tap ring. Every net has one metal-3 track in each channel that it needs: devices reach their tracks on metal-1 stubs, the capacitors and load resistors on metal-4 stubs, and a metal-2 spine joins the two tracks of a net that needs both channels. The low-pass pair, its plate switches and its output equalizer are drawn upside down at the top of the row, so that their drains meet the capacitors in the upper channel without a spine, and each capacitor sits just above the tracks that pass under it.
+
+| Devices | Arrangement |
+|---|---|
+| Squarer (SQP, SQN) and replica (RPA, RPB) | one row of 12 um fingers, SQP RPA RPB SQN SQN RPB RPA SQP, a dummy at each end, every device centred on the middle |
+| Squarer and replica footers | FSQ FRP FRP FSQ, six fingers each |
+| Triode loads | LSQ LRP LRP LSQ, 11 um fingers, a dummy at each end |
+| Low-pass input pair | INP INN INN INP, two 9 um fingers each, a dummy at each end |
+| Gate resistors | dummy, RGA, RGP, RGN, RGB, dummy |
+| Load resistors | dummy, RLP, dummy, RLN, dummy, under one vdd strap |
+| Pole capacitors | CSLOWA CGP CFIXA, the load resistors, then CFIXB CGN CSLOWB as their mirror image |
+| Input capacitors | CCP CRA, then CRB CCN as their mirror image |
+| sq, rp, lpp, lpn | sq and rp on neighbouring tracks of one length; lpp and lpn on fixed tracks, two empty tracks apart |
+
+A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
+
+These figures come from `make layout` on commit 3fe574c. The pole is measured on the extracted core, with capacitance.
+
+| Figure | Value |
+|---|---|
+| Area, `bakdet_core.area_um2` | 14,909 um2 (193 x 77 um) |
+| Wiring capacitance, `bakdet_core.wiring_fF` | 810 fF |
+| pole_fast at tt, limit 21 to 39 MHz | 25.68 MHz |
+| pole_fast at ss_cold | 21.02 MHz |
+| pole_fast at ff_hot | 32.22 MHz |
+| DRC errors, KLayout and Magic | 0 |
+| Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
+
+The run ends SIGNOFF OPEN, and its one open item is LVS. The schematic still holds the core's wire-load estimates, which signoff refuses as ideal elements; with those lines deleted in a scratch copy, the layout matches. They leave the schematic when the drawn core takes their place in `signoff/bakdet.toml`. The pole at ss_cold has only 0.1% of margin, and the note on the extracted pole lists where the extra capacitance comes from.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -115,7 +153,8 @@ The clock's kick moves each low-pass output by a few millivolts in common mode a
 | `spice/` | one hand-written subcircuit per block: `squarer.spice`, `lpamp.spice`, `core.spice` (cell `bakdet_core`), `comparator.spice`, `trim.spice`, `bias.spice`, and the top level `bakdet.spice` |
 | `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp` |
 | `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling |
-| `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
+| `layout/` | `core.py`, which draws the core, and `plot.py`, which plots it |
+| `signoff/` | the configurations, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py` |
 | `doc/` | the design review and a note for each design failure met |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
