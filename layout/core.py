@@ -563,9 +563,9 @@ def main() -> None:
         mos_group("lowpass_tail", tail_islands, "n", False, "vss"),
         mos_group("squarer_footers", footer_islands, "n", False, "vss"),
         mos_group("squarer", square_islands, "n", False, "vss"),
-        mos_group("squarer_loads", load_islands, "p", True, "vdd"),
         mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", True, "vss"),
         mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", False, "vdd"),
+        mos_group("squarer_loads", load_islands, "p", True, "vdd"),
         # the low-pass amplifier upside down, so that its outputs meet the capacitors above without a spine
         spine_column(["xlpamp_tail"]),
         flipped(mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", False, "vdd"), "switches_a_p_flipped"),
