@@ -114,7 +114,7 @@ The drawn core, `bakdet_core`, holds the squarer, its replica, the low-pass ampl
 
 ![The drawn core](doc/layout.png)
 
-*The drawn core, plotted by `make layout-plot` on commit 3fe574c. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
+*The drawn core, plotted by `make layout-plot` on commit ab2a146. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
 
 Each transistor group sits in its own tap ring. Every net has one metal-3 track in each channel that it needs: devices reach their tracks on metal-1 stubs, the capacitors and load resistors on metal-4 stubs, and a metal-2 spine joins the two tracks of a net that needs both channels. The low-pass pair, its plate switches and its output equalizer are drawn upside down at the top of the row, so that their drains meet the capacitors in the upper channel without a spine, and each capacitor sits just above the tracks that pass under it.
 
@@ -132,15 +132,15 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` on commit 3fe574c. The pole is measured on the extracted core, with capacitance.
+These figures come from `make layout` on commit ab2a146. The pole is measured on the extracted core, with capacitance.
 
 | Figure | Value |
 |---|---|
-| Area, `bakdet_core.area_um2` | 14,909 um2 (193 x 77 um) |
-| Wiring capacitance, `bakdet_core.wiring_fF` | 810 fF |
-| pole_fast at tt, limit 21 to 39 MHz | 25.68 MHz |
-| pole_fast at ss_cold | 21.02 MHz |
-| pole_fast at ff_hot | 32.22 MHz |
+| Area, `bakdet_core.area_um2` | 14,754 um2 (193 x 76 um) |
+| Wiring capacitance, `bakdet_core.wiring_fF` | 807 fF |
+| pole_fast at tt, limit 21 to 39 MHz | 25.69 MHz |
+| pole_fast at ss_cold | 21.03 MHz |
+| pole_fast at ff_hot | 32.23 MHz |
 | DRC errors, KLayout and Magic | 0 |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
 
