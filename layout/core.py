@@ -489,7 +489,7 @@ def main() -> None:
     ports, devices = schematic()
     device = devices.__getitem__
 
-    # squarer and replica: one array of two-finger islands, each device twice, dummies at the ends
+    # squarer and replica: one array, each device in two islands, dummies at the ends
     square_units = {name: islands_of(device(name), 2, 2) for name in ("XMSQP", "XMSQN", "XMRPA", "XMRPB")}
     order = ["XMSQP", "XMRPA", "XMRPB", "XMSQN", "XMSQN", "XMRPB", "XMRPA", "XMSQP"]
     used = {name: 0 for name in square_units}
@@ -534,14 +534,17 @@ def main() -> None:
         return {"w": device(name).w, "l": device(name).l}
 
     def resistor_request(cell_name, names):
-        first = device(names[1])
+        real = [device(name) for name in names if name not in ("vss", "vdd")]
+        first = real[0]
+        if any((resistor.w, resistor.l) != (first.w, first.l) for resistor in real):
+            sys.exit(f"{cell_name}: one generated array needs resistors of one size")
         params = {"w": first.w, "l": first.l, "nx": len(names), "guard": 0}
         return cell_name, f"sky130_fd_pr__res_high_po_{resistor_kind(first.w)}", params
 
     def resistor_nets(names, dummy):
         return [(dummy, dummy) if name in ("vss", "vdd") else tuple(device(name).nets[:2]) for name in names]
 
-    # resistors interleaved, dummies at the ends
+    # resistor arrays with their dummies
     gate_resistors = ["vss", "XRGA", "XRGP", "XRGN", "XRGB", "vss"]
     load_resistors = ["vdd", "XRLP", "vdd", "XRLN", "vdd"]
     input_capacitors = ["XCCP", "XCRA", "XCRB", "XCCN"]
