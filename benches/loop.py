@@ -2,6 +2,7 @@
 """Loop gain of the bias loops that set vcm, by double injection at the break between the follower and vcm."""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -10,10 +11,15 @@ import numpy as np
 
 from bakdet import measure
 from bakdet.detector import Conditions
+from bakdet.splice import splice
 from pole import released_ac
 
-# The break's positive side is vcm (the loop's input) and its negative side the follower's source (the
+# The follower and its sink move to vcm_drive, and a 0 V source and a 0 A source join it to vcm. The
+# break's positive side is vcm (the loop's input) and its negative side the follower's source (the
 # loop's output). The voltage run injects in series, the current run into vcm from ground.
+REWIRES = {r"^(xmn_follower\s+vdd\s+vcm_sense\s+)vcm(\s)": r"\1vcm_drive\2",
+           r"^(xmn_follower_sink\s+)vcm(\s)": r"\1vcm_drive\2"}
+BREAK = ["vloop vcm vcm_drive dc 0 ac 0", "iloop 0 vcm dc 0 ac 0"]
 PROBES = ["alter v.xdut.xbias.vloop acmag=1", "ac dec 40 10k 10g",
           "let voltage_ratio = -v(xdut.xbias.vcm_drive)/v(xdut.vcm)",
           "let voltage_real = real(voltage_ratio)", "let voltage_imag = imag(voltage_ratio)",
@@ -27,7 +33,9 @@ PROBES = ["alter v.xdut.xbias.vloop acmag=1", "ac dec 40 10k 10g",
 
 def main() -> None:
     conditions = Conditions.from_environment()
-    released_ac(conditions, "fast", PROBES)
+    broken = conditions.folder / "loop_break.spice"
+    broken.write_text(splice(conditions.netlist.read_text(), "bakdet_bias", REWIRES, BREAK))
+    released_ac(replace(conditions, netlist=broken), "fast", PROBES)
     voltage = measure.read_table(conditions.folder / "fast_voltage.dat", 3)
     current = measure.read_table(conditions.folder / "fast_current.dat", 3)
     if not np.allclose(voltage[:, 0], current[:, 0]):

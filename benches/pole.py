@@ -51,8 +51,10 @@ def deck(conditions: Conditions, mode: str, analysis: str, probes=None) -> str:
         "",
     ]
     if analysis == "release":
-        # a low clock phase after the first edges, where the sequencer has released the equalizers
-        stop = 4 * period
+        # The state is saved in the middle of a low clock phase, with the comparator reset. Saved on an
+        # edge, it is no DC solution, and the operating point falls back on gmin stepping and can land on
+        # the sequencer's metastable point with the equalizers half on.
+        stop = 4.25 * period
         lines += [".control", "set num_threads=1", f"tran 100p {stop:.6e} 0 0.5n", f"wrnodev {mode}_state.inc",
                   ".endc", ".end"]
     else:

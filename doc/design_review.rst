@@ -211,8 +211,8 @@ Review of the changes
    * - 2
      - The loop that sets vcm is a feedback amplifier, and no bench shows its stability.
      - minor
-     - The bias has a 0 V break and a 0 A injection source between the follower and vcm, and the
-       ``loop`` bench reads the loop gain by Middlebrook's double injection from the released operating
+     - The ``loop`` bench splices a 0 V break and a 0 A injection source between the follower and vcm
+       into its own copy of the netlist (first circuit, item 4, below), and reads the loop gain by Middlebrook's double injection from the released operating
        point. A row of our own holds the phase margin to at least 45 degrees.
      - ``loop`` bench, row vcm_loop_margin, every corner
    * - 3

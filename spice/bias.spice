@@ -49,12 +49,9 @@ xmp_vcm_trim vcm_sense vcm_trim trim_source vdd sky130_fd_pr__pfet_01v8_lvt w=10
 xmn_vcm vcm_sense vcm vcm_source vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn_vcm_switch vcm_source sleepb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=6
 * W = 200 um keeps the follower near weak inversion, so vcm_sense stays 0.3 V below vdd at ss, 1.62 V, -20 C.
-xmn_follower vdd vcm_sense vcm_drive vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xmn_follower_sink vcm_drive bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* loop break, 0 V and 0 A; the loop bench drives AC on each in turn to read the gain of both loops
-* through vcm by double injection
-vloop vcm vcm_drive dc 0 ac 0
-iloop 0 vcm dc 0 ac 0
+* The loop bench breaks the loop at these two lines, in its own copy of the netlist.
+xmn_follower vdd vcm_sense vcm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+xmn_follower_sink vcm bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 0.2 pF on vcm_sense keeps the loop's crossing well below the pole at vcm.
 xc_sense vcm_sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

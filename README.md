@@ -104,7 +104,7 @@ The trim code is the code at which the low-pass differential output at zero inpu
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
-| `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source between the follower and vcm, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
+| `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source that the bench splices between the follower and vcm in its own copy of the netlist, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
