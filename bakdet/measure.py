@@ -279,3 +279,18 @@ def double_injection(voltage_ratio, current_ratio) -> np.ndarray:
     if np.any(np.abs(denominator) == 0):
         raise MeasurementError("the injection ratios give no loop gain (Tv + Ti + 2 = 0)")
     return (tv * ti - 1) / denominator
+
+
+def worst_on_resistance(conductances: dict) -> tuple:
+    """The switch with the highest on-resistance, from the small-signal drain conductances of its NMOS
+    and PMOS taken at the operating point where it is on: (name, ohms)."""
+    if not conductances:
+        raise MeasurementError("no switch conductances to read")
+    worst = None
+    for name, (nmos, pmos) in conductances.items():
+        if not (math.isfinite(nmos) and math.isfinite(pmos)) or nmos < 0 or pmos < 0 or nmos + pmos <= 0:
+            raise MeasurementError(f"switch {name}: conductances {nmos:.3g} and {pmos:.3g} S are not an on switch")
+        resistance = 1 / (nmos + pmos)
+        if worst is None or resistance > worst[1]:
+            worst = (name, resistance)
+    return worst

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fast and slow pole of the low-pass amplifier: the -3 dB point of v(lpp, lpn)/v(sq, rp), AC from vref."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,15 @@ from bakdet.detector import ROOT, VREF, Conditions, SimulationError, code_bits
 # mid-scale plus the fast threshold keeps the outputs near their working point
 CODE = 67
 PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
+
+# switches of the low-pass amplifier that are on in each mode, NMOS and PMOS with their models
+LPAMP = "xdut.xcore.xlpamp"
+SWITCHES = {
+    "slow": {"XMSA": (("xmsan", "nfet_01v8_lvt"), ("xmsap", "pfet_01v8_lvt")),
+             "XMSB": (("xmsbn", "nfet_01v8_lvt"), ("xmsbp", "pfet_01v8_lvt"))},
+    "fast": {"XMFA": (("xmfan", "nfet_01v8_lvt"), ("xmfap", "pfet_01v8_lvt")),
+             "XMFB": (("xmfbn", "nfet_01v8_lvt"), ("xmfbp", "pfet_01v8_lvt"))},
+}
 
 
 def deck(conditions: Conditions, mode: str, analysis: str, probes=None) -> str:
@@ -95,16 +105,45 @@ def released_ac(conditions: Conditions, mode: str, probes=None) -> None:
         raise measure.MeasurementError(f"{mode} mode: the equalizers are on (eq = {eq:.3f} V) at the operating point")
 
 
-def pole(conditions: Conditions, mode: str) -> float:
-    released_ac(conditions, mode)
+def switch_probes(mode: str) -> list:
+    """Lines that write the drain conductance of each switch device that is on in this mode."""
+    names, lines = [], []
+    for switch, devices in SWITCHES[mode].items():
+        for instance, model in devices:
+            name = f"g_{instance}"
+            lines.append(f"let {name} = @m.{LPAMP}.{instance}.msky130_fd_pr__{model}[gds]")
+            names.append(name)
+    return lines + [f"wrdata {mode}_switch.dat " + " ".join(names)]
+
+
+def pole(conditions: Conditions, mode: str, switches: bool) -> tuple:
+    probes = ["alter vref acmag=1", "ac dec 40 100k 2g",
+              "let ratio = mag((v(xdut.lpp)-v(xdut.lpn))/(v(xdut.xcore.sq)-v(xdut.xcore.rp)))",
+              f"wrdata {mode}_ac.dat ratio"]
+    if switches:
+        probes = [*switch_probes(mode), *probes]
+    released_ac(conditions, mode, probes)
     response = measure.read_table(conditions.folder / f"{mode}_ac.dat", 2)
-    return measure.pole_frequency(response[:, 0], response[:, 1])
+    conductances = {}
+    if switches:
+        row = measure.read_table(conditions.folder / f"{mode}_switch.dat", 1 + 2 * len(SWITCHES[mode]), rows=1)[0]
+        conductances = {switch: (row[1 + 2 * k], row[2 + 2 * k]) for k, switch in enumerate(SWITCHES[mode])}
+    return measure.pole_frequency(response[:, 0], response[:, 1]), conductances
 
 
 def main() -> None:
     conditions = Conditions.from_environment()
+
+    # Device probes need the schematic's instances; a drawn core is extracted without them.
+    switches = re.search(r"^xmsan\s", conditions.netlist.read_text(), re.M | re.I) is not None
+    conductances = {}
     for mode in PERIODS:
-        print(f"{mode}_mhz = {pole(conditions, mode) / 1e6:.4f}")
+        frequency, seen = pole(conditions, mode, switches)
+        conductances.update(seen)
+        print(f"{mode}_mhz = {frequency / 1e6:.4f}")
+    if switches:
+        name, ohms = measure.worst_on_resistance(conductances)
+        print(f"switch_kohm = {ohms / 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,16 +10,17 @@ xmp_sleep_buf sleep_on sleepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 
 * beta multiplier, K = 4
 * The branch current reads as @m.<instance>.xmn_beta_diode.msky130_fd_pr__nfet_01v8[id], or as v(beta_r) across R_B.
-* 2.5 uA/um at L = 1 um keeps the pair in moderate inversion, gm/ID about 13 (tables/nfet_01v8_gmid.csv)
+* 5 uA/um at L = 0.5 um keeps the pair in moderate inversion. At L = 1 um the loop's slow mode took
+* 10 ns of time constant to recover from the start-up kick, and the LP tail current followed it.
 * The multiplier drives only its own mirror and one branch, so its loop settles in a few ns after release.
-xmp_beta_diode beta_p beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_beta_mirror beta_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_beta_diode beta_n beta_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_beta_wide1 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_beta_wide2 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_beta_wide3 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_beta_wide4 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* R_B about 7.1 kOhm sets 10 uA at tt
+xmp_beta_diode beta_p beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_beta_mirror beta_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_beta_diode beta_n beta_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_beta_wide1 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_beta_wide2 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_beta_wide3 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_beta_wide4 beta_p beta_n beta_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* R_B about 7.1 kOhm sets 10 uA at tt (7.3 at ss_cold, 15 at ff_hot)
 xrb beta_r vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_length}
 
 * start-up
@@ -30,11 +31,12 @@ xmn_start_detect start_gate beta_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.
 xmn_start_kick beta_p start_gate start_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_start_enable start_mid2 sleepb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* branch reference, 20 uA
-xmp_branch bias_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn_branch bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* branch reference, 36 uA at tt
+* Twice the current of the first cut, so that bias_n charges its 1 pF of gates in a few ns.
+xmp_branch bias_n beta_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_branch bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* source rail, 40 uA
+* source rail, 36 uA at tt
 * L = 0.5 um keeps the rail's gate area small; its diode and copies all sit near 1 V of drain.
 xmn_feed bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp_feed bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -55,9 +57,9 @@ xmn_follower_sink vcm bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=
 * 0.2 pF on vcm_sense keeps the loop's crossing well below the pole at vcm.
 xc_sense vcm_sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* squarer current monitor, 110 uA
+* squarer current monitor, 106 uA at tt
 * A second copy on half a squarer load sits where the squarer drains sit, beside half a load that
-* carries 110 uA from the vbn rail. The trim amplifier sets the copy's source current until both
+* carries the target current from bias_n. The trim amplifier sets the copy's source current until both
 * halves drop the same voltage. The squarer current then follows the bias, and not DIBL at the squarer
 * drains (vdd - 0.2 to 0.4 V) or the headroom of the copy's PMOS sources.
 xmp_monitor_load monitor vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1.2 ad=3.19 as=3.19 pd=22.58 ps=22.58
@@ -66,7 +68,7 @@ xmn_monitor_switch monitor_source sleepb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l
 xmp_target_load target vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1.2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xmn_target_sink target bias_n vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
-* trim amplifier, 20 uA
+* trim amplifier, 18 uA at tt
 * vcm_trim rests at vss in sleep, so at release the trim device gives its full current and vcm_sense
 * rises at once; the amplifier then pulls it back within about 15 ns. 0.2 pF damps the trim loop.
 xmn_trim_in_target trim_drain_a target trim_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -81,13 +83,13 @@ xmp_trim_out vcm_trim trim_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad
 xmn_trim_tail trim_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc_trim vcm_trim vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* vbn, 40 uA
-* Four times the W=2 L=1 unit of the tails, so the 210 uA of tails hang on a fast node.
+* vbn, 36 uA at tt
+* Four times the W=2 L=1 unit of the tails, so the 167 uA of tails at tt hang on a fast node.
 xmp_vbn vbn bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn_vbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* vgp, 80 uA
-* W/L = 4 at 80 uA puts the lvt diode about 0.85 V over threshold, so the W/L = 18 loads at
+* vgp, 72 uA at tt
+* W/L = 4 at 72 uA puts the lvt diode about 0.85 V over threshold, so the W/L = 18 loads at
 * 200 uA stay deep in triode and follow the bias.
 xmn_vgp vgp bias_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmp_vgp vgp_diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.392 as=1.392 pd=10.18 ps=10.18

@@ -31,7 +31,7 @@ Xpre_load_p vdd pre_p vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 Xpre_load_n vdd pre_n vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 
 * preamplifier tail and sleep footer
-* 60 uA, six W = 2 um units of the vbn rail (5 uA/um)
+* six W = 2 um units of the vbn rail, 47 uA at tt (32 at ss_cold, 68 at ff_hot)
 Xpre_tail pre_tail vbn pre_foot vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * L = 0.5 um cuts its leakage at ff_hot while vbn is still up
 Xpre_footer pre_foot sleep_n vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

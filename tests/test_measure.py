@@ -344,3 +344,23 @@ def test_double_injection_recovers_the_loop_gain(impedance_ratio):
 def test_double_injection_needs_matching_runs():
     with pytest.raises(measure.MeasurementError):
         measure.double_injection(np.ones(5), np.ones(4))
+
+
+# switch on-resistance
+
+def test_on_resistance_adds_the_two_devices():
+    name, ohms = measure.worst_on_resistance({"a": (1e-4, 3e-4)})
+    assert name == "a" and ohms == pytest.approx(2500)
+
+
+@pytest.mark.parametrize("order", [("weak", "strong"), ("strong", "weak")])
+def test_on_resistance_picks_the_weakest_switch_in_either_order(order):
+    values = {"weak": (1e-6, 2e-4), "strong": (1e-3, 1e-3)}
+    name, ohms = measure.worst_on_resistance({key: values[key] for key in order})
+    assert name == "weak" and ohms == pytest.approx(1 / 2.01e-4)
+
+
+@pytest.mark.parametrize("bad", [{}, {"a": (0.0, 0.0)}, {"a": (float("nan"), 1e-4)}, {"a": (-1e-4, 1e-4)}])
+def test_on_resistance_refuses_an_off_or_garbled_switch(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_on_resistance(bad)
