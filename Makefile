@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MODES := fast slow
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: tables typ corners mc check test
+.PHONY: tables typ corners mc crossings check test
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -34,6 +34,26 @@ mc: $(PYTHON)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner || exit 1; \
 	done
+
+# crossing name, corner and the supply or temperature that moves it off the locked corner
+CROSSINGS := ss_1v62_85c:ss_cold:temp=85 ff_1v62_85c:ff_hot:vdd=1.62 ff_1v98_m20c:ff_hot:temp=-20 \
+	tt_passives_high_85c:tt_passives_high_hot: tt_passives_low_m20c:tt_passives_low_cold:
+CROSSING_BENCHES := pole release sleep startup loop
+
+crossings: $(PYTHON)
+	@mkdir -p build/crossings
+	git rev-parse HEAD > build/crossings/commit
+	status=0; \
+	for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  $(SIGNOFF) sim scripts/crossings.toml $(CROSSING_BENCHES) --corner $$corner $${at:+--at $$at} --samples 0 -j 2 \
+	    --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || status=1; \
+	  cat build/crossings/$$name.log; \
+	done; \
+	$(SIGNOFF) sim scripts/crossings.toml fast_ber --corner ss_cold --at temp=85 --samples 0 \
+	  --out build/crossings/ss_1v62_85c_fast_ber > build/crossings/ss_1v62_85c_fast_ber.log 2>&1 || status=1; \
+	cat build/crossings/ss_1v62_85c_fast_ber.log; \
+	exit $$status
 
 check: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

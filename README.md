@@ -75,7 +75,7 @@ make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 sym
 make test               # unit tests, then signoff run signoff/bakdet.toml
 ```
 
-`make typ` and `make test` create `.venv` with numpy and pytest on first use. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples.
+`make typ` and `make test` create `.venv` with numpy and pytest on first use. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples. `make crossings` runs the short benches (pole, release, sleep, startup, loop) once with nominal devices at the crossings of the specification's ranges that the three corners leave out, and fast_ber at ss, 1.62 V, 85 C; its configuration `scripts/crossings.toml` adds two corners of typical transistors with the passives at either end, and stays outside `signoff/` so that CI does not run it. The results are in `doc/crossings.md`.
 
 ## Ports
 
@@ -100,7 +100,7 @@ The trim code is the code at which the low-pass differential output at zero inpu
 |---|---|---|
 | `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` |
 | `offset` | trim, then the low-pass output at zero input at the corner, clock running; slow mode below 27 C, fast mode otherwise | `trimmed_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition) |
-| `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz` |
+| `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz`, and for reading only `switch_kohm`, the highest on-resistance of the capacitor switches that are on in each mode, 1/(gds of NMOS + gds of PMOS) at that operating point; printed on the schematic only, because an extracted core has no device instances to probe |
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
@@ -117,5 +117,6 @@ The clock's kick moves each low-pass output by a few millivolts in common mode a
 | `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling |
 | `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py` |
-| `doc/` | the design review and a note for each design failure met |
+| `scripts/` | `tables.py`, and `crossings.toml`, the configuration of `make crossings` |
+| `doc/` | the design review, the crossings run, and a note for each design failure met |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
