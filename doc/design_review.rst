@@ -237,3 +237,73 @@ Review of the changes
      - Not changed yet. The resistor is still 0.35 µm wide (2.5 kΩ, not the 5 kΩ this table gave
        first); the offset rows pass with it at ss_cold and ff_hot.
      - ``offset`` bench
+
+Review of the first circuit
+---------------------------
+
+Once the whole detector ran on the schematic, its netlists were read device by device and the short
+benches were rerun at the crossings of the specification's ranges. The numbers below follow that
+review's findings. The noise estimate, the trim through the comparator and the drawn core are entered
+with their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.62 V, 85 C release_fast read 65.5 ns (66.67 ns), pole_fast 21.8 MHz (21 MHz) and
+       pole_slow 5.22 MHz (5.25 MHz), before any wiring of the drawn core. The low-pass outputs stayed
+       at vdd for 24 ns after release while the bias chain started, and the beta multiplier then
+       recovered from its start-up kick with a 10 ns time constant that the tail current followed.
+     - serious
+     - The beta multiplier runs at L = 0.5 µm and its branch at twice the current, so the bias is
+       settled about 18 ns after release. The grounded pole capacitors are smaller (135 fF), which
+       puts the fast pole at 29.3 MHz at tt on the schematic and about 28.3 MHz once the core's wiring
+       adds 20 fF to each output. Rows of our own hold pole and release at -20 and 85 C at every
+       corner. release_fast is now at most 40 ns at the corners and 50.7 to 53.9 ns at the crossings
+       with the passives high, so the aim of three symbols (50 ns) is missed there by up to 3.9 ns.
+     - ``pole``, ``release``, rows pole_fast_temperature_ends, pole_slow_temperature_ends,
+       release_fast_temperature_ends, release_slow_temperature_ends; ``make crossings``
+   * - 1b
+     - At ff, 1.98 V, -20 C the pole bench stopped with the equalizers on, because its transient
+       saved the node voltages on a clock edge, the operating point fell back on gmin stepping and
+       the sequencer latch landed on its metastable point.
+     - serious
+     - The state is saved in the middle of the low clock phase.
+     - ``pole`` at ff_hot and -20 C, and at every crossing
+   * - 4
+     - A 0 V source and a 0 A source for the loop bench sat inside bakdet_bias, the second on the
+       global node 0, so the cell held ideal sources and LVS of a drawn bias would not match it.
+     - serious
+     - The cell has neither. The loop bench rewires the follower and its sink to a new node in its own
+       copy of the netlist and inserts the two sources there, and stops if the text it expects is
+       missing. The phase margin is 80.7 to 84.8 degrees at the corners and crossings.
+     - ``loop`` bench, row vcm_loop_margin; unit tests of the splice
+   * - 5
+     - The slow-mode switch's lvt NMOS was off at ss_cold (0.45 V of gate drive against 0.77 V of
+       threshold) and the 4 µm PMOS alone gave 4.1 kΩ, 17 kΩ for the 1 µm fast-mode short. At ss,
+       1.62 V, 85 C the outputs sit at 0.94 V, which weakens the PMOS further.
+     - serious
+     - lvt PMOS at L = 0.35 µm carry the switches, 12 µm in slow mode and 3 µm in the fast-mode
+       shorts. The pole bench prints the highest on-resistance of the switches that are on, from their
+       gds at the released operating point, on the schematic only: at most 0.6 kΩ in slow mode at the
+       corners, and 4.5 kΩ for a fast-mode short at ss, 1.62 V, 85 C.
+     - ``pole`` bench, ``switch_kohm``
+   * - 6
+     - No wire load on the nets between the blocks.
+     - minor
+     - Estimates at the top level: 10 fF on lpp, lpn, vgsq, vgrep and eq, 15 fF on vcm and vgp, 20 fF
+       on vbn. They stay when the core is drawn.
+     - netlist read; ``pole`` and ``release``
+   * - 6b
+     - Size comments disagreed with the runs: the preamplifier tail carries 32 µA at ss_cold against
+       60 µA in its comment, and the low-pass tail 74 to 190 µA against 150 µA.
+     - minor
+     - The comments of the low-pass amplifier, the comparator's preamplifier and the bias give the
+       currents at tt with the ss_cold and ff_hot values where they spread.
+     - netlist read against an operating point at tt, ss_cold and ff_hot
