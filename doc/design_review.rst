@@ -291,8 +291,9 @@ with their own work.
      - serious
      - lvt PMOS at L = 0.35 µm carry the switches, 12 µm in slow mode and 3 µm in the fast-mode
        shorts. The pole bench prints the highest on-resistance of the switches that are on, from their
-       gds at the released operating point, on the schematic only: at most 0.6 kΩ in slow mode at the
-       corners, and 4.5 kΩ for a fast-mode short at ss, 1.62 V, 85 C.
+       gds at the released operating point, on the schematic only: 0.46 to 1.03 kΩ in slow mode and 1.5
+       to 4.5 kΩ for the fast-mode shorts over the corners and crossings, the highest of both at ss,
+       1.62 V, 85 C.
      - ``pole`` bench, ``switch_kohm``
    * - 6
      - No wire load on the nets between the blocks.

@@ -35,13 +35,14 @@ XCSLOWB lpn slowb_plate sky130_fd_pr__cap_mim_m3_1 w={wslow} l={wslow}
 
 * slow-mode switches
 * The outputs sit 0.65 V below vdd (0.94 V at ss, 1.62 V, 85 C), where the NMOS gets little overdrive
-* and is off at ss. The lvt PMOS carries the switch, 0.46 to 0.6 kOhm over the corners.
+* and is off at ss. The lvt PMOS carries the switch, 0.46 to 1.03 kOhm over the corners and crossings.
 XMSAN slowa slow lpn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSAP slowa slowb lpn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSBN slowb_plate slow lpp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSBP slowb_plate slowb lpp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* fast-mode plate shorts, 2.0 to 2.6 kOhm, lvt PMOS for the same reason
+* fast-mode plate shorts, lvt PMOS for the same reason
+* 1.5 to 4.5 kOhm keeps each plate on its own output up to about 80 MHz.
 XMFAN slowa slowb lpp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFAP slowa slow lpp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMFBN slowb_plate slowb lpn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
