@@ -69,8 +69,10 @@ xmp_target_load target vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1.2 ad=3.1
 xmn_target_sink target bias_n vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * trim amplifier, 18 uA at tt
-* vcm_trim rests at vss in sleep, so at release the trim device gives its full current and vcm_sense
-* rises at once; the amplifier then pulls it back within about 15 ns. 0.2 pF damps the trim loop.
+* vcm_trim rests at vss in sleep. At release the input pair, whose gates are still near vdd, joins it
+* to trim_mirror through the transmission gates, so it is at 0.6 to 0.8 V within 4 ns and vcm_sense
+* rises slowly until bias_p comes up. vcm dips 25 to 85 mV at about 8 ns and settles about 30 ns after
+* release. 0.2 pF damps the trim loop.
 xmn_trim_in_target trim_drain_a target trim_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_trim_in_monitor trim_drain_b monitor trim_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The transmission gates open in sleep, when both inputs sit at vdd and would join the two clamps.
