@@ -40,6 +40,21 @@ Every figure below comes from the schematic (no block is drawn yet) and from one
 | model_agreement | 15% | | | pending, the model is not built |
 | logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | pending, the logic search is not built |
 
+The repairs that followed the review of the first circuit (doc/design_review.rst) changed the bias start-up, the pole capacitors, the slow-mode switches and the wire loads. Single bench runs on the schematic after them, with nominal devices:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pole_fast | 29.26 MHz | 23.90 MHz | 36.49 MHz |
+| pole_slow | 7.12 MHz | 5.66 MHz | 9.55 MHz |
+| release_fast | 38.6 ns | 39.8 ns | 25.1 ns |
+| release_slow | 129.3 ns | 138.7 ns | 113.7 ns |
+| fast_ber errors at 400 mVpp | 0 | 0 | not rerun |
+| power_fast | 2.10 mW | | |
+| sleep_current | | | 1.45 µA |
+| vcm_loop_margin | 81.4° | 83.7° | 83.9° |
+
+The crossings of the specification's ranges are in doc/crossings.md.
+
 The planted fault `ungated_clock` was caught: with the comparator's clock gate tied on, the sleep current read 50.8 µA.
 
 The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest):
