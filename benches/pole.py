@@ -108,7 +108,7 @@ def released_ac(conditions: Conditions, mode: str, probes=None) -> None:
 def switch_probes(mode: str) -> list:
     """Lines that write the drain conductance of each switch device that is on in this mode."""
     names, lines = [], []
-    for switch, devices in SWITCHES[mode].items():
+    for devices in SWITCHES[mode].values():
         for instance, model in devices:
             name = f"g_{instance}"
             lines.append(f"let {name} = @m.{LPAMP}.{instance}.msky130_fd_pr__{model}[gds]")
@@ -142,7 +142,7 @@ def main() -> None:
         conductances.update(seen)
         print(f"{mode}_mhz = {frequency / 1e6:.4f}")
     if switches:
-        name, ohms = measure.worst_on_resistance(conductances)
+        _, ohms = measure.worst_on_resistance(conductances)
         print(f"switch_kohm = {ohms / 1e3:.4f}")
 
 
