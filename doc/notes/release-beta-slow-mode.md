@@ -6,6 +6,6 @@ Tripling the `bias_n` branch current alone made it worse (90 ns), since the larg
 
 Three other changes were tried at that condition and dropped. Moving the follower sink from `bias_n` to `vbn` removed the dip of `vcm` at release but left an overshoot and read 52.9 ns. Doubling the `vgp` branch and diode gained 0.7 ns for 80 uA. A longer keeper diode raised `vcm` in sleep towards its working value but made the squarer current jump at release (57.9 ns at L = 8 um, 51.9 ns at 4 um).
 
-What is left at that condition is the difference of the outputs. `vgsq` and `vgrep` come out of sleep about 60 mV low and recover through the trim dividers and the gate networks with a time constant near 8 ns, slightly differently on the two sides, and the chain gain turns a 0.3 mV difference of `sq` and `rp` into 2 mV at the outputs. Two diagnostic runs of the release deck at that condition, with ideal sources added in the deck only, show where the rest lies. Holding `vcm` at its final value changed nothing (50.9 ns), while holding `vgsq` and `vgrep` at theirs brought the difference in at 38.6 ns and every output by 40 ns. The trim block's outputs and the gate networks they drive therefore set release_fast there, and any change to the trim dividers moves it.
+What is left at that condition is the difference of the outputs. `vgsq` and `vgrep` come out of sleep about 60 mV low and recover through the trim dividers and the gate networks with a time constant near 8 ns, slightly differently on the two sides, and the chain gain turns a 0.3 mV difference of `sq` and `rp` into 2 mV at the outputs. Two diagnostic runs of the release deck at that condition, with ideal sources added in the deck only, show where the rest lies. The deck, which saves more nodes than the bench, read 48.6 ns as it stands. Holding `vcm` at its final value gave 50.9 ns, no better, while holding `vgsq` and `vgrep` at theirs brought the difference in at 38.6 ns and every output by 40 ns. The trim block's outputs and the gate networks they drive therefore set release_fast there, and any change to the trim dividers moves it.
 
 The dip of `vcm` at release has a cause that we found but did not mend. `vcm_trim` rests at vss in sleep so that the trim device gives its full current at release, but the trim amplifier's transmission gates close at release while both its inputs are still near vdd, and its input pair then joins `vcm_trim` to `trim_mirror`. `vcm_trim` is at 0.6 to 0.8 V within 4 ns, `vcm_sense` rises slowly until `bias_p` comes up about 8 ns after release, and meanwhile the follower sink on `bias_n` pulls `vcm` down by 85 mV at ss, 1.62 V, 85 C and 23 mV with typical transistors and the passives high. A PMOS clamp of the amplifier's tail to vdd in sleep changed nothing, since the pair conducts from either side. Closing the gates on a bias-ready signal would need its own start-up review.
