@@ -49,6 +49,7 @@ The repairs that followed the review of the first circuit (doc/design_review.rst
 | release_fast | 38.6 ns | 39.8 ns | 25.1 ns |
 | release_slow | 129.3 ns | 138.7 ns | 113.7 ns |
 | fast_ber errors at 400 mVpp | 0 | 0 | not rerun |
+| slow_ber errors at 400 mVpp | 0 | not rerun | not rerun |
 | power_fast | 2.10 mW | | |
 | sleep_current | | | 1.45 µA |
 | vcm_loop_margin | 81.4° | 83.7° | 83.9° |
