@@ -2,6 +2,7 @@
 """Fast and slow pole of the low-pass amplifier: the -3 dB point of v(lpp, lpn)/v(sq, rp), AC from vref."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,16 @@ PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
 
 # blocks that stay schematic when the netlist holds only the drawn core
 CORE_BLOCKS = ["bias.spice", "trim.spice", "comparator.spice"]
+
+# switches of the low-pass amplifier that are on in each mode, NMOS and PMOS with their models
+LPAMP = "xdut.xcore.xlpamp"
+SWITCHES = {
+    "slow": {"XMSA": (("xmsan", "nfet_01v8_lvt"), ("xmsap", "pfet_01v8_lvt")),
+             "XMSB": (("xmsbn", "nfet_01v8_lvt"), ("xmsbp", "pfet_01v8_lvt"))},
+    "fast": {"XMFA": (("xmfan", "nfet_01v8_lvt"), ("xmfap", "pfet_01v8_lvt")),
+             "XMFB": (("xmfbn", "nfet_01v8_lvt"), ("xmfbp", "pfet_01v8_lvt"))},
+}
+
 
 
 def deck(conditions: Conditions, mode: str, analysis: str, probes=None, blocks=()) -> str:
@@ -56,8 +67,10 @@ def deck(conditions: Conditions, mode: str, analysis: str, probes=None, blocks=(
         "",
     ]
     if analysis == "release":
-        # a low clock phase after the first edges, where the sequencer has released the equalizers
-        stop = 4 * period
+        # The state is saved in the middle of a low clock phase, with the comparator reset. Saved on an
+        # edge, it is no DC solution, and the operating point falls back on gmin stepping and can land on
+        # the sequencer's metastable point with the equalizers half on.
+        stop = 4.25 * period
         lines += [".control", "set num_threads=1", f"tran 100p {stop:.6e} 0 0.5n", f"wrnodev {mode}_state.inc",
                   ".endc", ".end"]
     else:
@@ -98,10 +111,30 @@ def released_ac(conditions: Conditions, mode: str, probes=None, blocks=()) -> No
         raise measure.MeasurementError(f"{mode} mode: the equalizers are on (eq = {eq:.3f} V) at the operating point")
 
 
-def pole(conditions: Conditions, mode: str, blocks=()) -> float:
-    released_ac(conditions, mode, blocks=blocks)
+def switch_probes(mode: str) -> list:
+    """Lines that write the drain conductance of each switch device that is on in this mode."""
+    names, lines = [], []
+    for devices in SWITCHES[mode].values():
+        for instance, model in devices:
+            name = f"g_{instance}"
+            lines.append(f"let {name} = @m.{LPAMP}.{instance}.msky130_fd_pr__{model}[gds]")
+            names.append(name)
+    return lines + [f"wrdata {mode}_switch.dat " + " ".join(names)]
+
+
+def pole(conditions: Conditions, mode: str, switches: bool, blocks=()) -> tuple:
+    probes = ["alter vref acmag=1", "ac dec 40 100k 2g",
+              "let ratio = mag((v(xdut.lpp)-v(xdut.lpn))/(v(xdut.xcore.sq)-v(xdut.xcore.rp)))",
+              f"wrdata {mode}_ac.dat ratio"]
+    if switches:
+        probes = [*switch_probes(mode), *probes]
+    released_ac(conditions, mode, probes, blocks)
     response = measure.read_table(conditions.folder / f"{mode}_ac.dat", 2)
-    return measure.pole_frequency(response[:, 0], response[:, 1])
+    conductances = {}
+    if switches:
+        row = measure.read_table(conditions.folder / f"{mode}_switch.dat", 1 + 2 * len(SWITCHES[mode]), rows=1)[0]
+        conductances = {switch: (row[1 + 2 * k], row[2 + 2 * k]) for k, switch in enumerate(SWITCHES[mode])}
+    return measure.pole_frequency(response[:, 0], response[:, 1]), conductances
 
 
 def main() -> None:
@@ -111,8 +144,17 @@ def main() -> None:
     arguments = parser.parse_args()
     conditions = Conditions.from_environment()
     blocks = CORE_BLOCKS if arguments.core else ()
+
+    # Device probes need the schematic's instances; a drawn core is extracted without them.
+    switches = re.search(r"^xmsan\s", conditions.netlist.read_text(), re.M | re.I) is not None
+    conductances = {}
     for mode in PERIODS:
-        print(f"{mode}_mhz = {pole(conditions, mode, blocks) / 1e6:.4f}")
+        frequency, seen = pole(conditions, mode, switches, blocks)
+        conductances.update(seen)
+        print(f"{mode}_mhz = {frequency / 1e6:.4f}")
+    if switches:
+        _, ohms = measure.worst_on_resistance(conductances)
+        print(f"switch_kohm = {ohms / 1e3:.4f}")
 
 
 if __name__ == "__main__":

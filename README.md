@@ -40,6 +40,22 @@ Every figure below comes from the schematic (the drawn core is judged on its own
 | model_agreement | 15% | | | pending, the model is not built |
 | logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | pending, the logic search is not built |
 
+The repairs that followed the review of the first circuit (doc/design_review.rst) changed the bias start-up, the pole capacitors, the slow-mode switches and the wire loads. Single bench runs on the schematic after them, with nominal devices:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pole_fast | 29.26 MHz | 23.90 MHz | 36.49 MHz |
+| pole_slow | 7.12 MHz | 5.66 MHz | 9.55 MHz |
+| release_fast | 38.6 ns | 39.8 ns | 25.1 ns |
+| release_slow | 129.3 ns | 138.7 ns | 113.7 ns |
+| fast_ber errors at 400 mVpp | 0 | 0 | not rerun |
+| slow_ber errors at 400 mVpp | 0 | not rerun | not rerun |
+| power_fast | 2.10 mW | | |
+| sleep_current | | | 1.45 µA |
+| vcm_loop_margin | 81.4° | 83.7° | 83.9° |
+
+The crossings of the specification's ranges are in doc/crossings.md.
+
 The planted fault `ungated_clock` was caught: with the comparator's clock gate tied on, the sleep current read 50.8 µA.
 
 The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest):
@@ -75,7 +91,7 @@ make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 sym
 make test               # unit tests, then signoff run signoff/bakdet.toml
 ```
 
-`make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples.
+`make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples. `make crossings` runs the short benches (pole, release, sleep, startup, loop) once with nominal devices at the crossings of the specification's ranges that the three corners leave out, and fast_ber at ss, 1.62 V, 85 C; its configuration `scripts/crossings.toml` adds two corners of typical transistors with the passives at either end, and stays outside `signoff/` so that CI does not run it. The results are in `doc/crossings.md`.
 
 ## Ports
 
@@ -101,11 +117,11 @@ The trim code is found the way the part will find it, through the comparator's d
 |---|---|---|
 | `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` |
 | `offset` | trim in fast mode, then the low-pass output at zero input at the corner with the trim code held, clock running, in fast and in slow mode | `trimmed_mv` and `trimmed_slow_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition), and for reading `analog_code`, the code nearest the analog null, with `code_difference` from the trim code |
-| `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz` |
+| `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz`, and for reading only `switch_kohm`, the highest on-resistance of the capacitor switches that are on in each mode, 1/(gds of NMOS + gds of PMOS) at that operating point; printed on the schematic only, because an extracted core has no device instances to probe |
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
-| `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source between the follower and vcm, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
+| `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source that the bench splices between the follower and vcm in its own copy of the netlist, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
@@ -157,5 +173,6 @@ The run ends SIGNOFF OPEN, and its one open item is LVS. The schematic still hol
 | `layout/` | `core.py`, which draws the core, and `plot.py`, which plots it |
 | `signoff/` | the configurations, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py` |
-| `doc/` | the design review and a note for each design failure met |
+| `scripts/` | `tables.py`, and `crossings.toml`, the configuration of `make crossings` |
+| `doc/` | the design review, the crossings run, and a note for each design failure met |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
