@@ -19,18 +19,18 @@ $(PYTHON):
 tables: $(PYTHON)
 	$(PYTHON) scripts/tables.py
 
-typ: $(PYTHON)
+typ: layout-gds
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "MODE must be fast or slow, not '$(MODE)'" >&2; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) $(MODE)_ber --corner tt --samples 0
 
-corners: $(PYTHON)
+corners: layout-gds
 	for bench in fast_ber slow_ber pole release sleep startup; do \
 	  for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
 
-mc: $(PYTHON)
+mc: layout-gds
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner || exit 1; \
 	done
@@ -40,7 +40,7 @@ CROSSINGS := ss_1v62_85c:ss_cold:temp=85 ff_1v62_85c:ff_hot:vdd=1.62 ff_1v98_m20
 	tt_passives_high_85c:tt_passives_high_hot: tt_passives_low_m20c:tt_passives_low_cold:
 CROSSING_BENCHES := pole release sleep startup loop
 
-crossings: $(PYTHON)
+crossings: layout-gds
 	@mkdir -p build/crossings
 	git rev-parse HEAD > build/crossings/commit
 	status=0; \
@@ -58,7 +58,7 @@ crossings: $(PYTHON)
 check: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: check
+test: check layout
 	$(SIGNOFF) run $(CONFIG)
 
 layout-gds: $(PYTHON)

@@ -308,3 +308,74 @@ with their own work.
      - The comments of the low-pass amplifier, the comparator's preamplifier and the bias give the
        currents at tt with the ss_cold and ff_hot values where they spread.
      - netlist read against an operating point at tt, ss_cold and ff_hot
+   * - 3
+     - The trim nulled lpp - lpn read in the simulator, which a part can't see, and the offset row left
+       the comparator out (sigma 1.16 mV at ff_hot in a 9-seed comparator run). A search on dout alone
+       would find the two codes between which the decision flips, not the nearer one.
+     - serious
+     - An R-2R section below bit 0, driven by the new input ``half_step``, moves the gate difference by
+       exactly half a step and leaves the seven bits their weights. Every trimming bench probes codes
+       with it high, takes the lowest code that decides zero, and holds that code with it low. The
+       offset bench trims once in fast mode and reads both modes at the corner, and prints the code
+       nearest the analog null beside the trim code. A run of 30 samples at ff_hot read 7.81 mV of 3
+       sigma in both modes, against 7.10 mV with the analog null.
+     - ``offset`` bench, rows offset_trimmed and offset_trimmed_slow; unit tests of ``find_flip``
+   * - 7
+     - The ladder's PMOS bit drivers had their n-well on the vref rail, which floats in sleep;
+       ``sq_v`` was read 27 ns after release, before sq settled; the squarer, the replica and their
+       copies sit exactly on the L = 0.18 µm bin edge.
+     - minor
+     - The driver wells sit on vref itself. ``sq_v`` is the mean of sq over the second half of every
+       zero that follows a zero. The drawn squarer fingers extract as ``l=0.18`` and fall in the same
+       0.18 to 0.25 µm bin as the schematic's devices under signoff's hsa mode; fingers of wide
+       devices stay at least 7 µm wide so they keep the schematic's width bin.
+     - netlist read; ``fast_ber`` prints; LVS and the extracted netlist of the core
+
+Review of the monitor loop
+--------------------------
+
+The loop that sets the squarer current was reviewed on its own by a reviewer who had no part in it
+and read only the specification, the plan and the netlists. The reviewer ran the short benches at
+the corners and crossings and scratch decks of the bias with eight mismatch seeds, untrimmed. No
+serious fault was found: every release, loop and start-up case met its row, supply ramps of 10 µs
+and 100 ns and a plain operating point all landed on the same point, and the phase margin was 81 to
+84 degrees with no conditional stability. The four minor findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold the trim amplifier runs out of range: the trim PMOS is in triode and the monitor
+       carries 72.6 against 74.1 µA (-2.2%), the loop's DC gain falls from 56 to 40 dB, and in 3 of 8
+       mismatch seeds the loop sits at its limit (seed 2, -6.4%). The fixed source xmp_vcm has only
+       0.27 V across it, so channel-length modulation leaves the trim device 34% of the current to
+       supply.
+     - minor
+     - Not changed yet. A longer xmp_vcm, a trim device about four times wider, or an lvt input pair
+       would keep the loop in range.
+     - ``loop`` at ss_cold; rows offset_trimmed and slow_errors at ss_cold with mismatch
+   * - 2
+     - The monitor's gate is vcm, while the squarer's sits α·(vcm - vref/2) lower (1.2 to 2.7 mV), so
+       the squarer runs 1.4 to 4.6% under the monitor's current.
+     - minor
+     - Not changed. The gain this moves is inside the threshold budget, which is set at the gate.
+     - ``fast_ber`` prints the squarer and chain gain
+   * - 3
+     - The loop can't correct mismatch between the squarer device and its copy: the squarer's current
+       spans -10.7% to +4.6% of the target over eight seeds at tt, -14.9% to +1.2% at ss_cold.
+     - minor
+     - Not changed. The chain gain moves by as much, and the threshold, set at the gate, does not.
+     - rows fast_errors and slow_errors with mismatch
+   * - 4
+     - At release vcm_trim jumps to 0.4 to 0.66 V before bias_n is up, so vcm sags by up to 85 mV at
+       ss, 1.62 V, 85 C, and release_fast there reads 50.7 ns against the aim of 50 ns.
+     - minor
+     - Not changed. The limit is 66.67 ns. Holding vcm_trim at vss until bias_n is up would remove the
+       sag.
+     - ``release`` with rows at both temperature ends; ``make crossings``

@@ -529,6 +529,12 @@ def main() -> None:
     def islands(names):
         return [islands_of(device(name), max(1, math.ceil(device(name).total_width / 4.5)))[0] for name in names]
 
+    def lvt(names):
+        kinds = {device(name).model.endswith("_lvt") for name in names}
+        if len(kinds) != 1:
+            sys.exit(f"{', '.join(names)}: one transistor group needs one threshold flavour")
+        return kinds.pop()
+
     # resistors and capacitors from the kit's generators
     def capacitor_params(name):
         return {"w": device(name).w, "l": device(name).l}
@@ -566,18 +572,18 @@ def main() -> None:
         mos_group("lowpass_tail", tail_islands, "n", False, "vss"),
         mos_group("squarer_footers", footer_islands, "n", False, "vss"),
         mos_group("squarer", square_islands, "n", False, "vss"),
-        mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", True, "vss"),
-        mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", False, "vdd"),
+        mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", lvt(["XMEQSN"]), "vss"),
+        mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", lvt(["XMEQSP"]), "vdd"),
         mos_group("squarer_loads", load_islands, "p", True, "vdd"),
         # the low-pass amplifier upside down, so that its outputs meet the capacitors above without a spine
         spine_column(["xlpamp_tail"]),
-        flipped(mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", False, "vdd"), "switches_a_p_flipped"),
-        flipped(mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", True, "vss"), "switches_a_n_flipped"),
+        flipped(mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", lvt(["XMSAP", "XMFAP"]), "vdd"), "switches_a_p_flipped"),
+        flipped(mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", lvt(["XMSAN", "XMFAN"]), "vss"), "switches_a_n_flipped"),
         lowpass_pair,
-        flipped(mos_group("output_equalizer_n", islands(["XMEQLN"]), "n", True, "vss"), "output_equalizer_n_flipped"),
-        flipped(mos_group("output_equalizer_p", islands(["XMEQLP"]), "p", False, "vdd"), "output_equalizer_p_flipped"),
-        flipped(mos_group("switches_b_n", islands(["XMFBN", "XMSBN"]), "n", True, "vss"), "switches_b_n_flipped"),
-        flipped(mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", False, "vdd"), "switches_b_p_flipped"),
+        flipped(mos_group("output_equalizer_n", islands(["XMEQLN"]), "n", lvt(["XMEQLN"]), "vss"), "output_equalizer_n_flipped"),
+        flipped(mos_group("output_equalizer_p", islands(["XMEQLP"]), "p", lvt(["XMEQLP"]), "vdd"), "output_equalizer_p_flipped"),
+        flipped(mos_group("switches_b_n", islands(["XMFBN", "XMSBN"]), "n", lvt(["XMFBN", "XMSBN"]), "vss"), "switches_b_n_flipped"),
+        flipped(mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", lvt(["XMFBP", "XMSBP"]), "vdd"), "switches_b_p_flipped"),
     ]
 
     # capacitor row: input capacitors, then the pole capacitors mirrored about the load resistors

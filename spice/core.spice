@@ -24,7 +24,4 @@ XSQUARER vdd vss inp inn vgsq vgrep vgp awake sq rp bakdet_squarer
 
 * low-pass amplifier
 XLPAMP vdd vss sq rp vbn awake slowi slowb eqi eqb lpp lpn bakdet_lpamp
-
-* wire load estimates, to be removed once drawn
-CWAWAKE awake vss 5f
 .ends bakdet_core

@@ -1,6 +1,6 @@
 * bakdet low-pass amplifier
 .subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb lpp lpn
-.param win=36 lin=1 lload=42 wfix=5.4 wground=8 wslow=14.65
+.param win=36 lin=1 lload=42 wfix=5.4 wground=6.7 wslow=14.3
 
 * input pair
 * W*L = 36 um2 for offset; 1.7 uA/um at L = 1 um at tt gives gm/ID near 14 (tables/nfet_01v8_gmid.csv)
@@ -17,17 +17,17 @@ XMTAIL tail vbn foot vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * sleep footer
 XMFOOT foot awake vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=15
 
-* fixed pole capacitors, 135 fF from each output to vss and two mirrored halves of 63 fF across
+* fixed pole capacitors, about 95 fF from each output to vss and two mirrored halves of 63 fF across
 * The comparator kicks both outputs by 15 to 30 mV of common mode at every clock edge. The grounded
 * part holds that kick down, and is kept small so that the common mode settles fast at release.
-* The fast pole reads 29.3 MHz at tt on the schematic, so that about 20 fF more wiring on each
-* output in the drawn core leaves it near the middle of the specification's window at every corner.
+* Sized on the extracted core, whose wiring and MIM fringes add about 60 fF to each output: the fast
+* pole reads 23.3, 28.3 and 35.0 MHz at ss_cold, tt and ff_hot there, central in the window.
 XCGP lpp vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
 XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
 XCFIXA lpp lpn sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
 XCFIXB lpn lpp sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
 
-* slow-mode capacitor, two halves of 443 fF
+* slow-mode capacitor, two halves of about 420 fF, 5.7 to 9.4 MHz extracted
 * Each half hangs from one output. Slow mode switches its free plate to the other output; fast
 * mode shorts that plate to its own output, so no plate floats and both outputs see the same load.
 XCSLOWA lpp slowa sky130_fd_pr__cap_mim_m3_1 w={wslow} l={wslow}
@@ -55,11 +55,4 @@ XMEQSP sq eqb rp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * output equalizer
 XMEQLN lpp eq lpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEQLP lpp eqb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire load estimates, to be removed once drawn
-CWLPP lpp vss 5f
-CWLPN lpn vss 5f
-CWTAIL tail vss 3f
-CWSA slowa vss 3f
-CWSB slowb_plate vss 3f
 .ends bakdet_lpamp

@@ -41,12 +41,4 @@ XMLRP rp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} ad={0.29*wl
 * sleep footers
 XMFSQ ssq awake vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=12
 XMFRP srp awake vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 m=12
-
-* wire load estimates, to be removed once drawn
-CWSQ sq vss 5f
-CWRP rp vss 5f
-CWGP gsqp vss 2f
-CWGN gsqn vss 2f
-CWGA grepa vss 2f
-CWGB grepb vss 2f
 .ends bakdet_squarer
