@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Noise at the comparator input in each mode, an estimate from .noise at the released operating point."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bakdet import measure, noise
+from bakdet.detector import Conditions
+from pole import PERIODS, released_ac
+
+# The trim is found once and held, so nothing removes slow noise: flicker adds about the same power
+# for every decade further down. We count a bit error rate near 1e-6 over a million symbols, and
+# noise slower than that window (17 ms fast, 62 ms slow) acts as a drift of the held trim within it,
+# so the band starts at the symbol rate over 1e6. The bench prints the lowest decade's power too.
+# The band ends at 5 GHz, a decade past the squarer node's pole (0.3 to 0.7 ns) and more than 100
+# times the low-pass pole, where a one-pole roll-off leaves less than 1% of the power outside.
+WINDOW_SYMBOLS = 1e6
+HIGH = 5e9
+SWEEP_STOP = 6e9
+POINTS_PER_DECADE = 20
+
+# The StrongARM integrates on its X nodes (the pair's drains and the cross pair's sources), about
+# 50 fF, the lighter of its two integrating nodes, so the estimate errs high. With gm/ID near 10 and
+# about 0.45 V of drop before the PMOS cross pair takes over, its integration gain is near 4.5.
+STRONGARM_CAPACITANCE = 50e-15
+STRONGARM_GAIN = 4.5
+
+COMPARATOR = "xdut.xcomp."
+
+
+def probes(mode: str, low: float) -> list:
+    sweep = f"dec {POINTS_PER_DECADE} {low:.6g} {SWEEP_STOP:.6g} 1"
+    return [
+        # KLU stops .noise with an error, so this run takes the default sparse solver
+        "option sparse",
+        "alter vref acmag=1",
+        f"noise v(xdut.lpp,xdut.lpn) vref {sweep}",
+        "setplot noise1",
+        f"wrdata {mode}_noise_lp.dat all",
+        f"noise v(xdut.xcomp.pre_p,xdut.xcomp.pre_n) vref {sweep}",
+        "setplot noise3",
+        f"wrdata {mode}_noise_preamp.dat all",
+        f"ac dec {POINTS_PER_DECADE} {low:.6g} 1g",
+        "let preamp_gain = mag((v(xdut.xcomp.pre_p)-v(xdut.xcomp.pre_n))/(v(xdut.lpp)-v(xdut.lpn)))",
+        f"wrdata {mode}_preamp_gain.dat preamp_gain",
+    ]
+
+
+def mode_noise(conditions: Conditions, mode: str) -> dict:
+    low = 1 / (WINDOW_SYMBOLS * PERIODS[mode])
+    released_ac(conditions, mode, probes(mode, low))
+    folder = conditions.folder
+
+    # low-pass output, the sampled node
+    frequency, spectra = noise.read_spectra(folder / f"{mode}_noise_lp.dat")
+    total = noise.band_power(frequency, spectra["onoise_spectrum"], low, HIGH)
+    parts = noise.contributors(frequency, noise.device_spectra(spectra), low, HIGH)
+    noise.check_sum(parts, total)
+    lowest_decade = noise.band_power(frequency, spectra["onoise_spectrum"], low, 10 * low)
+
+    # preamplifier's own devices at its output, referred back through its gain
+    frequency, spectra = noise.read_spectra(folder / f"{mode}_noise_preamp.dat")
+    preamp_devices = noise.contributors(frequency, noise.device_spectra(spectra), low, HIGH)
+    noise.check_sum(preamp_devices, noise.band_power(frequency, spectra["onoise_spectrum"], low, HIGH))
+    own = sum(power for name, power in preamp_devices if name.startswith(COMPARATOR))
+    gain = measure.read_table(folder / f"{mode}_preamp_gain.dat", 2)[0, 1]
+    if not 1 < gain < 20:
+        raise measure.MeasurementError(f"{mode} mode: preamplifier gain {gain:.3g} is not believable")
+    preamp = own**0.5 / gain
+
+    # StrongARM, referred through the preamplifier
+    strongarm = noise.strongarm_input_noise(STRONGARM_CAPACITANCE, STRONGARM_GAIN, conditions.temperature) / gain
+
+    lp = total**0.5
+    return {
+        "lp": lp,
+        "preamp": preamp,
+        "strongarm": strongarm,
+        "total": noise.root_sum_square(lp, preamp, strongarm),
+        "lowest_decade": lowest_decade**0.5,
+        "preamp_gain": gain,
+        "low_hz": low,
+        "parts": [(name, power / total) for name, power in parts],
+    }
+
+
+def main() -> None:
+    conditions = Conditions.from_environment()
+    print("Noise figures are estimates from .noise at the released operating point, code 67; "
+          "ngspice has no periodic noise analysis.")
+    for mode in PERIODS:
+        result = mode_noise(conditions, mode)
+        print(f"{mode} mode, band {result['low_hz']:.3g} Hz to {HIGH:.3g} Hz, largest contributors at the low-pass output:")
+        for name, share in result["parts"][:5]:
+            print(f"  {name}: {100 * share:.1f}% of the power")
+        print(f"{mode}_lp_uv = {1e6 * result['lp']:.1f}")
+        print(f"{mode}_preamp_uv = {1e6 * result['preamp']:.1f}")
+        print(f"{mode}_strongarm_uv = {1e6 * result['strongarm']:.1f}")
+        print(f"{mode}_lowest_decade_uv = {1e6 * result['lowest_decade']:.1f}")
+        print(f"{mode}_preamp_gain = {result['preamp_gain']:.3f}")
+        print(f"{mode}_uv = {1e6 * result['total']:.1f}")
+
+
+if __name__ == "__main__":
+    main()
