@@ -24,7 +24,7 @@ typ: $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(MODE)_ber --corner tt --samples 0
 
 corners: $(PYTHON)
-	for bench in fast_ber slow_ber pole release sleep startup; do \
+	for bench in fast_ber slow_ber pole noise release sleep startup; do \
 	  for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \

@@ -93,7 +93,7 @@ def main() -> None:
     for mode in PERIODS:
         result = mode_noise(conditions, mode)
         print(f"{mode} mode, band {result['low_hz']:.3g} Hz to {HIGH:.3g} Hz, largest contributors at the low-pass output:")
-        for name, share in result["parts"][:5]:
+        for name, share in result["parts"][:8]:
             print(f"  {name}: {100 * share:.1f}% of the power")
         print(f"{mode}_lp_uv = {1e6 * result['lp']:.1f}")
         print(f"{mode}_preamp_uv = {1e6 * result['preamp']:.1f}")

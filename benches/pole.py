@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bakdet import measure
 from bakdet.detector import ROOT, VREF, Conditions, SimulationError, code_bits
 
-# mid-scale plus the fast threshold keeps the outputs near their working point
+# mid-scale plus three steps keeps the outputs near their working point
 CODE = 67
 PERIODS = {"fast": 1 / 60e6, "slow": 1 / 16e6}
 

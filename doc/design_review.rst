@@ -237,3 +237,27 @@ Review of the changes
      - Not changed yet. The resistor is still 0.35 µm wide (2.5 kΩ, not the 5 kΩ this table gave
        first); the offset rows pass with it at ss_cold and ff_hot.
      - ``offset`` bench
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2
+     - Nothing estimated the noise at the comparator input. From .noise at the released operating point it
+       is 4.35 mV rms at ff_hot in fast mode, most of it from the squarer and replica devices and the
+       2.5 kΩ ends of the gate-bias dividers. With the threshold 3 steps above the trim code, the highest
+       zero at ff_hot lay 3.4 sigma of that noise below the threshold once a 3-sigma offset is taken off.
+     - serious
+     - The ``noise`` bench prints the noise at the comparator input in each mode, with the preamplifier's
+       and the StrongARM's own parts, as an estimate. The threshold is 4 steps in both modes, the fewest
+       at which both margins at 400 mVpp, less the 3-sigma offset, are at least 4.75 sigma at every
+       corner. The zeros at ff_hot in fast mode now clear it by 5.1 sigma. The noise itself was not cut.
+     - ``noise`` bench at every corner; margin table in the README; rows fast_errors and slow_errors

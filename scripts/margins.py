@@ -31,15 +31,16 @@ def main() -> None:
         print(f"{mode}: {chosen[mode]} steps, worst margin {value:.2f} sigma on the {side}s at {case.corner}")
 
     print()
-    print("| Corner | Mode | Steps | Lowest one | Highest zero | Offset, 3 sigma | Noise sigma | One margin | Zero margin |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| Corner | Mode | Steps | Lowest one | Highest zero | Offset, 3 sigma | Noise sigma | One margin | Zero margin | Levels from |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for case in cases:
         steps = chosen[case.mode]
         shift = (steps - case.threshold_steps) * case.step_mv
         one, zero = margins.margins(case, steps)
+        source = f"`{case.mode}_ber` at {case.threshold_steps} steps" + (", shifted" if shift else "")
         print(f"| {case.corner} | {case.mode} | {steps} | {case.lowest_one_mv - shift:.1f} mV | "
               f"{case.highest_zero_mv - shift:.1f} mV | {case.offset_mv:.2f} mV | {case.noise_mv:.2f} mV | "
-              f"{one:.1f} | {zero:.1f} |")
+              f"{one:.1f} | {zero:.1f} | {source} |")
 
 
 if __name__ == "__main__":

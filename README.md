@@ -94,13 +94,14 @@ Every digital input enters its block through a small inverter. The nets `sq`, `r
 
 ## How the detector is trimmed and judged
 
-The trim code is the code at which the low-pass differential output at zero input is nearest zero. The benches find it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, by a secant step and bisection over transient runs with the clock running (`bakdet/measure.py`, `find_trim`). They then hold it and move to the corner's supply and temperature. The threshold code is the trim code plus 3 steps in either mode. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim code is the code at which the low-pass differential output at zero input is nearest zero. The benches find it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, by a secant step and bisection over transient runs with the clock running (`bakdet/measure.py`, `find_trim`). They then hold it and move to the corner's supply and temperature. The threshold code is the trim code plus 4 steps in either mode, the fewest that keep both noise margins below at every corner. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` |
+| `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv`, `lowest_one_mv`, `highest_zero_mv` |
 | `offset` | trim, then the low-pass output at zero input at the corner, clock running; slow mode below 27 C, fast mode otherwise | `trimmed_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition) |
 | `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz` |
+| `noise` | .noise at code 67 from the released operating point, at v(lpp, lpn) and at the preamplifier's output, and an AC run for the preamplifier's gain | for reading only, per mode: `uv` (total), `lp_uv`, `preamp_uv`, `strongarm_uv`, `lowest_decade_uv`, `preamp_gain`, and the largest contributors by device |
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
@@ -108,14 +109,47 @@ The trim code is the code at which the low-pass differential output at zero inpu
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
+## Noise and threshold margins
+
+ngspice has no periodic noise analysis, so the noise at the comparator input is an estimate. The `noise` bench runs .noise at code 67 from the released operating point, with the comparator in its reset phase, and integrates the spectrum of v(lpp, lpn) from the symbol rate over 10^6 (60 Hz fast, 16 Hz slow) to 5 GHz. The trim is found once and held, so flicker noise is not removed at any frequency. We count an error rate near 1e-6 over a million symbols, and noise slower than that window acts as a drift of the held trim within it. Every further decade below the band would add about the power of the lowest decade (`lowest_decade_uv`, 0.5 to 0.8 mV rms), 3 to 5% of the total power. The top of the band is a decade past the squarer node's pole and over 100 times the low-pass pole.
+
+The comparator's own noise is added in power. The preamplifier's devices are read from a second .noise run at its output and referred back through its gain (3.0 to 3.3). The StrongARM's pair is taken as integrating on about 50 fF to an integration gain near 4.5, which gives 4γkT/(C·G) at its input with γ = 1, and that too is referred through the preamplifier. Both are estimates and are small beside the rest.
+
+| rms at the comparator input, estimate | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Fast mode, low-pass output | 3.84 mV | 2.89 mV | 4.33 mV |
+| Fast mode, total with the comparator | 3.86 mV | 2.91 mV | 4.35 mV |
+| Slow mode, low-pass output | 3.00 mV | 2.27 mV | 3.37 mV |
+| Slow mode, total with the comparator | 3.02 mV | 2.30 mV | 3.40 mV |
+| Preamplifier, referred to its input | 0.36 mV | 0.32 mV | 0.40 mV |
+| StrongARM, referred to the preamplifier's input | 0.085 mV | 0.082 mV | 0.090 mV |
+
+These come from `signoff sim signoff/bakdet.toml noise --corner CORNER --samples 0` with nominal devices. In both modes and at every corner, the three largest contributors are the two replica devices (`xmrpa`, `xmrpb`) and one squarer device (`xmsqn`, `xmsqp`), each 15 to 20% of the power. At ff_hot in fast mode the bottom resistor of the replica's gate-bias divider (`xr_grep_bottom`) ties with the squarer devices at 14.6%. Taken in groups at ff_hot in fast mode, the four squarer and replica devices make 59% of the power, the two 2.5 kΩ bottom resistors of the gate-bias dividers 29% and the four 1.2 kΩ gate resistors 7%. In slow mode the squarer devices' share rises to 72%, because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
+
+The threshold steps are chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset's 3 sigma, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The settled levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices (`signoff sim signoff/bakdet.toml fast_ber --corner CORNER --samples 0 --at vin_pp=0.4`). The offsets are from the last whole run, on commit ef9ad8b (offset_trimmed, 3 sigma of 30 samples): 7.10 mV at ff_hot and 6.93 mV at ss_cold. That run trimmed by the analog null, before the trim moved to the comparator's decision, and read no offset at tt, where the table takes the larger of the two. `scripts/margins.py` prints the table from `tables/threshold_runs.csv`. Every run here used the circuits of commit f475dab.
+
+| Corner | Mode | Steps | Lowest one | Highest zero | Offset, 3 sigma | Noise sigma | One margin | Zero margin | Levels from |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | 4 | 68.1 mV | -28.9 mV | 7.10 mV | 3.86 mV | 15.8 | 5.6 | `fast_ber` at 4 steps |
+| ss_cold | fast | 4 | 71.5 mV | -23.1 mV | 6.93 mV | 2.91 mV | 22.1 | 5.5 | `fast_ber` at 4 steps |
+| ff_hot | fast | 4 | 49.0 mV | -29.2 mV | 7.10 mV | 4.35 mV | 9.6 | 5.1 | `fast_ber` at 4 steps |
+| tt | slow | 4 | 66.0 mV | -28.8 mV | 7.10 mV | 3.02 mV | 19.5 | 7.2 | `slow_ber` at 4 steps |
+| ss_cold | slow | 4 | 71.0 mV | -22.7 mV | 6.93 mV | 2.30 mV | 27.9 | 6.9 | `slow_ber` at 4 steps |
+| ff_hot | slow | 4 | 47.6 mV | -29.2 mV | 7.10 mV | 3.40 mV | 11.9 | 6.5 | `slow_ber` at 4 steps |
+
+Every run in the table decided all its symbols without error. With 3 steps the zeros were the weak side at every corner, at 3.7, 3.5 and 3.4 sigma (tt, ss_cold, ff_hot) in fast mode and 4.7, 4.2 and 4.3 sigma in slow mode, read from the same benches at 3 steps. 4 steps is the fewest that reaches 4.75 sigma everywhere. A fifth step would balance the two margins better at ff_hot, but the ones' margin shrinks with the pulse and the zeros' does not, so every step taken from the ones is lost at smaller pulses. At 300 mVpp with 4 steps the fast bench at ff_hot still decides every symbol, with the lowest one at 15.1 mV before noise and offset.
+
+The noise was not lowered, because the step change alone meets the target. The cheapest cut would be a capacitor between vgrep and vgsq, which filters the dividers' noise without slowing the common mode at release but slows every code change of the trim search. The results table above predates the change to 4 steps.
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `squarer.spice`, `lpamp.spice`, `core.spice` (cell `bakdet_core`), `comparator.spice`, `trim.spice`, `bias.spice`, and the top level `bakdet.spice` |
-| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp` |
-| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling |
+| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, and `noise.py`, which no row judges |
+| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`) and judge threshold margins (`margins.py`) |
 | `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py` |
+| `tables/threshold_runs.csv` | the levels, offset and noise behind the margin table, read by `scripts/margins.py` |
 | `doc/` | the design review and a note for each design failure met |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
