@@ -21,8 +21,8 @@ class Mode:
         return 1.0 / self.symbol_rate
 
 
-FAST = Mode("fast", 60e6, 4, 4)
-SLOW = Mode("slow", 16e6, 16, 4)
+FAST = Mode("fast", 60e6, 4, 5)
+SLOW = Mode("slow", 16e6, 16, 5)
 MODES = {mode.name: mode for mode in (FAST, SLOW)}
 
 

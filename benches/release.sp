@@ -16,7 +16,7 @@ Rslow slow_source slow 1k
 Vsleep sleep_source 0 pwl(0 {vdd} {clock_period/2+0.3n} {vdd} {clock_period/2+0.4n} 0)
 Rsleep sleep_source sleep 1k
 
-* code 67, mid-scale plus the fast threshold, keeps the outputs near their working point
+* code 67, mid-scale plus three steps, keeps the outputs near their working point
 Vcode6 code6_source 0 {vdd}
 Vcode5 code5_source 0 0
 Vcode4 code4_source 0 0

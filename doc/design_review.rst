@@ -265,8 +265,9 @@ with their own work.
        settled about 18 ns after release. The grounded pole capacitors are smaller (135 fF), which
        puts the fast pole at 29.3 MHz at tt on the schematic and about 28.3 MHz once the core's wiring
        adds 20 fF to each output. Rows of our own hold pole and release at -20 and 85 C at every
-       corner. release_fast is now at most 40 ns at the corners and 50.7 to 53.9 ns at the crossings
-       with the passives high, so the aim of three symbols (50 ns) is missed there by up to 3.9 ns.
+       corner. release_fast was then at most 40 ns at the corners on the schematic. On the extracted core it
+       reads 57.0 ns at ss_cold and up to 59.9 ns at ss, 1.62 V, 85 C, inside the 66.67 ns limit but
+       past the aim of three symbols (50 ns); doc/notes/release-extracted-core.md has what was tried.
      - ``pole``, ``release``, rows pole_fast_temperature_ends, pole_slow_temperature_ends,
        release_fast_temperature_ends, release_slow_temperature_ends; ``make crossings``
    * - 1b
@@ -283,9 +284,9 @@ with their own work.
        zero at ff_hot lay 3.4 sigma of that noise below the threshold once a 3-sigma offset is taken off.
      - serious
      - The ``noise`` bench prints the noise at the comparator input in each mode, with the preamplifier's
-       and the StrongARM's own parts, as an estimate. The threshold is 4 steps in both modes, the fewest
-       at which both margins at 400 mVpp, less the 3-sigma offset, are at least 4.75 sigma at every
-       corner. The zeros at ff_hot in fast mode now clear it by 5.1 sigma. The noise itself was not cut.
+       and the StrongARM's own parts, as an estimate. The threshold is 5 steps in both modes. On the
+       extracted core both margins at 400 mVpp, less the trimmed offset, are 6.4 sigma or more at every
+       corner; 4 steps left the fast zeros at ss_cold 4.6 sigma. The noise itself was not cut.
      - ``noise`` bench at every corner; margin table in the README; rows fast_errors and slow_errors
    * - 4
      - A 0 V source and a 0 A source for the loop bench sat inside bakdet_bias, the second on the

@@ -111,7 +111,7 @@ Every digital input enters its block through a small inverter. The nets `sq`, `r
 
 ## How the detector is trimmed and judged
 
-The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The benches search it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input (`bakdet/measure.py`, `find_flip`): two probes near mid-scale aim a secant at the null, the pair of codes around it is probed, and bisection on the decisions closes any gap. They then hold the code and move to the corner's supply and temperature. The threshold code is the trim code plus 4 steps in either mode, with `half_step` low, the fewest that keep both noise margins below at every corner. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The benches search it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input (`bakdet/measure.py`, `find_flip`): two probes near mid-scale aim a secant at the null, the pair of codes around it is probed, and bisection on the decisions closes any gap. They then hold the code and move to the corner's supply and temperature. The threshold code is the trim code plus 5 steps in either mode, with `half_step` low, which keeps both noise margins below at every corner. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -132,7 +132,7 @@ The drawn core, `bakdet_core`, holds the squarer, its replica, the low-pass ampl
 
 ![The drawn core](doc/layout.png)
 
-*The drawn core, plotted by `make layout-plot` on commit ab2a146. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
+*The drawn core, plotted by `make layout-plot` on commit 74e221d. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
 
 Each transistor group sits in its own tap ring. Every net has one metal-3 track in each channel that it needs: devices reach their tracks on metal-1 stubs, the capacitors and load resistors on metal-4 stubs, and a metal-2 spine joins the two tracks of a net that needs both channels. The low-pass pair, its plate switches and its output equalizer are drawn upside down at the top of the row, so that their drains meet the capacitors in the upper channel without a spine, and each capacitor sits just above the tracks that pass under it.
 
@@ -150,51 +150,51 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` on commit ab2a146. The pole is measured on the extracted core, with capacitance.
+These figures come from `make layout` on commit 74e221d, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
-| Area, `bakdet_core.area_um2` | 14,754 um2 (193 x 76 um) |
-| Wiring capacitance, `bakdet_core.wiring_fF` | 807 fF |
-| pole_fast at tt, limit 21 to 39 MHz | 25.69 MHz |
-| pole_fast at ss_cold | 21.03 MHz |
-| pole_fast at ff_hot | 32.23 MHz |
+| Area, `bakdet_core.area_um2` | 14,649 um2 (190 x 77 um) |
+| Wiring capacitance, `bakdet_core.wiring_fF` | 808 fF |
+| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.34, 28.26, 34.81 MHz |
+| pole_slow at ss_cold, tt, ff_hot | 5.67, 7.09, 9.43 MHz |
 | DRC errors, KLayout and Magic | 0 |
+| LVS | match |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
 
-The run ends SIGNOFF OPEN, and its one open item is LVS. The schematic still holds the core's wire-load estimates, which signoff refuses as ideal elements; with those lines deleted in a scratch copy, the layout matches. They leave the schematic when the drawn core takes their place in `signoff/bakdet.toml`. The pole at ss_cold has only 0.1% of margin, and the note on the extracted pole lists where the extra capacitance comes from.
+The extracted core adds about 60 fF to each low-pass output, much of it Magic's plate-to-plate capacitance of the MIM capacitors on top of the model's own, so the pole capacitors were sized on the extracted view (doc/notes/extracted-pole.md). The core's schematic holds no wire-load estimates any more, and `signoff/bakdet.toml` simulates the extracted core in every bench.
 
 ## Noise and threshold margins
 
-ngspice has no periodic noise analysis, so the noise at the comparator input is an estimate. The `noise` bench runs .noise at code 67 from the released operating point, with the comparator in its reset phase, and integrates the spectrum of v(lpp, lpn) from the symbol rate over 10^6 (60 Hz fast, 16 Hz slow) to 5 GHz. The trim is found once and held, so flicker noise is not removed at any frequency. We count an error rate near 1e-6 over a million symbols, and noise slower than that window acts as a drift of the held trim within it. Every further decade below the band would add about the power of the lowest decade (`lowest_decade_uv`, 0.5 to 0.8 mV rms), 3 to 5% of the total power. The top of the band is a decade past the squarer node's pole and over 100 times the low-pass pole.
+ngspice has no periodic noise analysis, so the noise at the comparator input is an estimate. The `noise` bench runs .noise at code 67 from the released operating point, with the comparator in its reset phase, and integrates the spectrum of v(lpp, lpn) from the symbol rate over 10^6 (60 Hz fast, 16 Hz slow) to 5 GHz. The trim is found once and held, so flicker noise is not removed at any frequency. We count an error rate near 1e-6 over a million symbols, and noise slower than that window acts as a drift of the held trim within it. Every further decade below the band would add about the power of the lowest decade (`lowest_decade_uv`, 0.45 to 0.76 mV rms), 3 to 5% of the total power. The top of the band is a decade past the squarer node's pole and over 100 times the low-pass pole.
 
-The comparator's own noise is added in power. The preamplifier's devices are read from a second .noise run at its output and referred back through its gain (3.0 to 3.3). The StrongARM's pair is taken as integrating on about 50 fF to an integration gain near 4.5, which gives 4γkT/(C·G) at its input with γ = 1, and that too is referred through the preamplifier. Both are estimates and are small beside the rest.
+The comparator's own noise is added in power. The preamplifier's devices are read from a second .noise run at its output and referred back through its gain (2.8 to 3.3). The StrongARM's pair is taken as integrating on about 50 fF to an integration gain near 4.5, which gives 4γkT/(C·G) at its input with γ = 1, and that too is referred through the preamplifier. Both are estimates and are small beside the rest.
 
 | rms at the comparator input, estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Fast mode, low-pass output | 3.84 mV | 2.89 mV | 4.33 mV |
-| Fast mode, total with the comparator | 3.86 mV | 2.91 mV | 4.35 mV |
-| Slow mode, low-pass output | 3.00 mV | 2.27 mV | 3.37 mV |
-| Slow mode, total with the comparator | 3.02 mV | 2.30 mV | 3.40 mV |
-| Preamplifier, referred to its input | 0.36 mV | 0.32 mV | 0.40 mV |
-| StrongARM, referred to the preamplifier's input | 0.085 mV | 0.082 mV | 0.090 mV |
+| Fast mode, low-pass output | 3.61 mV | 2.58 mV | 4.27 mV |
+| Fast mode, total with the comparator (`fast_uv`) | 3.63 mV | 2.60 mV | 4.29 mV |
+| Slow mode, low-pass output | 2.83 mV | 2.03 mV | 3.35 mV |
+| Slow mode, total with the comparator (`slow_uv`) | 2.86 mV | 2.06 mV | 3.38 mV |
+| Preamplifier, referred to its input | 0.37 mV | 0.34 mV | 0.40 mV |
+| StrongARM, referred to the preamplifier's input | 0.088 mV | 0.090 mV | 0.091 mV |
 
-These come from `signoff sim signoff/bakdet.toml noise --corner CORNER --samples 0` with nominal devices. In both modes and at every corner, the three largest contributors are the two replica devices (`xmrpa`, `xmrpb`) and one squarer device (`xmsqn`, `xmsqp`), each 15 to 20% of the power. At ff_hot in fast mode the bottom resistor of the replica's gate-bias divider (`xr_grep_bottom`) ties with the squarer devices at 14.6%. Taken in groups at ff_hot in fast mode, the four squarer and replica devices make 59% of the power, the two 2.5 kΩ bottom resistors of the gate-bias dividers 29% and the four 1.2 kΩ gate resistors 7%. In slow mode the squarer devices' share rises to 72%, because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
+These come from `signoff sim signoff/bakdet.toml noise --corner tt,ss_cold,ff_hot --samples 0` on commit e81d334, with nominal devices and the extracted core. At ff_hot in fast mode the three largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 14.2% and `xr_gsq_bottom` 13.8% of the power) and the squarer and replica fingers (eight extracted fingers at 7.4 to 7.5% each, 60% together). In slow mode the fingers' share rises (9.0 to 9.2% each), because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
 
-The threshold steps are chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset's 3 sigma, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The settled levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices (`signoff sim signoff/bakdet.toml fast_ber --corner CORNER --samples 0 --at vin_pp=0.4`). The offsets are from the last whole run, on commit ef9ad8b (offset_trimmed, 3 sigma of 30 samples): 7.10 mV at ff_hot and 6.93 mV at ss_cold. That run trimmed by the analog null, before the trim moved to the comparator's decision, and read no offset at tt, where the table takes the larger of the two. `scripts/margins.py` prints the table from `tables/threshold_runs.csv`. Every run here used the circuits of commit f475dab.
+The threshold steps are chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The settled levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core at 5 steps (`signoff sim signoff/bakdet.toml fast_ber slow_ber --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4`). The offset is the larger end of mean and 3 sigma of offset_trimmed in the whole run on commit e81d334 (8.52 mV at ss_cold, 9.20 mV at ff_hot, and the larger at tt, where that row is not run). `scripts/margins.py --steps 5 5` prints the table from `tables/threshold_runs.csv`.
 
 | Corner | Mode | Steps | Lowest one | Highest zero | Offset, 3 sigma | Noise sigma | One margin | Zero margin | Levels from |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 4 | 68.1 mV | -28.9 mV | 7.10 mV | 3.86 mV | 15.8 | 5.6 | `fast_ber` at 4 steps |
-| ss_cold | fast | 4 | 71.5 mV | -23.1 mV | 6.93 mV | 2.91 mV | 22.1 | 5.5 | `fast_ber` at 4 steps |
-| ff_hot | fast | 4 | 49.0 mV | -29.2 mV | 7.10 mV | 4.35 mV | 9.6 | 5.1 | `fast_ber` at 4 steps |
-| tt | slow | 4 | 66.0 mV | -28.8 mV | 7.10 mV | 3.02 mV | 19.5 | 7.2 | `slow_ber` at 4 steps |
-| ss_cold | slow | 4 | 71.0 mV | -22.7 mV | 6.93 mV | 2.30 mV | 27.9 | 6.9 | `slow_ber` at 4 steps |
-| ff_hot | slow | 4 | 47.6 mV | -29.2 mV | 7.10 mV | 3.40 mV | 11.9 | 6.5 | `slow_ber` at 4 steps |
+| tt | fast | 5 | 55.3 mV | -34.1 mV | 9.20 mV | 3.63 mV | 12.7 | 6.9 | `fast_ber` at 5 steps |
+| ss_cold | fast | 5 | 58.4 mV | -25.8 mV | 8.52 mV | 2.60 mV | 19.2 | 6.6 | `fast_ber` at 5 steps |
+| ff_hot | fast | 5 | 37.9 mV | -36.5 mV | 9.20 mV | 4.29 mV | 6.7 | 6.4 | `fast_ber` at 5 steps |
+| tt | slow | 5 | 54.3 mV | -34.1 mV | 9.20 mV | 2.86 mV | 15.8 | 8.7 | `slow_ber` at 5 steps |
+| ss_cold | slow | 5 | 57.9 mV | -25.7 mV | 8.52 mV | 2.06 mV | 24.0 | 8.3 | `slow_ber` at 5 steps |
+| ff_hot | slow | 5 | 36.9 mV | -36.6 mV | 9.20 mV | 3.38 mV | 8.2 | 8.1 | `slow_ber` at 5 steps |
 
-Every run in the table decided all its symbols without error. With 3 steps the zeros were the weak side at every corner, at 3.7, 3.5 and 3.4 sigma (tt, ss_cold, ff_hot) in fast mode and 4.7, 4.2 and 4.3 sigma in slow mode, read from the same benches at 3 steps. 4 steps is the fewest that reaches 4.75 sigma everywhere. A fifth step would balance the two margins better at ff_hot, but the ones' margin shrinks with the pulse and the zeros' does not, so every step taken from the ones is lost at smaller pulses. At 300 mVpp with 4 steps the fast bench at ff_hot still decides every symbol, with the lowest one at 15.1 mV before noise and offset.
+Every run in the table decided all its symbols without error. At 4 steps the whole run on commit e81d334 read the fast zeros at ss_cold 20.5 mV below the threshold, only 4.6 sigma after the offset, so the threshold is 5 steps in fast mode. Slow mode would reach about 5.2 sigma at 4 steps by the same levels shifted one step, but it was not run at 4 steps on the extracted core, so it keeps 5 steps too. Every step taken from the ones is lost at smaller pulses, so the stretch case at 300 mVpp is where this costs: the crossing at ss, 1.62 V, 85 C still decides every symbol there, with its lowest one 11.9 mV above the threshold before noise and offset.
 
-The noise was not lowered, because the step change alone meets the target. The cheapest cut would be a capacitor between vgrep and vgsq, which filters the dividers' noise without slowing the common mode at release but slows every code change of the trim search. The results table above predates the change to 4 steps.
+The noise was not lowered, because the step change alone meets the target. The cheapest cut would be a capacitor between vgrep and vgsq, which filters the dividers' noise without slowing the common mode at release but slows every code change of the trim search.
 
 ## Layout of the project
 
