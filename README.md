@@ -11,13 +11,13 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
      (triode PMOS loads)     │   │ RL, tail       │ ──────┤                     │
  vgrep ──── replica pair ─ rp┘   └────────────────┘   lpn └─────────┬───────────┘
     │                                   ▲ slow                      clk
- trim ladder ◄── code[6:0], vref        │
+ trim ladder ◄── code, half_step, vref  │
  beta-multiplier bias ──► vcm, vbn, vgp ┘               sleep gates every block
 ```
 
 ## Results
 
-Every figure below comes from the schematic (the drawn core is judged on its own, under Layout) and from one run of `signoff run signoff/bakdet.toml` on commit ef9ad8b, in a fresh clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst value over corners and samples is given, with where it occurred. Its verdict was SIGNOFF OPEN: every row whose part is built was met, and the six rows marked pending wait for the model and the logic search.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 8dec55d, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN: every row whose part is built was met, and the six rows marked pending wait for the model and the logic search. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -25,60 +25,43 @@ Every figure below comes from the schematic (the drawn core is judged on its own
 | function_corners: the same at every corner | 0 | 0 | every corner | met |
 | fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | met |
 | slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | met |
-| offset_trimmed: comparator input, trimmed at 1.8 V and 27 C and held, 3 sigma of 30 | ±10 mV | -7.10 mV | ff_hot (6.93 mV at ss_cold) | met |
-| offset_untrimmed: replica gate, 3 sigma of 30 | ±10 mV | -5.72 mV | tt | met |
-| pole_fast | 21 to 39 MHz | 22.83 MHz | ss_cold (35.25 at ff_hot) | met |
-| pole_slow (our own row) | 5.25 to 9.75 MHz | 5.40 MHz | ss_cold (9.53 at ff_hot) | met |
-| release_fast | 66.67 ns | 60.23 ns | ss_cold | met |
-| release_slow | 250 ns | 142.6 ns | ss_cold | met |
-| power_fast, supply and reference | 4 mW | 2.21 mW | tt | met |
+| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C and held, mean and 3 sigma of 30 | ±10 mV | 9.20 mV | ff_hot (-8.52 mV at ss_cold) | met |
+| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | 9.20 mV | ff_hot | met |
+| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 7.35 mV | tt | met |
+| pole_fast | 21 to 39 MHz | 23.34 MHz | ss_cold (35.01 MHz at ff_hot) | met |
+| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.30 MHz | ss_cold at 85 C (36.57 MHz at most) | met |
+| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.44 MHz | ff_hot (5.67 MHz at ss_cold) | met |
+| pole_slow_temperature_ends (our own row) | 5.25 to 9.75 MHz | 5.46 MHz | ss_cold at 85 C | met |
+| release_fast | 66.67 ns | 56.98 ns | ss_cold | met |
+| release_fast_temperature_ends (our own row) | 66.67 ns | 59.86 ns | ss_cold at 85 C | met |
+| release_slow | 250 ns | 119.4 ns | ss_cold | met |
+| release_slow_temperature_ends (our own row) | 250 ns | 122.4 ns | ss_cold at 85 C | met |
+| power_fast, supply and reference | 4 mW | 2.10 mW | tt | met |
 | sleep_current, clock running | 5 µA | 1.45 µA | ff_hot | met |
-| startup_ramp, beta-multiplier branch | at least 5 µA | 7.36 µA | ss_cold | met |
-| startup_release | at least 5 µA | 7.36 µA | ss_cold | met |
-| vcm_loop_margin (our own row) | at least 45° | 83.4° | tt | met |
+| startup_ramp, beta-multiplier branch | at least 5 µA | 7.33 µA | ss_cold | met |
+| startup_release | at least 5 µA | 7.33 µA | ss_cold | met |
+| vcm_loop_margin (our own row) | at least 45° | 81.8° | tt | met |
 | fast_300mv (stretch) | 0 | 0 | every corner | met, gates nothing |
 | model_agreement | 15% | | | pending, the model is not built |
 | logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | pending, the logic search is not built |
 
-The repairs that followed the review of the first circuit (doc/design_review.rst) changed the bias start-up, the pole capacitors, the slow-mode switches and the wire loads. Single bench runs on the schematic after them, with nominal devices:
+The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
+
+The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest), from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pole_fast | 29.26 MHz | 23.90 MHz | 36.49 MHz |
-| pole_slow | 7.12 MHz | 5.66 MHz | 9.55 MHz |
-| release_fast | 38.6 ns | 39.8 ns | 25.1 ns |
-| release_slow | 129.3 ns | 138.7 ns | 113.7 ns |
-| fast_ber errors at 400 mVpp | 0 | 0 | not rerun |
-| slow_ber errors at 400 mVpp | 0 | not rerun | not rerun |
-| power_fast | 2.10 mW | | |
-| sleep_current | | | 1.45 µA |
-| vcm_loop_margin | 81.4° | 83.7° | 83.9° |
+| Squarer gain, gate to sq - rp | 5.11 | 4.80 | 5.40 |
+| Chain gain, replica gate to the comparator input | 43.8 | 40.9 | 46.1 |
+| sq, settled over quiet symbols at the corner | 1.535 V | 1.421 V | 1.625 V |
+| Settled signal at the comparator, 400 mVpp | 89.8 mV | 85.3 mV | 74.5 mV |
+| Lowest one and highest zero against the threshold (5 steps) | 55.3 / -34.1 mV | 58.4 / -25.8 mV | 37.9 / -36.5 mV |
+| Power | 2.10 mW | 1.31 mW | 3.39 mW |
+| Loop gain at DC, crossing, phase margin | 56.2 dB, 153 MHz, 81.8° | 39.9 dB, 121 MHz, 84.1° | 53.4 dB, 194 MHz, 84.3° |
 
-The crossings of the specification's ranges are in doc/crossings.md.
+The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
 
-The planted fault `ungated_clock` was caught: with the comparator's clock gate tied on, the sleep current read 50.8 µA.
-
-The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Squarer gain, gate to sq - rp | 5.20 | 4.92 | 5.44 |
-| Chain gain, replica gate to the comparator input | 46.4 | 43.9 | 48.0 |
-| sq at the corner | 1.48 V | 1.46 V | 1.59 V |
-| Settled signal at the comparator, 400 mVpp | 97 mV | 96 mV | 78 mV |
-| Lowest one and highest zero against the threshold | 75 / -22 mV | 77 / -17 mV | 56 / -22 mV |
-| Power | 2.21 mW | 1.45 mW | 3.39 mW |
-| Loop gain at DC, crossing, phase margin | 56.5 dB, 170 MHz, 83° | 35.1 dB, 146 MHz, 88° | 53.5 dB, 201 MHz, 85° |
-
-The same run took 29 minutes of wall time on 8 cores, 27 of them in the specification check. Each run is one single-threaded ngspice job:
-
-| Bench | Runs | CPU time in all | Longest run |
-|---|---|---|---|
-| fast_ber | 18 | 87 min | 5.5 min |
-| slow_ber | 9 | 70 min | 9.2 min |
-| offset | 90 | 41 min | 1.7 min |
-| release | 3 | 1.0 min | 0.3 min |
-| pole, loop, sleep, startup | 10 | 1.0 min | 0.2 min |
+The whole `.ci/run` took 42 minutes of wall time on 8 cores, against an aim of 30 minutes. Each run is one single-threaded ngspice job, and the extracted core made every run slower. Cutting the cost (for example several codes of a trim in one ngspice run) is not done yet.
 
 ## Tools and set-up
 
@@ -88,7 +71,7 @@ On a fresh machine two commands do everything:
 
 ```
 make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 symbols (MODE=slow: 24 symbols)
-make test               # unit tests, then signoff run signoff/bakdet.toml
+make test               # unit tests, make layout (signoff/core.toml), then signoff run signoff/bakdet.toml
 ```
 
 `make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples. `make crossings` runs the short benches (pole, release, sleep, startup, loop) once with nominal devices at the crossings of the specification's ranges that the three corners leave out, and fast_ber at ss, 1.62 V, 85 C; its configuration `scripts/crossings.toml` adds two corners of typical transistors with the passives at either end, and stays outside `signoff/` so that CI does not run it. The results are in `doc/crossings.md`.
