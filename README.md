@@ -133,14 +133,14 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` on commit 74e221d, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
+These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 8dec55d, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
 | Area, `bakdet_core.area_um2` | 14,649 um2 (190 x 77 um) |
 | Wiring capacitance, `bakdet_core.wiring_fF` | 808 fF |
-| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.34, 28.26, 34.81 MHz |
-| pole_slow at ss_cold, tt, ff_hot | 5.67, 7.09, 9.43 MHz |
+| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.34, 28.27, 35.01 MHz |
+| pole_slow at ss_cold, tt, ff_hot | 5.67, 7.08, 9.44 MHz |
 | DRC errors, KLayout and Magic | 0 |
 | LVS | match |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
