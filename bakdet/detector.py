@@ -2,10 +2,9 @@
 
 import os
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 from . import measure, stimulus
 
@@ -17,6 +16,8 @@ ALPHA = 1 / 60
 CODE_BITS = 7
 MIDSCALE = 64
 RELEASE = 5e-9
+TIMEOUT = 1800
+QUIET_SOURCES = "Vrfp rfp 0 0\nVrfn rfn 0 0\n"
 SIGNALS = ["v(xdut.lpp)", "v(xdut.lpn)", "v(dout)", "v(xdut.xcore.sq)", "v(xdut.xcore.rp)",
            "v(xdut.vgrep)", "v(xdut.vgsq)", "i(vdd)", "i(vref)"]
 
@@ -65,6 +66,7 @@ class Detector:
 
     def deck(self, title: str, supply: float, temperature: float, code: int, stimulus_file: str, stop: float,
              data_file: str, half_step: bool = False) -> str:
+        """A deck that runs one transient; with no data file it only loads the circuit, for a session."""
         period = self.mode.period
         slow = supply if self.mode.name == "slow" else 0.0
         bits = code_bits(code)
@@ -107,8 +109,7 @@ class Detector:
             "set wr_vecnames",
             f"option temp={temperature}",
             "save " + " ".join(SIGNALS),
-            f"tran 50p {stop:.6e} 0 0.5n",
-            f"wrdata {data_file} " + " ".join(SIGNALS),
+            *(analysis(stop, data_file) if data_file else []),
             ".endc",
             ".end",
         ]
@@ -117,13 +118,12 @@ class Detector:
     def run(self, name: str, supply: float, temperature: float, code: int, stop: float, bits=None,
             amplitude_pp: float = 0.0, half_step: bool = False) -> dict:
         folder = self.conditions.folder
-        stimulus_file = folder / f"{name}.pwl"
+        stimulus_file = folder / f"{name}.rf"
         if bits:
-            centres = stimulus.pulse_centres(bits, self.mode, self.start)
-            times, values = stimulus.pulse_pwl(centres, amplitude_pp)
+            sources = stimulus.pulse_sources(bits, self.mode, self.start, amplitude_pp, "rfp", "rfn")
         else:
-            times, values = np.array([0.0, stop]), np.array([0.0, 0.0])
-        stimulus_file.write_text(stimulus.pwl_sources(times, values, "rfp", "rfn"))
+            sources = QUIET_SOURCES
+        stimulus_file.write_text(sources)
         data_file = folder / f"{name}.dat"
         data_file.unlink(missing_ok=True)
         deck_file = folder / f"{name}.sp"
@@ -132,30 +132,23 @@ class Detector:
         log_file = folder / f"{name}.log"
         with log_file.open("w") as log:
             result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=1800)
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
         self.runs += 1
-        text = log_file.read_text(errors="replace")
-        failed = [line for line in text.splitlines()
-                  if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
-                  or "timestep too small" in line.lower()]
+        failed = failures(log_file.read_text(errors="replace"))
         if result.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed on {deck_file} ({result.returncode}): {' | '.join(failed[:3])}")
-        table = measure.read_table(data_file, len(SIGNALS) + 1)
-        waves = {"time": table[:, 0]}
-        for column, signal in enumerate(SIGNALS, start=1):
-            waves[signal] = table[:, column]
-        waves["lp"] = waves["v(xdut.lpp)"] - waves["v(xdut.lpn)"]
-        waves["gate"] = waves["v(xdut.vgrep)"] - waves["v(xdut.vgsq)"]
-        waves["squarer"] = waves["v(xdut.xcore.rp)"] - waves["v(xdut.xcore.sq)"]
-        return waves
+        return read_waves(data_file)
 
     def settled(self, code: int, supply: float, temperature: float, symbols: int = 8,
-                half_step: bool = False) -> dict:
+                half_step: bool = False, session=None) -> dict:
         """Low-pass output, gate shift and squarer output at zero input, averaged over the last symbol,
         and the comparator's decision, the majority of the last three."""
         stop = self.start + symbols * self.mode.period
         name = f"zero_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
-        waves = self.run(name, supply, temperature, code, stop, half_step=half_step)
+        if session:
+            waves = session.run(name, code)
+        else:
+            waves = self.run(name, supply, temperature, code, stop, half_step=half_step)
         window = (stop - self.mode.period, stop)
         figures = {key: measure.window_mean(waves["time"], waves[key], *window)
                    for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
@@ -164,17 +157,118 @@ class Detector:
         figures["decision"] = measure.majority(decided)
         return figures
 
-    def trim(self) -> tuple:
+    def trim(self, symbols: int = 8) -> tuple:
         """The trim code at 1.8 V and 27 C, found through the comparator with the half step applied,
         and every point the search read (each half a step above its code)."""
         points = {}
+        stop = self.start + symbols * self.mode.period
+        with Session(self, "trim", TRIM_SUPPLY, TRIM_TEMPERATURE, stop, half_step=True) as session:
 
-        def probe(code):
-            points[code] = self.settled(code, TRIM_SUPPLY, TRIM_TEMPERATURE, half_step=True)
-            return points[code]["decision"], points[code]["lp"]
+            def probe(code):
+                points[code] = self.settled(code, TRIM_SUPPLY, TRIM_TEMPERATURE, symbols, True, session)
+                return points[code]["decision"], points[code]["lp"]
 
-        code, _ = measure.find_flip(probe)
+            code, _ = measure.find_flip(probe)
         return code, points
+
+
+class Session:
+    """One ngspice process in pipe mode that runs the same deck at several codes. It reads the netlist once,
+    which is about half of a short run, and the circuit it keeps has one mismatch draw, as a fresh deck
+    with the same elements would."""
+
+    MARKER = "end of bakdet run"
+
+    def __init__(self, detector: Detector, name: str, supply: float, temperature: float, stop: float,
+                 half_step: bool = False):
+        self.detector, self.supply, self.stop = detector, supply, stop
+        self.folder = detector.conditions.folder
+        stimulus_file = self.folder / f"{name}.rf"
+        stimulus_file.write_text(QUIET_SOURCES)
+        deck_file = self.folder / f"{name}.sp"
+        deck_file.write_text(detector.deck(f"bakdet {detector.mode.name} mode, {name} session", supply, temperature,
+                                           MIDSCALE, stimulus_file.name, stop, "", half_step))
+        self.deck_file = deck_file
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_file.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def run(self, name: str, code: int) -> dict:
+        data_file = self.folder / f"{name}.dat"
+        data_file.unlink(missing_ok=True)
+        self.count += 1
+        marker = f"{self.MARKER} {self.count}"
+        commands = [f"alter vcode{bit} dc = {level * self.supply}" for bit, level in enumerate(code_bits(code))]
+        commands += [*analysis(self.stop, data_file.name), f"echo {marker}"]
+        text = self.exchange(commands, marker)
+        self.detector.runs += 1
+        failed = failures(text)
+        if failed:
+            raise SimulationError(f"ngspice failed on {self.deck_file} at code {code}: {' | '.join(failed[:3])}")
+        return read_waves(data_file)
+
+    def exchange(self, commands: list, marker: str) -> str:
+        """Send the commands and read ngspice's output up to the marker; a run past the time-out ends the session."""
+        watchdog = threading.Timer(TIMEOUT, self.process.kill)
+        watchdog.start()
+        lines = []
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    raise SimulationError(f"ngspice ended before {marker!r} on {self.deck_file} "
+                                          f"(exit {self.process.poll()}, time-out {TIMEOUT} s)")
+                self.log.write(line)
+                if line.strip() == marker:
+                    return "".join(lines)
+                lines.append(line)
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice ended early on {self.deck_file}") from None
+        finally:
+            watchdog.cancel()
+            self.log.flush()
+
+    def close(self) -> None:
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.log.write(self.process.stdout.read())
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+def analysis(stop: float, data_file: str) -> list:
+    return [f"tran 50p {stop:.6e} 0 0.5n", f"wrdata {data_file} " + " ".join(SIGNALS)]
+
+
+def failures(text: str) -> list:
+    return [line for line in text.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
+            or "timestep too small" in line.lower()]
+
+
+def read_waves(data_file: Path) -> dict:
+    table = measure.read_table(data_file, len(SIGNALS) + 1)
+    result = {"time": table[:, 0]}
+    for column, signal in enumerate(SIGNALS, start=1):
+        result[signal] = table[:, column]
+    result["lp"] = result["v(xdut.lpp)"] - result["v(xdut.lpn)"]
+    result["gate"] = result["v(xdut.vgrep)"] - result["v(xdut.vgsq)"]
+    result["squarer"] = result["v(xdut.xcore.rp)"] - result["v(xdut.xcore.sq)"]
+    return result
 
 
 def print_figures(figures: dict) -> None:

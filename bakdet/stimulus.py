@@ -53,30 +53,61 @@ def pulse_centres(bits, mode: Mode, start: float) -> list:
             for k, bit in enumerate(bits) if bit for j in range(mode.pulses_per_symbol)]
 
 
-def pulse_pwl(centres, amplitude_pp: float, sigma: float = SIGMA, step: float = 10e-12,
-              half_width: float = 5.5) -> tuple:
-    """Breakpoints of the differential pulse train: dense inside each pulse, none between pulses.
+def pulse_train(t, bits, mode: Mode, start: float, amplitude_pp: float, sigma: float = SIGMA) -> np.ndarray:
+    """The differential source voltage: one pulse in the middle of each slot of a symbol of ones."""
+    t = np.asarray(t, float)
+    slot = mode.period / mode.pulses_per_symbol
+    index = np.floor((t - start) / slot)
+    symbol = np.floor(index / mode.pulses_per_symbol).astype(int)
+    inside = (symbol >= 0) & (symbol < len(bits))
+    ones = np.zeros(t.shape)
+    ones[inside] = np.asarray(bits)[symbol[inside]]
+    return amplitude_pp * ones * gaussian_fifth(t - start - (index + 0.5) * slot, sigma)
 
-    A 10 ps step gives 25 points per 4 GHz cycle and reads the settled signal 1.3% below a 5 ps step
-    in half the time."""
-    offsets = np.arange(-half_width * sigma, half_width * sigma + step / 2, step)
-    shape = amplitude_pp * gaussian_fifth(offsets, sigma)
-    shape[0] = shape[-1] = 0.0
+
+def pulse_sources(bits, mode: Mode, start: float, amplitude_pp: float, positive: str, negative: str,
+                  sigma: float = SIGMA, grid: float = 40e-12, half_width: float = 5.5) -> str:
+    """Behavioural sources for the pulse train of pulse_train, each carrying half of the differential voltage.
+
+    ngspice takes 4 to 5 timepoints between two breakpoints of a PWL source, so a PWL pulse on a 10 ps grid
+    costs about 450. Here the pulse is a formula of time, and a gate source holds breakpoints only inside the
+    pulses, 40 ps apart, which is enough to keep ngspice from stepping over a pulse."""
+    slot = mode.period / mode.pulses_per_symbol
+    if 2 * half_width * sigma >= slot - 2 * grid:
+        raise ValueError(f"pulses of {2 * half_width * sigma:.3g} s don't fit slots of {slot:.3g} s")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be 0 or 1")
+
+    # gate: 1 over symbols of ones, with a breakpoint grid inside each pulse
     times, values = [0.0], [0.0]
-    for centre in sorted(centres):
-        if centre + offsets[0] <= times[-1]:
-            raise ValueError(f"pulse at {centre:.4g} s overlaps the one before it")
-        times.extend(centre + offsets)
-        values.extend(shape)
-    return np.array(times), np.array(values)
+    ramp = 20e-12
+    steps = int(np.ceil(half_width * sigma / grid))
+    for k, bit in enumerate(bits):
+        edge = start + k * mode.period
+        before = bits[k - 1] if k else 0
+        if bit != before:
+            times += [edge - ramp / 2, edge + ramp / 2]
+            values += [before, bit]
+        if bit:
+            for j in range(mode.pulses_per_symbol):
+                centre = edge + (j + 0.5) * slot
+                times += [centre + i * grid for i in range(-steps, steps + 1)]
+                values += [1] * (2 * steps + 1)
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the gate's breakpoints don't rise")
+    gate = " ".join(f"{t:.10e} {v}" for t, v in zip(times, values))
 
-
-def pwl_sources(times, values, positive: str, negative: str) -> str:
-    """Two SPICE PWL sources that each carry half of the differential voltage."""
-    def source(name, node, sign):
-        pairs = " ".join(f"{t:.10e} {sign * v / 2:.5e}" for t, v in zip(times, values))
-        return f"{name} {node} 0 pwl({pairs})"
-    return "\n".join([source("Vrfp", positive, +1), source("Vrfn", negative, -1)]) + "\n"
+    # fifth derivative of a Gaussian in each slot
+    fine = np.linspace(-6, 6, 12001)
+    reference = -(fine**5 - 10 * fine**3 + 15 * fine) * np.exp(-fine**2 / 2)
+    scale = amplitude_pp / (reference.max() - reference.min()) / 2
+    x = f"((time-{start:.10e}-(floor((time-{start:.10e})/{slot:.10e})+0.5)*{slot:.10e})/{sigma:.6e})"
+    shape = f"(-{x}*({x}*{x}*({x}*{x}-10)+15)*exp(-{x}*{x}/2))"
+    return "\n".join([
+        f"Vrf_gate rf_gate 0 pwl({gate})",
+        f"Brfp {positive} 0 V = {scale:.8e}*v(rf_gate)*{shape}",
+        f"Brfn {negative} 0 V = {-scale:.8e}*v(rf_gate)*{shape}",
+    ]) + "\n"
 
 
 def mean_square(amplitude_pp: float, mode: Mode, sigma: float = SIGMA) -> float:

@@ -267,9 +267,14 @@ with their own work.
        adds 20 fF to each output. Rows of our own hold pole and release at -20 and 85 C at every
        corner. release_fast was then at most 40 ns at the corners on the schematic. On the extracted core it
        reads 57.0 ns at ss_cold and up to 59.9 ns at ss, 1.62 V, 85 C, inside the 66.67 ns limit but
-       past the aim of three symbols (50 ns); doc/notes/release-extracted-core.md has what was tried.
+       past the aim of three symbols (50 ns). After three recorded attempts the aim stays unmet in
+       fast mode: the schematic alone reads 50.2 ns at that crossing, and about half of the extracted
+       core's tail comes from the equalizer lines coupling into the gate nets
+       (doc/notes/release-extracted-core.md). Slow mode meets its aim of 187 ns.
      - ``pole``, ``release``, rows pole_fast_temperature_ends, pole_slow_temperature_ends,
-       release_fast_temperature_ends, release_slow_temperature_ends; ``make crossings``
+       release_fast_temperature_ends, release_slow_temperature_ends, and
+       release_fast_three_symbols, release_slow_three_symbols with their temperature ends, the fast
+       pair listed pending; ``make crossings``
    * - 1b
      - At ff, 1.98 V, -20 C the pole bench stopped with the equalizers on, because its transient
        saved the node voltages on a clock edge, the operating point fell back on gmin stepping and
