@@ -17,7 +17,7 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 8dec55d, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN: every row whose part is built was met, and the six rows marked pending wait for the model and the logic search. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 9ddf506, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN: every row whose part is built was met except our own release aim of three symbols in fast mode, which three attempts left unmet, and the six rows marked pending wait for the model and the logic search. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -36,6 +36,8 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit 8d
 | release_fast_temperature_ends (our own row) | 66.67 ns | 59.86 ns | ss_cold at 85 C | met |
 | release_slow | 250 ns | 119.4 ns | ss_cold | met |
 | release_slow_temperature_ends (our own row) | 250 ns | 122.4 ns | ss_cold at 85 C | met |
+| release_fast_three_symbols (our own row, with its temperature ends) | 50 ns | 56.98 ns, 59.86 ns at 85 C | ss_cold | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
+| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 119.4 ns, 122.4 ns at 85 C | ss_cold | met |
 | power_fast, supply and reference | 4 mW | 2.10 mW | tt | met |
 | sleep_current, clock running | 5 µA | 1.45 µA | ff_hot | met |
 | startup_ramp, beta-multiplier branch | at least 5 µA | 7.33 µA | ss_cold | met |
@@ -54,14 +56,14 @@ The fast bench also prints figures that are not rows but show the budgets, here 
 | Squarer gain, gate to sq - rp | 5.11 | 4.80 | 5.40 |
 | Chain gain, replica gate to the comparator input | 43.8 | 40.9 | 46.1 |
 | sq, settled over quiet symbols at the corner | 1.535 V | 1.421 V | 1.625 V |
-| Settled signal at the comparator, 400 mVpp | 89.8 mV | 85.3 mV | 74.5 mV |
-| Lowest one and highest zero against the threshold (5 steps) | 55.3 / -34.1 mV | 58.4 / -25.8 mV | 37.9 / -36.5 mV |
+| Settled signal at the comparator, 400 mVpp | 90.1 mV | 85.6 mV | 74.8 mV |
+| Lowest one and highest zero against the threshold (5 steps) | 55.5 / -34.1 mV | 58.8 / -25.9 mV | 38.1 / -36.5 mV |
 | Power | 2.10 mW | 1.31 mW | 3.39 mW |
 | Loop gain at DC, crossing, phase margin | 56.2 dB, 153 MHz, 81.8° | 39.9 dB, 121 MHz, 84.1° | 53.4 dB, 194 MHz, 84.3° |
 
 The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
 
-The whole `.ci/run` took 42 minutes of wall time on 8 cores, against an aim of 30 minutes. Each run is one single-threaded ngspice job, and the extracted core made every run slower. Cutting the cost (for example several codes of a trim in one ngspice run) is not done yet.
+The whole `.ci/run` took 35 minutes of wall time on 8 cores, against an aim of 30 minutes, down from 42 to 46 minutes before the two cuts in doc/notes/bench-cost.md: the RF pulses are behavioural sources with a coarse breakpoint grid inside each pulse, where a 10 ps PWL source made ngspice take about 450 timepoints a pulse, and each trim search runs in one ngspice session, which reads the netlist once. Each run is one single-threaded ngspice job, and no sample, corner or row was dropped.
 
 ## Tools and set-up
 
@@ -133,7 +135,7 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 8dec55d, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
+These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 9ddf506, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
