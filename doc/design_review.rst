@@ -391,7 +391,8 @@ and 100 ns and a plain operating point all landed on the same point, and the pha
      - rows fast_errors and slow_errors with mismatch
    * - 4
      - At release vcm_trim jumps to 0.4 to 0.66 V before bias_n is up, so vcm sags by up to 85 mV at
-       ss, 1.62 V, 85 C, and release_fast there reads 50.7 ns against the aim of 50 ns.
+       ss, 1.62 V, 85 C, and release_fast there read 50.7 ns on the schematic of that review against
+       the aim of 50 ns.
      - minor
      - Not changed. The limit is 66.67 ns. Holding vcm_trim at vss until bias_n is up would remove the
        sag.

@@ -64,4 +64,4 @@ Every row is met at every crossing on the extracted core. Two figures are close 
 
 The fast pole spans 22.3 to 36.6 MHz over the crossings. The resistors and MIM capacitors move together, and the resistors lose about 5% from -20 to 85 C, so the whole spread is passive. The pole capacitors were sized on the extracted core to sit inside both ends.
 
-The fast release is 40 to 57 ns at the three corners and up to 59.9 ns at ss, 1.62 V, 85 C, above the three symbols (50 ns) that we aim at and inside the specification's four (66.67 ns). On the schematic it was at most 53.9 ns. The difference of the outputs is the last to settle, and it follows the difference of the two gate-bias dividers, which recovers from sleep through the trim ladder (doc/notes/release-extracted-core.md).
+The fast release is 40 to 57 ns at the three corners and up to 59.9 ns at ss, 1.62 V, 85 C, above the three symbols (50 ns) that we aim at and inside the specification's four (66.67 ns). On the schematic it was at most 53.9 ns. The difference of the outputs is the last to settle. It follows the difference of the squarer's and the replica's gate nets, which the core's wiring disturbs at release, about half of it through the equalizer's control lines; the trim ladder has no measurable part in it (doc/notes/release-extracted-core.md). The schematic alone reads 50.2 ns at ss, 1.62 V, 85 C.
