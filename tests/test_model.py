@@ -1,0 +1,298 @@
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bakdet import measure, noise, stimulus
+from bakdet.model import Model, ModelError, hurting_offset, one_pole, tail, two_pole
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+sys.path.insert(0, str(ROOT / "benches"))
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def read_figures(name: str) -> dict:
+    """Lines of 'name = value' as the bench prints them, values left as text."""
+    figures = {}
+    for line in (CASES / name).read_text().splitlines():
+        if " = " in line:
+            key, value = line.split(" = ", 1)
+            figures[key.strip()] = value.strip()
+    return figures
+
+
+@pytest.fixture
+def model():
+    return Model.from_figures(read_figures("model_figures_tt.txt"))
+
+
+def burst(time, start, stop):
+    return ((time >= start) & (time < stop)).astype(float)
+
+
+def two_pole_step(t, first, second):
+    """Step response of two one-pole stages of unit DC gain, poles in Hz."""
+    t = np.maximum(t, 0)
+    a, b = 1 / (2 * math.pi * first), 1 / (2 * math.pi * second)
+    return 1 - (a * np.exp(-t / a) - b * np.exp(-t / b)) / (a - b)
+
+
+# responses
+
+def test_one_pole_burst_against_the_closed_form():
+    time = np.arange(0, 100e-9, 5e-12)
+    tau = 1 / (2 * math.pi * 30e6)
+    response = one_pole(time, burst(time, 10e-9, 30e-9), 30e6)
+    expected = np.where(time < 10e-9, 0, 1 - np.exp(-(time - 10e-9) / tau))
+    after = time >= 30e-9
+    expected[after] = (1 - math.exp(-20e-9 / tau)) * np.exp(-(time[after] - 30e-9) / tau)
+    assert np.abs(response - expected).max() < 2e-3
+
+
+def test_one_pole_is_exact_for_a_ramp_on_a_coarse_grid():
+    time = np.linspace(0, 50e-9, 11)
+    tau = 1 / (2 * math.pi * 10e6)
+    expected = time - tau * (1 - np.exp(-time / tau))
+    assert one_pole(time, time, 10e6) == pytest.approx(expected, rel=1e-9, abs=1e-20)
+
+
+def test_two_pole_burst_against_the_closed_form():
+    time = np.arange(0, 120e-9, 5e-12)
+    response = two_pole(time, burst(time, 10e-9, 30e-9), 400e6, 28e6)
+    expected = two_pole_step(time - 10e-9, 400e6, 28e6) - two_pole_step(time - 30e-9, 400e6, 28e6)
+    assert np.abs(response - expected).max() < 2e-3
+    # a squarer pole of half the frequency moves the crest by more than the tolerance
+    halved = two_pole(time, burst(time, 10e-9, 30e-9), 200e6, 28e6)
+    assert np.abs(halved - expected).max() > 1e-2
+
+
+def test_the_model_takes_the_pole_of_the_mode_it_is_asked_for(model):
+    time = np.arange(0, 200e-9, 5e-12)
+    source = burst(time, 10e-9, 30e-9)
+    for pole, frequency in (("fast", 28.3e6), ("slow", 7.08e6)):
+        expected = 66.2 * (two_pole_step(time - 10e-9, 410e6, frequency) - two_pole_step(time - 30e-9, 410e6, frequency))
+        assert model.low_pass(time, source, pole) - model.offset == pytest.approx(expected, abs=0.15)
+    assert model.offset == pytest.approx(-0.03e-3)
+
+
+def test_a_settled_symbol_carries_conversion_times_mean_square(model):
+    # 16 pulses at the fast pole's symbol rate, after many symbols of ones, read at the end of one
+    mode = stimulus.Mode("fast", 60e6, 16, 5)
+    time = np.arange(0, 12 * mode.period, 5e-12)
+    train = stimulus.pulse_train(time, [1] * 12, mode, 0.0, 0.3)
+    settled = (model.low_pass(time, train, "fast") - model.offset)[-1]
+    ripple = 2 * math.pi * 28.3e6 * mode.period / 16 / 2
+    assert settled == pytest.approx(66.2 * stimulus.mean_square(0.3, mode), rel=ripple)
+
+
+# decision
+
+@pytest.mark.parametrize("x, probability", [(3.090, 1e-3), (4.753, 1e-6), (0.0, 0.5)])
+def test_gaussian_tail(x, probability):
+    assert tail(x) == pytest.approx(probability, rel=0.01)
+
+
+@pytest.mark.parametrize("offsets", [(-4e-3, 9e-3), (9e-3, -4e-3)])
+def test_the_offset_that_hurts_in_either_order(offsets):
+    assert hurting_offset(1, offsets) == -4e-3
+    assert hurting_offset(0, offsets) == 9e-3
+    with pytest.raises(ModelError):
+        hurting_offset(2, offsets)
+
+
+def test_case_errors_against_their_margins(model):
+    own, later = model.symbol_response(4, "fast")
+    amplitude, sigma, threshold = 0.3, 3.633e-3, 5 * 7.1e-3
+    errors = model.case_errors(amplitude, 4, "fast")
+    assert errors[(0, 1)] == pytest.approx(tail((amplitude**2 * own - 10e-3 - threshold) / sigma), rel=1e-9)
+    assert errors[(1, 1)] == pytest.approx(tail((amplitude**2 * (own + later) - 10e-3 - threshold) / sigma), rel=1e-9)
+    assert errors[(0, 0)] == pytest.approx(tail((threshold - 10e-3) / sigma), rel=1e-9)
+    assert errors[(1, 0)] == pytest.approx(tail((threshold - 10e-3 - amplitude**2 * later) / sigma), rel=1e-9)
+    assert errors[(1, 0)] > errors[(0, 0)] and errors[(0, 1)] > errors[(1, 1)]
+    assert model.error_rate(amplitude, 4, "fast") == pytest.approx(sum(errors.values()) / 4)
+
+
+def test_slow_pole_needs_more_pulses(model):
+    assert model.sensitivity(1e-6, 4, "slow") > model.sensitivity(1e-6, 4, "fast")
+    assert model.sensitivity(1e-6, 16, "slow") < model.sensitivity(1e-6, 4, "slow")
+
+
+@pytest.mark.parametrize("rate, pulses, pole", [(1e-3, 4, "fast"), (1e-6, 4, "fast"), (1e-3, 16, "slow"),
+                                                (1e-6, 16, "slow"), (1e-6, 1, "fast")])
+def test_sensitivity_inverts_the_error_rate(model, rate, pulses, pole):
+    amplitude = model.sensitivity(rate, pulses, pole)
+    assert model.error_rate(amplitude, pulses, pole) == pytest.approx(rate, rel=1e-3)
+    assert model.error_rate(0.99 * amplitude, pulses, pole) > rate
+
+
+def test_an_unreachable_rate_fails(model):
+    with pytest.raises(ModelError, match="reaches"):
+        model.sensitivity(1e-30, 4, "fast")
+
+
+@pytest.mark.parametrize("pulses, pole", [(0, "fast"), (2.5, "fast"), (True, "fast"), (4, "medium")])
+def test_bad_symbols_fail(model, pulses, pole):
+    with pytest.raises(ModelError):
+        model.error_rate(0.4, pulses, pole)
+
+
+# noise
+
+def test_noise_through_two_poles_against_the_closed_form():
+    frequency = np.logspace(0, 11, 11 * 40 + 1)
+    white, first, second = 0.5e-6, 28e6, 410e6
+    density = white / np.sqrt((1 + (frequency / first)**2) * (1 + (frequency / second)**2))
+    low, high = 60.0, 5e9
+
+    def primitive(f):
+        return math.atan(f / first) / first - math.atan(f / second) / second
+
+    expected = white**2 * first**2 * second**2 / (second**2 - first**2) * (primitive(high) - primitive(low))
+    assert noise.band_power(frequency, density, low, high) == pytest.approx(expected, rel=0.005)
+    assert noise.band_rms(frequency, density, low, high) == pytest.approx(white * math.sqrt(math.pi / 2 * first * second / (first + second)), rel=0.02)
+
+
+# parameters
+
+def test_the_figures_of_a_run_build_the_model(model):
+    assert model.conversion == 66.2
+    assert model.poles == {"fast": 28.3e6, "slow": 7.08e6}
+    assert model.threshold == pytest.approx(35.5e-3)
+    assert model.noise["slow"] == pytest.approx(2.858e-3)
+
+
+def test_a_missing_parameter_fails():
+    with pytest.raises(ModelError, match="slow_pole_mhz"):
+        Model.from_figures(read_figures("model_figures_missing.txt"))
+
+
+def test_a_garbled_parameter_fails():
+    with pytest.raises(ModelError, match="fast_pole_mhz"):
+        Model.from_figures(read_figures("model_figures_garbled.txt"))
+
+
+@pytest.mark.parametrize("name, value", [("squarer_pole_mhz", "-410"), ("fast_noise_uv", "nan"),
+                                         ("threshold_steps", "4.5"), ("conversion_v_per_v2", "0"),
+                                         ("step_mv", None)])
+def test_values_that_are_not_believable_fail(name, value):
+    figures = read_figures("model_figures_tt.txt")
+    figures[name] = value
+    with pytest.raises(ModelError, match=name):
+        Model.from_figures(figures)
+
+
+# measurements of the bench
+
+def clock_ripple(time):
+    return 2e-3 * np.sin(2 * math.pi * 60e6 * time) + 1.5e-3
+
+
+def test_tone_conversion_from_a_synthetic_run():
+    time = np.arange(0, 150e-9, 20e-12)
+    tau = 1 / (2 * math.pi * 25e6)
+    rise = np.where(time > 50e-9, 1 - np.exp(-(time - 50e-9) / tau), 0)
+    mean_square = 0.185**2 / 2
+    quiet_time = np.linspace(0, time[-1], 4001)
+    tone = clock_ripple(time) + 40 * mean_square * rise
+    model_response = mean_square * rise
+    conversion = bench.tone_conversion(time, tone, quiet_time, clock_ripple(quiet_time), time, model_response,
+                                       (60e-9, 62e-9))
+    assert conversion == pytest.approx(40, rel=1e-3)
+
+
+def test_a_tone_that_lowers_the_output_fails():
+    time = np.arange(0, 100e-9, 20e-12)
+    with pytest.raises(measure.MeasurementError, match="lowers"):
+        bench.tone_conversion(time, -0.01 * (time > 20e-9), time, np.zeros(time.size), time, np.ones(time.size),
+                              (60e-9, 62e-9))
+
+
+def test_peak_above_quiet_from_a_synthetic_run():
+    time = np.arange(0, 200e-9, 20e-12)
+    bump = 0.08 * np.exp(-((time - 120e-9) / 10e-9)**2)
+    quiet_time = np.linspace(0, time[-1], 5001)
+    peak = bench.peak_above_quiet(time, clock_ripple(time) + bump, quiet_time, clock_ripple(quiet_time), 90e-9, 190e-9)
+    assert peak == pytest.approx(0.08, rel=1e-3)
+
+
+def test_peak_at_the_window_edge_or_below_quiet_fails():
+    time = np.arange(0, 200e-9, 20e-12)
+    rising = 0.05 * time / 200e-9
+    with pytest.raises(measure.MeasurementError, match="edge"):
+        bench.peak_above_quiet(time, rising, time, np.zeros(time.size), 90e-9, 150e-9)
+    with pytest.raises(measure.MeasurementError, match="never rises"):
+        bench.peak_above_quiet(time, -0.01 - rising, time, np.zeros(time.size), 90e-9, 150e-9)
+    with pytest.raises(measure.MeasurementError, match="cover"):
+        bench.peak_above_quiet(time, rising, time[:100], np.zeros(100), 90e-9, 150e-9)
+
+
+@pytest.mark.parametrize("model_peak, transistor_peak, percent", [(0.088, 0.080, 10.0), (0.072, 0.080, 10.0),
+                                                                  (0.080, 0.088, 100 / 11)])
+def test_agreement_is_absolute_against_the_transistors(model_peak, transistor_peak, percent):
+    assert bench.agreement(model_peak, transistor_peak) == pytest.approx(percent)
+
+
+def test_agreement_needs_a_positive_transistor_peak():
+    with pytest.raises(measure.MeasurementError):
+        bench.agreement(0.08, 0.0)
+
+
+EXTRACTED = """* bakdet_core, extracted by Magic
+.subckt bakdet_core vdd vss inp inn vgsq vgrep vgp vbn sleep slow eq lpp lpn
+X3 sq xsquarer_gsqp xsquarer_ssq vss sky130_fd_pr__nfet_01v8 ad=3.9 pd=24.65 as=3.9 ps=24.65 w=12 l=0.18
+X7 sq eqb rp vdd sky130_fd_pr__pfet_01v8 ad=0.68 pd=4.68 as=0.68 ps=4.68 w=2 l=0.15
+X8 xlpamp_tail sq lpp vss sky130_fd_pr__nfet_01v8 ad=2.925 pd=18.65 as=1.62 ps=9.36 w=9 l=1
+X12 xsquarer_ssq xsquarer_gsqn sq vss sky130_fd_pr__nfet_01v8 ad=3.9 pd=24.65 as=3.9 ps=24.65 w=12 l=0.18
+X20 rp net_27_87_13_5 xsquarer_srp vss sky130_fd_pr__nfet_01v8 ad=3.9 pd=24.65 as=3.9 ps=24.65 w=12 l=0.18
+X21 rp net_40_87_13_5 xsquarer_srp vss sky130_fd_pr__nfet_01v8 ad=3.9 pd=24.65 as=3.9 ps=24.65 w=12 l=0.18
+X30 sq eqi rp vss sky130_fd_pr__nfet_01v8 ad=0.65 pd=4.65 as=0.65 ps=4.65 w=2 l=0.35
+X31 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1.62 pd=9.36 as=0 ps=0 w=9 l=1
+.ends
+"""
+
+
+def test_gate_nodes_of_the_extracted_core():
+    assert bench.gate_nodes(EXTRACTED) == ("xdut.xcore.xsquarer_gsqn", "xdut.xcore.net_27_87_13_5")
+
+
+def test_gate_nodes_of_the_schematic_core():
+    text = "\n".join((ROOT / "spice" / name).read_text() for name in ("squarer.spice", "lpamp.spice", "core.spice"))
+    assert bench.gate_nodes(text) == ("xdut.xcore.xsquarer.gsqn", "xdut.xcore.xsquarer.grepa")
+
+
+def test_a_netlist_without_two_gates_a_side_fails():
+    lines = [line for line in EXTRACTED.splitlines() if not line.startswith("X21")]
+    with pytest.raises(measure.MeasurementError, match="not two of each"):
+        bench.gate_nodes("\n".join(lines))
+    with pytest.raises(measure.MeasurementError, match="no bakdet_core"):
+        bench.gate_nodes(EXTRACTED.replace("bakdet_core", "other_core"))
+
+
+def test_tone_sources_in_ngspice_follow_the_tone(tmp_path):
+    start, stop = 5e-9, 15e-9
+    deck = tmp_path / "tone.sp"
+    deck.write_text("tone sources\n" + bench.tone_sources(start, stop, 0.185, "rfp", "rfn")
+                    + "Rp rfp 0 1k\nRn rfn 0 1k\n.control\nset wr_singlescale\n"
+                    + f"tran 1p {stop + 2e-9:.6e} 0 0.5n\nwrdata tone.dat v(rfp) v(rfn)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    data = np.loadtxt(tmp_path / "tone.dat")
+    time, differential = data[:, 0], data[:, 1] - data[:, 2]
+    assert np.abs(differential - bench.tone_wave(time, start, stop, 0.185)).max() < 2e-3
+    held = (time > start + 1e-9) & (time < stop - 1e-9)
+    assert np.mean(differential[held]**2) == pytest.approx(0.185**2 / 2, rel=0.02)
+
+
+def test_input_drive_feeds_both_inputs_from_one_source():
+    text = "title\nVref vref_source 0 1.2\nRinp inp 0 50\nRinn inn 0 50\nXdut vdd 0 inp inn bakdet\n.end\n"
+    driven = bench.input_drive(text).splitlines()
+    assert driven[2:5] == ["Vrf rf 0 0", "Rinp inp rf 50", "Rinn inn rf 50"]
+    with pytest.raises(measure.MeasurementError, match="Rinn"):
+        bench.input_drive(text.replace("Rinn inn 0 50\n", ""))
