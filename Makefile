@@ -55,6 +55,15 @@ crossings: layout-gds
 	cat build/crossings/ss_1v62_85c_fast_ber.log; \
 	exit $$status
 
+.PHONY: model
+model: layout-gds
+	@mkdir -p build/model
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner \
+	    > build/model/$$corner.log 2>&1 || { cat build/model/$$corner.log; exit 1; }; \
+	  cat build/model/$$corner.log; \
+	done
+
 check: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 

@@ -166,7 +166,7 @@ def input_drive(text: str) -> str:
 def poles(conditions: Conditions, mode: str, gates=None) -> tuple:
     """The low-pass pole as the pole bench reads it, AC from vref, and where the gates are given the
     squarer node's pole, v(sq, rp) against the difference of the replica's and the squarer's own gates,
-    AC from the inputs. From vref the gates' common mode is about 40 times their difference, and a
+    AC from the inputs. From vref the gates' common mode is about 20 times their difference, and a
     mismatch of the two sides' parasitics leaks it into v(sq, rp)."""
     probes = ["alter vref acmag=1", "ac dec 40 100k 2g",
               "let lp_ratio = mag((v(xdut.lpp)-v(xdut.lpn))/(v(xdut.xcore.sq)-v(xdut.xcore.rp)))",
