@@ -179,10 +179,12 @@ class Model:
 
         # the rate falls with amplitude until the zeros after a one start to fail
         grid = np.geomspace(LOWEST_AMPLITUDE, HIGHEST_AMPLITUDE, 400)
-        below = [amplitude for amplitude in grid if self.error_rate(amplitude, pulses, pole) <= rate]
+        rates = [self.error_rate(amplitude, pulses, pole) for amplitude in grid]
+        below = [amplitude for amplitude, reached in zip(grid, rates) if reached <= rate]
         if not below:
-            raise ModelError(f"no amplitude up to {HIGHEST_AMPLITUDE} Vpp reaches {rate:g} with {pulses} "
-                             f"pulses at the {pole} pole")
+            lowest = int(np.argmin(rates))
+            raise ModelError(f"no amplitude up to {HIGHEST_AMPLITUDE} Vpp reaches {rate:g} with {pulses} pulses at "
+                             f"the {pole} pole; the lowest rate is {rates[lowest]:.3g}, at {grid[lowest]:.3g} Vpp")
         high = below[0]
         if high == grid[0]:
             return float(high)

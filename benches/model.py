@@ -14,7 +14,7 @@ import numpy as np
 import noise as noise_bench
 from bakdet import measure, stimulus
 from bakdet.detector import Conditions, Detector, Session, SimulationError, failures, print_figures, read_waves
-from bakdet.model import Model, two_pole
+from bakdet.model import Model, ModelError, two_pole
 from pole import PERIODS, deck, ngspice
 
 TONE_FREQUENCY = 4e9
@@ -278,14 +278,23 @@ def main() -> None:
     figures["model_peak_mv"] = 1e3 * model_peak
     figures["burst_error_pct"] = agreement(model_peak, transistor_peak)
 
-    # sensitivity at the specification's 3-sigma offset bound, not the nominal offset above
+    # The bench runs with nominal devices, so its offset is one sample and no 3 sigma. The sensitivity
+    # takes the specification's 10 mV bound on the 3-sigma trimmed offset instead.
+    # A rate that no amplitude reaches leaves its figure out, and the line says why.
+    unreached = []
     for mode, (pulses, pole) in SENSITIVITY.items():
         for exponent in (3, 6):
-            figures[f"{mode}_1e{exponent}_mvpp"] = 1e3 * model.sensitivity(10.0**-exponent, pulses, pole)
+            name = f"{mode}_1e{exponent}_mvpp"
+            try:
+                figures[name] = 1e3 * model.sensitivity(10.0**-exponent, pulses, pole)
+            except ModelError as error:
+                unreached.append(f"{name} not reached: {error}")
 
     figures["trim_code"] = trim_code
     print("Noise figures are estimates from .noise at the released operating point; "
           "ngspice has no periodic noise analysis.")
+    for line in unreached:
+        print(line)
     print_figures(figures)
 
 
