@@ -7,11 +7,12 @@ The low-pass output is
 with v the source's open-circuit differential voltage, h_sq and h_lp one-pole responses of unit DC gain
 (the squarer node's pole and the low-pass pole of the mode), G·k the conversion in volts at the comparator
 per V² of mean square, and V_os the trimmed offset. A symbol is decided at its end against the threshold,
-N steps above the trim code, with Gaussian noise of the mode's sigma.
+N steps above the trim code, with Gaussian noise of the mode's sigma and the trimmed offset at the end of
+its 3-sigma range that hurts that symbol.
 
 The noise sigma is an estimate from .noise at the released operating point, with the comparator's own
-noise added in power. ngspice has no periodic noise analysis, so no figure of this model that depends on
-the noise is a simulated error rate.
+noise added in power. ngspice has no periodic noise analysis, so every error rate here rests on that
+estimate and none is simulated.
 """
 
 import math
