@@ -22,7 +22,8 @@ BURST_AMPLITUDE = 0.4
 
 # The tone carries the mean square of the burst's symbol of ones (1.34e-3 V², 51.7 mV peak), so the
 # low-pass output settles about where the burst peaks. A tone as large as the pulses' crest settles it
-# near 0.9 V, where the low-pass stage compresses.
+# near 0.9 V, where the low-pass stage compresses, and at the squarer node the burst reads the small
+# tone's conversion, not the crest's.
 TONE_PEAK = math.sqrt(2 * stimulus.mean_square(BURST_AMPLITUDE, stimulus.FAST))
 
 # symbols of the fast mode, from the start of the detector's stream
