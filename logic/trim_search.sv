@@ -8,7 +8,7 @@
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
-    parameter int SETTLE = 6
+    parameter int SETTLE = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,11 +21,12 @@ module trim_search #(
 );
 
     // Each probe lasts SETTLE symbols and takes the majority of the decisions read on its last three edges.
-    // The low-pass time constant is about a third of a symbol in both modes (28 MHz against 60 MHz and
-    // 7 MHz against 16 MHz at typical), 0.45 symbol at most over the corners, and the gate networks settle
-    // in about 5 ns. The largest step of a search is 64 codes, which 4 symbols (9 time constants) bring
-    // within a hundredth of a step. dout read on an edge holds the decision of the edge before, so with
-    // SETTLE = 6 the votes see the low-pass output 3, 4 and 5 symbols after the code moved.
+    // dout read on an edge holds the decision of the edge before, so with SETTLE = 5 the votes see the
+    // low-pass output 2, 3 and 4 symbols after the code moved, and the later two must agree. Its time
+    // constant is about a third of a symbol in both modes (28 MHz against 60 MHz, 7 MHz against 16 MHz)
+    // and 0.43 symbol at most where the trim runs, and the gate networks settle in about 5 ns. Three
+    // symbols are then 7 to 9 time constants, which bring the largest step of a search, 64 codes, within
+    // 0.01 to 0.08 of a step.
     localparam int COUNT_BITS = $clog2(SETTLE);
 
     typedef enum logic [1:0] {IDLE, PROBE, HOLD} state_t;
@@ -45,7 +46,7 @@ module trim_search #(
     function automatic logic [6:0] threshold(input logic [6:0] base, input logic slow_mode);
         logic [7:0] sum;
         sum = {1'b0, base} + (slow_mode ? 8'(SLOW_STEPS) : 8'(FAST_STEPS));
-        return sum[7] ? 7'd127 : sum[6:0];
+        threshold = sum[7] ? 7'd127 : sum[6:0];
     endfunction
 
     // majority of three votes, this edge's dout included

@@ -8,9 +8,8 @@ module trim_search_bench;
 
     localparam int FAST_STEPS = 5;
     localparam int SLOW_STEPS = 5;
-    localparam int SETTLE = 6;
     localparam int CASES = 400;
-    localparam int SEARCH_SYMBOLS = 7 * SETTLE + 2;
+    localparam int SEARCH_SYMBOLS = 7 * 5 + 2;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -26,7 +25,7 @@ module trim_search_bench;
     int  failures = 0;
     int  seed = 1;
 
-    trim_search #(.FAST_STEPS(FAST_STEPS), .SLOW_STEPS(SLOW_STEPS), .SETTLE(SETTLE)) search (
+    trim_search #(.FAST_STEPS(FAST_STEPS), .SLOW_STEPS(SLOW_STEPS)) search (
         .clk, .rst_n, .start, .slow, .dout, .code, .half_step, .done);
 
     detector_model detector (.clk, .sleep, .code, .half_step, .dout);
