@@ -69,3 +69,11 @@ layout: layout-gds
 
 layout-plot: layout-gds
 	$(PYTHON) layout/plot.py
+
+.PHONY: logic
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic_bench logic_reset --corner tt --samples 0 --out build/logic
+
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) logic_flow --corner tt --samples 0 --out build/flow

@@ -48,7 +48,7 @@ def run(bench: str, folder: Path, design=DESIGN) -> int:
 def main() -> None:
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         sys.exit(f"usage: {sys.argv[0]} {'|'.join(BENCHES)}")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or LOGIC.parent / "build" / "logic")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or LOGIC.parent / "build" / "icarus")
     try:
         run(sys.argv[1], folder)
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:

@@ -1,0 +1,23 @@
+# ORFS configuration of the trim search on sky130hd; flow/run.py sets LOGIC_DIR and FLOW_DIR
+export DESIGN_NAME = trim_search
+export DESIGN_NICKNAME = trim_search
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(LOGIC_DIR)/trim_search.sv
+export SDC_FILE = $(FLOW_DIR)/trim_search.sdc
+export TRIM_SEARCH_SDC = $(FLOW_DIR)/trim_search.sdc
+
+# timing at the slow and fast ends of the detector's supply and temperature
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# The stock flow repairs after the tree with the SDC of the placed design; post_cts.tcl reads ours again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
