@@ -3,8 +3,9 @@
 // Trim search of the detector's offset, and the threshold code that follows from it.
 // With the RF input quiet and half_step high, a successive approximation on dout finds the lowest code
 // that decides 0, which is the code nearest the null, because half_step lifts each probe by half a step.
-// The trim sits in registers that the detector's sleep does not touch, and only a rising edge of start
-// (or a reset) begins a new search. Once done, the code applied is the trim plus the mode's steps.
+// The logic stays powered and has no sleep input, so the trim stays in its registers through any sleep of
+// the detector, and only a rising edge of start (or a reset) begins a new search. Once done, the code
+// applied is the trim plus the mode's steps.
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
