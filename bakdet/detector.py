@@ -21,6 +21,16 @@ QUIET_SOURCES = "Vrfp rfp 0 0\nVrfn rfn 0 0\n"
 SIGNALS = ["v(xdut.lpp)", "v(xdut.lpn)", "v(dout)", "v(xdut.xcore.sq)", "v(xdut.xcore.rp)",
            "v(xdut.vgrep)", "v(xdut.vgsq)", "i(vdd)", "i(vref)"]
 
+# trim logic, as trim_search.sv runs it
+LOGIC_SOURCES = [ROOT / "logic" / "trim_search.sv", ROOT / "logic" / "cosim" / "trim_search_cosim.sv"]
+LOGIC_PROGRAM = "trim_logic"
+LOGIC_SIGNALS = [*(f"v(logic_code{bit})" for bit in reversed(range(CODE_BITS))), "v(logic_half_step)", "v(logic_done)"]
+SEARCH_BITS = 7
+SETTLE_SYMBOLS = 5
+START_EDGE = 2
+# The RF input is quiet through the trim, so the step is capped at a fraction of a symbol, not of a pulse.
+TRIM_STEPS_PER_SYMBOL = 32
+
 
 class SimulationError(RuntimeError):
     """ngspice failed or left no waveforms."""
@@ -59,17 +69,29 @@ class Detector:
         self.mode = mode
         self.start = 2 * mode.period
         self.runs = 0
+        self.threshold_code = None
 
     def symbol_edge(self, k: int) -> float:
         """The rising clock edge that decides symbol k."""
         return self.start + (k + 1) * self.mode.period
 
     def deck(self, title: str, supply: float, temperature: float, code: int, stimulus_file: str, stop: float,
-             data_file: str, half_step: bool = False) -> str:
-        """A deck that runs one transient; with no data file it only loads the circuit, for a session."""
+             data_file: str, half_step: bool = False, logic: bool = False) -> str:
+        """A deck that runs one transient; with no data file it only loads the circuit, for a session.
+        With logic, the trim logic sets the code and half_step in place of the sources."""
         period = self.mode.period
         slow = supply if self.mode.name == "slow" else 0.0
         bits = code_bits(code)
+        if logic:
+            code_lines = logic_lines(supply, period)
+        else:
+            code_lines = [
+                "* code",
+                *[f"Vcode{bit} code{bit}_source 0 {bits[bit] * supply}\nRcode{bit} code{bit}_source code{bit} 1k"
+                  for bit in range(CODE_BITS)],
+                f"Vhalf half_source 0 {supply if half_step else 0}",
+                "Rhalf half_source half_step 1k",
+            ]
         lines = [
             title,
             f".include {self.conditions.header}",
@@ -89,11 +111,7 @@ class Detector:
             f"Vsleep sleep_source 0 pwl(0 {supply} {RELEASE - 50e-12:.4e} {supply} {RELEASE + 50e-12:.4e} 0)",
             "Rsleep sleep_source sleep 1k",
             "",
-            "* code",
-            *[f"Vcode{bit} code{bit}_source 0 {bits[bit] * supply}\nRcode{bit} code{bit}_source code{bit} 1k"
-              for bit in range(CODE_BITS)],
-            f"Vhalf half_source 0 {supply if half_step else 0}",
-            "Rhalf half_source half_step 1k",
+            *code_lines,
             "",
             "* RF source, 2 x 50 Ohm",
             f".include {stimulus_file}",
@@ -108,8 +126,9 @@ class Detector:
             "set wr_singlescale",
             "set wr_vecnames",
             f"option temp={temperature}",
-            "save " + " ".join(SIGNALS),
-            *(analysis(stop, data_file) if data_file else []),
+            "save " + " ".join(SIGNALS + (LOGIC_SIGNALS if logic else [])),
+            *(analysis(stop, data_file, *([SIGNALS + LOGIC_SIGNALS, period / TRIM_STEPS_PER_SYMBOL] if logic else []))
+              if data_file else []),
             ".endc",
             ".end",
         ]
@@ -157,19 +176,144 @@ class Detector:
         figures["decision"] = measure.majority(decided)
         return figures
 
-    def trim(self, symbols: int = 8) -> tuple:
-        """The trim code at 1.8 V and 27 C, found through the comparator with the half step applied,
-        and every point the search read (each half a step above its code)."""
+    def trim(self) -> tuple:
+        """The trim code that the trim logic finds at 1.8 V and 27 C through the comparator, in one transient,
+        and every code it probed (each half a step above its code). The threshold code that the logic then
+        applies is kept in threshold_code."""
+        folder = self.conditions.folder
+        compile_logic(folder)
+        period = self.mode.period
+        stop = (START_EDGE + SEARCH_BITS * SETTLE_SYMBOLS + 2) * period
+        stimulus_file = folder / "trim.rf"
+        stimulus_file.write_text(QUIET_SOURCES)
+        data_file = folder / "trim.dat"
+        data_file.unlink(missing_ok=True)
+        deck_file = folder / "trim.sp"
+        deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, trim search by the logic", TRIM_SUPPLY,
+                                       TRIM_TEMPERATURE, MIDSCALE, stimulus_file.name, stop, data_file.name,
+                                       logic=True))
+        log_file = folder / "trim.log"
+        with log_file.open("w") as log:
+            result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        self.runs += 1
+        failed = failures(log_file.read_text(errors="replace"))
+        if result.returncode != 0 or failed:
+            raise SimulationError(f"ngspice failed on {deck_file} ({result.returncode}): {' | '.join(failed[:3])}")
+        waves = read_waves(data_file, SIGNALS + LOGIC_SIGNALS)
+
+        symbols = search_symbols(waves, period, TRIM_SUPPLY)
+        probes = probe_windows(symbols, SEARCH_BITS)
         points = {}
-        stop = self.start + symbols * self.mode.period
-        with Session(self, "trim", TRIM_SUPPLY, TRIM_TEMPERATURE, stop, half_step=True) as session:
+        for code, (first, last) in probes.items():
+            window = (last * period, (last + 1) * period)
+            points[code] = {key: measure.window_mean(waves["time"], waves[key], *window)
+                            for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
+            points[code]["decision"] = measure.majority([symbols[n]["decision"] for n in range(last - 2, last + 1)])
+        trim_code = flip_code({code: point["decision"] for code, point in points.items()})
 
-            def probe(code):
-                points[code] = self.settled(code, TRIM_SUPPLY, TRIM_TEMPERATURE, symbols, True, session)
-                return points[code]["decision"], points[code]["lp"]
+        # the code that the logic holds once done
+        final = symbols[max(symbols)]
+        if not final["done"] or final["half_step"]:
+            raise SimulationError(f"the trim logic was not done with half_step low at {stop:.4g} s ({final})")
+        expected = min(trim_code + self.mode.threshold_steps, 2**CODE_BITS - 1)
+        if final["code"] != expected:
+            raise SimulationError(f"the trim logic applied code {final['code']}, where its probes give trim "
+                                  f"{trim_code} and threshold {expected}")
+        self.threshold_code = final["code"]
+        return trim_code, points
 
-            code, _ = measure.find_flip(probe)
-        return code, points
+
+def logic_lines(supply: float, period: float) -> list:
+    """The trim logic in Icarus through d_cosim, between bridges, with its reset and start as sources."""
+    inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_slow", "logic_dout"]
+    digital = [f"logic_{name}_d" for name in [*(f"code{bit}" for bit in reversed(range(CODE_BITS))), "half_step", "done"]]
+    analog = [signal[2:-1] for signal in LOGIC_SIGNALS]
+    start = (START_EDGE - 0.5) * period
+    return [
+        f"* trim logic in Icarus, started between clock edges so that it sees start on edge {START_EDGE}",
+        f"Vrst_n rst_n_source 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + 100e-12:.6e} {supply})",
+        f"Vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {supply})",
+        f"Alogic_inputs [clk rst_n_source start_source slow dout] [{' '.join(inputs)}] logic_input",
+        f"Alogic [{' '.join(inputs)}] [{' '.join(digital)}] {LOGIC_PROGRAM}",
+        f"Alogic_outputs [{' '.join(digital)}] [{' '.join(analog)}] logic_output",
+        "* The bridges default to 1 ns; these are a standard cell's delays and edges.",
+        f".model logic_input adc_bridge in_low={supply / 2} in_high={supply / 2} rise_delay=10p fall_delay=10p",
+        f".model logic_output dac_bridge out_low=0 out_high={supply} t_rise=100p t_fall=100p",
+        f'.model {LOGIC_PROGRAM} d_cosim simulation="ivlng" sim_args=["{LOGIC_PROGRAM}"] delay=300p',
+        *[f"Rcode{bit} logic_code{bit} code{bit} 1k" for bit in range(CODE_BITS)],
+        "Rhalf logic_half_step half_step 1k",
+    ]
+
+
+def compile_logic(folder: Path) -> Path:
+    """The trim logic compiled for d_cosim, with each mode's threshold steps from the stimulus."""
+    program = folder / LOGIC_PROGRAM
+    program.unlink(missing_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-s", "trim_search_cosim",
+                             f"-Ptrim_search_cosim.FAST_STEPS={stimulus.FAST.threshold_steps}",
+                             f"-Ptrim_search_cosim.SLOW_STEPS={stimulus.SLOW.threshold_steps}",
+                             "-o", str(program), *map(str, LOGIC_SOURCES)],
+                            cwd=folder, capture_output=True, text=True, timeout=120)
+    if result.returncode != 0 or not program.exists():
+        raise SimulationError(f"iverilog failed on the trim logic: {(result.stdout + result.stderr).strip()}")
+    return program
+
+
+def search_symbols(waves: dict, period: float, supply: float) -> dict:
+    """The logic's code, half_step and done and the comparator's decision in each symbol, read in its middle."""
+    time = waves["time"]
+    count = int(time[-1] / period - 0.5)
+    if count < 1:
+        raise measure.MeasurementError("the trim run holds no whole symbol")
+    middles = [(n + 0.5) * period for n in range(1, count + 1)]
+    levels = {signal: measure.decisions(time, waves[signal], middles, supply) for signal in LOGIC_SIGNALS}
+    dout = measure.decisions(time, waves["v(dout)"], middles, supply)
+    symbols = {}
+    for index, n in enumerate(range(1, count + 1)):
+        bits = [levels[signal][index] for signal in LOGIC_SIGNALS]
+        if None in bits:
+            raise measure.MeasurementError(f"the logic's outputs sit between levels in symbol {n}")
+        code = sum(bit << (CODE_BITS - 1 - k) for k, bit in enumerate(bits[:CODE_BITS]))
+        symbols[n] = {"code": code, "half_step": bits[CODE_BITS], "done": bits[CODE_BITS + 1],
+                      "decision": dout[index]}
+    return symbols
+
+
+def probe_windows(symbols: dict, count: int, votes: int = 3) -> dict:
+    """The first and last symbol of each code that the logic held with half_step high, by code."""
+    probes, previous = {}, None
+    for n in sorted(symbols):
+        symbol = symbols[n]
+        if not symbol["half_step"]:
+            previous = None
+            continue
+        if symbol["code"] != previous:
+            if symbol["code"] in probes:
+                raise measure.MeasurementError(f"the logic probed code {symbol['code']} twice")
+            probes[symbol["code"]] = [n, n]
+        probes[symbol["code"]][1] = n
+        previous = symbol["code"]
+    if len(probes) != count:
+        raise measure.MeasurementError(f"the logic probed {len(probes)} codes, not {count}")
+    short = [code for code, (first, last) in probes.items() if last - first + 1 < votes]
+    if short:
+        raise measure.MeasurementError(f"codes {short} were held for fewer than {votes} symbols")
+    return {code: tuple(span) for code, span in probes.items()}
+
+
+def flip_code(decisions: dict, top: int = 2**CODE_BITS - 1) -> int:
+    """The lowest probed code that decided 0, or the top code where none did; the decisions must fall once."""
+    if not decisions:
+        raise measure.MeasurementError("no probed code")
+    codes = sorted(decisions)
+    order = [decisions[code] for code in codes]
+    if any(bit not in (0, 1) for bit in order):
+        raise measure.MeasurementError(f"a probe gave no decision ({order})")
+    if order != sorted(order, reverse=True):
+        raise measure.MeasurementError(f"decisions do not fall as the code rises ({dict(zip(codes, order))})")
+    zeros = [code for code in codes if decisions[code] == 0]
+    return zeros[0] if zeros else top
 
 
 class Session:
@@ -250,8 +394,8 @@ class Session:
         self.log.close()
 
 
-def analysis(stop: float, data_file: str) -> list:
-    return [f"tran 50p {stop:.6e} 0 0.5n", f"wrdata {data_file} " + " ".join(SIGNALS)]
+def analysis(stop: float, data_file: str, signals=SIGNALS, max_step: float = 0.5e-9) -> list:
+    return [f"tran 50p {stop:.6e} 0 {max_step:.4e}", f"wrdata {data_file} " + " ".join(signals)]
 
 
 def failures(text: str) -> list:
@@ -260,10 +404,10 @@ def failures(text: str) -> list:
             or "timestep too small" in line.lower()]
 
 
-def read_waves(data_file: Path) -> dict:
-    table = measure.read_table(data_file, len(SIGNALS) + 1)
+def read_waves(data_file: Path, signals=SIGNALS) -> dict:
+    table = measure.read_table(data_file, len(signals) + 1)
     result = {"time": table[:, 0]}
-    for column, signal in enumerate(SIGNALS, start=1):
+    for column, signal in enumerate(signals, start=1):
         result[signal] = table[:, column]
     result["lp"] = result["v(xdut.lpp)"] - result["v(xdut.lpn)"]
     result["gate"] = result["v(xdut.vgrep)"] - result["v(xdut.vgsq)"]

@@ -23,9 +23,9 @@ def main() -> None:
     conditions = Conditions.from_environment()
     detector = Detector(conditions, mode)
 
-    # trim at 1.8 V and 27 C, then hold trim + N
+    # the logic trims at 1.8 V and 27 C; its threshold code is then held at the corner
     trim_code, points = detector.trim()
-    code = min(trim_code + mode.threshold_steps, 127)
+    code = detector.threshold_code
     squarer_gain, chain_gain = gains(points, trim_code)
 
     # symbol stream at the corner

@@ -13,7 +13,7 @@ from bakdet.detector import TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions, Detector,
 def main() -> None:
     conditions = Conditions.from_environment()
 
-    # trim at 1.8 V and 27 C through the comparator, in fast mode
+    # the logic trims at 1.8 V and 27 C through the comparator, in fast mode
     fast = Detector(conditions, stimulus.FAST)
     trim_code, points = fast.trim()
     probes = {code: (point["decision"], point["lp"]) for code, point in points.items()}

@@ -1,0 +1,124 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from bakdet import detector, measure
+
+PERIOD = 1 / 60e6
+
+
+def symbols_of(sequence):
+    """Symbols numbered from 1, each (code, half_step, done, decision)."""
+    return {n: {"code": code, "half_step": half, "done": done, "decision": decision}
+            for n, (code, half, done, decision) in enumerate(sequence, start=1)}
+
+
+def test_flip_code_is_the_lowest_code_that_decides_zero():
+    assert detector.flip_code({63: 1, 95: 0, 79: 0, 71: 1, 75: 0, 73: 1, 74: 0}) == 74
+
+
+def test_flip_code_with_no_zero_is_the_top_code():
+    assert detector.flip_code({63: 1, 95: 1, 111: 1, 119: 1, 123: 1, 125: 1, 126: 1}) == 127
+
+
+def test_flip_code_refuses_decisions_that_rise():
+    with pytest.raises(measure.MeasurementError):
+        detector.flip_code({63: 0, 95: 1})
+
+
+def test_flip_code_refuses_an_undecided_probe():
+    with pytest.raises(measure.MeasurementError):
+        detector.flip_code({63: 1, 95: None})
+
+
+def test_probe_windows_span_each_code():
+    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 0, 1, 0)] * 2
+    windows = detector.probe_windows(symbols_of(sequence), 2)
+    assert windows == {63: (2, 6), 95: (7, 11)}
+
+
+def test_probe_windows_refuse_a_short_hold():
+    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 2 + [(74, 0, 1, 0)]
+    with pytest.raises(measure.MeasurementError, match="fewer"):
+        detector.probe_windows(symbols_of(sequence), 2)
+
+
+def test_probe_windows_refuse_a_missing_probe():
+    sequence = [(63, 1, 0, 1)] * 5 + [(74, 0, 1, 0)]
+    with pytest.raises(measure.MeasurementError, match="not 2"):
+        detector.probe_windows(symbols_of(sequence), 2)
+
+
+def test_probe_windows_refuse_a_code_probed_twice():
+    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(63, 1, 0, 1)] * 5
+    with pytest.raises(measure.MeasurementError, match="twice"):
+        detector.probe_windows(symbols_of(sequence), 3)
+
+
+def logic_waves(codes, supply=1.8, samples=40):
+    """Waves of the logic's outputs holding one (code, half_step, done) a symbol, from symbol 1."""
+    time = np.linspace(0, (len(codes) + 1) * PERIOD, (len(codes) + 1) * samples + 1)
+    waves = {"time": time, "v(dout)": np.zeros(time.size)}
+    index = np.clip((time / PERIOD).astype(int) - 1, 0, len(codes) - 1)
+    for k, signal in enumerate(detector.LOGIC_SIGNALS[:detector.CODE_BITS]):
+        waves[signal] = supply * np.array([(codes[i][0] >> (detector.CODE_BITS - 1 - k)) & 1 for i in index])
+    waves["v(logic_half_step)"] = supply * np.array([codes[i][1] for i in index], float)
+    waves["v(logic_done)"] = supply * np.array([codes[i][2] for i in index], float)
+    return waves
+
+
+def test_search_symbols_read_the_code_most_significant_bit_first():
+    waves = logic_waves([(64, 1, 0), (1, 0, 1)])
+    symbols = detector.search_symbols(waves, PERIOD, 1.8)
+    assert symbols[1]["code"] == 64 and symbols[1]["half_step"] == 1
+    assert symbols[2]["code"] == 1 and symbols[2]["done"] == 1
+
+
+def test_search_symbols_refuse_a_level_between_rails():
+    waves = logic_waves([(64, 1, 0), (1, 0, 1)])
+    waves["v(logic_code0)"][:] = 0.9
+    with pytest.raises(measure.MeasurementError):
+        detector.search_symbols(waves, PERIOD, 1.8)
+
+
+def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
+    """The compiled logic between its bridges, against a decision that flips above code 40 with the half step."""
+    detector.compile_logic(tmp_path)
+    code_value = " + ".join(f"{1 << bit}*v(code{bit})" for bit in range(detector.CODE_BITS))
+    stop = (detector.START_EDGE + detector.SEARCH_BITS * detector.SETTLE_SYMBOLS + 2) * PERIOD
+    deck = "\n".join([
+        "trim logic against a known flip",
+        f"Vclk clk 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        "Vslow slow 0 0",
+        *detector.logic_lines(1.8, PERIOD),
+        *[f"Cload{bit} code{bit} 0 10f" for bit in range(detector.CODE_BITS)],
+        "Chalf half_step 0 10f",
+        f"Bdout dout 0 V = (({code_value} + 0.5*v(half_step)) / 1.8 < 40.2) ? 1.8 : 0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *detector.analysis(stop, "logic.dat", ["v(dout)", *detector.LOGIC_SIGNALS], PERIOD / 32),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "logic.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    signals = ["v(dout)", *detector.LOGIC_SIGNALS]
+    table = measure.read_table(tmp_path / "logic.dat", len(signals) + 1)
+    waves = {"time": table[:, 0], **{signal: table[:, k] for k, signal in enumerate(signals, start=1)}}
+    symbols = detector.search_symbols(waves, PERIOD, 1.8)
+    windows = detector.probe_windows(symbols, detector.SEARCH_BITS)
+    decisions = {code: symbols[last]["decision"] for code, (first, last) in windows.items()}
+    assert detector.flip_code(decisions) == 40
+    final = symbols[max(symbols)]
+    assert (final["code"], final["half_step"], final["done"]) == (45, 0, 1)
+
+
+def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module trim_search_cosim(input logic a);\n")
+    monkeypatch.setattr(detector, "LOGIC_SOURCES", [broken])
+    with pytest.raises(detector.SimulationError, match="iverilog"):
+        detector.compile_logic(tmp_path)
