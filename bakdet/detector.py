@@ -183,7 +183,7 @@ class Detector:
         folder = self.conditions.folder
         compile_logic(folder)
         period = self.mode.period
-        stop = (START_EDGE + SEARCH_BITS * SETTLE_SYMBOLS + 2) * period
+        stop = (START_EDGE + SEARCH_BITS * SETTLE_SYMBOLS + 1) * period
         stimulus_file = folder / "trim.rf"
         stimulus_file.write_text(QUIET_SOURCES)
         data_file = folder / "trim.dat"

@@ -86,7 +86,7 @@ def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
     """The compiled logic between its bridges, against a decision that flips above code 40 with the half step."""
     detector.compile_logic(tmp_path)
     code_value = " + ".join(f"{1 << bit}*v(code{bit})" for bit in range(detector.CODE_BITS))
-    stop = (detector.START_EDGE + detector.SEARCH_BITS * detector.SETTLE_SYMBOLS + 2) * PERIOD
+    stop = (detector.START_EDGE + detector.SEARCH_BITS * detector.SETTLE_SYMBOLS + 1) * PERIOD
     deck = "\n".join([
         "trim logic against a known flip",
         f"Vclk clk 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
