@@ -69,3 +69,7 @@ layout: layout-gds
 
 layout-plot: layout-gds
 	$(PYTHON) layout/plot.py
+
+.PHONY: sensitivity
+sensitivity: layout-gds
+	$(PYTHON) scripts/sensitivity.py

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Noiseless sensitivity of the extracted core in each mode, by bisection on fast_ber and slow_ber runs."""
+
+import argparse
+import os
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bakdet import measure, sensitivity
+
+CORNERS = ["ss_cold", "ff_hot"]
+MODES = ["fast", "slow"]
+TIMEOUT = 3600
+
+# From the square law on the settled levels of the last whole run at 300 and 400 mVpp, the lowest one meets
+# the threshold near 220 mVpp at ss_cold and 280 mVpp at ff_hot. Each bracket holds that with 30 mV to spare.
+BRACKETS = {"ss_cold": (190, 250), "ff_hot": (250, 310)}
+
+
+def commit() -> str:
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SystemExit(f"git rev-parse failed: {head.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "spice", "benches",
+                              "bakdet", "layout", "signoff"], cwd=ROOT, capture_output=True, text=True)
+    if changed.returncode != 0 or changed.stdout.strip():
+        raise SystemExit("the circuit, benches or layout differ from the commit; commit them first, so that the "
+                         "table names what ran:\n" + changed.stdout + changed.stderr)
+    return head.stdout.strip()
+
+
+class Runner:
+    def __init__(self, mode: str, corner: str, output: Path, slots: threading.Semaphore, record):
+        self.mode, self.corner, self.output, self.slots, self.record = mode, corner, output, slots, record
+
+    def __call__(self, amplitude_mv: int) -> sensitivity.Run:
+        folder = self.output / f"{self.mode}_{self.corner}_{amplitude_mv}mV"
+        command = ["signoff", "sim", "signoff/bakdet.toml", f"{self.mode}_ber", "--corner", self.corner,
+                   "--samples", "0", "--at", f"vin_pp={amplitude_mv / 1000:g}", "--out", str(folder)]
+        environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+        with self.slots:
+            print(f"{self.mode} {self.corner} {amplitude_mv} mVpp: running", flush=True)
+            try:
+                result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
+                                        timeout=TIMEOUT)
+                status = result.returncode
+            except subprocess.TimeoutExpired:
+                status = f"time-out after {TIMEOUT} s"
+        logs = sorted(folder.glob(f"spec/{self.mode}_ber/{self.corner}_*/command.log"))
+        try:
+            if len(logs) != 1:
+                raise sensitivity.RunError(f"{len(logs)} bench logs under {folder}, exit {status}")
+            run = sensitivity.run_from_log(self.mode, self.corner, amplitude_mv, logs[0].read_text(errors="replace"))
+            if status != 0 and run.passed:
+                raise sensitivity.RunError(f"signoff sim ended with {status} after a clean run in {folder}")
+        except sensitivity.RunError as error:
+            self.record(sensitivity.Run(self.mode, self.corner, amplitude_mv, outcome=f"crashed: {error}"))
+            raise
+        self.record(run)
+        print(f"{self.mode} {self.corner} {amplitude_mv} mVpp: {run.errors} errors, {run.undecided} undecided",
+              flush=True)
+        return run
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--output", type=Path, default=ROOT / "build" / "sensitivity")
+    parser.add_argument("--table", type=Path, default=ROOT / "tables" / "sensitivity.csv")
+    arguments = parser.parse_args()
+    revision = commit()
+
+    runs, lock = [], threading.Lock()
+
+    def record(run):
+        with lock:
+            runs.append(run)
+            sensitivity.write_table(arguments.table, revision, runs)
+
+    slots = threading.Semaphore(arguments.jobs)
+    cases = [(mode, corner) for mode in MODES for corner in CORNERS]
+    with ThreadPoolExecutor(len(cases)) as pool:
+        futures = {case: pool.submit(sensitivity.bisect, Runner(*case, arguments.output, slots, record),
+                                     *BRACKETS[case[1]]) for case in cases}
+    failed = False
+    for (mode, corner), future in futures.items():
+        try:
+            passing, failing = future.result()
+            print(f"{mode} mode at {corner}: no error at {passing} mVpp, errors at {failing} mVpp")
+        except measure.MeasurementError as error:
+            print(f"{mode} mode at {corner}: {error}", file=sys.stderr)
+            failed = True
+    print(f"{len(runs)} runs of commit {revision} in {arguments.table}")
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
