@@ -73,3 +73,22 @@ layout-plot: layout-gds
 .PHONY: sensitivity
 sensitivity: layout-gds
 	$(PYTHON) scripts/sensitivity.py
+
+# the sign-off run that the datasheet reads
+RUN ?= build/signoff/bakdet
+
+.PHONY: datasheet
+datasheet: plot-error-rate plot-transient plot-poles layout-plot
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
+
+.PHONY: plot-error-rate
+plot-error-rate: $(PYTHON)
+	$(PYTHON) scripts/plot_error_rate.py --run $(RUN)
+
+.PHONY: plot-transient
+plot-transient: layout-gds
+	$(PYTHON) scripts/plot_transient.py
+
+.PHONY: plot-poles
+plot-poles: $(PYTHON)
+	$(PYTHON) scripts/plot_poles.py --run $(RUN)

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md from its template, the sign-off run, the sensitivity table and the plots."""
+
+import argparse
+import json
+import string
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bakdet import datasheet, measure, sensitivity
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+UNITS = {"uA": "µA", "degrees": "°"}
+STATUS = {"pass": "met", "fail": "missed"}
+MODEL_FIGURES = ["fast_1e3_mvpp", "fast_1e6_mvpp", "slow_1e3_mvpp", "slow_1e6_mvpp", "fast_noise_uv", "slow_noise_uv"]
+READING = [
+    ("fast_ber", "squarer_gain", "Squarer gain, gate to sq - rp", "{:.2f}"),
+    ("fast_ber", "chain_gain", "Chain gain, replica gate to the comparator input", "{:.1f}"),
+    ("fast_ber", "sq_v", "sq, settled over quiet symbols", "{:.3f} V"),
+    ("fast_ber", "trim_code", "Trim code", "{:.0f}"),
+    ("fast_ber", "signal_mv", "Settled signal at the comparator input", "{:.1f} mV"),
+    ("fast_ber", "lowest_one_mv", "Lowest one above the threshold", "{:.1f} mV"),
+    ("fast_ber", "highest_zero_mv", "Highest zero against the threshold", "{:.1f} mV"),
+    ("loop", "dc_gain_db", "Loop gain of the vcm loop at DC", "{:.1f} dB"),
+    ("loop", "crossing_mhz", "Loop crossing frequency", "{:.0f} MHz"),
+]
+
+
+def number(value) -> str:
+    if value is None:
+        return ""
+    if value == int(value) and abs(value) < 1e4:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def limit(row: datasheet.Row) -> str:
+    if row.minimum is not None and row.maximum is not None:
+        return f"{number(row.minimum)} to {number(row.maximum)}"
+    if row.maximum is not None:
+        return f"at most {number(row.maximum)}"
+    return f"at least {number(row.minimum)}"
+
+
+def source(run: Path, bench: str) -> str:
+    if bench == "model":
+        return "model, against the extracted core"
+    if bench.startswith("logic"):
+        return "logic"
+    return {"extracted": "extracted core", "schematic": "schematic"}[datasheet.netlist_of(run, bench)]
+
+
+def rows_table(run: Path, rows: list, statuses: dict, pending: dict) -> tuple:
+    lines = ["| Row | Min | Typ | Max | Unit | Limit | Status | Source, bench |", "|---|---|---|---|---|---|---|---|"]
+    waiting = []
+    for row in rows:
+        reason = datasheet.row_pending(pending, row.name)
+        least, typical, greatest = datasheet.summary(row)
+        if not row.values:
+            if reason is None:
+                raise measure.MeasurementError(f"row {row.name} has no value in the run and is not pending")
+            status, where = "missing", f"{row.bench}, not run"
+            waiting.append(f"- {row.name}: {reason}")
+        else:
+            if row.name not in statuses:
+                raise measure.MeasurementError(f"report.json has no verdict for row {row.name}")
+            status = STATUS.get(statuses[row.name], "missed")
+            if reason is not None:
+                status += ", pending"
+                waiting.append(f"- {row.name}: {reason}")
+            if row.stretch:
+                status += " (stretch)"
+            where = f"{source(run, row.bench)}, `{row.bench}`"
+        lines.append(f"| `{row.name}`: {row.about} | {number(least)} | {number(typical)} | {number(greatest)} | "
+                     f"{UNITS.get(row.unit, row.unit)} | {limit(row)} | {status} | {where} |")
+    return "\n".join(lines), waiting
+
+
+def corners_table(root: Path) -> str:
+    with (root / "signoff" / "bakdet.limits.toml").open("rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    lines = ["| Corner | Process | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
+                     f"{corner.get('res', 'typical')} |")
+    return "\n".join(lines)
+
+
+def reading_table(run: Path) -> str:
+    netlist = datasheet.SOURCES[datasheet.netlist_of(run, "fast_ber")]
+    lines = [f"The benches also print figures that no row judges, which show where the budgets stand. These come "
+             f"from the same run on the {netlist}, with nominal devices, and those of `fast_ber` at 400 mVpp in "
+             f"fast mode.", "",
+             f"| Figure | {' | '.join(CORNERS)} |", "|---|---|---|---|"]
+    folders = {"fast_ber": "{}_vin_pp_0.4", "loop": "{}"}
+    for bench, name, label, style in READING:
+        values = [datasheet.bench_figures(run, bench, folders[bench].format(corner), [name])[name]
+                  for corner in CORNERS]
+        lines.append(f"| {label} (`{bench}.{name}`) | " + " | ".join(style.format(value) for value in values) + " |")
+    return "\n".join(lines)
+
+
+def model_sections(run: Path, model_pending: bool, commit: str) -> tuple:
+    if model_pending:
+        return ("The model is not in this run yet, so its sensitivity at 1e-3 and 1e-6 is missing.",
+                "The model is not in this run yet, so the noise estimate that it carries from .noise is missing.",
+                "The error-rate curves are missing until the model is in the run.")
+    figures = {corner: datasheet.bench_figures(run, "model", corner, MODEL_FIGURES) for corner in CORNERS}
+    sensitivity_lines = [
+        f"The model's sensitivity comes from the `model` bench of the run of commit {commit}, with the noise "
+        f"estimate below. Being built on an estimate of the noise, it is an estimate too.", "",
+        f"| Mode | Error rate | {' | '.join(CORNERS)} |", "|---|---|---|---|---|"]
+    for mode in ("fast", "slow"):
+        for rate in ("1e3", "1e6"):
+            values = " | ".join(f"{figures[corner][f'{mode}_{rate}_mvpp']:.0f} mVpp" for corner in CORNERS)
+            sensitivity_lines.append(f"| {mode} | 1e-{rate[-1]} | {values} |")
+    noise_lines = [
+        "ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at the "
+        "comparator input is an estimate. The model takes it from .noise at the low-pass output from the released "
+        f"operating point, integrated over each mode's band, as the `model` bench printed it in the run of commit "
+        f"{commit}.", "",
+        f"| rms at the comparator input, estimate | {' | '.join(CORNERS)} |", "|---|---|---|---|"]
+    for mode in ("fast", "slow"):
+        values = " | ".join(f"{figures[corner][f'{mode}_noise_uv'] / 1e3:.2f} mV" for corner in CORNERS)
+        noise_lines.append(f"| {mode.capitalize()} mode | {values} |")
+    error_rate = f"![Symbol error rate against amplitude](error_rate.png)\n\n*{datasheet.read_caption(ROOT / 'doc' / 'error_rate.png')}*"
+    return "\n".join(sensitivity_lines), "\n".join(noise_lines), error_rate
+
+
+def noiseless_section(table: Path) -> str:
+    commit, runs = sensitivity.read_table(table)
+    smallest = sensitivity.smallest_passing(runs)
+    expected = {(mode, corner) for mode in ("fast", "slow") for corner in ("ss_cold", "ff_hot")}
+    if set(smallest) != expected:
+        raise measure.MeasurementError(f"{table} holds {sorted(smallest)}, not every mode at ss_cold and ff_hot")
+    lines = [f"The noiseless figures come from `make sensitivity` on commit {commit}, each run a `signoff sim` of "
+             f"`fast_ber` or `slow_ber` at the corner with nominal devices and the trim found as in sign-off. "
+             f"Every run, failures included, is in tables/sensitivity.csv.", "",
+             "| Mode | Corner | Smallest amplitude without error | Errors one step below | Runs |",
+             "|---|---|---|---|---|"]
+    for mode, corner in sorted(expected, key=lambda case: (case[0] != "fast", case[1] != "ss_cold")):
+        mine = {run.amplitude_mv: run for run in runs if (run.mode, run.corner) == (mode, corner)}
+        below = mine[smallest[mode, corner] - sensitivity.STEP_MV]
+        lines.append(f"| {mode} | {corner} | {smallest[mode, corner]} mVpp | {below.errors} at "
+                     f"{below.amplitude_mv} mVpp | {len(mine)} |")
+    return "\n".join(lines)
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "bakdet")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--sensitivity", type=Path, default=ROOT / "tables" / "sensitivity.csv")
+    arguments = parser.parse_args()
+    run = arguments.run
+
+    # the run and its rows
+    commit = datasheet.run_commit(run)
+    root = run.resolve().parents[2]
+    rows = datasheet.read_rows(root)
+    datasheet.read_values(run / "spec" / "values.csv", rows)
+    report = json.loads((run / "report.json").read_text())
+    statuses = datasheet.row_statuses(report)
+    pending = datasheet.read_pending(root / "signoff" / "pending")
+    table, waiting = rows_table(run, rows, statuses, pending)
+    model_sensitivity, noise, error_rate = model_sections(run, "model" in pending, commit)
+
+    fields = {
+        "generated": (f"*Generated by `make datasheet` (scripts/datasheet.py, from scripts/datasheet_template.md) "
+                      f"from the sign-off run of commit {commit}. Edit the template, not this file.*"),
+        "corners": corners_table(root),
+        "run_sentence": (f"Every row comes from one `signoff run signoff/bakdet.toml` of commit {commit}, whose "
+                         f"verdict was SIGNOFF {report['verdict']}."),
+        "rows": table,
+        "pending": ("These rows stand in the pending list of that commit:\n\n" + "\n".join(waiting)) if waiting else "",
+        "reading": reading_table(run),
+        "model_sensitivity": model_sensitivity,
+        "noiseless": noiseless_section(arguments.sensitivity),
+        "noise": noise,
+        "error_rate": error_rate,
+        "transient_caption": datasheet.read_caption(ROOT / "doc" / "transient.png"),
+        "poles_caption": datasheet.read_caption(ROOT / "doc" / "poles.png"),
+        "layout_caption": (f"The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on "
+                           f"commit {datasheet.worktree_commit(ROOT)}."),
+    }
+    template = string.Template((ROOT / "scripts" / "datasheet_template.md").read_text())
+    arguments.output.write_text(template.substitute(fields))
+    print(f"{arguments.output} from the run of commit {commit}")
+
+
+if __name__ == "__main__":
+    main()

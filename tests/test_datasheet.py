@@ -1,0 +1,190 @@
+import hashlib
+import json
+import subprocess
+
+import pytest
+
+from bakdet import datasheet, measure
+
+CONFIGURATION = """include = "signoff/locked.toml"
+
+[[spec]]
+name = "pole_slow"
+about = "Slow pole"
+figure = "pole.slow_mhz"
+min = 5.25
+max = 9.75
+unit = "MHz"
+"""
+
+LOCKED = """[[spec]]
+name = "pole_fast"
+about = "Fast pole"
+figure = "pole.fast_mhz"
+min = 21
+max = 39
+unit = "MHz"
+
+[[spec]]
+name = "offset_trimmed"
+figure = "offset.trimmed_mv"
+min = -10
+max = 10
+unit = "mV"
+"""
+
+VALUES = """row,where,value,unit,netlist
+pole_fast,tt,28.2722,MHz,schematic
+pole_fast,ss_cold,23.335,MHz,schematic
+pole_fast,ff_hot,35.014,MHz,schematic
+pole_slow,tt temp=-20,7.1845,MHz,schematic
+pole_slow,tt temp=85,7.0057,MHz,schematic
+pole_slow,ss_cold temp=85,5.4574,MHz,schematic
+offset_trimmed,"tt, 3sigma of 30 samples",-6.0,mV,schematic
+offset_trimmed,"tt, 3sigma of 30 samples",8.0,mV,schematic
+offset_trimmed,"ff_hot, 3sigma of 30 samples",9.2,mV,schematic
+"""
+
+
+def project(tmp_path, values=VALUES):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "bakdet.toml").write_text(CONFIGURATION)
+    (tmp_path / "signoff" / "locked.toml").write_text(LOCKED)
+    (tmp_path / "values.csv").write_text(values)
+    rows = datasheet.read_rows(tmp_path)
+    datasheet.read_values(tmp_path / "values.csv", rows)
+    return {row.name: row for row in rows}
+
+
+def test_rows_of_the_include_come_first(tmp_path):
+    assert list(project(tmp_path)) == ["pole_fast", "offset_trimmed", "pole_slow"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_typical_and_greatest_in_either_order(tmp_path, reverse):
+    lines = VALUES.splitlines()
+    rows = project(tmp_path, "\n".join([lines[0], *(reversed(lines[1:]) if reverse else lines[1:])]) + "\n")
+    assert datasheet.summary(rows["pole_fast"]) == (23.335, 28.2722, 35.014)
+    # the mean of a 3-sigma row at tt is the middle of its two ends
+    assert datasheet.summary(rows["offset_trimmed"]) == (-6.0, pytest.approx(1.0), 9.2)
+    # temperature ends have no value at tt's own temperature
+    assert datasheet.summary(rows["pole_slow"]) == (5.4574, None, 7.1845)
+
+
+@pytest.mark.parametrize("bad", ["pole_fast,tt,fast,MHz,schematic", "pole_fast,tt,28.1,kHz,schematic",
+                                 "pole_mid,tt,28.1,MHz,schematic"])
+def test_garbled_values_fail(tmp_path, bad):
+    with pytest.raises(measure.MeasurementError):
+        project(tmp_path, VALUES + bad + "\n")
+
+
+def test_missing_values_fail(tmp_path):
+    project(tmp_path)
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        datasheet.read_values(tmp_path / "nothing.csv", [])
+
+
+def test_pending_rows_and_wildcards(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# list\n\nbakdet:spec:logic_*   the logic is not built\nmodel    not built\n")
+    pending = datasheet.read_pending(path)
+    assert datasheet.row_pending(pending, "logic_route") == "the logic is not built"
+    assert datasheet.row_pending(pending, "pole_fast") is None
+    assert "model" in pending
+    path.write_text("bakdet:spec:pole_fast\n")
+    with pytest.raises(measure.MeasurementError, match="without a reason"):
+        datasheet.read_pending(path)
+
+
+def test_statuses_of_rows_and_stretch_rows():
+    report = {"checks": {"spec": {"items": [{"name": "pole_fast", "status": "pass"},
+                                            {"name": "release_fast_three_symbols", "status": "fail"}],
+                                  "notes": ["stretch row fast_300mv, missed on the schematic: 2 errors (at most 0)",
+                                            "stretch row slow_300mv, met on the schematic: 0 errors"]}}}
+    assert datasheet.row_statuses(report) == {"pole_fast": "pass", "release_fast_three_symbols": "fail",
+                                              "fast_300mv": "fail", "slow_300mv": "pass"}
+
+
+def bench_run(run, bench, folder, core_line, log=None):
+    path = run / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "cells.spice").write_text(f"* The cells of bench {bench}\n{core_line}\n.subckt bakdet_core a b\n.ends\n"
+                                      "* bakdet_trim\n.subckt bakdet_trim a b\n.ends\n")
+    if log is not None:
+        (path / "command.log").write_text(log)
+
+
+def test_netlist_of_each_bench(tmp_path):
+    bench_run(tmp_path, "pole", "tt", "* bakdet_core, extracted by Magic")
+    bench_run(tmp_path, "pole", "ff_hot", "* bakdet_core, extracted by Magic")
+    bench_run(tmp_path, "sleep", "tt", "* bakdet_core")
+    assert datasheet.netlist_of(tmp_path, "pole") == "extracted"
+    assert datasheet.netlist_of(tmp_path, "sleep") == "schematic"
+    bench_run(tmp_path, "sleep", "ff_hot", "* bakdet_core, extracted by Magic")
+    with pytest.raises(measure.MeasurementError, match="mix"):
+        datasheet.netlist_of(tmp_path, "sleep")
+    with pytest.raises(measure.MeasurementError, match="left its cells"):
+        datasheet.netlist_of(tmp_path, "release")
+
+
+def test_bench_figures_must_all_be_there(tmp_path):
+    bench_run(tmp_path, "loop", "tt", "* bakdet_core", "dc_gain_db = 56.160\ncrossing_mhz = 153.1615\n")
+    assert datasheet.bench_figures(tmp_path, "loop", "tt", ["crossing_mhz"]) == {"crossing_mhz": 153.1615}
+    with pytest.raises(measure.MeasurementError, match="phase_margin_deg"):
+        datasheet.bench_figures(tmp_path, "loop", "tt", ["phase_margin_deg"])
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        datasheet.bench_figures(tmp_path, "loop", "ss_cold", ["crossing_mhz"])
+
+
+def clone_with_run(tmp_path, text="* deck\n"):
+    root = tmp_path / "clone"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "core.spice").write_text(text)
+    for command in (["init", "-q"], ["add", "."], ["-c", "user.name=bench", "-c", "user.email=bench@localhost",
+                                                   "commit", "-qm", "core"]):
+        subprocess.run(["git", "-C", str(root), *command], check=True)
+    run = root / "build" / "signoff" / "bakdet"
+    run.mkdir(parents=True)
+    inputs = {"benches/../spice/core.spice": hashlib.sha256(text.encode()).hexdigest(),
+              "build/layout/bakdet_core.gds": "0" * 64}
+    (run / "report.json").write_text(json.dumps({"inputs": inputs}))
+    head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    return root, run, head.stdout.strip()
+
+
+def test_run_commit_is_the_clone_head_when_its_inputs_match(tmp_path):
+    _, run, head = clone_with_run(tmp_path)
+    assert datasheet.run_commit(run) == head
+
+
+def test_a_run_of_other_files_fails(tmp_path):
+    root, run, _ = clone_with_run(tmp_path)
+    (root / "spice" / "core.spice").write_text("* changed\n")
+    subprocess.run(["git", "-C", str(root), "-c", "user.name=bench", "-c", "user.email=bench@localhost",
+                    "commit", "-qam", "change"], check=True)
+    with pytest.raises(measure.MeasurementError, match="differs"):
+        datasheet.run_commit(run)
+
+
+def test_a_run_without_a_report_fails(tmp_path):
+    _, run, _ = clone_with_run(tmp_path)
+    (run / "report.json").unlink()
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        datasheet.run_commit(run)
+
+
+def test_a_plot_carries_its_caption(tmp_path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(3, 2))
+    axis.plot([0, 1], [1, 0])
+    datasheet.save_plot(figure, tmp_path / "plot.png", "Made by the run of commit abc1234")
+    assert datasheet.read_caption(tmp_path / "plot.png") == "Made by the run of commit abc1234"
+    figure.savefig(tmp_path / "bare.png")
+    with pytest.raises(measure.MeasurementError, match="no caption"):
+        datasheet.read_caption(tmp_path / "bare.png")
+    with pytest.raises(measure.MeasurementError, match="over"):
+        datasheet.save_plot(figure, tmp_path / "big.png", "big", limit_bytes=100)

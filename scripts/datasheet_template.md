@@ -1,0 +1,83 @@
+$generated
+
+# bakdet datasheet
+
+bakdet is a power-gated pseudo energy detector on SKY130 for a non-coherent impulse-radio UWB receiver in the 3 to 5 GHz band. It takes the differential output of the receiver's LNA and gain stage and decides one on-off-keyed bit per symbol. A square-law NMOS pair turns the energy of each pulse into a current, and an identical replica pair at the same gate bias, fed no signal, cancels the quiescent current and its drift. A resistively loaded differential stage amplifies the difference, and a MIM capacitor across its outputs makes the first-order low-pass that stands in for an integrator with reset. A StrongARM comparator behind a preamplifier samples that node once per symbol. A 7-bit R-2R ladder moves the replica's gate bias over ±10 mV to cancel offset, and the decision threshold is a fixed number of ladder steps above the trim code. A beta multiplier biases every block, and one pin puts the whole detector to sleep.
+
+```
+ inp ──Cc──┬──────────┐                               lpp ┌─────────────────────┐
+           │ squarer  ├ sq ──┐   ┌────────────────┐ ──────┤ preamp ─ StrongARM  ├── dout
+ inn ──Cc──┴ pair     │      ├───┤ low-pass amp   │  C,Cs │         ─ SR latch  │
+     (triode PMOS loads)     │   │ RL, tail       │ ──────┤                     │
+ vgrep ──── replica pair ─ rp┘   └────────────────┘   lpn └─────────┬───────────┘
+    │                                   ▲ slow                      clk
+ trim ladder ◄── code, half_step, vref  │
+ beta-multiplier bias ──► vcm, vbn, vgp ┘               sleep gates every block
+```
+
+The `slow` pin sets the rate. In slow mode a switch adds a second capacitor across the low-pass outputs, so the pole drops by four along with the symbol rate, and each symbol holds four times as many pulses.
+
+| Mode | Symbol rate | Pulses a symbol | Low-pass pole | Threshold |
+|---|---|---|---|---|
+| fast (`slow` low) | 60 Mb/s | 4 | 30 MHz | trim code + 5 steps |
+| slow (`slow` high) | 16 Mb/s | 16 | 7.5 MHz | trim code + 5 steps |
+
+The trim code is found at 1.8 V and 27 C with zero input, through the comparator's own decision. With `half_step` high the ladder sits half a step higher, so the code at which the decision flips is the code nearest the comparator's null. The code is then held at every supply and temperature, and the threshold code is the trim code plus the steps of the mode, with `half_step` low. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `inp`, `inn` | in | RF pulses from the LNA through 2 × 50 Ω, AC-coupled inside |
+| `vref` | in | 1.2 V reference, full scale of the trim ladder |
+| `clk` | in | symbol clock, 60 MHz (fast) or 16 MHz (slow), deciding on its rising edge |
+| `slow` | in | high selects slow mode |
+| `sleep` | in | high power-gates every block and holds `dout` low |
+| `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
+| `half_step` | in | high moves the replica's gate bias up by half a step, for the trim search |
+| `dout` | out | the decided bit, valid from a rising clock edge until the next one |
+
+## Operating conditions
+
+Every row below holds at the three corners of the sign-off run unless it names fewer. The specification's ranges are 1.62 to 1.98 V and -20 to 85 C. Rows marked with temperature ends also run each corner at -20 C and 85 C.
+
+$corners
+
+## Electrical characteristics
+
+$run_sentence Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum and maximum are the mean less and plus 3 sigma at the worst corner, and typical is the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so the error counts are noiseless.
+
+$rows
+
+$pending
+
+$reading
+
+## Sensitivity
+
+The specification's main figure is the smallest pulse that the detector decides without error. We give it two ways. The model, with the noise estimate below, gives the amplitude at a symbol error rate of 1e-3 and 1e-6. The transistors give the noiseless sensitivity, the smallest amplitude at which a run on the extracted core decides every symbol, found by bisection in 10 mV steps with `make sensitivity`.
+
+$model_sensitivity
+
+$noiseless
+
+## Noise
+
+$noise
+
+## Curves
+
+$error_rate
+
+![Comparator input and dout in fast mode](transient.png)
+
+*$transient_caption*
+
+![Low-pass pole over the corners and the temperature ends](poles.png)
+
+*$poles_caption*
+
+![The drawn core](layout.png)
+
+*$layout_caption*
