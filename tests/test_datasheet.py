@@ -188,3 +188,67 @@ def test_a_plot_carries_its_caption(tmp_path):
         datasheet.read_caption(tmp_path / "bare.png")
     with pytest.raises(measure.MeasurementError, match="over"):
         datasheet.save_plot(figure, tmp_path / "big.png", "big", limit_bytes=100)
+
+
+def script(name):
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "scripts" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FakeModel:
+    """Error rate falling from 0.5 by a Gaussian tail above a knee that the figures give."""
+
+    def __init__(self, knee, scale=1.0):
+        self.knee, self.scale = knee, scale
+
+    @classmethod
+    def from_figures(cls, figures):
+        return cls(figures["knee_v"], figures.get("scale", 1.0))
+
+    def error_rate(self, amplitude_pp, pulses, pole):
+        import math
+
+        return self.scale * 0.5 * math.erfc(max(amplitude_pp - self.knee, 0) * pulses / 0.02)
+
+
+def test_error_rate_plot_carries_the_run(tmp_path):
+    plot = script("plot_error_rate")
+    figures = {corner: {"knee_v": 0.2} for corner in plot.CORNERS}
+    caption = plot.plot(figures, FakeModel, "abc1234", tmp_path / "rate.png")
+    assert "commit abc1234" in caption and "estimate" in caption
+    assert datasheet.read_caption(tmp_path / "rate.png") == caption
+
+
+def test_an_error_rate_outside_0_to_1_fails(tmp_path):
+    plot = script("plot_error_rate")
+    figures = {corner: {"knee_v": 0.2, "scale": 3.0} for corner in plot.CORNERS}
+    with pytest.raises(measure.MeasurementError, match="leaves 0 to 1"):
+        plot.plot(figures, FakeModel, "abc1234", tmp_path / "rate.png")
+
+
+def test_model_figures_wait_only_while_the_model_is_pending(tmp_path):
+    plot = script("plot_error_rate")
+    run = tmp_path / "build" / "signoff" / "bakdet"
+    run.mkdir(parents=True)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("model    the model is not built yet\n")
+    assert plot.model_figures(run) is None
+    (tmp_path / "signoff" / "pending").write_text("logic    the logic is not built yet\n")
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        plot.model_figures(run)
+
+
+def test_pole_points_by_corner_and_temperature(tmp_path):
+    plot = script("plot_poles")
+    row = datasheet.Row("pole_fast_temperature_ends", "", "pole.fast_mhz", "MHz",
+                        values=[("ss_cold temp=85", 22.3), ("tt", 28.3), ("ff_hot temp=-20", 36.6)])
+    assert plot.points(row) == {("ss_cold", 85.0): 22.3, ("tt", 27): 28.3, ("ff_hot", -20.0): 36.6}
+    row.values.append(("ss_hot", 1.0))
+    with pytest.raises(measure.MeasurementError, match="corner"):
+        plot.points(row)
