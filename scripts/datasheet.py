@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import string
 import sys
 import tomllib
@@ -16,7 +17,8 @@ from bakdet import datasheet, measure, sensitivity
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 UNITS = {"uA": "µA", "degrees": "°"}
 STATUS = {"pass": "met", "fail": "missed"}
-MODEL_FIGURES = ["fast_1e3_mvpp", "fast_1e6_mvpp", "slow_1e3_mvpp", "slow_1e6_mvpp", "fast_noise_uv", "slow_noise_uv"]
+SENSITIVITY_FIGURES = ["fast_1e3_mvpp", "fast_1e6_mvpp", "slow_1e3_mvpp", "slow_1e6_mvpp"]
+NOISE_FIGURES = ["fast_noise_uv", "slow_noise_uv"]
 READING = [
     ("fast_ber", "squarer_gain", "Squarer gain, gate to sq - rp", "{:.2f}"),
     ("fast_ber", "chain_gain", "Chain gain, replica gate to the comparator input", "{:.1f}"),
@@ -104,30 +106,50 @@ def reading_table(run: Path) -> str:
     return "\n".join(lines)
 
 
-def model_sections(run: Path, model_pending: bool, commit: str) -> tuple:
+def model_sensitivity(run: Path, corner: str) -> dict:
+    """The model bench's sensitivity at each rate as text; a rate that the bench says no amplitude reaches is
+    shown as such, and a figure missing without that line fails."""
+    log = run / "spec" / "model" / corner / "command.log"
+    figures = datasheet.all_figures(log)
+    text = log.read_text(errors="replace")
+    shown = {}
+    for name in SENSITIVITY_FIGURES:
+        if name in figures:
+            shown[name] = f"{figures[name]:.0f} mVpp"
+        elif re.search(rf"^{name} not reached:", text, re.MULTILINE):
+            shown[name] = "not reached"
+        else:
+            raise measure.MeasurementError(f"{log} gives no {name}")
+    return shown
+
+
+def model_sections(run: Path, model_pending: bool, commit: str, error_rate_plot: Path) -> tuple:
     if model_pending:
         return ("The model is not in this run yet, so its sensitivity at 1e-3 and 1e-6 is missing.",
                 "The model is not in this run yet, so the noise estimate that it carries from .noise is missing.",
                 "The error-rate curves are missing until the model is in the run.")
-    figures = {corner: datasheet.bench_figures(run, "model", corner, MODEL_FIGURES) for corner in CORNERS}
+    sensitivities = {corner: model_sensitivity(run, corner) for corner in CORNERS}
+    noise = {corner: datasheet.bench_figures(run, "model", corner, NOISE_FIGURES) for corner in CORNERS}
     sensitivity_lines = [
-        f"The model's sensitivity comes from the `model` bench of the run of commit {commit}, with the noise "
-        f"estimate below. Being built on an estimate of the noise, it is an estimate too.", "",
-        f"| Mode | Error rate | {' | '.join(CORNERS)} |", "|---|---|---|---|---|"]
-    for mode in ("fast", "slow"):
+        f"The model's sensitivity comes from the `model` bench of the run of commit {commit}. It takes the noise "
+        f"estimate below and the trimmed offset at the specification's bound of 10 mV, set against each decision, "
+        f"and being built on an estimate of the noise it is an estimate too.", "",
+        f"| Mode | Pulses a symbol | Error rate | {' | '.join(CORNERS)} |", "|---|---|---|---|---|---|"]
+    for mode, pulses in (("fast", 4), ("slow", 16)):
         for rate in ("1e3", "1e6"):
-            values = " | ".join(f"{figures[corner][f'{mode}_{rate}_mvpp']:.0f} mVpp" for corner in CORNERS)
-            sensitivity_lines.append(f"| {mode} | 1e-{rate[-1]} | {values} |")
+            values = " | ".join(sensitivities[corner][f"{mode}_{rate}_mvpp"] for corner in CORNERS)
+            sensitivity_lines.append(f"| {mode} | {pulses} | 1e-{rate[-1]} | {values} |")
     noise_lines = [
         "ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at the "
         "comparator input is an estimate. The model takes it from .noise at the low-pass output from the released "
-        f"operating point, integrated over each mode's band, as the `model` bench printed it in the run of commit "
-        f"{commit}.", "",
+        f"operating point, with the comparator's own noise added, as the `model` bench printed it in the run of "
+        f"commit {commit}.", "",
         f"| rms at the comparator input, estimate | {' | '.join(CORNERS)} |", "|---|---|---|---|"]
     for mode in ("fast", "slow"):
-        values = " | ".join(f"{figures[corner][f'{mode}_noise_uv'] / 1e3:.2f} mV" for corner in CORNERS)
+        values = " | ".join(f"{noise[corner][f'{mode}_noise_uv'] / 1e3:.2f} mV" for corner in CORNERS)
         noise_lines.append(f"| {mode.capitalize()} mode | {values} |")
-    error_rate = f"![Symbol error rate against amplitude](error_rate.png)\n\n*{datasheet.read_caption(ROOT / 'doc' / 'error_rate.png')}*"
+    error_rate = (f"![Symbol error rate against amplitude]({error_rate_plot.name})\n\n"
+                  f"*{datasheet.read_caption(error_rate_plot)}*")
     return "\n".join(sensitivity_lines), "\n".join(noise_lines), error_rate
 
 
@@ -167,7 +189,8 @@ def main() -> None:
     statuses = datasheet.row_statuses(report)
     pending = datasheet.read_pending(root / "signoff" / "pending")
     table, waiting = rows_table(run, rows, statuses, pending)
-    model_sensitivity, noise, error_rate = model_sections(run, "model" in pending, commit)
+    model_sensitivity, noise, error_rate = model_sections(run, "model" in pending, commit,
+                                                            arguments.output.parent / "error_rate.png")
 
     fields = {
         "generated": (f"*Generated by `make datasheet` (scripts/datasheet.py, from scripts/datasheet_template.md) "
@@ -182,8 +205,8 @@ def main() -> None:
         "noiseless": noiseless_section(arguments.sensitivity),
         "noise": noise,
         "error_rate": error_rate,
-        "transient_caption": datasheet.read_caption(ROOT / "doc" / "transient.png"),
-        "poles_caption": datasheet.read_caption(ROOT / "doc" / "poles.png"),
+        "transient_caption": datasheet.read_caption(arguments.output.parent / "transient.png"),
+        "poles_caption": datasheet.read_caption(arguments.output.parent / "poles.png"),
         "layout_caption": (f"The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on "
                            f"commit {datasheet.worktree_commit(ROOT)}."),
     }

@@ -252,3 +252,34 @@ def test_pole_points_by_corner_and_temperature(tmp_path):
     row.values.append(("ss_hot", 1.0))
     with pytest.raises(measure.MeasurementError, match="corner"):
         plot.points(row)
+
+
+MODEL_LOG = """Noise figures are estimates from .noise at the released operating point; ngspice has no periodic noise analysis.
+slow_1e6_mvpp not reached: the rate stays above 1e-06 up to 2 V
+fast_1e3_mvpp = 301.2
+fast_1e6_mvpp = 334.7
+slow_1e3_mvpp = 288.4
+fast_noise_uv = 3633
+slow_noise_uv = 2858
+"""
+
+
+def test_model_sections_show_a_rate_not_reached(tmp_path):
+    sheet = script("datasheet")
+    for corner in sheet.CORNERS:
+        bench_run(tmp_path, "model", corner, "* bakdet_core, extracted by Magic", MODEL_LOG)
+    plot = script("plot_error_rate")
+    plot.plot({corner: {"knee_v": 0.2} for corner in plot.CORNERS}, FakeModel, "abc1234", tmp_path / "rate.png")
+    sensitivity, noise, curves = sheet.model_sections(tmp_path, False, "abc1234", tmp_path / "rate.png")
+    assert "| fast | 4 | 1e-6 | 335 mVpp | 335 mVpp | 335 mVpp |" in sensitivity
+    assert "| slow | 16 | 1e-6 | not reached | not reached | not reached |" in sensitivity
+    assert "| Fast mode | 3.63 mV | 3.63 mV | 3.63 mV |" in noise and "estimate" in noise
+    assert "commit abc1234" in curves
+
+
+def test_model_sections_fail_on_a_figure_missing_without_reason(tmp_path):
+    sheet = script("datasheet")
+    for corner in sheet.CORNERS:
+        bench_run(tmp_path, "model", corner, "* bakdet_core", MODEL_LOG.replace("slow_1e6_mvpp not reached", "note"))
+    with pytest.raises(measure.MeasurementError, match="no slow_1e6_mvpp"):
+        sheet.model_sections(tmp_path, False, "abc1234", tmp_path / "rate.png")
