@@ -18,6 +18,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 UNITS = {"uA": "µA", "degrees": "°"}
 STATUS = {"pass": "met", "fail": "missed"}
 SENSITIVITY_FIGURES = ["fast_1e3_mvpp", "fast_1e6_mvpp", "slow_1e3_mvpp", "slow_1e6_mvpp"]
+SYMBOLS = {"fast": 64, "slow": 24}
 NOISE_FIGURES = ["fast_noise_uv", "slow_noise_uv"]
 READING = [
     ("fast_ber", "squarer_gain", "Squarer gain, gate to sq - rp", "{:.2f}"),
@@ -94,8 +95,8 @@ def corners_table(root: Path) -> str:
 
 def reading_table(run: Path) -> str:
     netlist = datasheet.SOURCES[datasheet.netlist_of(run, "fast_ber")]
-    lines = [f"The benches also print figures that no row judges, which show where the budgets stand. These come "
-             f"from the same run on the {netlist}, with nominal devices, and those of `fast_ber` at 400 mVpp in "
+    lines = [f"The benches also print figures that no row judges, which show where the budgets stand. These are "
+             f"from the same run with nominal devices, on the {netlist}. The `fast_ber` figures are at 400 mVpp in "
              f"fast mode.", "",
              f"| Figure | {' | '.join(CORNERS)} |", "|---|---|---|---|"]
     folders = {"fast_ber": "{}_vin_pp_0.4", "loop": "{}"}
@@ -167,8 +168,12 @@ def noiseless_section(table: Path) -> str:
     for mode, corner in sorted(expected, key=lambda case: (case[0] != "fast", case[1] != "ss_cold")):
         mine = {run.amplitude_mv: run for run in runs if (run.mode, run.corner) == (mode, corner)}
         below = mine[smallest[mode, corner] - sensitivity.STEP_MV]
-        lines.append(f"| {mode} | {corner} | {smallest[mode, corner]} mVpp | {below.errors} at "
+        lines.append(f"| {mode} | {corner} | {smallest[mode, corner]} mVpp | {below.errors} of {SYMBOLS[mode]} at "
                      f"{below.amplitude_mv} mVpp | {len(mine)} |")
+    lines += ["", f"At 1.62 V (ss_cold) the transistors decide every symbol from {smallest['fast', 'ss_cold']} mVpp "
+                  f"in fast mode and {smallest['slow', 'ss_cold']} mVpp in slow mode. These runs have no noise and "
+                  f"no mismatch, so a part needs more than this, by the noise and offset margins that the model "
+                  f"takes."]
     return "\n".join(lines)
 
 
