@@ -40,13 +40,13 @@ The trim code is found at 1.8 V and 27 C with zero input, through the comparator
 
 ## Operating conditions
 
-Every row below holds at the three corners of the sign-off run unless it names fewer. The specification's ranges are 1.62 to 1.98 V and -20 to 85 C. Rows marked with temperature ends also run each corner at -20 C and 85 C.
+Every row below runs at the three corners of the sign-off run unless it names fewer. The specification's ranges are 1.62 to 1.98 V and -20 to 85 C. Rows marked with temperature ends also run each corner at -20 C and 85 C.
 
 $corners
 
 ## Electrical characteristics
 
-$run_sentence Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum and maximum are the mean less and plus 3 sigma at the worst corner, and typical is the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so the error counts are noiseless.
+$run_sentence Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so the error counts are noiseless.
 
 $rows
 
