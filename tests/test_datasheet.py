@@ -283,3 +283,17 @@ def test_model_sections_fail_on_a_figure_missing_without_reason(tmp_path):
         bench_run(tmp_path, "model", corner, "* bakdet_core", MODEL_LOG.replace("slow_1e6_mvpp not reached", "note"))
     with pytest.raises(measure.MeasurementError, match="no slow_1e6_mvpp"):
         sheet.model_sections(tmp_path, False, "abc1234", tmp_path / "rate.png")
+
+
+def test_a_row_without_values_must_be_pending(tmp_path):
+    sheet = script("datasheet")
+    bench_run(tmp_path, "pole", "tt", "* bakdet_core, extracted by Magic")
+    rows = [datasheet.Row("pole_fast", "Fast pole", "pole.fast_mhz", "MHz", 21, 39, values=[("tt", 28.3)]),
+            datasheet.Row("model_agreement", "Model", "model.burst_error_pct", "%", None, 15)]
+    statuses = {"pole_fast": "pass", "model_agreement": "fail"}
+    with pytest.raises(measure.MeasurementError, match="not pending"):
+        sheet.rows_table(tmp_path, rows, statuses, {})
+    table, waiting = sheet.rows_table(tmp_path, rows, statuses, {"bakdet:spec:model_agreement": "not built"})
+    assert "| `pole_fast`: Fast pole | 28.3 | 28.3 | 28.3 | MHz | 21 to 39 | met | extracted core, `pole` |" in table
+    assert "| at most 15 | missing | model, not run |" in table
+    assert waiting == ["- model_agreement: not built"]
