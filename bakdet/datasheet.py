@@ -236,3 +236,13 @@ def worktree_commit(root: Path) -> str:
         raise measure.MeasurementError("the circuit, benches or layout differ from the commit; commit them first:\n"
                                        + changed.stdout.decode())
     return head.stdout.decode().strip()
+
+
+def model_in_run(run: Path) -> bool:
+    """Whether the run holds the model bench; a run without it must have the model on its pending list."""
+    if (run / "spec" / "model").is_dir():
+        return True
+    pending = read_pending(run.resolve().parents[2] / "signoff" / "pending")
+    if "model" not in pending:
+        raise measure.MeasurementError(f"{run} has no model bench, and the model is not pending")
+    return False

@@ -22,10 +22,8 @@ AMPLITUDES_MV = np.arange(100, 501, 5)
 
 
 def model_figures(run: Path) -> dict:
-    """The model bench's figures at each corner, or None while the run's pending list still holds the model."""
-    root = run.resolve().parents[2]
-    pending = datasheet.read_pending(root / "signoff" / "pending")
-    if "model" in pending:
+    """The model bench's figures at each corner, or None for a run made while the model was pending."""
+    if not datasheet.model_in_run(run):
         return None
     return {corner: datasheet.all_figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
 

@@ -240,6 +240,11 @@ def test_model_figures_wait_only_while_the_model_is_pending(tmp_path):
     (tmp_path / "signoff" / "pending").write_text("model    the model is not built yet\n")
     assert plot.model_figures(run) is None
     (tmp_path / "signoff" / "pending").write_text("logic    the logic is not built yet\n")
+    with pytest.raises(measure.MeasurementError, match="not pending"):
+        plot.model_figures(run)
+    # a run that holds the model bench is read, pending or not, and must be whole
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    (run / "spec" / "model" / "tt" / "command.log").write_text("fast_noise_uv = 3633\n")
     with pytest.raises(measure.MeasurementError, match="missing"):
         plot.model_figures(run)
 
@@ -270,7 +275,7 @@ def test_model_sections_show_a_rate_not_reached(tmp_path):
         bench_run(tmp_path, "model", corner, "* bakdet_core, extracted by Magic", MODEL_LOG)
     plot = script("plot_error_rate")
     plot.plot({corner: {"knee_v": 0.2} for corner in plot.CORNERS}, FakeModel, "abc1234", tmp_path / "rate.png")
-    sensitivity, noise, curves = sheet.model_sections(tmp_path, False, "abc1234", tmp_path / "rate.png")
+    sensitivity, noise, curves = sheet.model_sections(tmp_path, "abc1234", tmp_path / "rate.png")
     assert "| fast | 4 | 1e-6 | 335 mVpp | 335 mVpp | 335 mVpp |" in sensitivity
     assert "| slow | 16 | 1e-6 | not reached | not reached | not reached |" in sensitivity
     assert "| Fast mode | 3.63 mV | 3.63 mV | 3.63 mV |" in noise and "estimate" in noise
@@ -282,7 +287,7 @@ def test_model_sections_fail_on_a_figure_missing_without_reason(tmp_path):
     for corner in sheet.CORNERS:
         bench_run(tmp_path, "model", corner, "* bakdet_core", MODEL_LOG.replace("slow_1e6_mvpp not reached", "note"))
     with pytest.raises(measure.MeasurementError, match="no slow_1e6_mvpp"):
-        sheet.model_sections(tmp_path, False, "abc1234", tmp_path / "rate.png")
+        sheet.model_sections(tmp_path, "abc1234", tmp_path / "rate.png")
 
 
 def test_a_row_without_values_must_be_pending(tmp_path):
