@@ -138,7 +138,7 @@ The error-rate curves are missing until the model is in the run.
 
 ![Comparator input and dout in fast mode](transient.png)
 
-*Fast mode at tt, 400 mVpp, nominal devices, from a fresh `signoff sim signoff/bakdet.toml fast_ber --corner tt --samples 0 --at vin_pp=0.4` on commit e2c415e, on the extracted core with the comparator, trim ladder and bias as schematics. The trim code is 64 and the threshold code 69, applied at the replica gate, so the threshold is zero at the comparator input. The bits sent are marked above each symbol, and each grey line is a deciding clock edge. The run decided all 64 symbols without error.*
+*Fast mode at tt, 400 mVpp, nominal devices, from a fresh `signoff sim signoff/bakdet.toml fast_ber --corner tt --samples 0 --at vin_pp=0.4` on commit f42850d, on the extracted core with the comparator, trim ladder and bias as schematics. The trim code is 64 and the threshold code 69, applied at the replica gate, so the threshold is zero at the comparator input. The bits sent are marked above each symbol, and each grey line is a deciding clock edge. The run decided all 64 symbols without error.*
 
 ![Low-pass pole over the corners and the temperature ends](poles.png)
 
@@ -146,4 +146,4 @@ The error-rate curves are missing until the model is in the run.
 
 ![The drawn core](layout.png)
 
-*The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on commit e2c415e.*
+*The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on commit f42850d.*
