@@ -67,7 +67,7 @@ The whole `.ci/run` took 35 minutes of wall time on 8 cores, against an aim of 3
 
 ## Tools and set-up
 
-The project needs ngspice, Python 3 with venv, make, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout for the layout, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/bakdet.toml` at every corner; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in `signoff/pending` with its reason.
+The project needs ngspice (with its XSPICE code models and the `ivlng` plug-ins for d_cosim), Python 3 with venv, make, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout for the layout, Icarus Verilog built with libvvp (version 13 here) for the trim logic, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/bakdet.toml` at every corner; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed stands in `signoff/pending` with its reason. `.ci/run` checks that each of these is present and stops if one is missing.
 
 On a fresh machine two commands do everything:
 
@@ -90,13 +90,13 @@ make test               # unit tests, make layout (signoff/core.toml), then sign
 | `sleep` | in | 1 power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
 | `half_step` | in | 1 moves the replica's gate bias by half a ladder step, for the trim search |
-| `dout` | out | the decided bit, valid from a rising clock edge until the next one |
+| `dout` | out | the decided bit, valid from a rising clock edge until the next one | `make model` runs the model bench at the three corners, `make logic` the logic's Icarus bench and reset test, and `make flow` the logic's OpenROAD flow. `make sensitivity` finds the noiseless sensitivity by bisection on the transistors, outside CI, and `make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/bakdet`.
 
 Every digital input enters its block through a small inverter. The nets `sq`, `rp`, `lpp` and `lpn` keep these names because the benches probe them.
 
 ## How the detector is trimmed and judged
 
-The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The benches search it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input (`bakdet/measure.py`, `find_flip`): two probes near mid-scale aim a secant at the null, the pair of codes around it is probed, and bisection on the decisions closes any gap. They then hold the code and move to the corner's supply and temperature. The threshold code is the trim code plus 5 steps in either mode, with `half_step` low, which keeps both noise margins below at every corner. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The trim logic (`logic/trim_search.sv`, below) searches it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold code when it is done. The benches read every probe from that transient, check that the logic's code follows from its probes, and then hold the code that the logic applied at the corner's supply and temperature. The threshold code is the trim code plus 5 steps in either mode, with `half_step` low. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -108,6 +108,10 @@ The trim code is found the way the part will find it, through the comparator's d
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
 | `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source that the bench splices between the follower and vcm in its own copy of the netlist, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
+| `model` | its own block runs at the corner: AC for the squarer node's and both low-pass poles, a 4 GHz tone of the burst's mean square held 40 ns through 2 × 50 Ω, quiet runs at the trim code and 5 steps above it, .noise in each mode, and a 4-pulse burst at 400 mVpp on the whole detector | `burst_error_pct`, and for reading the fitted parameters and the model's sensitivity (see The model) |
+| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, 400 cases in both modes and at both ends of the range | `failures` |
+| `logic_reset` | the trim logic in Icarus from unknown inputs, reset with the clock stopped, a search, and a reset in mid-search | `unknowns` |
+| `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), timed at the slow and fast Liberty corners with a 5% derate | `slack_slow_ns`, `slack_fast_ns`, `violations` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
