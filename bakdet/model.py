@@ -8,13 +8,18 @@ with v the source's open-circuit differential voltage, h_sq and h_lp one-pole re
 (the squarer node's pole and the low-pass pole of the mode), G·k the conversion in volts at the comparator
 per V² of mean square, and V_os the trimmed offset. A symbol is decided at its end against the threshold,
 N steps above the trim code, with Gaussian noise of the mode's sigma and the trimmed offset at the end of
-its 3-sigma range that hurts that symbol.
+its 3-sigma range that hurts that symbol. What is left of the three symbols before it adds to its level.
+
+The error rate is not monotonic in amplitude. It falls while the ones clear the threshold, then rises again
+once the residue of the ones before a zero lifts that zero to it, so a rate is reached over a window of
+amplitudes, which can close below the 400 mVpp of the binding rows.
 
 The noise sigma is an estimate from .noise at the released operating point, with the comparator's own
 noise added in power. ngspice has no periodic noise analysis, so every error rate here rests on that
 estimate and none is simulated.
 """
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -34,6 +39,13 @@ OFFSET_BOUND = 10e-3
 TIME_STEP = 5e-12
 LOWEST_AMPLITUDE = 1e-3
 HIGHEST_AMPLITUDE = 2.0
+GRID_POINTS = 400
+
+# Symbols before the decided one whose residue the level takes. The fourth one back would add at most
+# 0.011 mV at 400 mVpp at ss_cold, 0.5% of the noise sigma, and symbol_response fails if it grows past
+# 1e-3 of a symbol's own response.
+MEMORY = 3
+LEFT_OUT_BOUND = 1e-3
 
 
 class ModelError(ValueError):
@@ -94,6 +106,16 @@ def number(figures: dict, name: str) -> float:
     return value
 
 
+@dataclass(frozen=True)
+class Window:
+    """Amplitudes in Vpp over which the error rate is at most its target, and the lowest rate with its
+    amplitude. high is None where the rate still holds at HIGHEST_AMPLITUDE."""
+    low: float
+    high: float | None
+    lowest_rate: float
+    lowest_at: float
+
+
 @dataclass
 class Model:
     conversion: float
@@ -101,7 +123,7 @@ class Model:
     poles: dict
     step: float
     offset: float
-    threshold_steps: int
+    threshold_steps: float
     noise: dict
     offset_bound: float = OFFSET_BOUND
     responses: dict = field(default_factory=dict, repr=False, compare=False)
@@ -113,9 +135,10 @@ class Model:
         for name in FIGURES:
             if name != "offset_mv" and values[name] <= 0:
                 raise ModelError(f"{name} = {values[name]} must be positive")
+        # the threshold may hold a half step above its whole steps
         steps = values["threshold_steps"]
-        if steps != round(steps):
-            raise ModelError(f"threshold_steps = {steps} is not a whole number of steps")
+        if 2 * steps != round(2 * steps):
+            raise ModelError(f"threshold_steps = {steps} is not a multiple of half a step")
         if not (math.isfinite(offset_bound) and offset_bound >= 0):
             raise ModelError(f"an offset bound of {offset_bound} V is not usable")
         return cls(conversion=values["conversion_v_per_v2"],
@@ -123,7 +146,7 @@ class Model:
                    poles={pole: 1e6 * values[f"{pole}_pole_mhz"] for pole in POLES},
                    step=1e-3 * values["step_mv"],
                    offset=1e-3 * values["offset_mv"],
-                   threshold_steps=int(round(steps)),
+                   threshold_steps=round(2 * steps) / 2,
                    noise={pole: 1e-6 * values[f"{pole}_noise_uv"] for pole in POLES},
                    offset_bound=offset_bound)
 
@@ -143,60 +166,125 @@ class Model:
 
     def symbol_response(self, pulses: int, pole: str) -> tuple:
         """Low-pass output above its quiet level per V² of amplitude_pp², for one symbol of ones that
-        starts at zero, at the end of that symbol and at the end of the next."""
+        starts at rest, at the end of that symbol and at the end of each of the MEMORY symbols after it."""
         key = (pulses, pole)
         if key not in self.responses:
             mode = symbol_mode(pulses, pole)
-            time = np.arange(0, 2 * mode.period + TIME_STEP / 2, TIME_STEP)
-            train = stimulus.pulse_train(time, [1, 0], mode, 0.0, 1.0)
+            ends = MEMORY + 2
+            time = np.arange(0, ends * mode.period + TIME_STEP / 2, TIME_STEP)
+            train = stimulus.pulse_train(time, [1] + [0] * (ends - 1), mode, 0.0, 1.0)
             response = self.conversion * two_pole(time, train**2, self.squarer_pole, self.pole(pole))
-            self.responses[key] = tuple(float(np.interp(k * mode.period, time, response)) for k in (1, 2))
+            values = [float(np.interp(k * mode.period, time, response)) for k in range(1, ends + 1)]
+            if abs(values[-1]) > LEFT_OUT_BOUND * values[0]:
+                raise ModelError(f"{MEMORY + 1} symbols after a one its residue is still {values[-1] / values[0]:.2g} "
+                                 f"of its own level with {pulses} pulses at the {pole} pole, more than the model "
+                                 f"leaves out")
+            self.responses[key] = tuple(values[:-1])
         return self.responses[key]
 
+    def level(self, amplitude_pp: float, bits, pulses: int, pole: str) -> float:
+        """Noiseless output above the quiet level at the end of the last of bits, the earliest first. Bits more
+        than MEMORY symbols before the last are left out."""
+        bits = list(bits)
+        if not bits or any(bit not in (0, 1) for bit in bits):
+            raise ModelError(f"bits are one or more of 0 and 1, not {bits!r}")
+        response = self.symbol_response(pulses, pole)
+        latest_first = bits[::-1][:MEMORY + 1]
+        return amplitude_pp**2 * sum(bit * value for bit, value in zip(latest_first, response))
+
     def case_errors(self, amplitude_pp: float, pulses: int, pole: str) -> dict:
-        """Error probability of a symbol for each (symbol before, symbol) pair."""
+        """Error probability of a symbol after each history of MEMORY symbols, keyed by the bits with the
+        decided one last."""
         if not (math.isfinite(amplitude_pp) and amplitude_pp >= 0):
             raise ModelError(f"an amplitude of {amplitude_pp} Vpp is not usable")
-        own, next_symbol = (amplitude_pp**2 * value for value in self.symbol_response(pulses, pole))
         offsets = (-self.offset_bound, self.offset_bound)
-        sigma = self.noise[pole]
         errors = {}
-        for before in (0, 1):
-            for bit in (0, 1):
-                level = bit * own + before * next_symbol + hurting_offset(bit, offsets)
-                margin = level - self.threshold if bit else self.threshold - level
-                errors[(before, bit)] = tail(margin / sigma)
+        for bits in itertools.product((0, 1), repeat=MEMORY + 1):
+            bit = bits[-1]
+            level = self.level(amplitude_pp, bits, pulses, pole) + hurting_offset(bit, offsets)
+            margin = level - self.threshold if bit else self.threshold - level
+            errors[bits] = tail(margin / self.noise[pole])
         return errors
 
     def error_rate(self, amplitude_pp: float, pulses: int, pole: str) -> float:
-        """Symbol error probability, the mean over ones and zeros after a one and after a zero."""
+        """Symbol error probability on random data, the mean over every history of MEMORY symbols.
+
+        Independent and equally likely bits see each history equally often, and PRBS7 does so to within one
+        in 127. The worst history alone would be the rate of a stream that repeats it; case_errors gives it."""
         errors = self.case_errors(amplitude_pp, pulses, pole)
         return sum(errors.values()) / len(errors)
 
-    def sensitivity(self, rate: float, pulses: int, pole: str) -> float:
-        """The smallest amplitude in Vpp whose error rate is at most rate."""
+    def scan(self, pulses: int, pole: str) -> tuple:
+        """Error rates on a geometric grid of amplitudes, and the lowest rate with its amplitude. The grid's
+        lowest point is refined between its neighbours, because a window narrower than a grid step can hold
+        rates that no grid point shows."""
+        grid = np.geomspace(LOWEST_AMPLITUDE, HIGHEST_AMPLITUDE, GRID_POINTS)
+        rates = np.array([self.error_rate(amplitude, pulses, pole) for amplitude in grid])
+        k = int(np.argmin(rates))
+        at = golden_minimum(lambda amplitude: self.error_rate(amplitude, pulses, pole),
+                            grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)])
+        lowest = self.error_rate(at, pulses, pole)
+        if lowest > rates[k]:
+            lowest, at = float(rates[k]), float(grid[k])
+        return grid, rates, lowest, at
+
+    def window(self, rate: float, pulses: int, pole: str) -> Window:
+        """The amplitudes whose error rate is at most rate."""
         if not 0 < rate < 0.5:
             raise ModelError(f"an error rate of {rate} is not between 0 and 0.5")
-
-        # the rate falls with amplitude until the zeros after a one start to fail
-        grid = np.geomspace(LOWEST_AMPLITUDE, HIGHEST_AMPLITUDE, 400)
-        rates = [self.error_rate(amplitude, pulses, pole) for amplitude in grid]
-        below = [amplitude for amplitude, reached in zip(grid, rates) if reached <= rate]
-        if not below:
-            lowest = int(np.argmin(rates))
+        grid, rates, lowest, at = self.scan(pulses, pole)
+        if lowest > rate:
             raise ModelError(f"no amplitude up to {HIGHEST_AMPLITUDE} Vpp reaches {rate:g} with {pulses} pulses at "
-                             f"the {pole} pole; the lowest rate is {rates[lowest]:.3g}, at {grid[lowest]:.3g} Vpp")
-        high = below[0]
-        if high == grid[0]:
-            return float(high)
-        low = grid[np.searchsorted(grid, high) - 1]
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            if self.error_rate(middle, pulses, pole) <= rate:
-                high = middle
-            else:
-                low = middle
-        return float(high)
+                             f"the {pole} pole; the lowest rate is {lowest:.3g}, at {1e3 * at:.4g} mVpp")
+
+        # one run of reaching points around the lowest
+        place = int(np.searchsorted(grid, at))
+        amplitudes = np.insert(grid, place, at)
+        reached = np.insert(rates <= rate, place, True)
+        first = last = place
+        while first > 0 and reached[first - 1]:
+            first -= 1
+        while last < amplitudes.size - 1 and reached[last + 1]:
+            last += 1
+        if reached[:first].any() or reached[last + 1:].any():
+            raise ModelError(f"the rate reaches {rate:g} in more than one window of amplitude with {pulses} pulses "
+                             f"at the {pole} pole")
+
+        def edge(failing, reaching):
+            for _ in range(60):
+                middle = math.sqrt(failing * reaching)
+                if self.error_rate(middle, pulses, pole) <= rate:
+                    reaching = middle
+                else:
+                    failing = middle
+            return float(reaching)
+
+        low = float(amplitudes[0]) if first == 0 else edge(amplitudes[first - 1], amplitudes[first])
+        high = None if last == amplitudes.size - 1 else edge(amplitudes[last + 1], amplitudes[last])
+        return Window(low, high, lowest, at)
+
+    def sensitivity(self, rate: float, pulses: int, pole: str) -> float:
+        """The smallest amplitude in Vpp whose error rate is at most rate, the lower edge of its window."""
+        return self.window(rate, pulses, pole).low
+
+
+def golden_minimum(function, low: float, high: float, iterations: int = 60) -> float:
+    """The argument between low and high, both positive, where a function with one minimum there is lowest,
+    searched on a logarithmic scale."""
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = math.log(low), math.log(high)
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    at_c, at_d = function(math.exp(c)), function(math.exp(d))
+    for _ in range(iterations):
+        if at_c <= at_d:
+            b, d, at_d = d, c, at_c
+            c = b - ratio * (b - a)
+            at_c = function(math.exp(c))
+        else:
+            a, c, at_c = c, d, at_d
+            d = a + ratio * (b - a)
+            at_d = function(math.exp(d))
+    return math.exp((a + b) / 2)
 
 
 def symbol_mode(pulses: int, pole: str) -> stimulus.Mode:

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from bakdet import measure, noise, stimulus
-from bakdet.model import Model, ModelError, hurting_offset, one_pole, tail, two_pole
+from bakdet.model import MEMORY, Model, ModelError, golden_minimum, hurting_offset, one_pole, tail, two_pole
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -32,6 +32,11 @@ def read_figures(name: str) -> dict:
 @pytest.fixture
 def model():
     return Model.from_figures(read_figures("model_figures_tt.txt"))
+
+
+@pytest.fixture
+def cold():
+    return Model.from_figures(read_figures("model_figures_ss_cold.txt"))
 
 
 def burst(time, start, stop):
@@ -109,15 +114,51 @@ def test_the_offset_that_hurts_in_either_order(offsets):
 
 
 def test_case_errors_against_their_margins(model):
-    own, later = model.symbol_response(4, "fast")
-    amplitude, sigma, threshold = 0.3, 3.633e-3, 5 * 7.1e-3
+    own, first, second, third = model.symbol_response(4, "fast")
+    amplitude, sigma, threshold, offset = 0.3, 3.633e-3, 5 * 7.1e-3, 10e-3
     errors = model.case_errors(amplitude, 4, "fast")
-    assert errors[(0, 1)] == pytest.approx(tail((amplitude**2 * own - 10e-3 - threshold) / sigma), rel=1e-9)
-    assert errors[(1, 1)] == pytest.approx(tail((amplitude**2 * (own + later) - 10e-3 - threshold) / sigma), rel=1e-9)
-    assert errors[(0, 0)] == pytest.approx(tail((threshold - 10e-3) / sigma), rel=1e-9)
-    assert errors[(1, 0)] == pytest.approx(tail((threshold - 10e-3 - amplitude**2 * later) / sigma), rel=1e-9)
-    assert errors[(1, 0)] > errors[(0, 0)] and errors[(0, 1)] > errors[(1, 1)]
-    assert model.error_rate(amplitude, 4, "fast") == pytest.approx(sum(errors.values()) / 4)
+    assert len(errors) == 2**(MEMORY + 1)
+    assert errors[0, 0, 0, 1] == pytest.approx(tail((amplitude**2 * own - offset - threshold) / sigma), rel=1e-9)
+    assert errors[1, 1, 1, 1] == pytest.approx(
+        tail((amplitude**2 * (own + first + second + third) - offset - threshold) / sigma), rel=1e-9)
+    assert errors[0, 0, 0, 0] == pytest.approx(tail((threshold - offset) / sigma), rel=1e-9)
+    assert errors[1, 0, 1, 0] == pytest.approx(tail((threshold - offset - amplitude**2 * (first + third)) / sigma),
+                                               rel=1e-9)
+
+    # each symbol further back hurts a zero less and helps a one less
+    assert errors[0, 0, 1, 0] > errors[0, 1, 0, 0] > errors[1, 0, 0, 0] > errors[0, 0, 0, 0]
+    assert errors[0, 0, 0, 1] > errors[1, 0, 0, 1] > errors[0, 1, 0, 1] > errors[0, 0, 1, 1]
+    assert model.error_rate(amplitude, 4, "fast") == pytest.approx(sum(errors.values()) / 16)
+
+
+@pytest.mark.parametrize("pole", ["fast", "slow"])
+def test_the_zero_after_one_one_carries_two_symbols_of_residue(cold, pole):
+    pulses = {"fast": 4, "slow": 16}[pole]
+    mode = stimulus.Mode(pole, stimulus.MODES[pole].symbol_rate, pulses, 5)
+    time = np.arange(0, 3 * mode.period + 5e-12, 5e-12)
+    train = stimulus.pulse_train(time, [1, 1, 0], mode, 0.0, 0.4)
+    simulated = (cold.low_pass(time, train, pole) - cold.offset)[-1]
+    assert cold.level(0.4, [1, 1, 0], pulses, pole) == pytest.approx(simulated, abs=5e-6)
+
+    # one symbol of memory would miss 0.6 mV (fast) and 0.9 mV (slow) two symbols back
+    own, first, second, _ = cold.symbol_response(pulses, pole)
+    assert simulated - 0.4**2 * first == pytest.approx({"fast": 0.60e-3, "slow": 0.92e-3}[pole], abs=0.02e-3)
+    assert cold.level(0.4, [0, 1, 1, 0], pulses, pole) == cold.level(0.4, [1, 1, 0], pulses, pole)
+
+
+def test_bits_further_back_than_the_memory_are_left_out(model):
+    assert model.level(0.3, [1, 0, 0, 0, 1], 4, "fast") == model.level(0.3, [0, 0, 0, 1], 4, "fast")
+    with pytest.raises(ModelError, match="bits"):
+        model.level(0.3, [1, 2], 4, "fast")
+    with pytest.raises(ModelError, match="bits"):
+        model.level(0.3, [], 4, "fast")
+
+
+def test_a_residue_longer_than_the_memory_fails():
+    figures = read_figures("model_figures_tt.txt")
+    figures["fast_pole_mhz"] = "3"
+    with pytest.raises(ModelError, match="residue"):
+        Model.from_figures(figures).error_rate(0.3, 4, "fast")
 
 
 def test_slow_pole_needs_more_pulses(model):
@@ -127,10 +168,69 @@ def test_slow_pole_needs_more_pulses(model):
 
 @pytest.mark.parametrize("rate, pulses, pole", [(1e-3, 4, "fast"), (1e-6, 4, "fast"), (1e-3, 16, "slow"),
                                                 (1e-6, 16, "slow"), (1e-6, 1, "fast")])
-def test_sensitivity_inverts_the_error_rate(model, rate, pulses, pole):
-    amplitude = model.sensitivity(rate, pulses, pole)
-    assert model.error_rate(amplitude, pulses, pole) == pytest.approx(rate, rel=1e-3)
-    assert model.error_rate(0.99 * amplitude, pulses, pole) > rate
+def test_both_edges_of_the_window_invert_the_error_rate(model, rate, pulses, pole):
+    window = model.window(rate, pulses, pole)
+    assert window.low < window.lowest_at < window.high
+    for edge in (window.low, window.high):
+        assert model.error_rate(edge, pulses, pole) == pytest.approx(rate, rel=1e-3)
+    assert model.error_rate(0.99 * window.low, pulses, pole) > rate
+    assert model.error_rate(1.01 * window.high, pulses, pole) > rate
+    assert model.sensitivity(rate, pulses, pole) == window.low
+
+
+def test_more_residue_closes_the_window_below_400_mvpp():
+    figures = read_figures("model_figures_tt.txt")
+    assert Model.from_figures(figures).window(1e-6, 4, "fast").high > 0.5
+
+    # the specification's lowest fast pole leaves more of each one in the next symbol
+    figures["fast_pole_mhz"] = "21"
+    model = Model.from_figures(figures)
+    window = model.window(1e-6, 4, "fast")
+    assert 0.34 < window.low < window.high < 0.4
+    assert model.error_rate(window.high, 4, "fast") == pytest.approx(1e-6, rel=1e-3)
+    assert model.error_rate(0.4, 4, "fast") > 1e-6
+    errors = model.case_errors(0.4, 4, "fast")
+    assert max(errors, key=errors.get) == (1, 1, 1, 0)
+
+
+def test_a_window_narrower_than_the_grid_is_found(cold):
+    grid, rates, lowest, at = cold.scan(4, "fast")
+    target = 1.02 * lowest
+    assert rates.min() > 1.03 * lowest
+    window = cold.window(target, 4, "fast")
+    assert window.low < at < window.high < window.low * (grid[1] / grid[0])
+    for edge in (window.low, window.high):
+        assert cold.error_rate(edge, 4, "fast") == pytest.approx(target, rel=1e-3)
+    with pytest.raises(ModelError, match="lowest rate is"):
+        cold.window(0.98 * lowest, 4, "fast")
+
+
+@pytest.mark.parametrize("minimum", [0.12, 0.65])
+def test_golden_minimum_near_either_end(minimum):
+    assert golden_minimum(lambda x: abs(x - minimum) + 1e-3, 0.1, 0.7) == pytest.approx(minimum, rel=1e-9)
+
+
+class Shaped(Model):
+    """A model whose error rate is a given function of amplitude."""
+
+    shape = None
+
+    def error_rate(self, amplitude_pp, pulses, pole):
+        return self.shape(amplitude_pp)
+
+
+def test_two_windows_fail():
+    model = Shaped.from_figures(read_figures("model_figures_tt.txt"))
+    model.shape = lambda amplitude: 1e-4 if 0.1 < amplitude < 0.2 or 0.5 < amplitude < 0.6 else 0.1
+    with pytest.raises(ModelError, match="more than one window"):
+        model.window(1e-3, 4, "fast")
+
+
+def test_a_window_open_at_the_highest_amplitude_has_no_upper_edge():
+    model = Shaped.from_figures(read_figures("model_figures_tt.txt"))
+    model.shape = lambda amplitude: 0.1 if amplitude < 0.3 else 1e-4
+    window = model.window(1e-3, 4, "fast")
+    assert window.low == pytest.approx(0.3, rel=1e-6) and window.high is None
 
 
 def test_an_unreachable_rate_fails(model):
@@ -169,6 +269,12 @@ def test_the_figures_of_a_run_build_the_model(model):
     assert model.noise["slow"] == pytest.approx(2.858e-3)
 
 
+def test_a_threshold_may_hold_a_half_step():
+    figures = read_figures("model_figures_tt.txt")
+    figures["threshold_steps"] = "5.5"
+    assert Model.from_figures(figures).threshold == pytest.approx(5.5 * 7.1e-3)
+
+
 def test_a_missing_parameter_fails():
     with pytest.raises(ModelError, match="slow_pole_mhz"):
         Model.from_figures(read_figures("model_figures_missing.txt"))
@@ -180,7 +286,7 @@ def test_a_garbled_parameter_fails():
 
 
 @pytest.mark.parametrize("name, value", [("squarer_pole_mhz", "-410"), ("fast_noise_uv", "nan"),
-                                         ("threshold_steps", "4.5"), ("conversion_v_per_v2", "0"),
+                                         ("threshold_steps", "4.3"), ("conversion_v_per_v2", "0"),
                                          ("step_mv", None)])
 def test_values_that_are_not_believable_fail(name, value):
     figures = read_figures("model_figures_tt.txt")
