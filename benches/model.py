@@ -14,7 +14,7 @@ import numpy as np
 import noise as noise_bench
 from bakdet import measure, stimulus
 from bakdet.detector import Conditions, Detector, Session, SimulationError, failures, print_figures, read_waves
-from bakdet.model import Model, ModelError, two_pole
+from bakdet.model import HIGHEST_AMPLITUDE, Model, ModelError, two_pole
 from pole import PERIODS, deck, ngspice
 
 TONE_FREQUENCY = 4e9
@@ -38,6 +38,10 @@ TONE_WINDOW = (2.5e-9, 0.3e-9)
 
 SQUARER_MODEL = "sky130_fd_pr__nfet_01v8"
 SENSITIVITY = {"fast": (4, "fast"), "slow": (16, "slow")}
+RATE_EXPONENTS = (3, 6)
+
+# amplitude of the binding rows
+ROW_AMPLITUDE = 0.4
 
 
 def tone_sources(start: float, stop: float, peak: float, positive: str, negative: str) -> str:
@@ -216,6 +220,32 @@ def run_sources(detector: Detector, name: str, sources: str, code: int, stop: fl
     return read_waves(data_file)
 
 
+def sensitivity_figures(model: Model) -> tuple:
+    """Both edges in mVpp of the window of amplitude over which each mode reaches each rate, and each mode's
+    rate at the rows' amplitude. A line says where a window is closed or still holds at the model's highest
+    amplitude, whose figures are then left out, and where one ends below the rows' amplitude."""
+    figures, lines = {}, []
+    for mode, (pulses, pole) in SENSITIVITY.items():
+        for exponent in RATE_EXPONENTS:
+            name = f"{mode}_1e{exponent}"
+            try:
+                window = model.window(10.0**-exponent, pulses, pole)
+            except ModelError as error:
+                lines.append(f"{name}_mvpp not reached: {error}")
+                continue
+            figures[f"{name}_mvpp"] = 1e3 * window.low
+            if window.high is None:
+                lines.append(f"{name}_high_mvpp not reached: the rate holds up to {1e3 * HIGHEST_AMPLITUDE:.0f} mVpp, "
+                             f"the highest amplitude the model takes")
+                continue
+            figures[f"{name}_high_mvpp"] = 1e3 * window.high
+            if window.high < ROW_AMPLITUDE:
+                lines.append(f"{mode} mode reaches 1e-{exponent} from {1e3 * window.low:.1f} to "
+                             f"{1e3 * window.high:.1f} mVpp, a window that ends below {1e3 * ROW_AMPLITUDE:.0f} mVpp")
+        figures[f"{mode}_{1e3 * ROW_AMPLITUDE:.0f}mv_rate"] = model.error_rate(ROW_AMPLITUDE, pulses, pole)
+    return figures, lines
+
+
 def main() -> None:
     conditions = Conditions.from_environment()
     fast = Detector(conditions, stimulus.FAST)
@@ -223,11 +253,17 @@ def main() -> None:
     steps = fast.mode.threshold_steps
     figures = {}
 
+    # A threshold may hold half a step above its whole steps. The quiet run at the threshold takes the
+    # whole steps alone, which is all that the step size needs.
+    whole_steps = math.floor(steps)
+    if whole_steps < 1:
+        raise measure.MeasurementError(f"a threshold of {steps} steps has no whole step to read the step size")
+
     # trim at 1.8 V and 27 C, held at the corner
     trim_code, _ = fast.trim()
-    threshold_code = trim_code + steps
+    threshold_code = trim_code + whole_steps
     if threshold_code > 127:
-        raise measure.MeasurementError(f"trim code {trim_code} leaves no room for {steps} threshold steps")
+        raise measure.MeasurementError(f"trim code {trim_code} leaves no room for {whole_steps} threshold steps")
 
     # poles from AC runs at the released operating point
     gates = gate_nodes(conditions.netlist.read_text())
@@ -250,10 +286,10 @@ def main() -> None:
     drop = levels["quiet"]["lp"] - levels["threshold"]["lp"]
     shift = levels["threshold"]["gate"] - levels["quiet"]["gate"]
     if drop <= 0 or shift <= 0:
-        raise measure.MeasurementError(f"{steps} steps move the output by {1e3 * drop:.3g} mV and the gate "
+        raise measure.MeasurementError(f"{whole_steps} steps move the output by {1e3 * drop:.3g} mV and the gate "
                                        f"by {1e3 * shift:.3g} mV")
     figures["offset_mv"] = 1e3 * levels["quiet"]["lp"]
-    figures["step_mv"] = 1e3 * drop / steps
+    figures["step_mv"] = 1e3 * drop / whole_steps
     figures["chain_gain"] = drop / shift
     figures["threshold_steps"] = steps
 
@@ -281,20 +317,13 @@ def main() -> None:
 
     # The bench runs with nominal devices, so its offset is one sample and no 3 sigma. The sensitivity
     # takes the specification's 10 mV bound on the 3-sigma trimmed offset instead.
-    # A rate that no amplitude reaches leaves its figure out, and the line says why.
-    unreached = []
-    for mode, (pulses, pole) in SENSITIVITY.items():
-        for exponent in (3, 6):
-            name = f"{mode}_1e{exponent}_mvpp"
-            try:
-                figures[name] = 1e3 * model.sensitivity(10.0**-exponent, pulses, pole)
-            except ModelError as error:
-                unreached.append(f"{name} not reached: {error}")
+    sensitivity, lines = sensitivity_figures(model)
+    figures.update(sensitivity)
 
     figures["trim_code"] = trim_code
     print("Noise figures are estimates from .noise at the released operating point; "
           "ngspice has no periodic noise analysis.")
-    for line in unreached:
+    for line in lines:
         print(line)
     print_figures(figures)
 

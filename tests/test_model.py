@@ -297,6 +297,38 @@ def test_values_that_are_not_believable_fail(name, value):
 
 # measurements of the bench
 
+def test_the_bench_gives_both_edges_and_says_where_a_window_ends_below_400_mvpp(cold, model):
+    figures, lines = bench.sensitivity_figures(cold)
+    window = cold.window(1e-6, 4, "fast")
+    assert figures["fast_1e6_mvpp"] == pytest.approx(1e3 * window.low)
+    assert figures["fast_1e6_high_mvpp"] == pytest.approx(1e3 * window.high)
+    assert figures["fast_1e6_mvpp"] < figures["fast_1e6_high_mvpp"] < 400
+    assert figures["fast_400mv_rate"] == pytest.approx(cold.error_rate(0.4, 4, "fast"))
+    assert figures["slow_400mv_rate"] == pytest.approx(cold.error_rate(0.4, 16, "slow"))
+    assert figures["fast_400mv_rate"] > 1e-6 and figures["slow_400mv_rate"] > 1e-6
+    assert sorted(line.split()[0] for line in lines if "ends below 400 mVpp" in line) == ["fast", "slow"]
+    assert len(figures) == 10
+
+    figures, lines = bench.sensitivity_figures(model)
+    assert figures["fast_1e6_high_mvpp"] > 400 and figures["fast_400mv_rate"] < 1e-6
+    assert lines == []
+
+
+def test_the_bench_says_where_a_window_is_closed_or_open():
+    noisy = read_figures("model_figures_tt.txt")
+    noisy["fast_noise_uv"] = "20000"
+    figures, lines = bench.sensitivity_figures(Model.from_figures(noisy))
+    assert "fast_1e6_mvpp" not in figures and "fast_1e6_high_mvpp" not in figures
+    assert any(line.startswith("fast_1e6_mvpp not reached: ") for line in lines)
+    assert "fast_400mv_rate" in figures
+
+    model = Shaped.from_figures(read_figures("model_figures_tt.txt"))
+    model.shape = lambda amplitude: 0.1 if amplitude < 0.3 else 1e-7
+    figures, lines = bench.sensitivity_figures(model)
+    assert figures["slow_1e6_mvpp"] == pytest.approx(300, rel=1e-6) and "slow_1e6_high_mvpp" not in figures
+    assert any(line.startswith("slow_1e6_high_mvpp not reached: the rate holds up to 2000 mVpp") for line in lines)
+
+
 def clock_ripple(time):
     return 2e-3 * np.sin(2 * math.pi * 60e6 * time) + 1.5e-3
 
