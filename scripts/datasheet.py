@@ -17,7 +17,7 @@ from bakdet import datasheet, measure, sensitivity
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 UNITS = {"uA": "µA", "degrees": "°"}
 STATUS = {"pass": "met", "fail": "missed"}
-SENSITIVITY_FIGURES = ["fast_1e3_mvpp", "fast_1e6_mvpp", "slow_1e3_mvpp", "slow_1e6_mvpp"]
+SENSITIVITY_RATES = ["1e3", "1e6"]
 SYMBOLS = {"fast": 64, "slow": 24}
 NOISE_FIGURES = ["fast_noise_uv", "slow_noise_uv"]
 READING = [
@@ -108,19 +108,33 @@ def reading_table(run: Path) -> str:
 
 
 def model_sensitivity(run: Path, corner: str) -> dict:
-    """The model bench's sensitivity at each rate as text; a rate that the bench says no amplitude reaches is
-    shown as such, and a figure missing without that line fails."""
+    """The model bench's window of amplitude at each rate and its rate at 400 mVpp, as text. A window that the
+    bench says is closed or open at the top is shown as such, and a figure missing without that line fails."""
     log = run / "spec" / "model" / corner / "command.log"
     figures = datasheet.all_figures(log)
     text = log.read_text(errors="replace")
+
+    def said(name):
+        return re.search(rf"^{name} not reached:", text, re.MULTILINE)
+
     shown = {}
-    for name in SENSITIVITY_FIGURES:
-        if name in figures:
-            shown[name] = f"{figures[name]:.0f} mVpp"
-        elif re.search(rf"^{name} not reached:", text, re.MULTILINE):
-            shown[name] = "not reached"
-        else:
-            raise measure.MeasurementError(f"{log} gives no {name}")
+    for mode in ("fast", "slow"):
+        for rate in SENSITIVITY_RATES:
+            low, high = f"{mode}_{rate}_mvpp", f"{mode}_{rate}_high_mvpp"
+            if low not in figures:
+                if not said(low):
+                    raise measure.MeasurementError(f"{log} gives no {low}")
+                shown[mode, rate] = "not reached"
+            elif high in figures:
+                shown[mode, rate] = f"{figures[low]:.0f} to {figures[high]:.0f} mVpp"
+            elif said(high):
+                shown[mode, rate] = f"{figures[low]:.0f} mVpp and above"
+            else:
+                raise measure.MeasurementError(f"{log} gives no {high}")
+        rate_name = f"{mode}_400mv_rate"
+        if rate_name not in figures:
+            raise measure.MeasurementError(f"{log} gives no {rate_name}")
+        shown[mode, "400mv"] = f"{figures[rate_name]:.1e}"
     return shown
 
 
@@ -135,11 +149,13 @@ def model_sections(run: Path, commit: str, error_rate_plot: Path) -> tuple:
         f"The model's sensitivity comes from the `model` bench of the run of commit {commit}. It takes the noise "
         f"estimate below and the trimmed offset at the specification's bound of 10 mV, set against each decision, "
         f"and being built on an estimate of the noise it is an estimate too.", "",
-        f"| Mode | Pulses a symbol | Error rate | {' | '.join(CORNERS)} |", "|---|---|---|---|---|---|"]
+        f"| Mode | Pulses a symbol | Figure | {' | '.join(CORNERS)} |", "|---|---|---|---|---|---|"]
     for mode, pulses in (("fast", 4), ("slow", 16)):
-        for rate in ("1e3", "1e6"):
-            values = " | ".join(sensitivities[corner][f"{mode}_{rate}_mvpp"] for corner in CORNERS)
-            sensitivity_lines.append(f"| {mode} | {pulses} | 1e-{rate[-1]} | {values} |")
+        for rate in SENSITIVITY_RATES:
+            values = " | ".join(sensitivities[corner][mode, rate] for corner in CORNERS)
+            sensitivity_lines.append(f"| {mode} | {pulses} | amplitude at 1e-{rate[-1]} or less | {values} |")
+        values = " | ".join(sensitivities[corner][mode, "400mv"] for corner in CORNERS)
+        sensitivity_lines.append(f"| {mode} | {pulses} | error rate at 400 mVpp | {values} |")
     noise_lines = [
         "ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at the "
         "comparator input is an estimate. The model takes it from .noise at the low-pass output from the released "

@@ -18,7 +18,8 @@ from bakdet import datasheet, measure
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 MODES = [("fast", 4, "-"), ("slow", 16, "--")]
-AMPLITUDES_MV = np.arange(100, 501, 5)
+AMPLITUDES_MV = np.arange(100, 501, 1)
+ROW_AMPLITUDE_MV = 400
 
 
 def model_figures(run: Path) -> dict:
@@ -40,6 +41,7 @@ def plot(figures: dict, model_class, commit: str, output: Path) -> str:
                           label=f"{corner}, {pulses} pulses ({mode} pole)")
     for rate in (1e-3, 1e-6):
         axis.axhline(rate, color="0.5", linewidth=0.8, linestyle=":")
+    axis.axvline(ROW_AMPLITUDE_MV, color="0.5", linewidth=0.8, linestyle=":")
     axis.set_ylim(1e-9, 1)
     axis.set_xlabel("Input amplitude (mVpp, differential)")
     axis.set_ylabel("Symbol error rate")
@@ -48,7 +50,8 @@ def plot(figures: dict, model_class, commit: str, output: Path) -> str:
     figure.tight_layout()
     caption = (f"Symbol error rate of the model against amplitude, with the parameters that the `model` bench printed "
                f"at each corner in the sign-off run of commit {commit}. Its noise is the estimate from .noise, so the "
-               f"curves are estimates too.")
+               f"curves are estimates too. Each curve rises again where the residue of the ones before a zero "
+               f"lifts it towards the threshold, and the dotted line marks the binding rows' {ROW_AMPLITUDE_MV} mVpp.")
     datasheet.save_plot(figure, output, caption)
     return caption
 

@@ -261,9 +261,15 @@ def test_pole_points_by_corner_and_temperature(tmp_path):
 
 MODEL_LOG = """Noise figures are estimates from .noise at the released operating point; ngspice has no periodic noise analysis.
 slow_1e6_mvpp not reached: the rate stays above 1e-06 up to 2 V
+fast_1e3_high_mvpp not reached: the rate holds up to 2000 mVpp, the highest amplitude the model takes
+fast mode reaches 1e-6 from 334.7 to 352.2 mVpp, a window that ends below 400 mVpp
 fast_1e3_mvpp = 301.2
 fast_1e6_mvpp = 334.7
+fast_1e6_high_mvpp = 352.2
+fast_400mv_rate = 4.04548e-05
 slow_1e3_mvpp = 288.4
+slow_1e3_high_mvpp = 461.9
+slow_400mv_rate = 3.2e-07
 fast_noise_uv = 3633
 slow_noise_uv = 2858
 """
@@ -276,17 +282,25 @@ def test_model_sections_show_a_rate_not_reached(tmp_path):
     plot = script("plot_error_rate")
     plot.plot({corner: {"knee_v": 0.2} for corner in plot.CORNERS}, FakeModel, "abc1234", tmp_path / "rate.png")
     sensitivity, noise, curves = sheet.model_sections(tmp_path, "abc1234", tmp_path / "rate.png")
-    assert "| fast | 4 | 1e-6 | 335 mVpp | 335 mVpp | 335 mVpp |" in sensitivity
-    assert "| slow | 16 | 1e-6 | not reached | not reached | not reached |" in sensitivity
+    assert "| fast | 4 | amplitude at 1e-6 or less | 335 to 352 mVpp | 335 to 352 mVpp | 335 to 352 mVpp |" in sensitivity
+    assert "| fast | 4 | amplitude at 1e-3 or less | 301 mVpp and above | 301 mVpp and above |" in sensitivity
+    assert "| slow | 16 | amplitude at 1e-3 or less | 288 to 462 mVpp |" in sensitivity
+    assert "| slow | 16 | amplitude at 1e-6 or less | not reached | not reached | not reached |" in sensitivity
+    assert "| fast | 4 | error rate at 400 mVpp | 4.0e-05 | 4.0e-05 | 4.0e-05 |" in sensitivity
+    assert "| slow | 16 | error rate at 400 mVpp | 3.2e-07 |" in sensitivity
     assert "| Fast mode | 3.63 mV | 3.63 mV | 3.63 mV |" in noise and "estimate" in noise
     assert "commit abc1234" in curves
 
 
-def test_model_sections_fail_on_a_figure_missing_without_reason(tmp_path):
+@pytest.mark.parametrize("old, new, missing", [("slow_1e6_mvpp not reached", "note", "slow_1e6_mvpp"),
+                                               ("fast_1e3_high_mvpp not reached", "note", "fast_1e3_high_mvpp"),
+                                               ("slow_1e3_high_mvpp =", "slow_high =", "slow_1e3_high_mvpp"),
+                                               ("fast_400mv_rate = 4.04548e-05", "", "fast_400mv_rate")])
+def test_model_sections_fail_on_a_figure_missing_without_reason(tmp_path, old, new, missing):
     sheet = script("datasheet")
     for corner in sheet.CORNERS:
-        bench_run(tmp_path, "model", corner, "* bakdet_core", MODEL_LOG.replace("slow_1e6_mvpp not reached", "note"))
-    with pytest.raises(measure.MeasurementError, match="no slow_1e6_mvpp"):
+        bench_run(tmp_path, "model", corner, "* bakdet_core", MODEL_LOG.replace(old, new))
+    with pytest.raises(measure.MeasurementError, match=f"no {missing}"):
         sheet.model_sections(tmp_path, "abc1234", tmp_path / "rate.png")
 
 
