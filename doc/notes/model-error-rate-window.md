@@ -12,4 +12,4 @@ The model now sums the residue of the three symbols before each decision. The fo
 | Window at 1e-6 | 314.5 to 332.7 mVpp | 305.2 to 361.8 mVpp |
 | Rate at 400 mVpp | 4.0e-5 | 3.3e-5 |
 
-These come from `signoff sim signoff/bakdet.toml model --corner ss_cold --samples 0` with nominal devices on the extracted core. The rates at 400 mVpp are higher than with one symbol of memory (2.3e-5 and 8.5e-6), mostly from the histories with two or three ones before a zero. They rest on the noise estimate from .noise and on the specification's 10 mV bound taken as the offset of every part, so they describe a part at the edge of its offset range, not a typical one.
+These come from `signoff sim signoff/bakdet.toml model --corner ss_cold --samples 0` with nominal devices on the extracted core. The rates at 400 mVpp are higher than with one symbol of memory (2.3e-5 and 8.5e-6), because the zeros after "1 1" now carry 71% (fast) and 85% (slow) of the rate. They rest on the noise estimate from .noise and on the specification's 10 mV bound taken as the offset of every part, so they describe a part at the edge of its offset range, not a typical one.
