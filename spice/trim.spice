@@ -1,6 +1,6 @@
 * bakdet trim: 7-bit R-2R ladder on a switched vref rail and the two gate-bias dividers
 .subckt bakdet_trim vdd vss vref vcm sleep code0 code1 code2 code3 code4 code5 code6 half_step vgsq vgrep
-.param unit_length=176 series_length=176.9 top_length=7.77 bottom_length=1.5
+.param unit_length=176 series_length=176.9 top_length=1.2 bottom_length=0.5
 
 * sleep input
 xmn_sleep_in sleepb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -110,25 +110,15 @@ xr_mid_bottom_a mid_bottom mid_bottom_mid vss sky130_fd_pr__res_high_po w=0.69 l
 xr_mid_bottom_b mid_bottom_mid mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
 
 * gate-bias divider to vgrep
-* About 2.5 kOhm at the vcm end keeps the gate networks' settling near 5 ns, so the ladder's swing at
-* release has died out within three symbols. With the ladder's 84 kOhm each divider loads vcm with at most about 5 uA.
-xr_grep_top0 ladder6 grep_top0 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_top1 grep_top0 grep_top1 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_top2 grep_top1 grep_top2 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_top3 grep_top2 grep_top3 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_top4 grep_top3 grep_top4 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_top5 grep_top4 grep_top5 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_top6 grep_top5 vgrep vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
+* The bottom resistor's noise reaches the gates as signal does, so it is as short as the kit allows
+* (0.5 um, 1.46 kOhm), and the top adds only the 2.2 kOhm that alpha = 1/60 needs above the ladder's 84 kOhm.
+* The gate networks then settle in about 3 ns, and each divider loads vcm with at most about 9 uA
+* at the ends of the code range (about 1 uA near mid-scale).
+xr_grep_top ladder6 vgrep vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
 xr_grep_bottom vgrep vcm vss sky130_fd_pr__res_high_po w=0.35 l={bottom_length}
 
 * gate-bias divider to vgsq
-xr_gsq_top0 mid gsq_top0 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_top1 gsq_top0 gsq_top1 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_top2 gsq_top1 gsq_top2 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_top3 gsq_top2 gsq_top3 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_top4 gsq_top3 gsq_top4 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_top5 gsq_top4 gsq_top5 vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_top6 gsq_top5 vgsq vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
+xr_gsq_top mid vgsq vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
 xr_gsq_bottom vgsq vcm vss sky130_fd_pr__res_high_po w=0.35 l={bottom_length}
 
 * wire loads, estimates until drawn
