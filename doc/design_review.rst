@@ -289,10 +289,15 @@ with their own work.
        zero at ff_hot lay 3.4 sigma of that noise below the threshold once a 3-sigma offset is taken off.
      - serious
      - The ``noise`` bench prints the noise at the comparator input in each mode, with the preamplifier's
-       and the StrongARM's own parts, as an estimate. The threshold is 5 steps in both modes. On the
-       extracted core both margins at 400 mVpp, less the trimmed offset, are 6.4 sigma or more at every
-       corner; 4 steps left the fast zeros at ss_cold 4.6 sigma. The noise itself was not cut.
-     - ``noise`` bench at every corner; margin table in the README; rows fast_errors and slow_errors
+       and the StrongARM's own parts, as an estimate. The margins count the symbol before: the zeros
+       after a one at ss_cold set the threshold, which no whole number of steps places in fast mode.
+       The dividers' bottom resistors are 1.46 kΩ, which cuts the noise by 3%, and the threshold needs
+       the half step held on with its 5 steps in fast mode. Read that way, with the half step held on
+       in the symbol run, the worst margins at 400 mVpp, less the trimmed offset, are 4.83 sigma (fast)
+       and 5.67 sigma (slow), both on the zeros after a one at ss_cold (see the note "Zeros after a
+       one too close to the threshold").
+     - ``noise`` bench at every corner; margin table in the README from ``scripts/margins.py``; rows
+       fast_errors and slow_errors
    * - 4
      - A 0 V source and a 0 A source for the loop bench sat inside bakdet_bias, the second on the
        global node 0, so the cell held ideal sources and LVS of a drawn bias would not match it.

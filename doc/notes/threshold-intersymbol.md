@@ -18,6 +18,7 @@ Each attempt was judged by `fast_ber` and `slow_ber` at 400 mVpp with nominal de
 | 0 | none, 6 steps | 4.51 sigma, ones after a zero at ff_hot (shifted) | 5.51 sigma, ones after a zero at ff_hot (shifted) |
 | 1 | half step held on with the threshold, 5.5 steps | 4.63 sigma, zeros after a one at ss_cold | 5.53 sigma, zeros after a one at ss_cold |
 | 2 | as 1, and the gate-bias dividers' bottom resistors cut from 2.46 to 1.46 kΩ | 4.83 sigma, zeros after a one at ss_cold | 5.67 sigma, zeros after a one at ss_cold |
+| 3 | as 2, with both bottom resistors meeting at a shared node and a common 0.5 kΩ to vcm | 4.71 sigma, zeros after a one at ss_cold (ss_cold only) | not run |
 
 The first attempt needs no circuit change. It moves the fast zeros after a one at ss_cold from -17.9 to -20.6 mV, but the ones after a zero at ff_hot fall to 32.2 mV, 5.4 sigma, so no whole number of steps meets the aim in fast mode: 5 steps leaves the zeros at 3.6 sigma and 6 steps the ones at 4.5 sigma. Slow mode meets it at 5.5 steps.
 
@@ -31,7 +32,11 @@ The rows that a change in the trim block can move were rerun on the second attem
 | `pole` at ff_hot, fast, -20 C and 85 C | 36.57, 35.01 MHz | 36.57, 35.73 MHz |
 | `release` at ss_cold, fast, -20 C and 85 C | 56.98, 59.86 ns | 46.29, 51.63 ns |
 | `release` at ss_cold, slow, -20 C and 85 C | 119.38, 122.38 ns | 128.52, 132.40 ns |
-| `offset` at tt, 2 samples, trimmed | | -1.94 and 0.85 mV |
+| `offset` at tt, 2 samples, trimmed | not run | -1.94 and 0.85 mV |
 | `fast_ber`, `slow_ber` at the three corners | no errors | no errors |
+| `loop` at tt, ss_cold, ff_hot | 81.8, 84.1, 84.3 degrees | 73.0, 76.6, 76.0 degrees |
+| `startup` at ss_cold, `sleep` at ff_hot | 7.33 µA, 1.45 µA | 7.33 µA, 1.45 µA |
 
-Fast release at ss_cold is 10 ns sooner, because the gate networks now settle through 1.44 kΩ. Slow release is 9 ns later in both the outputs' common mode and their difference, still well inside its aim of 187 ns. The fast release at ss and 85 C stays above its aim of three symbols (50 ns) at 51.6 ns, nearer than the 59.9 ns before.
+Fast release at ss_cold is 10 ns sooner, because the gate networks now settle through 1.44 kΩ. Slow release is 9 ns later, still well inside its aim of 187 ns. A probe of the slow release deck at ss_cold with the gates, vcm and the squarer outputs saved shows why. The outputs are held equal until the first clock edge, 62 ns after release, and then settle to their value at code 67. Before, the gate difference was still settling then and left the squarer outputs about 0.3 mV below their final difference, which drove the low-pass output towards its final value faster than its own pole. Now the gates have settled by then, and the output follows the slow pole (τ about 28 ns) alone. The fast release at ss and 85 C stays above its aim of three symbols (50 ns) at 51.6 ns, nearer than the 59.9 ns before. The bias loop that sets vcm lost 7.5 to 9 degrees of phase margin, because the gate networks' capacitance now hangs on vcm through less resistance, and keeps 73 degrees or more against the 45 of its row.
+
+The third attempt tried to keep the gate networks' common-mode resistance to vcm where it was while keeping the difference at 1.46 kΩ. The two bottom resistors met at a shared node, and one 0.5 kΩ resistor (res_high_po, 1.41 µm by 1 µm) joined it to vcm, so that its noise is common to both gates and cancels through the replica. At ss_cold it read 2.45 mV of fast noise, but the two dividers' currents through the common resistor lowered the gates by about 2 mV, so the squarer gain fell from 4.80 to 4.66 and the chain gain by 3%. The zeros after a one sat at -20.1 mV, 4.71 sigma, below the second attempt. It gave the loop back its phase margin (84.5 degrees at ss_cold) and released sooner in fast mode (43.1 ns at ss_cold, 51.0 ns at 85 C), but the slow release read 127.5 ns, no better, so the common-mode path was not what slowed it. Most of the lower figure comes from holding the offset at its old millivolts while the gain fell, since the trimmed offset is mostly the rounding residue times the chain gain, but by the table's rule it misses the aim, and the second attempt stands.
