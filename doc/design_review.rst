@@ -402,3 +402,85 @@ and 100 ns and a plain operating point all landed on the same point, and the pha
      - Not changed. The limit is 66.67 ns. Holding vcm_trim at vss until bias_n is up would remove the
        sag.
      - ``release`` with rows at both temperature ends; ``make crossings``
+
+Review of the trim logic and the model
+--------------------------------------
+
+The trim logic, its flow and the model of errors and noise were reviewed once built, by a reviewer who
+had no part in them and read the specification, the plan, the README, the RTL, its benches and flow,
+the trim deck in ``bakdet/detector.py``, and the model with its bench. The reviewer ran Icarus on copies
+of the logic, one slow-mode trim in ngspice, a static timing run of the routed logic at four Liberty
+corners, and Python checks on earlier runs' waveforms and the model bench's figures. The netlists, the
+noise and pole benches and the datasheet code were not read. The reviewer found no fault at the ends of
+the code range, after a change of the slow pin, in a sleep after the search, at gate level, in the
+bridges' timing against dout, or in the model's equations and fits, whose burst agreement was 1.4 to
+4.4%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The logic had no sleep input, and the detector holds dout low while asleep. With the flip point
+       at 80.3 (nearest code 85), a start while asleep ended done with code 5, and a sleep of 8 symbols
+       from the 12th symbol of a search ended done with code 76. Nothing downstream can tell either code
+       from a good one.
+     - serious
+     - SLEEP_FIX
+     - ``logic_bench`` cases for a start while asleep, a sleep during a search and a start on the first
+       edge after release
+   * - 2
+     - ``fast_ber`` and ``slow_ber`` judged the threshold by ones after a one and zeros after a zero
+       only. At ss_cold the zeros after a one sat 17.8 mV below the threshold in fast mode, 3.6 sigma
+       once the 8.52 mV offset is taken off, against the aim of 4.75 sigma, and no whole number of steps
+       met the aim at both ss_cold and ff_hot.
+     - serious
+     - The margins count the symbol before (``bakdet/margins.py``), the gate-bias dividers' bottom
+       resistors are 1.46 kΩ, and the threshold holds the half step on with its 5 steps in both modes,
+       which gives 4.83 sigma (fast) and 5.67 sigma (slow) at worst. See finding 2 of the review of the
+       first circuit and the note "Zeros after a one too close to the threshold".
+     - margin table in the README from ``scripts/margins.py``; rows fast_errors and slow_errors
+   * - 3
+     - The model's error rate is not monotonic in amplitude, because zeros after a one fail as the
+       pulses grow. ``fast_1e6_mvpp`` of 314.7 mVpp at ss_cold read as 1e-6 from there up, while the
+       model's rate at 400 mVpp was 2.3e-5.
+     - serious
+     - The model gives the window of amplitudes that reach each rate, both edges, and its rate at
+       400 mVpp in each mode, and says when the window ends below 400 mVpp.
+     - ``model`` bench at every corner; unit tests of the window
+   * - 4
+     - The settling wait was shorter than its comment said. In the trim transients at ss, 1.8 V, 27 C the
+       second vote saw a residue of 0.15 to 0.26 code after the 32- and 16-code steps, and a behavioural
+       low-pass of 7.9 ns with a 6 ns gate pole gave 96 for flip points of 95.30 to 95.45.
+     - minor
+     - SETTLE_FIX
+     - ``logic_bench`` directed cases beyond 31.5, 47.5 and 95.5
+   * - 5
+     - A start pulse between two rising edges was lost and done stayed high with the old code, and the
+       module's header said that a reset begins a search, which it does not.
+     - minor
+     - START_FIX
+     - ``logic_bench`` case with a short start pulse
+   * - 6
+     - The flow timed ss_100C_1v60 and ff_n40C_1v95 only, while ss_n40C_1v60 gives 1.78 ns of setup
+       slack against 2.87 ns, and ff_100C_1v95 0.159 ns of hold slack against 0.165 ns.
+     - minor
+     - CORNER_FIX
+     - ``logic_flow``, rows logic_slack_slow and logic_slack_fast
+   * - 7
+     - The model kept one symbol of memory. Two symbols back the transistors hold 0.8 to 0.9 mV at
+       ss_cold and 400 mVpp, left out of the zeros after two ones.
+     - minor
+     - The model sums the residue of the three symbols before and takes the mean over the 16 histories.
+     - unit test against a 1, 1, 0 train
+   * - 8
+     - A narrow window of the error rate was missed by the model's amplitude grid: a target 0.5% above the
+       lowest rate at ss_cold was called unreached.
+     - minor
+     - The grid's minimum is refined before a rate is called unreached.
+     - unit test with a target just above the minimum
