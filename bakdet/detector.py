@@ -26,7 +26,8 @@ LOGIC_SOURCES = [ROOT / "logic" / "trim_search.sv", ROOT / "logic" / "cosim" / "
 LOGIC_PROGRAM = "trim_logic"
 LOGIC_SIGNALS = [*(f"v(logic_code{bit})" for bit in reversed(range(CODE_BITS))), "v(logic_half_step)", "v(logic_done)"]
 SEARCH_BITS = 7
-SETTLE_SYMBOLS = 5
+SETTLE_SYMBOLS = 6
+WAKE_SYMBOLS = 2
 START_EDGE = 2
 # The RF input is quiet through the trim, so the step is capped at a fraction of a symbol, not of a pulse.
 TRIM_STEPS_PER_SYMBOL = 32
@@ -183,7 +184,7 @@ class Detector:
         folder = self.conditions.folder
         compile_logic(folder)
         period = self.mode.period
-        stop = (START_EDGE + SEARCH_BITS * SETTLE_SYMBOLS + 1) * period
+        stop = trim_stop(period)
         stimulus_file = folder / "trim.rf"
         stimulus_file.write_text(QUIET_SOURCES)
         data_file = folder / "trim.dat"
@@ -224,9 +225,18 @@ class Detector:
         return trim_code, points
 
 
+def trim_stop(period: float) -> float:
+    """One symbol after the trim logic is done. Sleep falls before the first edge, and a probe counts
+    from the later of the start edge and the logic's wake edge."""
+    if RELEASE >= period:
+        raise ValueError("the trim deck must release sleep before the first clock edge")
+    return (max(START_EDGE, WAKE_SYMBOLS) + SEARCH_BITS * SETTLE_SYMBOLS + 1) * period
+
+
 def logic_lines(supply: float, period: float) -> list:
-    """The trim logic in Icarus through d_cosim, between bridges, with its reset and start as sources."""
-    inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_slow", "logic_dout"]
+    """The trim logic in Icarus through d_cosim, between bridges, with its reset and start as sources and
+    sleep taken from the deck's own sleep net."""
+    inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_sleep", "logic_slow", "logic_dout"]
     digital = [f"logic_{name}_d" for name in [*(f"code{bit}" for bit in reversed(range(CODE_BITS))), "half_step", "done"]]
     analog = [signal[2:-1] for signal in LOGIC_SIGNALS]
     start = (START_EDGE - 0.5) * period
@@ -234,7 +244,7 @@ def logic_lines(supply: float, period: float) -> list:
         f"* trim logic in Icarus, started between clock edges so that it sees start on edge {START_EDGE}",
         f"Vrst_n rst_n_source 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + 100e-12:.6e} {supply})",
         f"Vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {supply})",
-        f"Alogic_inputs [clk rst_n_source start_source slow dout] [{' '.join(inputs)}] logic_input",
+        f"Alogic_inputs [clk rst_n_source start_source sleep slow dout] [{' '.join(inputs)}] logic_input",
         f"Alogic [{' '.join(inputs)}] [{' '.join(digital)}] {LOGIC_PROGRAM}",
         f"Alogic_outputs [{' '.join(digital)}] [{' '.join(analog)}] logic_output",
         "* The bridges default to 1 ns; these are a standard cell's delays and edges.",

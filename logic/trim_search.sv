@@ -3,17 +3,19 @@
 // Trim search of the detector's offset, and the threshold code that follows from it.
 // With the RF input quiet and half_step high, a successive approximation on dout finds the lowest code
 // that decides 0, which is the code nearest the null, because half_step lifts each probe by half a step.
-// The logic stays powered and has no sleep input, so the trim stays in its registers through any sleep of
-// the detector, and only a rising edge of start (or a reset) begins a new search. Once done, the code
-// applied is the trim plus the mode's steps.
+// A search begins when start is seen high at a rising edge of clk after it was seen low at the edge before,
+// so start must be held across a rising edge, and a reset does not begin one. Once done, the code applied
+// is the trim plus the mode's steps, and it is kept through any sleep of the detector.
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
-    parameter int SETTLE = 5
+    parameter int SETTLE = 6,
+    parameter int WAKE = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       sleep,
     input  logic       slow,
     input  logic       dout,
     output logic [6:0] code,
@@ -22,18 +24,26 @@ module trim_search #(
 );
 
     // Each probe lasts SETTLE symbols and takes the majority of the decisions read on its last three edges.
-    // dout read on an edge holds the decision of the edge before, so with SETTLE = 5 the votes see the
-    // low-pass output 2, 3 and 4 symbols after the code moved, and the later two must agree. Its time
-    // constant is about a third of a symbol in both modes (28 MHz against 60 MHz, 7 MHz against 16 MHz)
-    // and 0.43 symbol at most where the trim runs, and the gate networks settle in about 5 ns. Three
-    // symbols are then 7 to 9 time constants, which bring the largest step of a search, 64 codes, within
-    // 0.01 to 0.08 of a step.
+    // dout read on an edge holds the decision of the edge before, so with SETTLE = 6 the votes see the
+    // low-pass output 3, 4 and 5 symbols after the code moved. At ss, 1.8 V, 27 C in fast mode the low-pass
+    // time constant is 7.9 ns behind a gate pole near 6 ns, and the transistor trim still held 0.15 to 0.26
+    // of a step 3 symbols after a step of 16 or 32 codes. Those two poles leave a 64-code step 0.05 of a
+    // step away at the second vote and 0.007 at the third, against 0.43 at 3 symbols.
     localparam int COUNT_BITS = $clog2(SETTLE);
+
+    // While the detector sleeps, dout is held low and means nothing, so a search in progress goes back to
+    // its first probe, and a start seen in sleep waits. After release the bias needs about 15 ns to start,
+    // and lpp and lpn stay shorted until the first clock edge, then settle like a code step (within 1 mV
+    // by 57 ns in fast mode and 122 ns in slow mode at worst in the release bench). A probe therefore
+    // counts only from the WAKE-th edge after release, so its first vote reads the decision 4 symbols
+    // after the outputs are let go.
+    localparam int WAKE_BITS = $clog2(WAKE + 1);
 
     typedef enum logic [1:0] {IDLE, PROBE, HOLD} state_t;
 
     state_t                state;
     logic                  start_previous;
+    logic [WAKE_BITS-1:0]  awake;
     logic [2:0]            bit_index;
     logic [COUNT_BITS-1:0] count;
     logic [1:0]            votes;
@@ -42,6 +52,7 @@ module trim_search #(
     logic [6:0]            kept;
     logic [6:0]            next_trial;
     logic                  decided_one;
+    logic                  ready;
 
     // trim plus the mode's steps, saturated at the top code
     function automatic logic [6:0] threshold(input logic [6:0] base, input logic slow_mode);
@@ -57,10 +68,13 @@ module trim_search #(
     assign kept = decided_one ? trial : trim;
     assign next_trial = kept | (7'd1 << (bit_index - 3'd1));
 
+    assign ready = !sleep && awake == WAKE_BITS'(WAKE);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             start_previous <= 1'b0;
+            awake <= '0;
             bit_index <= 3'd6;
             count <= '0;
             votes <= '0;
@@ -72,7 +86,13 @@ module trim_search #(
         end else begin
             start_previous <= start;
 
-            if (start && !start_previous) begin
+            // edges since release
+            if (sleep)
+                awake <= '0;
+            else if (awake != WAKE_BITS'(WAKE))
+                awake <= awake + 1'b1;
+
+            if ((start && !start_previous) || (state == PROBE && !ready)) begin
                 // first probe, trial 64 at code 63
                 state <= PROBE;
                 bit_index <= 3'd6;
@@ -105,6 +125,7 @@ module trim_search #(
                 end
             end else begin
                 code <= threshold(trim, slow);
+                done <= state == HOLD && !sleep;
             end
         end
     end

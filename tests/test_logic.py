@@ -37,3 +37,15 @@ def test_half_step_left_low_is_caught(tmp_path):
     slipped = tmp_path / "trim_search.sv"
     slipped.write_text((icarus.LOGIC / "trim_search.sv").read_text().replace("half_step <= 1'b1;", "half_step <= 1'b0;"))
     assert icarus.run("bench", tmp_path / "run", design=[slipped]) > 0
+
+
+def test_a_search_that_ignores_sleep_is_caught(tmp_path):
+    slipped = tmp_path / "trim_search.sv"
+    slipped.write_text((icarus.LOGIC / "trim_search.sv").read_text().replace("|| (state == PROBE && !ready)", ""))
+    assert icarus.run("bench", tmp_path / "run", design=[slipped]) > 0
+
+
+def test_a_shorter_settling_wait_is_caught(tmp_path):
+    slipped = tmp_path / "trim_search.sv"
+    slipped.write_text((icarus.LOGIC / "trim_search.sv").read_text().replace("SETTLE = 6", "SETTLE = 5"))
+    assert icarus.run("bench", tmp_path / "run", design=[slipped]) > 0

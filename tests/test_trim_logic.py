@@ -82,15 +82,17 @@ def test_search_symbols_refuse_a_level_between_rails():
         detector.search_symbols(waves, PERIOD, 1.8)
 
 
-def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
-    """The compiled logic between its bridges, against a decision that flips above code 40 with the half step."""
-    detector.compile_logic(tmp_path)
+def logic_run(folder, release):
+    """The compiled logic between its bridges, against a decision that flips above code 40 with the half
+    step, with sleep falling at release; its symbols."""
+    detector.compile_logic(folder)
     code_value = " + ".join(f"{1 << bit}*v(code{bit})" for bit in range(detector.CODE_BITS))
-    stop = (detector.START_EDGE + detector.SEARCH_BITS * detector.SETTLE_SYMBOLS + 1) * PERIOD
+    stop = detector.trim_stop(PERIOD)
     deck = "\n".join([
         "trim logic against a known flip",
         f"Vclk clk 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Vslow slow 0 0",
+        f"Vsleep sleep 0 pwl(0 1.8 {release - 50e-12:.4e} 1.8 {release + 50e-12:.4e} 0)",
         *detector.logic_lines(1.8, PERIOD),
         *[f"Cload{bit} code{bit} 0 10f" for bit in range(detector.CODE_BITS)],
         "Chalf half_step 0 10f",
@@ -102,13 +104,17 @@ def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
         ".endc",
         ".end",
     ]) + "\n"
-    (tmp_path / "logic.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    (folder / "logic.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:]
     signals = ["v(dout)", *detector.LOGIC_SIGNALS]
-    table = measure.read_table(tmp_path / "logic.dat", len(signals) + 1)
+    table = measure.read_table(folder / "logic.dat", len(signals) + 1)
     waves = {"time": table[:, 0], **{signal: table[:, k] for k, signal in enumerate(signals, start=1)}}
-    symbols = detector.search_symbols(waves, PERIOD, 1.8)
+    return detector.search_symbols(waves, PERIOD, 1.8)
+
+
+def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
+    symbols = logic_run(tmp_path, detector.RELEASE)
     windows = detector.probe_windows(symbols, detector.SEARCH_BITS)
     decisions = {code: symbols[last]["decision"] for code, (first, last) in windows.items()}
     assert detector.flip_code(decisions) == 40
@@ -122,3 +128,22 @@ def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(detector, "LOGIC_SOURCES", [broken])
     with pytest.raises(detector.SimulationError, match="iverilog"):
         detector.compile_logic(tmp_path)
+
+
+def test_logic_waits_for_a_late_release_in_ngspice(tmp_path):
+    """Sleep still high on the start edge: the search waits, so the trim deck's stop leaves it unfinished."""
+    symbols = logic_run(tmp_path, (detector.START_EDGE + 0.5) * PERIOD)
+    final = symbols[max(symbols)]
+    assert final["done"] == 0 and final["half_step"] == 1
+    assert not any(symbol["done"] for symbol in symbols.values())
+
+
+def test_trim_stop_is_one_symbol_after_the_last_probe():
+    assert detector.trim_stop(PERIOD) == pytest.approx(45 * PERIOD)
+    assert detector.trim_stop(4 * PERIOD) == pytest.approx(180 * PERIOD)
+
+
+def test_trim_stop_refuses_a_release_after_the_first_edge(monkeypatch):
+    monkeypatch.setattr(detector, "RELEASE", 2 * PERIOD)
+    with pytest.raises(ValueError):
+        detector.trim_stop(PERIOD)

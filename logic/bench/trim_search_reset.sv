@@ -1,12 +1,14 @@
 `timescale 1ns / 1ps
 
 // Reset test of the trim search: every output must be known from the moment rst_n falls, with the
-// inputs unknown and the clock stopped, through the release of reset, a search and a reset during a search.
+// inputs unknown and the clock stopped, through the release of reset, a search, a sleep during a search
+// and a reset during a search.
 module trim_search_reset;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'bx;
+    logic       sleep = 1'bx;
     logic       slow = 1'bx;
     logic       dout = 1'bx;
     logic [6:0] code;
@@ -16,7 +18,7 @@ module trim_search_reset;
     int         checks = 0;
     bit         running = 1'b0;
 
-    trim_search search (.clk, .rst_n, .start, .slow, .dout, .code, .half_step, .done);
+    trim_search search (.clk, .rst_n, .start, .sleep, .slow, .dout, .code, .half_step, .done);
 
     always #8.333ns if (running) clk = !clk;
 
@@ -48,6 +50,7 @@ module trim_search_reset;
 
         // release with the inputs known
         start = 1'b0;
+        sleep = 1'b0;
         slow = 1'b0;
         dout = 1'b0;
         @(negedge clk) rst_n = 1'b1;
@@ -62,6 +65,21 @@ module trim_search_reset;
             @(negedge clk);
             dout = !dout;
             check("during a search");
+        end
+        start = 1'b0;
+
+        // sleep during the next search
+        @(negedge clk) start = 1'b1;
+        repeat (8) @(negedge clk);
+        sleep = 1'b1;
+        repeat (4) begin
+            @(negedge clk);
+            check("asleep during a search");
+        end
+        sleep = 1'b0;
+        repeat (4) begin
+            @(negedge clk);
+            check("after release");
         end
         start = 1'b0;
 

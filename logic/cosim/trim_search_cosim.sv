@@ -5,14 +5,15 @@ module trim_search_cosim #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5
 ) (
-    input  logic [4:0] inputs,
+    input  logic [5:0] inputs,
     output logic [8:0] outputs
 );
 
     trim_search #(.FAST_STEPS(FAST_STEPS), .SLOW_STEPS(SLOW_STEPS)) search (
-        .clk(inputs[4]),
-        .rst_n(inputs[3]),
-        .start(inputs[2]),
+        .clk(inputs[5]),
+        .rst_n(inputs[4]),
+        .start(inputs[3]),
+        .sleep(inputs[2]),
         .slow(inputs[1]),
         .dout(inputs[0]),
         .code(outputs[8:2]),
