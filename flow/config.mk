@@ -9,9 +9,15 @@ export TRIM_SEARCH_SDC = $(FLOW_DIR)/trim_search.sdc
 
 # timing at the slow and fast ends of the detector's supply and temperature
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export TIMING_SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export TIMING_FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# The routed design is timed at all four, but the flow repairs at one of each pair. At 1.6 V the cells
+# are slower cold than hot, so setup binds at ss_n40C_1v60 (1.8 ns of slack against 2.9 ns at
+# ss_100C_1v60), and the shortest paths are a little faster hot at 1.95 V, so hold binds at ff_100C_1v95.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan

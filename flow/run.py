@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The trim search through ORFS on sky130hd: synthesis to routed GDS, then slack at both corners and violations."""
+"""The trim search through ORFS on sky130hd: synthesis to routed GDS, then slack at each Liberty corner and violations."""
 
 import os
 import re
@@ -13,7 +13,6 @@ FLOW = Path(__file__).resolve().parent
 ROOT = FLOW.parent
 THREADS = 2
 TIMEOUT = 1800
-FIGURES = ["setup_slow_ns", "hold_slow_ns", "setup_fast_ns", "hold_fast_ns", "antenna_violations"]
 
 
 class FlowError(RuntimeError):
@@ -55,10 +54,30 @@ def make_variable(command: list, environment: dict, name: str) -> str:
     return match[1].strip()
 
 
-def judged(figures: dict, route: int) -> dict:
+def corner_names(files: str) -> list:
+    """Corner names of a list of sky130hd Liberty files, as report.tcl names them."""
+    names = []
+    for path in files.split():
+        match = re.fullmatch(r"sky130_fd_sc_hd__(\w+)\.lib", Path(path).name)
+        if not match:
+            raise FlowError(f"{path} is not a sky130hd Liberty file")
+        names.append(match[1])
+    if not names:
+        raise FlowError("no Liberty file in the list")
+    return names
+
+
+def figure_names(slow: list, fast: list) -> list:
+    return [f"{kind}_{corner}_ns" for corner in slow + fast for kind in ("setup", "hold")] + ["antenna_violations"]
+
+
+def judged(figures: dict, route: int, slow: list, fast: list) -> dict:
+    """The worst of setup and hold over each group of corners."""
+    def worst(corners):
+        return min(figures[f"{kind}_{corner}_ns"] for corner in corners for kind in ("setup", "hold"))
     return {
-        "slack_slow_ns": min(figures["setup_slow_ns"], figures["hold_slow_ns"]),
-        "slack_fast_ns": min(figures["setup_fast_ns"], figures["hold_fast_ns"]),
+        "slack_slow_ns": worst(slow),
+        "slack_fast_ns": worst(fast),
         "violations": route + int(figures["antenna_violations"]),
         "route_violations": route,
         **figures,
@@ -92,16 +111,22 @@ def main() -> None:
         for needed in ("6_final.odb", "6_final.spef", "6_final.gds"):
             if not (results / needed).exists():
                 raise FlowError(f"the flow left no {needed}")
+        slow_files = make_variable(variables, environment, "TIMING_SLOW_LIB_FILES")
+        fast_files = make_variable(variables, environment, "TIMING_FAST_LIB_FILES")
+        slow, fast = corner_names(slow_files), corner_names(fast_files)
+        for path in (slow_files + " " + fast_files).split():
+            if not Path(path).exists():
+                raise FlowError(f"{path} does not exist")
         session = subprocess.run(["openroad", "-threads", str(THREADS), "-no_init", "-exit", str(FLOW / "report.tcl")],
                                  env=dict(environment, RESULTS_DIR=str(results), REPORTS_DIR=str(reports),
                                           TRIM_SEARCH_SDC=str(FLOW / "trim_search.sdc"),
-                                          SLOW_LIB_FILES=make_variable(variables, environment, "SLOW_LIB_FILES"),
-                                          FAST_LIB_FILES=make_variable(variables, environment, "FAST_LIB_FILES")),
+                                          TIMING_SLOW_LIB_FILES=slow_files, TIMING_FAST_LIB_FILES=fast_files),
                                  capture_output=True, text=True, timeout=TIMEOUT)
         (work / "report.log").write_text(session.stdout + session.stderr)
         if session.returncode != 0:
             raise FlowError(f"the timing session failed ({session.returncode}); see {work / 'report.log'}")
-        figures = judged(read_figures(session.stdout, FIGURES), route_violations(reports / "5_route_drc.rpt"))
+        figures = judged(read_figures(session.stdout, figure_names(slow, fast)),
+                         route_violations(reports / "5_route_drc.rpt"), slow, fast)
     except (FlowError, subprocess.TimeoutExpired) as error:
         sys.exit(f"logic flow: {error}")
     figures["flow_minutes"] = (time.monotonic() - began) / 60
