@@ -25,10 +25,10 @@ module trim_search #(
 
     // Each probe lasts SETTLE symbols and takes the majority of the decisions read on its last three edges.
     // dout read on an edge holds the decision of the edge before, so with SETTLE = 6 the votes see the
-    // low-pass output 3, 4 and 5 symbols after the code moved. At ss, 1.8 V, 27 C in fast mode the low-pass
-    // time constant is 7.9 ns behind a gate pole near 6 ns, and the transistor trim still held 0.15 to 0.26
-    // of a step 3 symbols after a step of 16 or 32 codes. Those two poles leave a 64-code step 0.05 of a
-    // step away at the second vote and 0.007 at the third, against 0.43 at 3 symbols.
+    // low-pass output 3, 4 and 5 symbols after the code moved. At ss, 1.8 V, 27 C in fast mode the output
+    // of the transistor trim is still 0.15 to 0.29 of a step away 3 symbols after a move, but at most 0.04
+    // at 4 and 0.005 at 5. Its time constant there is 7.9 ns behind a gate pole near 6 ns, and those two
+    // poles leave even a 64-code step within 0.05 of a step at the second vote.
     localparam int COUNT_BITS = $clog2(SETTLE);
 
     // While the detector sleeps, dout is held low and means nothing, so a search in progress goes back to
