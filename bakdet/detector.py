@@ -235,7 +235,7 @@ def trim_stop(period: float) -> float:
 
 def logic_lines(supply: float, period: float) -> list:
     """The trim logic in Icarus through d_cosim, between bridges, with its reset and start as sources and
-    sleep taken from the deck's own sleep net."""
+    sleep from the deck's own sleep source."""
     inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_sleep", "logic_slow", "logic_dout"]
     digital = [f"logic_{name}_d" for name in [*(f"code{bit}" for bit in reversed(range(CODE_BITS))), "half_step", "done"]]
     analog = [signal[2:-1] for signal in LOGIC_SIGNALS]
@@ -244,7 +244,8 @@ def logic_lines(supply: float, period: float) -> list:
         f"* trim logic in Icarus, started between clock edges so that it sees start on edge {START_EDGE}",
         f"Vrst_n rst_n_source 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + 100e-12:.6e} {supply})",
         f"Vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {supply})",
-        f"Alogic_inputs [clk rst_n_source start_source sleep slow dout] [{' '.join(inputs)}] logic_input",
+        # sleep from its source ahead of the 1 kOhm, which saves a sixth of the trim run's time
+        f"Alogic_inputs [clk rst_n_source start_source sleep_source slow dout] [{' '.join(inputs)}] logic_input",
         f"Alogic [{' '.join(inputs)}] [{' '.join(digital)}] {LOGIC_PROGRAM}",
         f"Alogic_outputs [{' '.join(digital)}] [{' '.join(analog)}] logic_output",
         "* The bridges default to 1 ns; these are a standard cell's delays and edges.",

@@ -92,7 +92,7 @@ def logic_run(folder, release):
         "trim logic against a known flip",
         f"Vclk clk 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Vslow slow 0 0",
-        f"Vsleep sleep 0 pwl(0 1.8 {release - 50e-12:.4e} 1.8 {release + 50e-12:.4e} 0)",
+        f"Vsleep sleep_source 0 pwl(0 1.8 {release - 50e-12:.4e} 1.8 {release + 50e-12:.4e} 0)",
         *detector.logic_lines(1.8, PERIOD),
         *[f"Cload{bit} code{bit} 0 10f" for bit in range(detector.CODE_BITS)],
         "Chalf half_step 0 10f",
