@@ -35,8 +35,8 @@ module trim_search #(
     // its first probe, and a start seen in sleep waits. After release the bias needs about 15 ns to start,
     // and lpp and lpn stay shorted until the first clock edge, then settle like a code step (within 1 mV
     // by 57 ns in fast mode and 122 ns in slow mode at worst in the release bench). A probe therefore
-    // counts only from the WAKE-th edge after release, so its first vote reads the decision 4 symbols
-    // after the outputs are let go.
+    // starts counting only once WAKE edges have seen sleep low, so its first vote reads the decision made
+    // 4 symbols after the outputs are let go.
     localparam int WAKE_BITS = $clog2(WAKE + 1);
 
     typedef enum logic [1:0] {IDLE, PROBE, HOLD} state_t;

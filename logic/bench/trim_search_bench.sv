@@ -81,7 +81,7 @@ module trim_search_bench;
         @(negedge clk) start = 1'b0;
     endtask
 
-    // Wait for done; it must first rise with the expected code, half_step high until then.
+    // done must first rise with the expected code, and half_step must stay high until it does
     task automatic finish_search(input string label, input int expected, input int limit);
         int symbols;
         bit half_step_dropped;
@@ -206,12 +206,13 @@ module trim_search_bench;
         #(period_ns / 4 * 1ns) start = 1'b0;
         repeat (SEARCH_SYMBOLS) begin
             @(negedge clk);
-            check(done && !half_step && code == held, $sformatf("%s: code %0d, done %b, half_step %b after a start between edges",
-                                                                label, code, done, half_step));
+            check(done && !half_step && code == held,
+                  $sformatf("%s: code %0d, done %b, half_step %b after a start between edges", label, code, done,
+                            half_step));
         end
     endtask
 
-    // Flip points near the half steps where the largest remaining steps land, with the slowest poles
+    // flip point near a half step, with the poles at ss
     task automatic near_half_step(input logic slow_mode, input real flip_point);
         set_detector(slow_mode, flip_point, slow_mode ? SS_SLOW_TAU_NS : SS_FAST_TAU_NS, SS_GATE_TAU_NS);
         cases++;
