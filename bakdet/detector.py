@@ -71,6 +71,7 @@ class Detector:
         self.start = 2 * mode.period
         self.runs = 0
         self.threshold_code = None
+        self.threshold_half_step = None
 
     def symbol_edge(self, k: int) -> float:
         """The rising clock edge that decides symbol k."""
@@ -215,13 +216,14 @@ class Detector:
 
         # the code that the logic holds once done
         final = symbols[max(symbols)]
-        if not final["done"] or final["half_step"]:
-            raise SimulationError(f"the trim logic was not done with half_step low at {stop:.4g} s ({final})")
-        expected = min(trim_code + self.mode.threshold_steps, 2**CODE_BITS - 1)
+        if not final["done"] or not final["half_step"]:
+            raise SimulationError(f"the trim logic was not done with half_step high at {stop:.4g} s ({final})")
+        expected = min(trim_code + self.mode.code_steps, 2**CODE_BITS - 1)
         if final["code"] != expected:
             raise SimulationError(f"the trim logic applied code {final['code']}, where its probes give trim "
                                   f"{trim_code} and threshold {expected}")
         self.threshold_code = final["code"]
+        self.threshold_half_step = bool(final["half_step"])
         return trim_code, points
 
 
@@ -262,8 +264,8 @@ def compile_logic(folder: Path) -> Path:
     program = folder / LOGIC_PROGRAM
     program.unlink(missing_ok=True)
     result = subprocess.run(["iverilog", "-g2012", "-s", "trim_search_cosim",
-                             f"-Ptrim_search_cosim.FAST_STEPS={stimulus.FAST.threshold_steps}",
-                             f"-Ptrim_search_cosim.SLOW_STEPS={stimulus.SLOW.threshold_steps}",
+                             f"-Ptrim_search_cosim.FAST_STEPS={stimulus.FAST.code_steps}",
+                             f"-Ptrim_search_cosim.SLOW_STEPS={stimulus.SLOW.code_steps}",
                              "-o", str(program), *map(str, LOGIC_SOURCES)],
                             cwd=folder, capture_output=True, text=True, timeout=120)
     if result.returncode != 0 or not program.exists():
@@ -292,11 +294,11 @@ def search_symbols(waves: dict, period: float, supply: float) -> dict:
 
 
 def probe_windows(symbols: dict, count: int, votes: int = 3) -> dict:
-    """The first and last symbol of each code that the logic held with half_step high, by code."""
+    """The first and last symbol of each code that the logic held with half_step high before done, by code."""
     probes, previous = {}, None
     for n in sorted(symbols):
         symbol = symbols[n]
-        if not symbol["half_step"]:
+        if not symbol["half_step"] or symbol["done"]:
             previous = None
             continue
         if symbol["code"] != previous:

@@ -14,15 +14,21 @@ class Mode:
     name: str
     symbol_rate: float
     pulses_per_symbol: int
-    threshold_steps: int
+    threshold_steps: float
 
     @property
     def period(self) -> float:
         return 1.0 / self.symbol_rate
 
+    @property
+    def code_steps(self) -> int:
+        """Whole steps that the threshold adds to the trim code; the rest is the half step, held on."""
+        return int(self.threshold_steps)
 
-FAST = Mode("fast", 60e6, 4, 5)
-SLOW = Mode("slow", 16e6, 16, 5)
+
+# The threshold is the trim code plus 5 steps, with the half step held on (see the note on zeros after a one).
+FAST = Mode("fast", 60e6, 4, 5.5)
+SLOW = Mode("slow", 16e6, 16, 5.5)
 MODES = {mode.name: mode for mode in (FAST, SLOW)}
 
 

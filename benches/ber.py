@@ -32,7 +32,8 @@ def main() -> None:
     count = SYMBOLS[mode.name]
     bits = stimulus.prbs7(stimulus.LEAD_IN_SYMBOLS + count)
     stop = detector.symbol_edge(len(bits) - 1) + mode.period
-    waves = detector.run(f"{mode.name}_symbols", conditions.supply, conditions.temperature, code, stop, bits, amplitude)
+    waves = detector.run(f"{mode.name}_symbols", conditions.supply, conditions.temperature, code, stop, bits, amplitude,
+                         detector.threshold_half_step)
     time = waves["time"]
     counted = range(stimulus.LEAD_IN_SYMBOLS, len(bits))
     reads = [detector.symbol_edge(k) + mode.period / 2 for k in counted]
@@ -45,6 +46,8 @@ def main() -> None:
     zeros = [level for k, level in zip(counted, before) if not bits[k] and not bits[k - 1]]
     if not ones or not zeros:
         raise measure.MeasurementError("the stream has no settled ones or zeros")
+    every_one = [level for k, level in zip(counted, before) if bits[k]]
+    every_zero = [level for k, level in zip(counted, before) if not bits[k]]
 
     # power over the counted symbols
     window = (detector.symbol_edge(stimulus.LEAD_IN_SYMBOLS - 1), stop)
@@ -63,8 +66,8 @@ def main() -> None:
         "chain_gain": chain_gain,
         "sq_v": float(np.mean(quiet)),
         "signal_mv": 1e3 * (np.mean(ones) - np.mean(zeros)),
-        "lowest_one_mv": 1e3 * min(ones),
-        "highest_zero_mv": 1e3 * max(zeros),
+        "lowest_one_mv": 1e3 * min(every_one),
+        "highest_zero_mv": 1e3 * max(every_zero),
         "power_mw": 1e3 * (supply_current * conditions.supply + reference_current * VREF),
         "ngspice_runs": detector.runs,
     }

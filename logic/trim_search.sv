@@ -5,7 +5,8 @@
 // that decides 0, which is the code nearest the null, because half_step lifts each probe by half a step.
 // A search begins when start is seen high at a rising edge of clk after it was seen low at the edge before,
 // so start must be held across a rising edge, and a reset does not begin one. Once done, the code applied
-// is the trim plus the mode's steps, and it is kept through any sleep of the detector.
+// is the trim plus the mode's steps with half_step kept high, half a step more, and it is kept through any
+// sleep of the detector.
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
@@ -113,9 +114,10 @@ module trim_search #(
                     count <= '0;
                     votes <= '0;
                     if (bit_index == 3'd0) begin
+                        // The threshold keeps the half step, so that zeros after a one clear it at ss_cold.
                         state <= HOLD;
                         code <= threshold(kept, slow);
-                        half_step <= 1'b0;
+                        half_step <= 1'b1;
                         done <= 1'b1;
                     end else begin
                         bit_index <= bit_index - 3'd1;

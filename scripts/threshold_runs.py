@@ -86,12 +86,14 @@ def main() -> None:
         if corner not in noise:
             raise MeasurementError(f"no noise run at {corner}")
 
-        # the settled levels that the bench printed must be the ones read here
+        # the worst levels that the bench printed must be the ones read here
         levels = run["levels_mv"]
-        for kind, printed in (("one_after_one", "lowest_one_mv"), ("zero_after_zero", "highest_zero_mv")):
-            if abs(levels[kind] - run["figures"][printed]) > 0.01:
-                raise MeasurementError(f"{folder}: {kind} reads {levels[kind]:.3f} mV, the bench printed "
-                                       f"{run['figures'][printed]:.3f} mV")
+        worst = {"lowest_one_mv": min(levels["one_after_one"], levels["one_after_zero"]),
+                 "highest_zero_mv": max(levels["zero_after_zero"], levels["zero_after_one"])}
+        for printed, read in worst.items():
+            if abs(read - run["figures"][printed]) > 0.01:
+                raise MeasurementError(f"{folder}: the waveform reads {read:.3f} mV, the bench printed "
+                                       f"{printed} = {run['figures'][printed]:.3f} mV")
 
         # step at the corner where a second threshold was run, else at the trim condition
         other = step_runs.get((corner, mode))

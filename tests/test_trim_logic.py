@@ -38,6 +38,12 @@ def test_probe_windows_span_each_code():
     assert windows == {63: (2, 6), 95: (7, 11)}
 
 
+def test_probe_windows_leave_out_the_threshold_held_with_the_half_step():
+    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 1, 1, 0)] * 4
+    windows = detector.probe_windows(symbols_of(sequence), 2)
+    assert windows == {63: (1, 5), 95: (6, 10)}
+
+
 def test_probe_windows_refuse_a_short_hold():
     sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 2 + [(74, 0, 1, 0)]
     with pytest.raises(measure.MeasurementError, match="fewer"):
@@ -119,7 +125,7 @@ def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
     decisions = {code: symbols[last]["decision"] for code, (first, last) in windows.items()}
     assert detector.flip_code(decisions) == 40
     final = symbols[max(symbols)]
-    assert (final["code"], final["half_step"], final["done"]) == (45, 0, 1)
+    assert (final["code"], final["half_step"], final["done"]) == (45, 1, 1)
 
 
 def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):

@@ -2,7 +2,8 @@
 
 // Self-checking testbench of the trim search around the behavioural detector.
 // Each case draws a flip point from a fixed seed, runs one search in fast or slow mode, and checks the
-// threshold code, half_step and done against the code nearest the flip point.
+// threshold code, half_step and done against the code nearest the flip point. The threshold keeps
+// half_step high, so it is checked high both during the search and once done.
 module trim_search_bench;
 
     localparam int FAST_STEPS = 5;
@@ -95,7 +96,7 @@ module trim_search_bench;
         check(done, $sformatf("%s: no done within %0d symbols", label, limit));
         check(!half_step_dropped, $sformatf("%s: half_step low during the search", label));
         check(code == expected, $sformatf("%s: code %0d at done, expected %0d", label, code, expected));
-        check(!half_step, $sformatf("%s: half_step high after the search", label));
+        check(half_step, $sformatf("%s: half_step low with the threshold", label));
     endtask
 
     // done must stay low for the whole sleep
@@ -132,13 +133,13 @@ module trim_search_bench;
         asleep_for(label, 12);
         release_sleep();
         repeat (4) @(negedge clk);
-        check(done && !half_step && code == held, $sformatf("%s: code %0d moved to %0d over a sleep", label,
+        check(done && half_step && code == held, $sformatf("%s: code %0d moved to %0d over a sleep", label,
                                                             held, code));
 
         // a change of mode moves the threshold only
         slow = !slow_mode;
         repeat (2) @(negedge clk);
-        check(code == applied(nearest_code(flip_point), !slow_mode) && done && !half_step,
+        check(code == applied(nearest_code(flip_point), !slow_mode) && done && half_step,
               $sformatf("%s: code %0d after a change of mode, expected %0d", label, code,
                         applied(nearest_code(flip_point), !slow_mode)));
         slow = slow_mode;
@@ -206,7 +207,7 @@ module trim_search_bench;
         #(period_ns / 4 * 1ns) start = 1'b0;
         repeat (SEARCH_SYMBOLS) begin
             @(negedge clk);
-            check(done && !half_step && code == held,
+            check(done && half_step && code == held,
                   $sformatf("%s: code %0d, done %b, half_step %b after a start between edges", label, code, done,
                             half_step));
         end
