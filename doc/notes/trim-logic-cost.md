@@ -19,3 +19,15 @@ The session search took 3 probes for the nominal sample and 4 to 10 for the mism
 | `signoff sim ... offset --corner ss_cold --samples 2` | 160 s | 173 s |
 
 Every run read the same trim code, threshold code and offsets with the logic as with the session search, and the gains to within 0.2%, because the logic's probes are read from one transient rather than from separate runs.
+
+## Six-symbol probes and the sleep input
+
+The probes now last six symbols, and the logic waits two edges after release before a probe counts, which the trim deck already allows because it releases sleep before the first edge and starts the search on the second. The transient is therefore 45 symbols, 7 more than before. The logic's sleep input is bridged from the deck's sleep source, ahead of its 1 kOhm. Bridged from the net behind the resistor, the same deck took 42 to 45 s against 36 s.
+
+The fast trim of the nominal tt sample, run alone and alternately on the shared machine, took 30 to 37 s for the five-symbol deck and 36 to 39 s for the six-symbol deck. The sign-off runs below read the same trim codes (64 nominal, 94 and 71 for samples 1 and 2), threshold codes and offsets as before.
+
+| Run | Trim logic, six-symbol probes |
+|---|---|
+| Fast trim in `fast_ber` at tt, nominal and two samples | 42, 46 and 42 s |
+| `signoff sim ... fast_ber --corner tt --samples 2 -j 1` (4 runs) | 663 s |
+| `signoff sim ... offset --corner ss_cold --samples 2 -j 1` | 136 s |
