@@ -24,7 +24,7 @@ Every run read the same trim code, threshold code and offsets with the logic as 
 
 The probes now last six symbols, and the logic waits two edges after release before a probe counts, which the trim deck already allows because it releases sleep before the first edge and starts the search on the second. The transient is therefore 45 symbols, 7 more than before. The logic's sleep input is bridged from the deck's sleep source, ahead of its 1 kOhm. Bridged from the net behind the resistor, the same deck took 42 to 45 s against 36 s.
 
-The fast trim of the nominal tt sample, run alone and alternately on the shared machine, took 30 to 37 s for the five-symbol deck and 36 to 39 s for the six-symbol deck. The sign-off runs below read the same trim codes (64 nominal, 94 and 71 for samples 1 and 2), threshold codes and offsets as before.
+The fast trim of the nominal tt sample, run alone and alternately on the shared machine, took 30 to 37 s for the five-symbol deck and 36 to 39 s for the six-symbol deck. The sign-off runs below read the same trim codes as before (64 nominal, 94 and 71 for samples 1 and 2), and the same threshold codes.
 
 | Run | Trim logic, six-symbol probes |
 |---|---|
