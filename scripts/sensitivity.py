@@ -18,9 +18,10 @@ CORNERS = ["ss_cold", "ff_hot"]
 MODES = ["fast", "slow"]
 TIMEOUT = 3600
 
-# From the square law on the settled levels of the last whole run at 300 and 400 mVpp, the lowest one meets
-# the threshold near 220 mVpp at ss_cold and 280 mVpp at ff_hot. Each bracket holds that with 30 mV to spare.
-BRACKETS = {"ss_cold": (190, 250), "ff_hot": (250, 310)}
+# From the square law on the levels of fast_ber at 400 mVpp with the threshold at 5.5 steps, the ones after
+# a zero meet the threshold near 245 mVpp at ss_cold and 305 mVpp at ff_hot, and the comparator needs about
+# 2 mV more. Each bracket holds that with 15 to 25 mV to spare.
+BRACKETS = {"ss_cold": (230, 270), "ff_hot": (290, 330)}
 
 
 def commit() -> str:
