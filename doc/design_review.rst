@@ -431,7 +431,9 @@ bridges' timing against dout, or in the model's equations and fits, whose burst 
        from the 12th symbol of a search ended done with code 76. Nothing downstream can tell either code
        from a good one.
      - serious
-     - SLEEP_FIX
+     - The logic takes the detector's sleep. While it is high done is low, a search in progress goes back
+       to its first probe and a start waits, and after release a probe counts only once two clock edges
+       have seen sleep low. A finished code is kept through any sleep.
      - ``logic_bench`` cases for a start while asleep, a sleep during a search and a start on the first
        edge after release
    * - 2
@@ -458,19 +460,21 @@ bridges' timing against dout, or in the model's equations and fits, whose burst 
        second vote saw a residue of 0.15 to 0.26 code after the 32- and 16-code steps, and a behavioural
        low-pass of 7.9 ns with a 6 ns gate pole gave 96 for flip points of 95.30 to 95.45.
      - minor
-     - SETTLE_FIX
+     - Each probe lasts six symbols, so its votes fall 3, 4 and 5 symbols after the code moves. At the
+       fourth symbol the trim transients at ss sit within 0.04 of a step, at the fifth within 0.005.
      - ``logic_bench`` directed cases beyond 31.5, 47.5 and 95.5
    * - 5
      - A start pulse between two rising edges was lost and done stayed high with the old code, and the
        module's header said that a reset begins a search, which it does not.
      - minor
-     - START_FIX
+     - The header says that start must be high at a rising edge and that a reset begins no search.
      - ``logic_bench`` case with a short start pulse
    * - 6
      - The flow timed ss_100C_1v60 and ff_n40C_1v95 only, while ss_n40C_1v60 gives 1.78 ns of setup
        slack against 2.87 ns, and ff_100C_1v95 0.159 ns of hold slack against 0.165 ns.
      - minor
-     - CORNER_FIX
+     - ``flow/report.tcl`` times the routed logic at all four Liberty corners with the derate, and the
+       flow repairs at ss_n40C_1v60 and ff_100C_1v95, where setup and hold are worst.
      - ``logic_flow``, rows logic_slack_slow and logic_slack_fast
    * - 7
      - The model kept one symbol of memory. Two symbols back the transistors hold 0.8 to 0.9 mV at
