@@ -89,18 +89,18 @@ make test               # unit tests, make layout (signoff/core.toml), then sign
 | `slow` | in | 1 selects slow mode, 0 fast mode |
 | `sleep` | in | 1 power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
-| `half_step` | in | 1 moves the replica's gate bias by half a ladder step, for the trim search |
+| `half_step` | in | 1 moves the replica's gate bias by half a ladder step, during the trim search and with the threshold |
 | `dout` | out | the decided bit, valid from a rising clock edge until the next one | `make model` runs the model bench at the three corners, `make logic` the logic's Icarus bench and reset test, and `make flow` the logic's OpenROAD flow. `make sensitivity` finds the noiseless sensitivity by bisection on the transistors, outside CI, and `make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/bakdet`.
 
 Every digital input enters its block through a small inverter. The nets `sq`, `rp`, `lpp` and `lpn` keep these names because the benches probe them.
 
 ## How the detector is trimmed and judged
 
-The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The trim logic (`logic/trim_search.sv`, below) searches it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold code when it is done. The benches read every probe from that transient, check that the logic's code follows from its probes, and then hold the code that the logic applied at the corner's supply and temperature. The threshold code is the trim code plus 5 steps in either mode, with `half_step` low. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The trim logic (`logic/trim_search.sv`, below) searches it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold code when it is done. The benches read every probe from that transient, check that the logic's code follows from its probes, and then hold the code that the logic applied at the corner's supply and temperature. The threshold is the trim code plus 5 steps in either mode with `half_step` held high, 5.5 steps above the trim, which keeps both noise margins above 4.75 sigma at every corner with the symbol before counted (see Noise and threshold margins). One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv`, `lowest_one_mv`, `highest_zero_mv` |
+| `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `threshold_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` (ones after a one less zeros after a zero), and `lowest_one_mv` and `highest_zero_mv` against the threshold, over every one and zero whatever the symbol before |
 | `offset` | trim in fast mode, then the low-pass output at zero input at the corner with the trim code held, clock running, in fast and in slow mode | `trimmed_mv` and `trimmed_slow_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition), and for reading `analog_code`, the code nearest the analog null, with `code_difference` from the trim code |
 | `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz`, and for reading only `switch_kohm`, the highest on-resistance of the capacitor switches that are on in each mode, 1/(gds of NMOS + gds of PMOS) at that operating point; printed on the schematic only, because an extracted core has no device instances to probe |
 | `noise` | .noise at code 67 from the released operating point, at v(lpp, lpn) and at the preamplifier's output, and an AC run for the preamplifier's gain | for reading only, per mode: `uv` (total), `lp_uv`, `preamp_uv`, `strongarm_uv`, `lowest_decade_uv`, `preamp_gain`, and the largest contributors by device |
@@ -108,10 +108,10 @@ The trim code is found the way the part will find it, through the comparator's d
 | `sleep` | asleep with the 60 MHz clock running, current from supply and reference | `current_ua` |
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
 | `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source that the bench splices between the follower and vcm in its own copy of the netlist, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
-| `model` | its own block runs at the corner: AC for the squarer node's and both low-pass poles, a 4 GHz tone of the burst's mean square held 40 ns through 2 × 50 Ω, quiet runs at the trim code and 5 steps above it, .noise in each mode, and a 4-pulse burst at 400 mVpp on the whole detector | `burst_error_pct`, and for reading the fitted parameters and the model's sensitivity (see The model) |
-| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, 400 cases in both modes and at both ends of the range | `failures` |
-| `logic_reset` | the trim logic in Icarus from unknown inputs, reset with the clock stopped, a search, and a reset in mid-search | `unknowns` |
-| `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), timed at the slow and fast Liberty corners with a 5% derate | `slack_slow_ns`, `slack_fast_ns`, `violations` |
+| `model` | its own block runs at the corner: AC for the squarer node's and both low-pass poles, a 4 GHz tone of the burst's mean square held 40 ns through 2 × 50 Ω, quiet runs at the trim code and 5 steps above it, .noise in each mode, and a 4-pulse burst at 400 mVpp on the whole detector | `burst_error_pct`, and for reading the fitted parameters, the model's window of amplitudes for 1e-3 and 1e-6 in each mode (`fast_1e6_mvpp` to `fast_1e6_high_mvpp` and the like) and its error rate at 400 mVpp (see The model) |
+| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, 568 cases in both modes: 400 drawn over the whole range and at both ends, 96 of sleep and start, and 72 with the flip near a half step and the poles of ss | `failures` |
+| `logic_reset` | the trim logic in Icarus from unknown inputs, reset with the clock stopped, a search, a sleep and a reset in mid-search | `unknowns` |
+| `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), repaired at ss_n40C_1v60 and ff_100C_1v95 and timed at both ss and both ff Liberty corners with a 5% derate | `slack_slow_ns` and `slack_fast_ns`, the worst of setup and hold over each pair, and `violations`, routing DRC and antenna |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
@@ -190,11 +190,13 @@ The noise was not lowered, because the step change alone meets the target. The c
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `squarer.spice`, `lpamp.spice`, `core.spice` (cell `bakdet_core`), `comparator.spice`, `trim.spice`, `bias.spice`, and the top level `bakdet.spice` |
-| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, and `noise.py`, which no row judges |
-| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`) and judge threshold margins (`margins.py`) |
+| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, `model.py`, and `noise.py`, which no row judges |
+| `logic/` | the trim search `trim_search.sv`, its d_cosim wrapper under `cosim/`, its Icarus bench, behavioural detector and reset test under `bench/`, and `icarus.py`, which runs them |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC, the post-tree repair and the timing report, run by `run.py` |
+| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`), judge threshold margins (`margins.py`), the model of errors and noise (`model.py`), the sensitivity bisection (`sensitivity.py`) and the datasheet's reading of a sign-off run (`datasheet.py`) |
 | `layout/` | `core.py`, which draws the core, and `plot.py`, which plots it |
 | `signoff/` | the configurations, the locked limits (copied unchanged) and the pending list |
-| `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py`, and `threshold_runs.csv`, the levels, offset and noise behind the margin table |
-| `scripts/` | `tables.py`, `margins.py`, which prints the margin table, and `crossings.toml`, the configuration of `make crossings` |
-| `doc/` | the design review, the crossings run, and a note for each design failure met |
+| `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py`, `threshold_runs.csv`, the levels, offset and noise behind the margin table, written by `scripts/threshold_runs.py`, and `sensitivity.csv`, every run of `make sensitivity` |
+| `scripts/` | `tables.py`, `threshold_runs.py` and `margins.py`, which write and print the margin table, `sensitivity.py`, `datasheet.py` with its template and the three plot scripts, and `crossings.toml`, the configuration of `make crossings` |
+| `doc/` | the datasheet and its plots, the design review, the crossings run, and a note for each design failure met |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
