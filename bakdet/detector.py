@@ -26,6 +26,8 @@ LOGIC_SOURCES = [ROOT / "logic" / "trim_search.sv", ROOT / "logic" / "cosim" / "
 LOGIC_PROGRAM = "trim_logic"
 LOGIC_SIGNALS = [*(f"v(logic_code{bit})" for bit in reversed(range(CODE_BITS))), "v(logic_half_step)", "v(logic_done)"]
 SEARCH_BITS = 7
+# dout is read this long before each rising clock edge, ahead of the clock's own 50 ps lead and ramp
+DOUT_LEAD = 0.3e-9
 SETTLE_SYMBOLS = 6
 WAKE_SYMBOLS = 2
 START_EDGE = 2
@@ -162,8 +164,9 @@ class Detector:
 
     def settled(self, code: int, supply: float, temperature: float, symbols: int = 8,
                 half_step: bool = False, session=None) -> dict:
-        """Low-pass output, gate shift and squarer output at zero input, averaged over the last symbol,
-        and the comparator's decision, the majority of the last three."""
+        """Low-pass output, gate shift and squarer output at zero input, averaged over the last symbol.
+        No decision is read: near the null the comparator may still be resolving when dout is read, and the
+        trim logic reads its own decisions in the trim run."""
         stop = self.start + symbols * self.mode.period
         name = f"zero_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
         if session:
@@ -171,12 +174,8 @@ class Detector:
         else:
             waves = self.run(name, supply, temperature, code, stop, half_step=half_step)
         window = (stop - self.mode.period, stop)
-        figures = {key: measure.window_mean(waves["time"], waves[key], *window)
-                   for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
-        reads = [self.symbol_edge(k) + self.mode.period / 2 for k in range(symbols - 4, symbols - 1)]
-        decided = measure.decisions(waves["time"], waves["v(dout)"], reads, supply)
-        figures["decision"] = measure.majority(decided)
-        return figures
+        return {key: measure.window_mean(waves["time"], waves[key], *window)
+                for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
 
     def trim(self) -> tuple:
         """The trim code that the trim logic finds at 1.8 V and 27 C through the comparator, in one transient,
@@ -274,14 +273,17 @@ def compile_logic(folder: Path) -> Path:
 
 
 def search_symbols(waves: dict, period: float, supply: float) -> dict:
-    """The logic's code, half_step and done and the comparator's decision in each symbol, read in its middle."""
+    """The logic's code, half_step and done in each symbol, read in its middle, and the comparator's decision,
+    read just before the edge at which the logic samples it. Near the null the comparator can take a large
+    part of a symbol to resolve, so a read in the middle may find dout between levels."""
     time = waves["time"]
-    count = int(time[-1] / period - 0.5)
+    count = int((time[-1] + DOUT_LEAD) / period) - 1
     if count < 1:
         raise measure.MeasurementError("the trim run holds no whole symbol")
     middles = [(n + 0.5) * period for n in range(1, count + 1)]
+    lates = [(n + 1) * period - DOUT_LEAD for n in range(1, count + 1)]
     levels = {signal: measure.decisions(time, waves[signal], middles, supply) for signal in LOGIC_SIGNALS}
-    dout = measure.decisions(time, waves["v(dout)"], middles, supply)
+    dout = measure.decisions(time, waves["v(dout)"], lates, supply)
     symbols = {}
     for index, n in enumerate(range(1, count + 1)):
         bits = [levels[signal][index] for signal in LOGIC_SIGNALS]

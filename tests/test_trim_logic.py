@@ -81,6 +81,17 @@ def test_search_symbols_read_the_code_most_significant_bit_first():
     assert symbols[2]["code"] == 1 and symbols[2]["done"] == 1
 
 
+def test_search_symbols_read_dout_just_before_the_next_edge():
+    waves = logic_waves([(64, 1, 0), (32, 1, 0)])
+    time = waves["time"]
+
+    # symbol 1 resolves to one only in its last quarter, symbol 2 is a zero throughout
+    waves["v(dout)"] = np.where((time >= PERIOD) & (time < 2 * PERIOD),
+                                np.where(time < 1.75 * PERIOD, 0.9, 1.8), 0.0)
+    symbols = detector.search_symbols(waves, PERIOD, 1.8)
+    assert (symbols[1]["decision"], symbols[2]["decision"]) == (1, 0)
+
+
 def test_search_symbols_refuse_a_level_between_rails():
     waves = logic_waves([(64, 1, 0), (1, 0, 1)])
     waves["v(logic_code0)"][:] = 0.9
