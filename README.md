@@ -76,7 +76,7 @@ make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 sym
 make test               # unit tests, make layout (signoff/core.toml), then signoff run signoff/bakdet.toml
 ```
 
-`make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples. `make crossings` runs the short benches (pole, release, sleep, startup, loop) once with nominal devices at the crossings of the specification's ranges that the three corners leave out, and fast_ber at ss, 1.62 V, 85 C; its configuration `scripts/crossings.toml` adds two corners of typical transistors with the passives at either end, and stays outside `signoff/` so that CI does not run it. The results are in `doc/crossings.md`.
+`make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples. `make crossings` runs the short benches (pole, release, sleep, startup, loop) once with nominal devices at the crossings of the specification's ranges that the three corners leave out, and fast_ber at ss, 1.62 V, 85 C; its configuration `scripts/crossings.toml` adds two corners of typical transistors with the passives at either end, and stays outside `signoff/` so that CI does not run it. The results are in `doc/crossings.md`. `make model` runs the model bench at the three corners, `make logic` the logic's Icarus bench and reset test, and `make flow` the logic's OpenROAD flow. `make sensitivity` finds the noiseless sensitivity by bisection on the transistors, outside CI, and `make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/bakdet`.
 
 ## Ports
 
@@ -90,7 +90,7 @@ make test               # unit tests, make layout (signoff/core.toml), then sign
 | `sleep` | in | 1 power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
 | `half_step` | in | 1 moves the replica's gate bias by half a ladder step, during the trim search and with the threshold |
-| `dout` | out | the decided bit, valid from a rising clock edge until the next one | `make model` runs the model bench at the three corners, `make logic` the logic's Icarus bench and reset test, and `make flow` the logic's OpenROAD flow. `make sensitivity` finds the noiseless sensitivity by bisection on the transistors, outside CI, and `make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/bakdet`.
+| `dout` | out | the decided bit, valid from a rising clock edge until the next one |
 
 Every digital input enters its block through a small inverter. The nets `sq`, `rp`, `lpp` and `lpn` keep these names because the benches probe them.
 
@@ -114,6 +114,28 @@ The trim code is found the way the part will find it, through the comparator's d
 | `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), repaired at ss_n40C_1v60 and ff_100C_1v95 and timed at both ss and both ff Liberty corners with a 5% derate | `slack_slow_ns` and `slack_fast_ns`, the worst of setup and hold over each pair, and `violations`, routing DRC and antenna |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
+
+## Trim logic
+
+The trim search is a small synthesisable block, `trim_search` in `logic/trim_search.sv`, that sits beside the detector on the always-on supply and drives its code and `half_step` pins. With the RF input quiet it runs a successive approximation on `dout`, one bit a probe from the top, with `half_step` high, so that the code at which the decision flips is the one nearest the null. Each probe holds its code for six symbols and takes the majority of the decisions read on its last three clock edges, which fall 3, 4 and 5 symbols after the code moved, when the low-pass output and the gate networks have settled within 0.04 of a step at ss. A search therefore takes 42 symbols after its start, 0.70 µs in fast mode and 2.6 µs in slow mode. When it is done the logic applies the trim code plus 5 steps, saturated at 127, keeps `half_step` high, and raises `done`.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | the symbol clock; `dout` is read on its rising edge, where it still holds the decision of the edge before |
+| `rst_n` | in | asynchronous reset, low active; clears `done` and applies code 69 with `half_step` low, and begins no search |
+| `start` | in | a search begins when `start` is seen high at a rising edge after it was seen low at the one before, so it must be held across an edge |
+| `sleep` | in | the detector's sleep; while it is high `done` is low and a search in progress goes back to its first probe |
+| `slow` | in | the mode, which sets the threshold steps (5 in both modes) |
+| `dout` | in | the detector's decision |
+| `code[6:0]` | out | the probe during a search, the threshold code once done |
+| `half_step` | out | high during a search and with the threshold |
+| `done` | out | the threshold is applied and the search was not cut by a sleep |
+
+The detector holds `dout` low while it sleeps, so the logic ignores it then. After release a probe counts only once two clock edges have seen `sleep` low, so that its first vote reads a decision made about four symbols after the low-pass outputs were let go. A finished code is kept through any sleep, and only a new start or a reset clears it. The reasons for each of these are in doc/notes/trim-logic-sleep.md and doc/notes/trim-logic-settling.md.
+
+In the transistor benches the same RTL runs inside ngspice through d_cosim and Icarus (`logic/cosim/trim_search_cosim.sv`, one input vector and one output vector), with its inputs read through adc_bridges of 10 ps, 300 ps through the logic, and outputs of 100 ps edges that drive the code pins through 1 kΩ, as the code sources of the other benches do. `bakdet/detector.py` writes that deck, starts the search on the second clock edge, reads each probe from the transient, and checks that the code the logic applied follows from its own probes.
+
+The block goes through the kit's stock OpenROAD flow for sky130hd with `make flow` (`flow/`). The flow repairs at ss_n40C_1v60 and ff_100C_1v95, where setup and hold are worst, and `flow/report.tcl` times the routed design at all four of the ss and ff Liberty corners at 1.60 and 1.95 V, -40 and 100 C, with a 5% derate on every delay, at the 60 MHz symbol clock.
 
 ## Layout
 
@@ -161,14 +183,14 @@ The comparator's own noise is added in power. The preamplifier's devices are rea
 
 | rms at the comparator input, estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Fast mode, low-pass output | 3.61 mV | 2.58 mV | 4.27 mV |
-| Fast mode, total with the comparator (`fast_uv`) | 3.63 mV | 2.60 mV | 4.29 mV |
-| Slow mode, low-pass output | 2.83 mV | 2.03 mV | 3.35 mV |
-| Slow mode, total with the comparator (`slow_uv`) | 2.86 mV | 2.06 mV | 3.38 mV |
+| Fast mode, low-pass output | 3.49 mV | 2.50 mV | 4.12 mV |
+| Fast mode, total with the comparator (`fast_uv`) | 3.51 mV | 2.53 mV | 4.14 mV |
+| Slow mode, low-pass output | 2.75 mV | 1.97 mV | 3.24 mV |
+| Slow mode, total with the comparator (`slow_uv`) | 2.77 mV | 2.00 mV | 3.26 mV |
 | Preamplifier, referred to its input | 0.37 mV | 0.34 mV | 0.40 mV |
 | StrongARM, referred to the preamplifier's input | 0.088 mV | 0.090 mV | 0.091 mV |
 
-These come from `signoff sim signoff/bakdet.toml noise --corner tt,ss_cold,ff_hot --samples 0` on commit e81d334, with nominal devices and the extracted core. At ff_hot in fast mode the three largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 14.2% and `xr_gsq_bottom` 13.8% of the power) and the squarer and replica fingers (eight extracted fingers at 7.4 to 7.5% each, 60% together). In slow mode the fingers' share rises (9.0 to 9.2% each), because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
+These come from `signoff sim signoff/bakdet.toml noise --corner tt,ss_cold,ff_hot --samples 0` on commit b76ffbe, with nominal devices and the extracted core. At ff_hot in fast mode the three largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 10.7% and `xr_gsq_bottom` 10.4% of the power, down from 14.2% and 13.8% before they were cut from 2.46 to 1.46 kΩ) and the squarer and replica fingers (eight extracted fingers at 8.0 to 8.1% each, 65% together). In slow mode the fingers' share rises (9.0 to 9.2% each), because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
 
 The threshold steps are chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The settled levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core at 5 steps (`signoff sim signoff/bakdet.toml fast_ber slow_ber --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4`). The offset is the larger end of mean and 3 sigma of offset_trimmed in the whole run on commit e81d334 (8.52 mV at ss_cold, 9.20 mV at ff_hot, and the larger at tt, where that row is not run). `scripts/margins.py --steps 5 5` prints the table from `tables/threshold_runs.csv`.
 

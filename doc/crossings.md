@@ -12,56 +12,56 @@ The three corners in CI put the passives with the transistors (ss with resistors
 
 ## Results
 
-Every figure comes from one run of `make crossings` on commit e81d334, with the core extracted from its layout and the bias, trim ladder and comparator as schematics. The fast_ber case at the end ran with the threshold at 5 steps, the value that the next commit sets (the benches read the steps when they start). The limits are the specification's, and those of our own rows for the slow pole and the loop. The sleep current limit is stated at ff, 1.98 V, 85 C only, and is shown here for comparison.
+Every figure comes from one run of `make crossings` on commit 794ea98, with the core extracted from its layout and the bias, trim ladder and comparator as schematics, the gate-bias dividers at 1.46 kΩ and the threshold at 5.5 steps. The limits are the specification's, and those of our own rows for the slow pole and the loop. The sleep current limit is stated at ff, 1.98 V, 85 C only, and is shown here for comparison.
 
 | Crossing | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|
-| ss, 1.62 V, 85 C | pole fast | 22.30 MHz | 21 to 39 MHz | met |
+| ss, 1.62 V, 85 C | pole fast | 22.36 MHz | 21 to 39 MHz | met |
 | | pole slow | 5.457 MHz | 5.25 to 9.75 MHz | met |
-| | release fast | 59.86 ns | at most 66.67 ns | met |
-| | release slow | 122.4 ns | at most 250 ns | met |
+| | release fast | 51.63 ns | at most 66.67 ns | met |
+| | release slow | 132.4 ns | at most 250 ns | met |
 | | sleep current | 0.32 µA | at most 5 µA | met |
 | | start-up after ramp, after release | 9.64 µA, 9.64 µA | at least 5 µA | met |
-| | loop phase margin | 83.8° | at least 45° | met |
+| | loop phase margin | 75.6° | at least 45° | met |
 | | fast_ber errors at 400 mVpp | 0 | 0 | met |
 | | fast_ber errors at 300 mVpp (stretch) | 0 | 0 | met |
-| ff, 1.62 V, 85 C | pole fast | 34.87 MHz | 21 to 39 MHz | met |
-| | pole slow | 9.039 MHz | 5.25 to 9.75 MHz | met |
-| | release fast | 43.67 ns | at most 66.67 ns | met |
-| | release slow | 96.1 ns | at most 250 ns | met |
+| ff, 1.62 V, 85 C | pole fast | 35.06 MHz | 21 to 39 MHz | met |
+| | pole slow | 9.041 MHz | 5.25 to 9.75 MHz | met |
+| | release fast | 37.37 ns | at most 66.67 ns | met |
+| | release slow | 105.9 ns | at most 250 ns | met |
 | | sleep current | 0.73 µA | at most 5 µA | met |
 | | start-up after ramp, after release | 13.4 µA, 13.4 µA | at least 5 µA | met |
-| | loop phase margin | 85.3° | at least 45° | met |
+| | loop phase margin | 75.8° | at least 45° | met |
 | ff, 1.98 V, -20 C | pole fast | 36.57 MHz | 21 to 39 MHz | met |
-| | pole slow | 9.426 MHz | 5.25 to 9.75 MHz | met |
-| | release fast | 40.63 ns | at most 66.67 ns | met |
-| | release slow | 96.4 ns | at most 250 ns | met |
+| | pole slow | 9.423 MHz | 5.25 to 9.75 MHz | met |
+| | release fast | 35.08 ns | at most 66.67 ns | met |
+| | release slow | 108.3 ns | at most 250 ns | met |
 | | sleep current | 0.92 µA | at most 5 µA | met |
 | | start-up after ramp, after release | 11.5 µA, 11.5 µA | at least 5 µA | met |
-| | loop phase margin | 83.3° | at least 45° | met |
-| tt, passives high, 85 C | pole fast | 22.28 MHz | 21 to 39 MHz | met |
-| | pole slow | 5.524 MHz | 5.25 to 9.75 MHz | met |
-| | release fast | 57.61 ns | at most 66.67 ns | met |
-| | release slow | 127.4 ns | at most 250 ns | met |
+| | loop phase margin | 74.8° | at least 45° | met |
+| tt, passives high, 85 C | pole fast | 22.45 MHz | 21 to 39 MHz | met |
+| | pole slow | 5.527 MHz | 5.25 to 9.75 MHz | met |
+| | release fast | 50.93 ns | at most 66.67 ns | met |
+| | release slow | 137.8 ns | at most 250 ns | met |
 | | sleep current | 0.61 µA | at most 5 µA | met |
 | | start-up after ramp, after release | 9.91 µA, 9.91 µA | at least 5 µA | met |
-| | loop phase margin | 81.7° | at least 45° | met |
-| tt, passives low, -20 C | pole fast | 36.54 MHz | 21 to 39 MHz | met |
-| | pole slow | 9.405 MHz | 5.25 to 9.75 MHz | met |
-| | release fast | 41.37 ns | at most 66.67 ns | met |
-| | release slow | 94.0 ns | at most 250 ns | met |
+| | loop phase margin | 72.9° | at least 45° | met |
+| tt, passives low, -20 C | pole fast | 36.50 MHz | 21 to 39 MHz | met |
+| | pole slow | 9.400 MHz | 5.25 to 9.75 MHz | met |
+| | release fast | 35.50 ns | at most 66.67 ns | met |
+| | release slow | 104.6 ns | at most 250 ns | met |
 | | sleep current | 0.56 µA | at most 5 µA | met |
 | | start-up after ramp, after release | 11.1 µA, 11.1 µA | at least 5 µA | met |
-| | loop phase margin | 81.1° | at least 45° | met |
+| | loop phase margin | 72.3° | at least 45° | met |
 
-The fast_ber run at ss, 1.62 V, 85 C trimmed to code 64 and read 74.1 mV of settled signal at 400 mVpp, 43.8 mV for the lowest one and -29.2 mV for the highest zero against the threshold, and 1.77 mW.
+The fast_ber run at ss, 1.62 V, 85 C trimmed to code 64 and read 74.2 mV of settled signal at 400 mVpp, 34.0 mV for the lowest one and -24.6 mV for the highest zero against the threshold, counting every symbol whatever the one before it, and 1.78 mW. At 300 mVpp its lowest one was 5.1 mV above the threshold.
 
-An earlier run on the schematic, on commit 06a6da8, met every row too. Its fast pole spanned 22.8 to 38.3 MHz and its fast release reached 53.9 ns.
+The run of `make crossings` on commit e81d334, before the dividers and the threshold changed, met every row too, with the fast release at most 59.86 ns, at ss, 1.62 V, 85 C.
 
 ## What the crossings show
 
-Every row is met at every crossing on the extracted core. Two figures are close to a limit or to an aim.
+Every row of the specification is met at every crossing on the extracted core. Two figures are close to a limit or to an aim.
 
-The fast pole spans 22.3 to 36.6 MHz over the crossings. The resistors and MIM capacitors move together, and the resistors lose about 5% from -20 to 85 C, so the whole spread is passive. The pole capacitors were sized on the extracted core to sit inside both ends.
+The fast pole spans 22.4 to 36.6 MHz over the crossings. The resistors and MIM capacitors move together, and the resistors lose about 5% from -20 to 85 C, so the whole spread is passive. The pole capacitors were sized on the extracted core to sit inside both ends.
 
-The fast release is 40 to 57 ns at the three corners and up to 59.9 ns at ss, 1.62 V, 85 C, above the three symbols (50 ns) that we aim at and inside the specification's four (66.67 ns). On the schematic it was at most 53.9 ns. The difference of the outputs is the last to settle. It follows the difference of the squarer's and the replica's gate nets, which the core's wiring disturbs at release, about half of it through the equalizer's control lines; the trim ladder has no measurable part in it (doc/notes/release-extracted-core.md). The schematic alone reads 50.2 ns at ss, 1.62 V, 85 C.
+The fast release is 35 to 52 ns, inside the specification's four symbols (66.67 ns), and above the three symbols (50 ns) that we aim at in two hot crossings with the passives high: 51.63 ns at ss, 1.62 V, 85 C and 50.93 ns with typical transistors at 85 C. The difference of the outputs is the last to settle. It follows the difference of the squarer's and the replica's gate nets, which the core's wiring disturbs at release, about half of it through the equalizer's control lines (doc/notes/release-extracted-core.md). The shorter gate-bias dividers let the gate nets settle through about 1.4 kΩ in place of 2.4 kΩ, which took about 8 ns off the fast release at ss, 1.62 V, 85 C.

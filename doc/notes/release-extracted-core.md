@@ -26,3 +26,7 @@ The equalizer lines give about half of the tail, and shielding them would gain a
 ## What is left
 
 At ss, 1.62 V, 85 C the aim would need the equalizer released sooner after sleep, a change to the comparator's release sequencer that we have not tried. At ss_cold itself the schematic reads 36.1 ns, so there the wiring costs 21 ns, and a core with the equalizer lines shielded and the rest of the tail traced might meet the aim at the three corners; that is not tried either. The locked limit holds with 6.8 ns to spare at the worst crossing.
+
+## After the shorter gate-bias dividers
+
+The gate-bias dividers' bottom resistors were later cut from 2.46 to 1.46 kΩ for noise (note "Zeros after a one too close to the threshold"). The gate nets then settle through about 1.4 kΩ, and the fast release on the extracted core fell to 46.3 ns at ss_cold and 51.63 ns at ss, 1.62 V, 85 C in `signoff sim signoff/bakdet.toml release` on that commit. The aim of three symbols is then met at the three corners, and missed only at 85 C at ss_cold, by 1.6 ns, and at the crossing of typical transistors with the passives high at 85 C (50.93 ns in `make crossings`). That row stays pending with its new best figure.
