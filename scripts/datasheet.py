@@ -26,8 +26,8 @@ READING = [
     ("fast_ber", "sq_v", "sq, settled over quiet symbols", "{:.3f} V"),
     ("fast_ber", "trim_code", "Trim code", "{:.0f}"),
     ("fast_ber", "signal_mv", "Settled signal at the comparator input", "{:.1f} mV"),
-    ("fast_ber", "lowest_one_mv", "Lowest one above the threshold", "{:.1f} mV"),
-    ("fast_ber", "highest_zero_mv", "Highest zero against the threshold", "{:.1f} mV"),
+    ("fast_ber", "lowest_one_mv", "Lowest one above the threshold, whatever the symbol before", "{:.1f} mV"),
+    ("fast_ber", "highest_zero_mv", "Highest zero against the threshold, whatever the symbol before", "{:.1f} mV"),
     ("loop", "dc_gain_db", "Loop gain of the vcm loop at DC", "{:.1f} dB"),
     ("loop", "crossing_mhz", "Loop crossing frequency", "{:.0f} MHz"),
 ]

@@ -17,49 +17,56 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 9ddf506, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN: every row whose part is built was met except our own release aim of three symbols in fast mode, which three attempts left unmet, and the six rows marked pending wait for the model and the logic search. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 88e3ed3, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was VERDICT, and `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typ: fast mode, errors in 64 symbols at 400 mVpp, nominal devices | 0 | 0 | tt | met |
-| function_corners: the same at every corner | 0 | 0 | every corner | met |
-| fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | met |
-| slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | met |
-| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C and held, mean and 3 sigma of 30 | ±10 mV | 9.20 mV | ff_hot (-8.52 mV at ss_cold) | met |
-| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | 9.20 mV | ff_hot | met |
-| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 7.35 mV | tt | met |
-| pole_fast | 21 to 39 MHz | 23.34 MHz | ss_cold (35.01 MHz at ff_hot) | met |
-| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.30 MHz | ss_cold at 85 C (36.57 MHz at most) | met |
-| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.44 MHz | ff_hot (5.67 MHz at ss_cold) | met |
-| pole_slow_temperature_ends (our own row) | 5.25 to 9.75 MHz | 5.46 MHz | ss_cold at 85 C | met |
-| release_fast | 66.67 ns | 56.98 ns | ss_cold | met |
-| release_fast_temperature_ends (our own row) | 66.67 ns | 59.86 ns | ss_cold at 85 C | met |
-| release_slow | 250 ns | 119.4 ns | ss_cold | met |
-| release_slow_temperature_ends (our own row) | 250 ns | 122.4 ns | ss_cold at 85 C | met |
-| release_fast_three_symbols (our own row, with its temperature ends) | 50 ns | 56.98 ns, 59.86 ns at 85 C | ss_cold | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
-| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 119.4 ns, 122.4 ns at 85 C | ss_cold | met |
-| power_fast, supply and reference | 4 mW | 2.10 mW | tt | met |
-| sleep_current, clock running | 5 µA | 1.45 µA | ff_hot | met |
-| startup_ramp, beta-multiplier branch | at least 5 µA | 7.33 µA | ss_cold | met |
-| startup_release | at least 5 µA | 7.33 µA | ss_cold | met |
-| vcm_loop_margin (our own row) | at least 45° | 81.8° | tt | met |
-| fast_300mv (stretch) | 0 | 0 | every corner | met, gates nothing |
-| model_agreement | 15% | | | pending, the model is not built |
-| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | pending, the logic search is not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typ: fast mode, errors in 64 symbols at 400 mVpp, nominal devices | 0 | 0 | tt | extracted core | met |
+| function_corners: the same at every corner | 0 | 0 | every corner | extracted core | met |
+| fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | extracted core | met |
+| slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | extracted core | met |
+| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C and held, mean and 3 sigma of 30 | ±10 mV | OFFSET_FAST | extracted core | met |
+| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | OFFSET_SLOW | extracted core | met |
+| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 5.80 mV | tt | extracted core | met |
+| pole_fast | 21 to 39 MHz | 23.29 MHz | ss_cold (35.73 MHz at ff_hot) | extracted core | met |
+| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.36 MHz | ss_cold at 85 C (36.57 MHz at most) | extracted core | met |
+| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.46 MHz | ff_hot (5.67 MHz at ss_cold) | extracted core | met |
+| pole_slow_temperature_ends (our own row) | 5.25 to 9.75 MHz | 5.46 MHz | ss_cold at 85 C | extracted core | met |
+| release_fast | 66.67 ns | 46.29 ns | ss_cold | extracted core | met |
+| release_fast_temperature_ends (our own row) | 66.67 ns | 51.63 ns | ss_cold at 85 C | extracted core | met |
+| release_slow | 250 ns | 128.5 ns | ss_cold | extracted core | met |
+| release_slow_temperature_ends (our own row) | 250 ns | 132.4 ns | ss_cold at 85 C | extracted core | met |
+| release_fast_three_symbols (our own row) | 50 ns | 46.29 ns | ss_cold | extracted core | met |
+| release_fast_three_symbols_temperature_ends (our own row) | 50 ns | 51.63 ns | ss_cold at 85 C | extracted core | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
+| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 128.5 ns, 132.4 ns at 85 C | ss_cold | extracted core | met |
+| power_fast, supply and reference | 4 mW | 2.10 mW | tt | extracted core | met |
+| sleep_current, clock running | 5 µA | 1.45 µA | ff_hot | extracted core | met |
+| startup_ramp, beta-multiplier branch | at least 5 µA | 7.33 µA | ss_cold | extracted core | met |
+| startup_release | at least 5 µA | 7.33 µA | ss_cold | extracted core | met |
+| vcm_loop_margin (our own row) | at least 45° | 73.0° | tt | extracted core | met |
+| model_agreement: peak low-pass output of a 4-pulse burst, model against transistors | 15% | 3.86% | ss_cold (3.45% at tt, 1.65% at ff_hot) | model against the extracted core | met |
+| logic_bench: failed checks of 568 cases | 0 | 0 | one run | RTL in Icarus | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | one run | RTL in Icarus | met |
+| logic_slack_slow: worst setup and hold slack at ss_n40C_1v60 and ss_100C_1v60, 5% derate | at least 0 ns | 0.121 ns | hold at ss_100C_1v60 | routed netlist, OpenSTA | met |
+| logic_slack_fast: the same at ff_n40C_1v95 and ff_100C_1v95 | at least 0 ns | 0.141 ns | hold at ff_100C_1v95 | routed netlist, OpenSTA | met |
+| logic_route: routing DRC and antenna violations | 0 | 0 | one run | routed design | met |
+| fast_300mv (stretch) | 0 | 0 | every corner | extracted core | met, gates nothing |
 
-The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
+The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, `short_load` (the low-pass load resistors drawn 24 µm long in place of 42 µm, which moves the model's pole and conversion) failed pole_fast, `half_step_dropped` (the logic drops the half step once done, so the threshold sits half a step low) failed logic_bench, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
 
 The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest), from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Squarer gain, gate to sq - rp | 5.11 | 4.80 | 5.40 |
-| Chain gain, replica gate to the comparator input | 43.8 | 40.9 | 46.1 |
+| Chain gain, replica gate to the comparator input | 43.8 | 41.0 | 46.0 |
 | sq, settled over quiet symbols at the corner | 1.535 V | 1.421 V | 1.625 V |
 | Settled signal at the comparator, 400 mVpp | 90.1 mV | 85.6 mV | 74.8 mV |
-| Lowest one and highest zero against the threshold (5 steps) | 55.5 / -34.1 mV | 58.8 / -25.9 mV | 38.1 / -36.5 mV |
-| Power | 2.10 mW | 1.31 mW | 3.39 mW |
-| Loop gain at DC, crossing, phase margin | 56.2 dB, 153 MHz, 81.8° | 39.9 dB, 121 MHz, 84.1° | 53.4 dB, 194 MHz, 84.3° |
+| Lowest one and highest zero against the threshold (5.5 steps), whatever the symbol before | 46.7 / -32.4 mV | 48.3 / -20.7 mV | 32.2 / -38.3 mV |
+| Power | 2.10 mW | 1.31 mW | 3.40 mW |
+| Loop gain at DC, crossing, phase margin | 56.1 dB, 124 MHz, 73.0° | 39.5 dB, 100 MHz, 76.6° | 53.3 dB, 154 MHz, 76.0° |
+
+The offset bench prints, beside the trim code that the logic found, the code nearest the analog null of the low-pass output. Over the 90 mismatch samples of the run they were equal in 74, and one code apart in 16 (the logic's code one higher in 11, one lower in 4, and one sample DIFF_NOTE), which is the comparator's own offset that the trim through its decision takes in.
 
 The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
 
@@ -192,20 +199,56 @@ The comparator's own noise is added in power. The preamplifier's devices are rea
 
 These come from `signoff sim signoff/bakdet.toml noise --corner tt,ss_cold,ff_hot --samples 0` on commit b76ffbe, with nominal devices and the extracted core. At ff_hot in fast mode the three largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 10.7% and `xr_gsq_bottom` 10.4% of the power, down from 14.2% and 13.8% before they were cut from 2.46 to 1.46 kΩ) and the squarer and replica fingers (eight extracted fingers at 8.0 to 8.1% each, 65% together). In slow mode the fingers' share rises (9.0 to 9.2% each), because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
 
-The threshold steps are chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The settled levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core at 5 steps (`signoff sim signoff/bakdet.toml fast_ber slow_ber --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4`). The offset is the larger end of mean and 3 sigma of offset_trimmed in the whole run on commit e81d334 (8.52 mV at ss_cold, 9.20 mV at ff_hot, and the larger at tt, where that row is not run). `scripts/margins.py --steps 5 5` prints the table from `tables/threshold_runs.csv`.
+The threshold is chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The symbol before counts: a one leaves about a tenth of its level at the next deciding edge at ss_cold, where the fast pole is lowest, so the zeros after a one sit nearest the threshold there, and the ones after a zero at ff_hot, where the signal is smallest. No whole number of steps holds both, so the threshold keeps the half step on with its 5 steps, and the gate-bias dividers' bottom resistors were cut from 2.46 to 1.46 kΩ for 3% less noise (doc/notes/threshold-intersymbol.md, with the attempts that led there).
 
-| Corner | Mode | Steps | Lowest one | Highest zero | Offset, 3 sigma | Noise sigma | One margin | Zero margin | Levels from |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 5 | 55.3 mV | -34.1 mV | 9.20 mV | 3.63 mV | 12.7 | 6.9 | `fast_ber` at 5 steps |
-| ss_cold | fast | 5 | 58.4 mV | -25.8 mV | 8.52 mV | 2.60 mV | 19.2 | 6.6 | `fast_ber` at 5 steps |
-| ff_hot | fast | 5 | 37.9 mV | -36.5 mV | 9.20 mV | 4.29 mV | 6.7 | 6.4 | `fast_ber` at 5 steps |
-| tt | slow | 5 | 54.3 mV | -34.1 mV | 9.20 mV | 2.86 mV | 15.8 | 8.7 | `slow_ber` at 5 steps |
-| ss_cold | slow | 5 | 57.9 mV | -25.7 mV | 8.52 mV | 2.06 mV | 24.0 | 8.3 | `slow_ber` at 5 steps |
-| ff_hot | slow | 5 | 36.9 mV | -36.6 mV | 9.20 mV | 3.38 mV | 8.2 | 8.1 | `slow_ber` at 5 steps |
+The levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core (`signoff sim signoff/bakdet.toml fast_ber slow_ber --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4` on commit b76ffbe, whose circuit is that of the run in Results), by kind of symbol before, just before each deciding edge. The offset is the larger end of mean and 3 sigma of offset_trimmed (slow mode: offset_trimmed_slow) in the run of commit 88e3ed3, and the larger of the two corners at tt, where those rows are not run. `scripts/threshold_runs.py` writes `tables/threshold_runs.csv` from those runs, and `scripts/margins.py --steps 5.5 5.5` prints the table.
 
-Every run in the table decided all its symbols without error. At 4 steps the whole run on commit e81d334 read the fast zeros at ss_cold 20.5 mV below the threshold, only 4.6 sigma after the offset, so the threshold is 5 steps in fast mode. Slow mode would reach about 5.2 sigma at 4 steps by the same levels shifted one step, but it was not run at 4 steps on the extracted core, so it keeps 5 steps too. Every step taken from the ones is lost at smaller pulses, so the stretch case at 300 mVpp is where this costs: the crossing at ss, 1.62 V, 85 C still decides every symbol there, with its lowest one 11.9 mV above the threshold before noise and offset.
+MARGIN_TABLE
 
-The noise was not lowered, because the step change alone meets the target. The cheapest cut would be a capacitor between vgrep and vgsq, which filters the dividers' noise without slowing the common mode at release but slows every code change of the trim search.
+Every run in the table decided all its symbols without error.
+
+## The model
+
+`bakdet/model.py` writes the low-pass output as lp(t) = G·k·(h_sq ∗ h_lp ∗ v²)(t) + V_os. Here v is the source's open-circuit differential voltage, h_sq and h_lp are one-pole responses of unit DC gain at the squarer node's pole and the low-pass pole of the mode, G·k is the conversion from the source's mean square to volts at the comparator input, and V_os is the trimmed offset. A symbol is decided at its end against the threshold, 5.5 steps above the trim, with Gaussian noise of the mode's sigma from the noise estimate and the trimmed offset at the end of its range that hurts that symbol. What is left of the three symbols before adds to its level, and the error rate is the mean over the 16 histories, as on random data. The noise is an estimate from .noise, so every error rate of the model is an estimate too.
+
+The `model` bench fits the model at each corner from its own runs on the same netlists as every other bench, then checks it on a burst of 4 pulses at 400 mVpp in fast mode on the whole detector with the trim code held. The conversion comes from a 4 GHz tone held for 40 ns through 2 × 50 Ω and the coupling capacitors, at the mean square of the burst's symbol (51.7 mV peak), because an AC run is linear and can't give a second-order term, and a tone at the pulses' crest compresses the low-pass stage (doc/notes/model-tone-amplitude.md). The squarer node's pole is read with the inputs driven, so that the gates' common mode does not leak into it (doc/notes/model-squarer-pole.md). The model takes the specification's 10 mV bound as its 3-sigma trimmed offset, because the bench runs with nominal devices. The figures below come from the run of commit 88e3ed3 that the Results give.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Conversion G·k | 62.6 V/V² | 60.6 V/V² | 51.1 V/V² |
+| Squarer node's pole | 288 MHz | 270 MHz | 314 MHz |
+| Low-pass pole, fast and slow | 28.30, 7.08 MHz | 23.29, 5.67 MHz | 35.73, 9.46 MHz |
+| Chain gain and threshold step at the comparator | 44.2, 6.89 mV | 34.4, 5.33 mV | 46.7, 7.35 mV |
+| Trimmed offset of the nominal part | -0.03 mV | -0.02 mV | 0.03 mV |
+| Noise sigma, fast and slow, estimate | 3.51, 2.77 mV | 2.53, 2.00 mV | 4.14, 3.26 mV |
+| Burst peak, transistors and model | 89.8, 92.9 mV | 80.5, 83.6 mV | 81.0, 82.4 mV |
+| burst_error_pct | 3.45% | 3.86% | 1.65% |
+
+The error rate is not monotonic in amplitude. It falls while the ones clear the threshold, and rises again once the residue of the ones before a zero lifts that zero towards it, so each rate is reached over a window of amplitudes (doc/notes/model-error-rate-window.md). Fast mode has 4 pulses a symbol at the fast pole, slow mode 16 at the slow pole.
+
+| Model, offset at its 10 mV bound | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Fast mode, error rate 1e-3 | 329 to 806 mVpp | 306 to 523 mVpp | 372 to 1336 mVpp |
+| Fast mode, error rate 1e-6 | 347 to 653 mVpp | 321 to 417 mVpp | 393 to 1048 mVpp |
+| Fast mode, error rate at 400 mVpp | 3.8e-12 | 2.9e-7 | 5.7e-8 |
+| Slow mode, error rate 1e-3 | 322 to 771 mVpp | 301 to 493 mVpp | 361 to 1389 mVpp |
+| Slow mode, error rate 1e-6 | 336 to 670 mVpp | 313 to 424 mVpp | 378 to 1186 mVpp |
+| Slow mode, error rate at 400 mVpp | 8.3e-17 | 6.1e-8 | 1.0e-12 |
+
+`make model` runs the bench at the three corners with nominal devices.
+
+## Sensitivity
+
+The detector's main figure is the smallest pulse decided without error at 1.62 V. The model gives it with noise, from the table above: at ss_cold, the corner at 1.62 V, an error rate of 1e-6 needs 321 mVpp in fast mode and 313 mVpp in slow mode, with the offset at its 10 mV bound. The transistors give it without noise: `make sensitivity` bisects in 10 mV steps on `fast_ber` and `slow_ber` with nominal devices on the extracted core, and keeps every run in `tables/sensitivity.csv`. On commit 7ea588c, whose circuit and benches are those of the run above, it found:
+
+| Mode | Corner | No error from | Errors one step below |
+|---|---|---|---|
+| fast | ss_cold | 250 mVpp | 15 of 64 at 240 mVpp |
+| fast | ff_hot | 300 mVpp | 31 of 64 at 290 mVpp |
+| slow | ss_cold | 250 mVpp | 8 of 24 at 240 mVpp |
+| slow | ff_hot | 300 mVpp | 14 of 24 at 290 mVpp |
+
+In every failing run the highest zero sat more than 25 mV below the threshold, so every error was a one read as a zero, and the threshold sets the figure: the lowest one after a zero must clear 5.5 steps. At ff_hot it cleared them by 0.65 mV at 300 mVpp, so the stretch row's 300 mVpp is met there at the edge.
 
 ## Layout of the project
 

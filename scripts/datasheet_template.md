@@ -19,10 +19,10 @@ The `slow` pin sets the rate. In slow mode a switch adds a second capacitor acro
 
 | Mode | Symbol rate | Pulses a symbol | Low-pass pole | Threshold |
 |---|---|---|---|---|
-| fast (`slow` low) | 60 Mb/s | 4 | 30 MHz | trim code + 5 steps |
-| slow (`slow` high) | 16 Mb/s | 16 | 7.5 MHz | trim code + 5 steps |
+| fast (`slow` low) | 60 Mb/s | 4 | 30 MHz | trim code + 5.5 steps |
+| slow (`slow` high) | 16 Mb/s | 16 | 7.5 MHz | trim code + 5.5 steps |
 
-The trim code is found at 1.8 V and 27 C with zero input, through the comparator's own decision. With `half_step` high the ladder sits half a step higher, so the code at which the decision flips is the code nearest the comparator's null. The code is then held at every supply and temperature, and the threshold code is the trim code plus the steps of the mode, with `half_step` low. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
+The trim code is found at 1.8 V and 27 C with zero input, through the comparator's own decision. With `half_step` high the ladder sits half a step higher, so the code at which the decision flips is the code nearest the comparator's null. The trim logic (`logic/trim_search.sv`) runs this search on the part itself and in every transistor bench. The code is then held at every supply and temperature, and the threshold is the trim code plus 5 steps with `half_step` kept high, 5.5 steps in all, which keeps both noise margins at 400 mVpp above 4.75 sigma at every corner with the symbol before counted. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
 
 ## Ports
 
@@ -35,7 +35,7 @@ The trim code is found at 1.8 V and 27 C with zero input, through the comparator
 | `slow` | in | high selects slow mode |
 | `sleep` | in | high power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
-| `half_step` | in | high moves the replica's gate bias up by half a step, for the trim search |
+| `half_step` | in | high moves the replica's gate bias up by half a step, during the trim search and with the threshold |
 | `dout` | out | the decided bit, valid from a rising clock edge until the next one |
 
 ## Operating conditions

@@ -13,3 +13,5 @@ The model now sums the residue of the three symbols before each decision. The fo
 | Rate at 400 mVpp | 4.0e-5 | 3.3e-5 |
 
 These come from `signoff sim signoff/bakdet.toml model --corner ss_cold --samples 0` with nominal devices on the extracted core. The rates at 400 mVpp are higher than with one symbol of memory (2.3e-5 and 8.5e-6), because the zeros after "1 1" now carry 71% (fast) and 85% (slow) of the rate. They rest on the noise estimate from .noise and on the specification's 10 mV bound taken as the offset of every part, so they describe a part at the edge of its offset range, not a typical one.
+
+The figures above are from the threshold at 5 steps. With the half step held on and the shorter gate-bias dividers (note "Zeros after a one too close to the threshold"), the whole run of commit 88e3ed3 gives windows at 1e-6 of 321 to 417 mVpp in fast mode and 313 to 424 mVpp in slow mode at ss_cold, and rates at 400 mVpp of 2.9e-7 and 6.1e-8.

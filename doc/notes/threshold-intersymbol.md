@@ -40,3 +40,7 @@ The rows that a change in the trim block can move were rerun on the second attem
 Fast release at ss_cold is 10 ns sooner, because the gate networks now settle through 1.44 kΩ. Slow release is 9 ns later, still well inside its aim of 187 ns. A probe of the slow release deck at ss_cold with the gates, vcm and the squarer outputs saved shows why. The outputs are held equal until the first clock edge, 62 ns after release, and then settle to their value at code 67. Before, the gate difference was still settling then and left the squarer outputs about 0.3 mV below their final difference, which drove the low-pass output towards its final value faster than its own pole. Now the gates have settled by then, and the output follows the slow pole (τ about 28 ns) alone. The fast release at ss and 85 C stays above its aim of three symbols (50 ns) at 51.6 ns, nearer than the 59.9 ns before. The bias loop that sets vcm lost 7.5 to 9 degrees of phase margin, because the gate networks' capacitance now hangs on vcm through less resistance, and keeps 73 degrees or more against the 45 of its row.
 
 The third attempt tried to keep the gate networks' common-mode resistance to vcm where it was while keeping the difference at 1.46 kΩ. The two bottom resistors met at a shared node, and one 0.5 kΩ resistor (res_high_po, 1.41 µm by 1 µm) joined it to vcm, so that its noise is common to both gates and cancels through the replica. At ss_cold it read 2.45 mV of fast noise, but the two dividers' currents through the common resistor lowered the gates by about 2 mV, so the squarer gain fell from 4.80 to 4.66 and the chain gain by 3%. The zeros after a one sat at -20.1 mV, 4.71 sigma, below the second attempt. It gave the loop back its phase margin (84.5 degrees at ss_cold) and released sooner in fast mode (43.1 ns at ss_cold, 51.0 ns at 85 C), but the slow release read 127.5 ns, no better, so the common-mode path was not what slowed it. Most of the lower figure comes from holding the offset at its old millivolts while the gain fell, since the trimmed offset is mostly the rounding residue times the chain gain, but by the table's rule it misses the aim, and the second attempt stands.
+
+## What was kept
+
+The second attempt stands. The trim logic now holds `half_step` high with the threshold once it is done, in both modes, and `fast_ber` and `slow_ber` apply the half step in their symbol runs with the code that the logic applied. The planted logic fault `half_step_dropped` takes it away again, and logic_bench catches it. The margin table in the README is read from runs of the committed benches.
