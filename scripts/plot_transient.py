@@ -80,7 +80,7 @@ def plot(run: Path, commit: str, output: Path) -> str:
                f"signoff/bakdet.toml fast_ber --corner tt --samples 0 --at vin_pp={AMPLITUDE:g}` on commit {commit}, "
                f"on the {datasheet.SOURCES[datasheet.netlist_of(run.parent.parent.parent, 'fast_ber')]}. "
                f"The trim code is {figures['trim_code']:.0f} and the threshold code "
-               f"{figures['threshold_code']:.0f}, applied at the replica gate, so the threshold is zero at the "
+               f"{figures['threshold_code']:.0f} with the half step, applied at the replica gate, so the threshold is zero at the "
                f"comparator input. The bits sent are marked above each symbol, and each grey line is a deciding "
                f"clock edge. The run decided all 64 symbols without error.")
     datasheet.save_plot(figure, output, caption)
