@@ -40,13 +40,13 @@ First review
      - serious
      - The model's conversion gain is measured with a 4 GHz tone of known mean square through the real
        input network.
-     - ``model`` bench, row model_agreement (not built yet, pending)
+     - ``model`` bench, row model_agreement at every corner
    * - 4
      - A one-pole model overstates a burst's crest by 10 to 19%, because the squarer node adds a pole near
        0.3 to 0.7 ns.
      - serious
      - The model has two poles, squarer node and low-pass, both fitted from the pole run.
-     - row model_agreement and the model's unit tests (not built yet, pending)
+     - row model_agreement and the model's unit tests
    * - 5
      - Sleep release took 70 to 85 ns at ss_cold against 66.7 ns: clamped bias emptied the coupling
        capacitors, the gate networks then settled slowly, and floating Cs plates were kicked to -0.5 V.
@@ -122,9 +122,9 @@ Second review
        flips, not the nearer one, so the residue is one-sided (mean 3.5 mV), and mean plus 3 sigma exceeds
        10 mV.
      - serious
-     - The logic search is not built yet. Its description asks for a half-step shift of the mid-scale
-       divider during the search, and offset_trimmed is to run with the logic's code once it exists.
-     - pending with the logic search
+     - The trim logic holds ``half_step`` high during its search, so the flip marks the nearest code,
+       and offset_trimmed runs with the code that the logic finds inside ngspice.
+     - ``logic_bench``; rows offset_trimmed and offset_trimmed_slow
    * - 3
      - The symbol clock keeps running in sleep, so an ungated input inverter and sequencer clock nodes
        draw dynamic current (1.2 µA for every 10 fF at 60 MHz) that a static sleep deck never sees.
@@ -291,11 +291,11 @@ with their own work.
      - The ``noise`` bench prints the noise at the comparator input in each mode, with the preamplifier's
        and the StrongARM's own parts, as an estimate. The margins count the symbol before: the zeros
        after a one at ss_cold set the threshold, which no whole number of steps places in fast mode.
-       The dividers' bottom resistors are 1.46 kΩ, which cuts the noise by 3%, and the threshold needs
-       the half step held on with its 5 steps in fast mode. Read that way, with the half step held on
-       in the symbol run, the worst margins at 400 mVpp, less the trimmed offset, are 4.83 sigma (fast)
-       and 5.67 sigma (slow), both on the zeros after a one at ss_cold (see the note "Zeros after a
-       one too close to the threshold").
+       The dividers' bottom resistors are 1.46 kΩ, which cuts the noise by 3%, and the threshold keeps
+       the half step on with its 5 steps in both modes. With the offsets of the whole run of commit
+       88e3ed3, the worst margins at 400 mVpp, less the trimmed offset, are 5.62 sigma (fast) and 6.66
+       sigma (slow), both on the zeros after a one at ss_cold (see the note "Zeros after a one too
+       close to the threshold").
      - ``noise`` bench at every corner; margin table in the README from ``scripts/margins.py``; rows
        fast_errors and slow_errors
    * - 4
@@ -444,7 +444,8 @@ bridges' timing against dout, or in the model's equations and fits, whose burst 
      - serious
      - The margins count the symbol before (``bakdet/margins.py``), the gate-bias dividers' bottom
        resistors are 1.46 kΩ, and the threshold holds the half step on with its 5 steps in both modes,
-       which gives 4.83 sigma (fast) and 5.67 sigma (slow) at worst. See finding 2 of the review of the
+       which gives 5.62 sigma (fast) and 6.66 sigma (slow) at worst with the offsets of the run of commit
+       88e3ed3 (4.83 and 5.67 sigma with the larger offsets of the run before the dividers changed). See finding 2 of the review of the
        first circuit and the note "Zeros after a one too close to the threshold".
      - margin table in the README from ``scripts/margins.py``; rows fast_errors and slow_errors
    * - 3

@@ -17,7 +17,7 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 88e3ed3, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was VERDICT, and `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 88e3ed3, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN, with one row missed, our own release aim of three symbols in fast mode at 85 C, which stands in `signoff/pending` after three recorded attempts. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -25,8 +25,8 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit 88
 | function_corners: the same at every corner | 0 | 0 | every corner | extracted core | met |
 | fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | extracted core | met |
 | slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | extracted core | met |
-| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C and held, mean and 3 sigma of 30 | ±10 mV | OFFSET_FAST | extracted core | met |
-| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | OFFSET_SLOW | extracted core | met |
+| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C and held, mean and 3 sigma of 30 | ±10 mV | -8.47 mV | ff_hot (-6.53 mV at ss_cold) | extracted core | met |
+| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | -8.48 mV | ff_hot (-6.53 mV at ss_cold) | extracted core | met |
 | offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 5.80 mV | tt | extracted core | met |
 | pole_fast | 21 to 39 MHz | 23.29 MHz | ss_cold (35.73 MHz at ff_hot) | extracted core | met |
 | pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.36 MHz | ss_cold at 85 C (36.57 MHz at most) | extracted core | met |
@@ -66,11 +66,11 @@ The fast bench also prints figures that are not rows but show the budgets, here 
 | Power | 2.10 mW | 1.31 mW | 3.40 mW |
 | Loop gain at DC, crossing, phase margin | 56.1 dB, 124 MHz, 73.0° | 39.5 dB, 100 MHz, 76.6° | 53.3 dB, 154 MHz, 76.0° |
 
-The offset bench prints, beside the trim code that the logic found, the code nearest the analog null of the low-pass output. Over the 90 mismatch samples of the run they were equal in 74, and one code apart in 16 (the logic's code one higher in 11, one lower in 4, and one sample DIFF_NOTE), which is the comparator's own offset that the trim through its decision takes in.
+The offset bench prints, beside the trim code that the logic found, the code nearest the analog null of the low-pass output. Over the 90 mismatch samples of the run they were equal in 75 and one code apart in 15, the logic's code higher in 11 and lower in 4. The difference is the comparator's own offset, which the trim through its decision takes in.
 
-The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
+The datasheet, doc/datasheet.md, gathers every row with its minimum, typical and maximum, the sensitivity and the main curves, written by `make datasheet` from this run. The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
 
-The whole `.ci/run` took 35 minutes of wall time on 8 cores, against an aim of 30 minutes, down from 42 to 46 minutes before the two cuts in doc/notes/bench-cost.md: the RF pulses are behavioural sources with a coarse breakpoint grid inside each pulse, where a 10 ps PWL source made ngspice take about 450 timepoints a pulse, and each trim search runs in one ngspice session, which reads the netlist once. Each run is one single-threaded ngspice job, and no sample, corner or row was dropped.
+The whole `.ci/run` took 2,017 s (34 minutes) of wall time on 8 cores, against an aim of 30 minutes. The logic's flow adds about 4 minutes, on two threads, and the model bench about 3 minutes a corner. Each trim now runs the logic in one transient of 45 symbols, about as long as the session search it replaced (doc/notes/trim-logic-cost.md). The cuts of doc/notes/bench-cost.md hold: the RF pulses are behavioural sources with a coarse breakpoint grid inside each pulse. Each ngspice run is single-threaded, and no sample, corner or row was dropped.
 
 ## Tools and set-up
 
@@ -168,14 +168,14 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 9ddf506, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
+These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 88e3ed3, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
 | Area, `bakdet_core.area_um2` | 14,649 um2 (190 x 77 um) |
 | Wiring capacitance, `bakdet_core.wiring_fF` | 808 fF |
-| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.34, 28.27, 35.01 MHz |
-| pole_slow at ss_cold, tt, ff_hot | 5.67, 7.08, 9.44 MHz |
+| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.29, 28.30, 35.73 MHz |
+| pole_slow at ss_cold, tt, ff_hot | 5.67, 7.08, 9.46 MHz |
 | DRC errors, KLayout and Magic | 0 |
 | LVS | match |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
@@ -203,7 +203,14 @@ The threshold is chosen from these figures. Both margins, the lowest one above t
 
 The levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core (`signoff sim signoff/bakdet.toml fast_ber slow_ber --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4` on commit b76ffbe, whose circuit is that of the run in Results), by kind of symbol before, just before each deciding edge. The offset is the larger end of mean and 3 sigma of offset_trimmed (slow mode: offset_trimmed_slow) in the run of commit 88e3ed3, and the larger of the two corners at tt, where those rows are not run. `scripts/threshold_runs.py` writes `tables/threshold_runs.csv` from those runs, and `scripts/margins.py --steps 5.5 5.5` prints the table.
 
-MARGIN_TABLE
+| Corner | Mode | Steps | Zero after zero | Zero after one | One after zero | One after one | Offset, 3 sigma | Noise sigma | Zero margin | One margin | Levels from |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | 5.5 | -37.7 mV | -32.4 mV | 46.7 mV | 52.0 mV | 8.47 mV | 3.51 mV | 6.82 | 10.89 | `fast_ber` at 5.5 steps |
+| ss_cold | fast | 5.5 | -28.5 mV | -20.7 mV | 48.3 mV | 56.2 mV | 6.53 mV | 2.53 mV | 5.62 | 16.53 | `fast_ber` at 5.5 steps |
+| ff_hot | fast | 5.5 | -40.4 mV | -38.3 mV | 32.2 mV | 34.3 mV | 8.47 mV | 4.14 mV | 7.21 | 5.73 | `fast_ber` at 5.5 steps |
+| tt | slow | 5.5 | -37.6 mV | -32.2 mV | 45.6 mV | 50.9 mV | 8.48 mV | 2.77 mV | 8.57 | 13.37 | `slow_ber` at 5.5 steps |
+| ss_cold | slow | 5.5 | -28.3 mV | -19.9 mV | 47.0 mV | 55.4 mV | 6.53 mV | 2.00 mV | 6.66 | 20.21 | `slow_ber` at 5.5 steps |
+| ff_hot | slow | 5.5 | -40.4 mV | -38.5 mV | 31.2 mV | 33.1 mV | 8.48 mV | 3.26 mV | 9.21 | 6.98 | `slow_ber` at 5.5 steps |
 
 Every run in the table decided all its symbols without error.
 
