@@ -122,7 +122,7 @@ class Detector:
             "Rinp rfp inp 50",
             "Rinn rfn inn 50",
             "",
-            "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step bakdet",
+            "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet",
             "Cdout dout 0 20f",
             "",
             ".control",
@@ -235,8 +235,8 @@ def trim_stop(period: float) -> float:
 
 
 def logic_lines(supply: float, period: float) -> list:
-    """The trim logic in Icarus through d_cosim, between bridges, with its reset and start as sources and
-    sleep from the deck's own sleep source."""
+    """The trim logic in Icarus through d_cosim, between bridges, clocked by the comparator's logic clock
+    gate, with its reset and start as sources and sleep from the deck's own sleep source."""
     inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_sleep", "logic_slow", "logic_dout"]
     digital = [f"logic_{name}_d" for name in [*(f"code{bit}" for bit in reversed(range(CODE_BITS))), "half_step", "done"]]
     analog = [signal[2:-1] for signal in LOGIC_SIGNALS]
@@ -246,7 +246,7 @@ def logic_lines(supply: float, period: float) -> list:
         f"Vrst_n rst_n_source 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + 100e-12:.6e} {supply})",
         f"Vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {supply})",
         # sleep from its source ahead of the 1 kOhm, which saves a sixth of the trim run's time
-        f"Alogic_inputs [clk rst_n_source start_source sleep_source slow dout] [{' '.join(inputs)}] logic_input",
+        f"Alogic_inputs [clk_logic rst_n_source start_source sleep_source slow dout] [{' '.join(inputs)}] logic_input",
         f"Alogic [{' '.join(inputs)}] [{' '.join(digital)}] {LOGIC_PROGRAM}",
         f"Alogic_outputs [{' '.join(digital)}] [{' '.join(analog)}] logic_output",
         "* The bridges default to 1 ns; these are a standard cell's delays and edges.",

@@ -62,7 +62,7 @@ def deck(conditions: Conditions, mode: str, analysis: str, probes=None, blocks=(
         "Rinp inp 0 50",
         "Rinn inn 0 50",
         "",
-        "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step bakdet",
+        "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet",
         "Cdout dout 0 20f",
         "",
     ]

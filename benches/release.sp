@@ -38,7 +38,7 @@ Rhalf half_source half_step 1k
 Rinp inp 0 50
 Rinn inn 0 50
 
-Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step bakdet
+Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet
 Cdout dout 0 20f
 
 .control

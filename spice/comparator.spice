@@ -1,5 +1,5 @@
 * bakdet comparator: preamplifier, StrongARM, SR latch and release sequencer
-.subckt bakdet_comparator vdd vss lpp lpn clk sleep vbn eq dout
+.subckt bakdet_comparator vdd vss lpp lpn clk sleep vbn eq dout clk_logic
 .param wpair=20 lpair=1 lload=34
 
 * sleep input
@@ -122,6 +122,40 @@ Xrun_n_pb seq_run_n seq_run run_n_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 
 Xeq_drv_n eq seq_run vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xeq_drv_p eq seq_run vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* logic clock gate
+* The enable is set while clk is low and the detector awake (arm_set), and cleared while clk is low and
+* it sleeps, so the trim logic's clock starts and stops only in the low phase and a release while clk is
+* high gives no short pulse. The clear is cut off by the enable it clears, so in sleep a toggling clk
+* moves only the middle nodes of the stacks, once.
+Xlogic_clear_na logic_clear clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_clear_nb logic_clear sleep_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_clear_nc logic_clear logic_enable_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_clear_pc logic_clear_top logic_enable_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+Xlogic_clear_pb logic_clear_mid sleep_n logic_clear_top vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+Xlogic_clear_pa logic_clear clk logic_clear_mid vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* logic clock enable latch
+Xlogic_en_na logic_enable logic_clear vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_en_nb logic_enable logic_enable_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_en_pa logic_en_mid logic_clear vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xlogic_en_pb logic_enable logic_enable_n logic_en_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xlogic_en_n_na logic_enable_n arm_set vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_en_n_nb logic_enable_n logic_enable vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlogic_en_n_pa logic_en_n_mid arm_set vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xlogic_en_n_pb logic_enable_n logic_enable logic_en_n_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* logic clock, clk and the enable
+* The enable NMOS sits at vss, as in the comparator's own gate.
+Xlogic_nand_na clk_logic_n clk logic_nand_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xlogic_nand_nb logic_nand_mid logic_enable vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xlogic_nand_pa clk_logic_n clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xlogic_nand_pb clk_logic_n logic_enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* logic clock driver
+* 1/2 um drives the logic's clock pin and its route, about 20 fF, in about 0.1 ns (tables/inverter_delay.csv)
+Xlogic_drv_n clk_logic clk_logic_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlogic_drv_p clk_logic clk_logic_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire loads, estimates until drawn
 Cw_pre_p pre_p vss 5f
 Cw_pre_n pre_n vss 5f
@@ -142,4 +176,9 @@ Cw_seq_arm seq_arm vss 1f
 Cw_seq_run seq_run vss 1f
 Cw_eq eq vss 3f
 Cw_dout dout vss 3f
+Cw_logic_clear logic_clear vss 1f
+Cw_logic_enable logic_enable vss 1f
+Cw_logic_enable_n logic_enable_n vss 1f
+Cw_clk_logic_n clk_logic_n vss 1f
+Cw_clk_logic clk_logic vss 3f
 .ends bakdet_comparator
