@@ -26,7 +26,7 @@ Xpre_in_p pre_n lpp pre_tail vss sky130_fd_pr__nfet_01v8 W={wpair} L={lpair} ad=
 Xpre_in_n pre_p lpn pre_tail vss sky130_fd_pr__nfet_01v8 W={wpair} L={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*(wpair+0.29)} ps={2*(wpair+0.29)}
 
 * preamplifier loads
-* gain 3.0 to 4.0 over the corners
+* gain 2.8 to 3.3 over the corners in the noise bench
 Xpre_load_p vdd pre_p vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 Xpre_load_n vdd pre_n vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 

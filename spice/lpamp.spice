@@ -7,7 +7,7 @@
 XMINP lpp sq tail vss sky130_fd_pr__nfet_01v8 w={win} l={lin} ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)}
 XMINN lpn rp tail vss sky130_fd_pr__nfet_01v8 w={win} l={lin} ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)}
 
-* load resistors, 10 kOhm
+* load resistors, 9.74 kOhm at tt
 XRLP lpp vdd vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 XRLN lpn vdd vss sky130_fd_pr__res_high_po w=1.41 l={lload}
 

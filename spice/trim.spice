@@ -1,6 +1,6 @@
 * bakdet trim: 7-bit R-2R ladder on a switched vref rail and the two gate-bias dividers
 .subckt bakdet_trim vdd vss vref vcm sleep code0 code1 code2 code3 code4 code5 code6 half_step vgsq vgrep
-.param unit_length=176 series_length=176.9 top_length=1.2 bottom_length=0.5
+.param unit_length=176 series_length=176.9 divider_width=2.85 top_length=17.64 bottom_length=11.56
 
 * sleep input
 xmn_sleep_in sleepb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,7 +48,7 @@ xmp_half_a half_mid half_step vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29
 xmp_half_b drive_half sleep_on half_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit drivers on the rail
-* On resistances near 1 kOhm against 2R = 168 kOhm; the series R is longer by half their mean.
+* On resistances near 1 kOhm against 2R = 167 kOhm (tt, 27 C); the series R is longer by half their mean.
 * The wells sit on vref, which stays up in sleep, while the rail floats.
 xmp_driver_bit0 bit0 drive0 rail vref sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_driver_bit0 bit0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -110,16 +110,19 @@ xr_mid_bottom_a mid_bottom mid_bottom_mid vss sky130_fd_pr__res_high_po w=0.69 l
 xr_mid_bottom_b mid_bottom_mid mid vss sky130_fd_pr__res_high_po w=0.69 l={unit_length}
 
 * gate-bias divider to vgrep
-* The bottom resistor's noise reaches the gates as signal does, so it is as short as the kit allows
-* (0.5 um, 1.46 kOhm), and the top adds only the 2.2 kOhm that alpha = 1/60 needs above the ladder's 84 kOhm.
-* The gate networks then settle in about 3 ns, and each divider loads vcm with at most about 9 uA
-* at the ends of the code range (about 1 uA near mid-scale).
-xr_grep_top ladder6 vgrep vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_grep_bottom vgrep vcm vss sky130_fd_pr__res_high_po w=0.35 l={bottom_length}
+* The bottom resistor's noise reaches the gates as signal does, so it is as low as alpha = 1/60 allows
+* above the ladder's 83.4 kOhm (1.46 kOhm), and the top adds only the 2.15 kOhm still needed. Both are
+* 2.85 um wide, so that the head resistance, which has no temperature coefficient, is 8% of each and the
+* step holds within 0.2% from -20 to 85 C (156.1 uV in the detector at tt and 27 C). Drawn 0.35 um wide,
+* half of each was head and the step fell 2.3% over that range. The gate difference settles to 1% of a
+* code step in about 23 ns at tt, set by the gate resistors and coupling capacitors behind it, and each
+* divider loads vcm with at most about 9 uA at the ends of the code range (about 1 uA near mid-scale).
+xr_grep_top ladder6 vgrep vss sky130_fd_pr__res_high_po w={divider_width} l={top_length}
+xr_grep_bottom vgrep vcm vss sky130_fd_pr__res_high_po w={divider_width} l={bottom_length}
 
 * gate-bias divider to vgsq
-xr_gsq_top mid vgsq vss sky130_fd_pr__res_high_po w=0.35 l={top_length}
-xr_gsq_bottom vgsq vcm vss sky130_fd_pr__res_high_po w=0.35 l={bottom_length}
+xr_gsq_top mid vgsq vss sky130_fd_pr__res_high_po w={divider_width} l={top_length}
+xr_gsq_bottom vgsq vcm vss sky130_fd_pr__res_high_po w={divider_width} l={bottom_length}
 
 * wire loads, estimates until drawn
 cw_rail rail vss 10f
