@@ -634,11 +634,14 @@ def main() -> None:
         cap_pins.append([Pin(pin.net, pin.x + offset, pin.y - item.bottom, pin.layer) for pin in item.down])
         x += item.width + CAPACITOR_GAP
 
-    pairs = [("sq", "rp")]
-    # The outputs keep an empty track on either side, as coupling between them counts twice in the pole,
-    # and the supplies come next, so that the capacitors over the low-pass amplifier sit low.
-    lower_fixed = ["sq", "rp", "vss", "vdd"]
-    upper_fixed = ["lpp", None, None, "lpn", "vss", "vdd"]
+    pairs = [("sq", "rp"), ("lpp", "lpn")]
+    # Each net of a pair has the same neighbours: sq and rp share a track pitch with an empty track on
+    # their outer sides, and lpp and lpn each sit between two empty tracks, two apart, as coupling between
+    # them counts twice in the pole. The supplies come next, so that the capacitors over the low-pass
+    # amplifier sit low. The outer output's stubs run longer beside the supplies' stubs, and lpn has more
+    # of its other wiring near vss, so lpn takes the inner track and the two see 16.7 and 16.9 fF to vss.
+    lower_fixed = [None, "sq", "rp", None, "vss", "vdd"]
+    upper_fixed = [None, "lpn", None, None, "lpp", None, "vss", "vdd"]
 
     # channel below the device row, its height from a trial routing first
     scratch = gdstk.Cell("scratch")
