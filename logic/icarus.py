@@ -8,26 +8,54 @@ import sys
 from pathlib import Path
 
 LOGIC = Path(__file__).resolve().parent
-DESIGN = [LOGIC / "trim_search.sv"]
+DESIGN = [LOGIC / "clock_gate.sv", LOGIC / "trim_search.sv"]
+CLOCK_GATE = LOGIC / "bench" / "comparator_clock_gate.sv"
 BENCHES = {
-    "bench": ([LOGIC / "bench" / "detector_model.sv", LOGIC / "bench" / "trim_search_bench.sv"], "failures"),
-    "reset": ([LOGIC / "bench" / "trim_search_reset.sv"], "unknowns"),
+    "bench": ([CLOCK_GATE, LOGIC / "bench" / "detector_model.sv", LOGIC / "bench" / "trim_search_bench.sv"],
+              "failures"),
+    "reset": ([CLOCK_GATE, LOGIC / "bench" / "trim_search_reset.sv"], "unknowns"),
+}
+# figures for reading only, which must still be printed once each
+READINGS = {
+    "bench": [f"{mode}_{name}" for mode in ("fast", "slow")
+              for name in ("noise_trials", "residue_mean_steps", "residue_sd_steps", "residue_worst_steps",
+                           "trials_over_one_step")],
+    "reset": [],
 }
 TIMEOUT = 600
 
 
-def figure(output: str, name: str) -> int:
-    """The one line 'name = N' that a bench prints; none, two or a garbled one is a failed bench."""
+def only_line(output: str, name: str) -> str:
+    """The one line 'name = ...' that a bench prints; none or two is a failed bench."""
     values = [line for line in output.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
     if len(values) != 1:
         raise ValueError(f"the bench printed {len(values)} lines of {name}, not one")
-    match = re.fullmatch(rf"\s*{name}\s*=\s*(\d+)\s*", values[0])
+    return values[0]
+
+
+def figure(output: str, name: str) -> int:
+    """The count that a bench prints as 'name = N'; a garbled line is a failed bench."""
+    match = re.fullmatch(rf"\s*{name}\s*=\s*(\d+)\s*", only_line(output, name))
     if not match:
-        raise ValueError(f"unreadable line {values[0]!r}")
+        raise ValueError(f"unreadable line {only_line(output, name)!r}")
     return int(match[1])
 
 
-def run(bench: str, folder: Path, design=DESIGN) -> int:
+def reading(output: str, name: str) -> float:
+    """A figure for reading only, 'name = X' with X a number."""
+    match = re.fullmatch(rf"\s*{name}\s*=\s*(-?\d+(?:\.\d+)?)\s*", only_line(output, name))
+    if not match:
+        raise ValueError(f"unreadable line {only_line(output, name)!r}")
+    return float(match[1])
+
+
+def readings(output: str, bench: str) -> dict:
+    """Every figure for reading that the bench must print, by name."""
+    return {name: reading(output, name) for name in READINGS[bench]}
+
+
+def run(bench: str, folder: Path, design=DESIGN, noise_trials=None) -> int:
+    """The bench's figure; noise_trials sets the bench's trials a mode in place of its own number."""
     sources, name = BENCHES[bench]
     folder.mkdir(parents=True, exist_ok=True)
     compiled = folder / f"trim_search_{bench}.vvp"
@@ -37,11 +65,13 @@ def run(bench: str, folder: Path, design=DESIGN) -> int:
     sys.stdout.write(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0 or not compiled.exists():
         raise RuntimeError(f"iverilog failed ({compile_run.returncode})")
-    simulation = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True,
+    options = [] if noise_trials is None else [f"+noise_trials={noise_trials}"]
+    simulation = subprocess.run(["vvp", "-n", str(compiled), *options], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT)
     sys.stdout.write(simulation.stdout + simulation.stderr)
     if simulation.returncode != 0:
         raise RuntimeError(f"vvp failed ({simulation.returncode})")
+    readings(simulation.stdout, bench)
     return figure(simulation.stdout, name)
 
 

@@ -1,17 +1,22 @@
 `timescale 1ns / 1ps
 
-// Trim search of the detector's offset, and the threshold code that follows from it.
-// With the RF input quiet and half_step high, a successive approximation on dout finds the lowest code
-// that decides 0, which is the code nearest the null, because half_step lifts each probe by half a step.
+// Trim search of the detector's offset, and the threshold that follows from it.
+// Positions count half steps, p = 2 * code + half_step. With the RF input quiet, a successive approximation
+// on dout with half_step high finds the code c nearest the null. A counted walk then starts at position 2c
+// and moves one position at a time towards the null, up to three positions, and keeps the position nearest
+// the null from the counts of ones at the last two. The threshold is that trim plus the mode's steps and one
+// half step, saturated at position 255, and it follows the mode pin without a clock once done.
 // A search begins when start is seen high at a rising edge of clk after it was seen low at the edge before,
-// so start must be held across a rising edge, and a reset does not begin one. Once done, the code applied
-// is the trim plus the mode's steps with half_step kept high, half a step more, and it is kept through any
-// sleep of the detector.
+// so start must be held across a rising edge, and a reset does not begin one. A finished trim is kept
+// through any sleep of the detector.
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
     parameter int SETTLE = 6,
-    parameter int WAKE = 2
+    parameter int WAKE = 2,
+    parameter int POSITION_SETTLE = 3,
+    parameter int POSITION_DECISIONS = 12,
+    parameter int POSITION_LIMIT = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,104 +35,171 @@ module trim_search #(
     // of the transistor trim is still 0.15 to 0.29 of a step away 3 symbols after a move, but at most 0.04
     // at 4 and 0.005 at 5. Its time constant there is 7.9 ns behind a gate pole near 6 ns, and those two
     // poles leave even a 64-code step within 0.05 of a step at the second vote.
-    localparam int COUNT_BITS = $clog2(SETTLE);
+    localparam int PROBE_BITS = 3;
 
-    // While the detector sleeps, dout is held low and means nothing, so a search in progress goes back to
-    // its first probe, and a start seen in sleep waits. After release the bias needs about 15 ns to start,
-    // and lpp and lpn stay shorted until the first clock edge, then settle like a code step (within 1 mV
-    // by 57 ns in fast mode and 122 ns in slow mode at worst in the release bench). A probe therefore
-    // starts counting only once WAKE edges have seen sleep low, so its first vote reads the decision made
-    // 4 symbols after the outputs are let go.
+    // A walk position counts the decisions made POSITION_SETTLE to POSITION_SETTLE + POSITION_DECISIONS - 1
+    // symbols after it was applied. The walk never strays more than one and a half steps from the last
+    // probe, and those two poles leave such a move within 0.01 of a step after 3 symbols in fast mode
+    // (0.006 in slow mode, 32.5 ns against 62.5 ns symbols), while after 2 they leave 0.07.
+    localparam int POSITION_SYMBOLS = POSITION_SETTLE + POSITION_DECISIONS;
+    localparam int COUNT_BITS = $clog2(POSITION_SYMBOLS > SETTLE ? POSITION_SYMBOLS : SETTLE);
+    localparam int ONES_BITS = $clog2(POSITION_DECISIONS + 1);
+
+    // The detector holds dout low while it sleeps, and the logic's clock stops. After release the bias
+    // needs about 15 ns to start, and lpp and lpn stay shorted until the first clock edge, then settle like
+    // a code step (within 1 mV by 57 ns in fast mode and 122 ns in slow mode at worst in the release bench).
+    // A search in progress therefore goes back to its first probe until WAKE edges have seen sleep low, so
+    // its first vote reads the decision made 4 symbols after the outputs are let go.
     localparam int WAKE_BITS = $clog2(WAKE + 1);
 
-    typedef enum logic [1:0] {IDLE, PROBE, HOLD} state_t;
+    typedef enum logic [1:0] {IDLE, PROBE, WALK} state_t;
 
+    logic                  gated_clk;
+    logic                  clock_enable;
+    logic                  wake_clear_n;
     state_t                state;
+    logic                  finished;
     logic                  start_previous;
     logic [WAKE_BITS-1:0]  awake;
-    logic [2:0]            bit_index;
+    logic [PROBE_BITS-1:0] bit_index;
     logic [COUNT_BITS-1:0] count;
-    logic [1:0]            votes;
-    logic [6:0]            trim;
+    logic [ONES_BITS-1:0]  ones;
+    logic [ONES_BITS-1:0]  previous_ones;
+    logic [1:0]            walked;
+    logic                  direction;
+    logic [7:0]            position;
+    logic [7:0]            trim;
+    logic [7:0]            applied;
+    logic                  ready;
     logic [6:0]            trial;
     logic [6:0]            kept;
     logic [6:0]            next_trial;
     logic                  decided_one;
-    logic                  ready;
+    logic [ONES_BITS-1:0]  tally;
+    logic [ONES_BITS:0]    pair;
+    logic                  above;
+    logic                  heading;
+    logic                  turned;
+    logic                  at_end;
+    logic [7:0]            upper;
 
-    // trim plus the mode's steps, saturated at the top code
-    function automatic logic [6:0] threshold(input logic [6:0] base, input logic slow_mode);
-        logic [7:0] sum;
-        sum = {1'b0, base} + (slow_mode ? 8'(SLOW_STEPS) : 8'(FAST_STEPS));
-        threshold = sum[7] ? 7'd127 : sum[6:0];
+    // trim plus the mode's steps and a half step, saturated at the top position
+    function automatic logic [7:0] threshold(input logic [7:0] base, input logic slow_mode);
+        logic [8:0] sum;
+        sum = {1'b0, base} + (slow_mode ? 9'(2 * SLOW_STEPS + 1) : 9'(2 * FAST_STEPS + 1));
+        threshold = sum[8] ? 8'd255 : sum[7:0];
     endfunction
 
-    // majority of three votes, this edge's dout included
-    assign decided_one = (votes + {1'b0, dout}) >= 2'd2;
+    // The clock stops once a search is done and the wake count is full. It also stops in sleep, so that the
+    // logic rests even on an ungated clk. A change of start opens it, so that the edge after it sees the change.
+    assign clock_enable = !sleep && (state != IDLE || start != start_previous || awake != WAKE_BITS'(WAKE));
 
-    // a one at trial - 1 puts the flip at or above the trial
-    assign kept = decided_one ? trial : trim;
+    clock_gate gate (.clk, .enable(clock_enable), .gated_clk);
+
+    // outputs
+    assign applied = finished ? threshold(trim, slow) : position;
+    assign code = applied[7:1];
+    assign half_step = applied[0];
+    assign done = finished && !sleep;
+
+    // decisions counted, this edge's dout included
+    assign tally = ones + {{(ONES_BITS - 1){1'b0}}, dout};
+
+    // probes
+    assign trial = position[7:1] + 7'd1;
+    assign decided_one = tally >= ONES_BITS'(2);
+    assign kept = decided_one ? trial : trim[7:1];
     assign next_trial = kept | (7'd1 << (bit_index - 3'd1));
 
+    // walk
+    assign above = {1'b0, tally, 1'b0} > (ONES_BITS + 2)'(POSITION_DECISIONS);
+    assign heading = walked == 2'd0 ? above : direction;
+    assign turned = walked != 2'd0 && above != direction;
+    assign at_end = heading ? position == 8'd255 : position == 8'd0;
+    assign pair = {1'b0, previous_ones} + {1'b0, tally};
+    assign upper = direction ? position : position + 8'd1;
+
+    // wake count, cleared by sleep without a clock
+    assign wake_clear_n = rst_n && !sleep;
     assign ready = !sleep && awake == WAKE_BITS'(WAKE);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge wake_clear_n) begin
+        if (!wake_clear_n)
+            awake <= '0;
+        else if (awake != WAKE_BITS'(WAKE))
+            awake <= awake + 1'b1;
+    end
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
+            finished <= 1'b0;
             start_previous <= 1'b0;
-            awake <= '0;
             bit_index <= 3'd6;
             count <= '0;
-            votes <= '0;
-            trim <= 7'd64;
-            trial <= 7'd64;
-            code <= threshold(7'd64, 1'b0);
-            half_step <= 1'b0;
-            done <= 1'b0;
+            ones <= '0;
+            previous_ones <= '0;
+            walked <= 2'd0;
+            direction <= 1'b0;
+            trim <= 8'd0;
+            // mid-scale plus the fast steps, without the half step
+            position <= 8'(2 * (64 + FAST_STEPS > 127 ? 127 : 64 + FAST_STEPS));
         end else begin
             start_previous <= start;
 
-            // edges since release
-            if (sleep)
-                awake <= '0;
-            else if (awake != WAKE_BITS'(WAKE))
-                awake <= awake + 1'b1;
-
-            if ((start && !start_previous) || (state == PROBE && !ready)) begin
+            if ((start && !start_previous) || (state != IDLE && !ready)) begin
                 // first probe, trial 64 at code 63
                 state <= PROBE;
+                finished <= 1'b0;
                 bit_index <= 3'd6;
                 count <= '0;
-                votes <= '0;
-                trim <= '0;
-                trial <= 7'd64;
-                code <= 7'd63;
-                half_step <= 1'b1;
-                done <= 1'b0;
+                ones <= '0;
+                trim <= 8'd0;
+                position <= {7'd63, 1'b1};
             end else if (state == PROBE) begin
                 count <= count + 1'b1;
                 if (count >= COUNT_BITS'(SETTLE - 3))
-                    votes <= votes + {1'b0, dout};
+                    ones <= tally;
 
                 if (count == COUNT_BITS'(SETTLE - 1)) begin
-                    trim <= kept;
+                    // a one at trial - 1 puts the flip at or above the trial
+                    trim <= {kept, 1'b0};
                     count <= '0;
-                    votes <= '0;
+                    ones <= '0;
                     if (bit_index == 3'd0) begin
-                        // The threshold keeps the half step, so that zeros after a one clear it at ss_cold.
-                        state <= HOLD;
-                        code <= threshold(kept, slow);
-                        half_step <= 1'b1;
-                        done <= 1'b1;
+                        state <= WALK;
+                        walked <= 2'd0;
+                        position <= {kept, 1'b0};
                     end else begin
                         bit_index <= bit_index - 3'd1;
-                        trial <= next_trial;
-                        code <= next_trial - 7'd1;
+                        position <= {next_trial - 7'd1, 1'b1};
                     end
                 end
-            end else begin
-                code <= threshold(trim, slow);
-                done <= state == HOLD && !sleep;
+            end else if (state == WALK) begin
+                count <= count + 1'b1;
+                if (count >= COUNT_BITS'(POSITION_SETTLE))
+                    ones <= tally;
+
+                if (count == COUNT_BITS'(POSITION_SYMBOLS - 1)) begin
+                    count <= '0;
+                    ones <= '0;
+                    if (turned) begin
+                        // The noise dithers each count alike, so the null lies above the midpoint of the
+                        // last two positions when their counts add to more than one position's decisions.
+                        state <= IDLE;
+                        finished <= 1'b1;
+                        trim <= pair > (ONES_BITS + 1)'(POSITION_DECISIONS) ? upper : upper - 8'd1;
+                    end else if (walked == 2'(POSITION_LIMIT - 1) || at_end) begin
+                        state <= IDLE;
+                        finished <= 1'b1;
+                        trim <= position;
+                    end else begin
+                        walked <= walked + 2'd1;
+                        direction <= heading;
+                        previous_ones <= tally;
+                        position <= heading ? position + 8'd1 : position - 8'd1;
+                    end
+                end
             end
         end
     end
