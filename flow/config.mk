@@ -3,7 +3,12 @@ export DESIGN_NAME = trim_search
 export DESIGN_NICKNAME = trim_search
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(LOGIC_DIR)/trim_search.sv
+# every RTL source of the logic, its benches and co-simulation wrapper aside
+export VERILOG_FILES = $(sort $(shell find $(LOGIC_DIR) \( -path $(LOGIC_DIR)/bench -o -path $(LOGIC_DIR)/cosim \) -prune \
+	-o -type f \( -name '*.sv' -o -name '*.v' \) -print))
+# Yosys's read_verilog defines SYNTHESIS of itself, and ORFS gives it to slang, but the clock gate's
+# `ifdef SYNTHESIS should not rest on the choice of frontend.
+export VERILOG_DEFINES = -D SYNTHESIS
 export SDC_FILE = $(FLOW_DIR)/trim_search.sdc
 export TRIM_SEARCH_SDC = $(FLOW_DIR)/trim_search.sdc
 

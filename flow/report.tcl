@@ -27,11 +27,23 @@ foreach corner [concat $slow_corners $fast_corners] {
     puts [format "setup_%s_ns = %.4f" $corner $setup]
     puts [format "hold_%s_ns = %.4f" $corner $hold]
 }
+
+# paths from dout, whose input delays come from the comparator
+foreach corner $slow_corners {
+    set path [find_timing_paths -from [get_ports dout] -path_delay max -corner $corner]
+    puts [format "setup_dout_%s_ns = %.4f" $corner [get_property $path slack]]
+}
+foreach corner $fast_corners {
+    set path [find_timing_paths -from [get_ports dout] -path_delay min -corner $corner]
+    puts [format "hold_dout_%s_ns = %.4f" $corner [get_property $path slack]]
+}
+
 foreach corner $slow_corners {
     report_checks -path_delay max -corner $corner -format full_clock_expanded
 }
 foreach corner $fast_corners {
     report_checks -path_delay min -corner $corner -format full_clock_expanded
+    report_checks -from [get_ports dout] -path_delay min -corner $corner -format full_clock_expanded
 }
 
 set antennas [check_antennas -report_file $::env(REPORTS_DIR)/antenna.rpt]
