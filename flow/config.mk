@@ -29,6 +29,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
+# The logic leaks on the always-on supply while the detector sleeps. Half-adder cells, port buffers and a
+# tree of clkbuf_16 with dummy loads added an eighth of its leakage, and the timing does not need them.
+export ADDER_MAP_FILE =
+export DONT_BUFFER_PORTS = 1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+
 # The stock flow repairs after the tree with the SDC of the placed design; post_cts.tcl reads ours again.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

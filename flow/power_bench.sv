@@ -6,12 +6,13 @@ module power_bench;
 
     localparam real PERIOD_NS = 1000.0 / 60.0;
     localparam int WINDOW_SYMBOLS = 240;
-    localparam int SEARCH_LIMIT = 60;
+    localparam int SEARCH_LIMIT = 200;
     localparam int SLEEP_ENTRY_SYMBOLS = 2;
 
-    // A flip point between two codes, so that every probe decides cleanly, and the code that follows
+    // A flip point between two codes, so that every decision is clean. The trim is then code 37 without the
+    // half step, and the threshold 5.5 steps above it.
     localparam real FLIP_POINT = 37.3;
-    localparam int THRESHOLD_CODE = 37 + 5;
+    localparam int THRESHOLD_CODE = 42;
 
     logic       clk = 1'b0;
     logic       enable = 1'b0;

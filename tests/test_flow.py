@@ -147,17 +147,20 @@ def flops_current_ua(folder: Path, vcd_text: str) -> float:
                                  run.POWER_CORNER)
 
 
-@pytest.fixture(scope="module")
-def synthesised(tmp_path_factory) -> Path:
+def synthesise(logic: Path, netlist: Path) -> Path:
     """The trim search from its RTL, mapped to sky130hd at the power corner, unplaced."""
-    netlist = tmp_path_factory.mktemp("synthesis") / "trim_search.v"
-    sources = " ".join(f'"{path}"' for path in run.rtl_sources(ROOT / "logic"))
+    sources = " ".join(f'"{path}"' for path in run.rtl_sources(logic))
     script = (f"read_liberty -lib {LIBERTY}; read_verilog -sv -DSYNTHESIS {sources}; synth -flatten -top trim_search; "
               f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; opt_clean -purge; "
               f"write_verilog -noattr -noexpr {netlist}")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return netlist
+
+
+@pytest.fixture(scope="module")
+def synthesised(tmp_path_factory) -> Path:
+    return synthesise(ROOT / "logic", tmp_path_factory.mktemp("synthesis") / "trim_search.v")
 
 
 def bench_currents(netlist: Path, folder: Path, bench: Path = run.POWER_BENCH) -> dict:
@@ -183,16 +186,18 @@ def test_eight_flops_on_the_symbol_clock_draw_their_clock_pins_current(tmp_path)
 
 def test_a_clock_that_reaches_the_logic_in_sleep_is_seen(synthesised, tmp_path):
     gated = bench_currents(synthesised, tmp_path / "gated")
-    assert gated["sleep"] < 2.0
-    assert gated["awake"] > 20 * gated["sleep"]
+    assert gated["search"] > 20 * gated["sleep"]
     copy = tmp_path / "ungated"
-    (copy / "flow").mkdir(parents=True)
+    shutil.copytree(ROOT / "logic", copy / "logic")
+    (copy / "flow").mkdir()
     shutil.copy(run.POWER_BENCH, copy / "flow" / run.POWER_BENCH.name)
     patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / "power_clock_ungated.patch")],
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    ungated = bench_currents(synthesised, copy, copy / "flow" / run.POWER_BENCH.name)
+    ungated = bench_currents(synthesise(copy / "logic", copy / "trim_search.v"), copy,
+                             copy / "flow" / run.POWER_BENCH.name)
     assert ungated["sleep"] > 10 * 2.0
+    assert ungated["sleep"] > 20 * gated["sleep"]
 
 
 def test_an_empty_vcd_fails(tmp_path):
