@@ -3,7 +3,12 @@ export DESIGN_NAME = trim_search
 export DESIGN_NICKNAME = trim_search
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(LOGIC_DIR)/trim_search.sv
+# every RTL source of the logic, its benches and co-simulation wrapper aside
+export VERILOG_FILES = $(sort $(shell find $(LOGIC_DIR) \( -path $(LOGIC_DIR)/bench -o -path $(LOGIC_DIR)/cosim \) -prune \
+	-o -type f \( -name '*.sv' -o -name '*.v' \) -print))
+# Yosys's read_verilog defines SYNTHESIS of itself, and ORFS gives it to slang, but the clock gate's
+# `ifdef SYNTHESIS should not rest on the choice of frontend.
+export VERILOG_DEFINES = -D SYNTHESIS
 export SDC_FILE = $(FLOW_DIR)/trim_search.sdc
 export TRIM_SEARCH_SDC = $(FLOW_DIR)/trim_search.sdc
 
@@ -23,6 +28,12 @@ export HOLD_SLACK_MARGIN = 0.1
 # floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+
+# The logic leaks on the always-on supply while the detector sleeps. Half-adder cells, port buffers and a
+# tree of clkbuf_16 with dummy loads added an eighth of its leakage, and the timing does not need them.
+export ADDER_MAP_FILE =
+export DONT_BUFFER_PORTS = 1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
 
 # The stock flow repairs after the tree with the SDC of the placed design; post_cts.tcl reads ours again.
 export SKIP_CTS_REPAIR_TIMING = 1
