@@ -67,13 +67,12 @@ module trim_search #(
     logic [ONES_BITS-1:0]  previous_ones;
     logic [1:0]            walked;
     logic                  direction;
-    logic [7:0]            position;
-    logic [7:0]            trim;
+    logic [7:0]            held;
+    logic [7:0]            probe_position;
     logic [7:0]            applied;
     logic                  ready;
     logic [6:0]            trial;
     logic [6:0]            kept;
-    logic [6:0]            next_trial;
     logic                  decided_one;
     logic [ONES_BITS-1:0]  tally;
     logic [ONES_BITS:0]    pair;
@@ -96,8 +95,11 @@ module trim_search #(
 
     clock_gate gate (.clk, .enable(clock_enable), .gated_clk);
 
-    // outputs
-    assign applied = finished ? threshold(trim, slow) : position;
+    // One register holds the bits kept by the probes, then the walk's position, then the trim, and the
+    // position that a probe applies follows from it and the bit under test. It saves eight flops, whose
+    // leakage counts in sleep.
+    assign probe_position = {trial - 7'd1, 1'b1};
+    assign applied = finished ? threshold(held, slow) : state == PROBE ? probe_position : held;
     assign code = applied[7:1];
     assign half_step = applied[0];
     assign done = finished && !sleep;
@@ -106,18 +108,17 @@ module trim_search #(
     assign tally = ones + {{(ONES_BITS - 1){1'b0}}, dout};
 
     // probes
-    assign trial = position[7:1] + 7'd1;
+    assign trial = held[7:1] | (7'd1 << bit_index);
     assign decided_one = tally >= ONES_BITS'(2);
-    assign kept = decided_one ? trial : trim[7:1];
-    assign next_trial = kept | (7'd1 << (bit_index - 3'd1));
+    assign kept = decided_one ? trial : held[7:1];
 
     // walk
     assign above = {1'b0, tally, 1'b0} > (ONES_BITS + 2)'(POSITION_DECISIONS);
     assign heading = walked == 2'd0 ? above : direction;
     assign turned = walked != 2'd0 && above != direction;
-    assign at_end = heading ? position == 8'd255 : position == 8'd0;
+    assign at_end = heading ? held == 8'd255 : held == 8'd0;
     assign pair = {1'b0, previous_ones} + {1'b0, tally};
-    assign upper = direction ? position : position + 8'd1;
+    assign upper = direction ? held : held + 8'd1;
 
     // wake count, cleared by sleep without a clock
     assign wake_clear_n = rst_n && !sleep;
@@ -130,20 +131,14 @@ module trim_search #(
             awake <= awake + 1'b1;
     end
 
+    // control, reset
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             finished <= 1'b0;
             start_previous <= 1'b0;
-            bit_index <= 3'd6;
-            count <= '0;
-            ones <= '0;
-            previous_ones <= '0;
-            walked <= 2'd0;
-            direction <= 1'b0;
-            trim <= 8'd0;
             // mid-scale plus the fast steps, without the half step
-            position <= 8'(2 * (64 + FAST_STEPS > 127 ? 127 : 64 + FAST_STEPS));
+            held <= 8'(2 * (64 + FAST_STEPS > 127 ? 127 : 64 + FAST_STEPS));
         end else begin
             start_previous <= start;
 
@@ -151,54 +146,64 @@ module trim_search #(
                 // first probe, trial 64 at code 63
                 state <= PROBE;
                 finished <= 1'b0;
-                bit_index <= 3'd6;
-                count <= '0;
-                ones <= '0;
-                trim <= 8'd0;
-                position <= {7'd63, 1'b1};
+                held <= 8'd0;
             end else if (state == PROBE) begin
-                count <= count + 1'b1;
-                if (count >= COUNT_BITS'(SETTLE - 3))
-                    ones <= tally;
-
                 if (count == COUNT_BITS'(SETTLE - 1)) begin
                     // a one at trial - 1 puts the flip at or above the trial
-                    trim <= {kept, 1'b0};
-                    count <= '0;
-                    ones <= '0;
-                    if (bit_index == 3'd0) begin
+                    held <= {kept, 1'b0};
+                    if (bit_index == 3'd0)
                         state <= WALK;
-                        walked <= 2'd0;
-                        position <= {kept, 1'b0};
-                    end else begin
-                        bit_index <= bit_index - 3'd1;
-                        position <= {next_trial - 7'd1, 1'b1};
-                    end
                 end
             end else if (state == WALK) begin
-                count <= count + 1'b1;
-                if (count >= COUNT_BITS'(POSITION_SETTLE))
-                    ones <= tally;
-
                 if (count == COUNT_BITS'(POSITION_SYMBOLS - 1)) begin
-                    count <= '0;
-                    ones <= '0;
                     if (turned) begin
                         // The noise dithers each count alike, so the null lies above the midpoint of the
                         // last two positions when their counts add to more than one position's decisions.
                         state <= IDLE;
                         finished <= 1'b1;
-                        trim <= pair > (ONES_BITS + 1)'(POSITION_DECISIONS) ? upper : upper - 8'd1;
+                        held <= pair > (ONES_BITS + 1)'(POSITION_DECISIONS) ? upper : upper - 8'd1;
                     end else if (walked == 2'(POSITION_LIMIT - 1) || at_end) begin
                         state <= IDLE;
                         finished <= 1'b1;
-                        trim <= position;
                     end else begin
-                        walked <= walked + 2'd1;
-                        direction <= heading;
-                        previous_ones <= tally;
-                        position <= heading ? position + 8'd1 : position - 8'd1;
+                        held <= heading ? held + 8'd1 : held - 8'd1;
                     end
+                end
+            end
+        end
+    end
+
+    // Counters of a search, without reset: a search sets them at its start, and no output reads them before.
+    always_ff @(posedge gated_clk) begin
+        if ((start && !start_previous) || (state != IDLE && !ready)) begin
+            bit_index <= 3'd6;
+            count <= '0;
+            ones <= '0;
+        end else if (state == PROBE) begin
+            count <= count + 1'b1;
+            if (count >= COUNT_BITS'(SETTLE - 3))
+                ones <= tally;
+
+            if (count == COUNT_BITS'(SETTLE - 1)) begin
+                count <= '0;
+                ones <= '0;
+                if (bit_index == 3'd0)
+                    walked <= 2'd0;
+                else
+                    bit_index <= bit_index - 3'd1;
+            end
+        end else if (state == WALK) begin
+            count <= count + 1'b1;
+            if (count >= COUNT_BITS'(POSITION_SETTLE))
+                ones <= tally;
+
+            if (count == COUNT_BITS'(POSITION_SYMBOLS - 1)) begin
+                count <= '0;
+                ones <= '0;
+                if (!turned && walked != 2'(POSITION_LIMIT - 1) && !at_end) begin
+                    walked <= walked + 2'd1;
+                    direction <= heading;
+                    previous_ones <= tally;
                 end
             end
         end

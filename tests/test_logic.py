@@ -116,7 +116,7 @@ def test_a_clock_left_running_once_done_is_caught(tmp_path):
 
 
 def test_a_threshold_that_ignores_the_mode_is_caught(tmp_path):
-    assert slipped(tmp_path, "threshold(trim, slow)", "threshold(trim, 1'b0)") > 0
+    assert slipped(tmp_path, "threshold(held, slow)", "threshold(held, 1'b0)") > 0
 
 
 def test_the_cosim_wrapper_compiles_with_the_steps_as_parameters(tmp_path):

@@ -30,4 +30,6 @@ The unit tests in `tests/test_flow.py` check the measurement against known answe
 
 Asleep, no pin moves and the figure is leakage alone. Awake after done, the logic's own gate leaves only its clock pin on the running clock, about 1.1 µA above the leakage. Without it, the clock tree gave about half of the 110 µA and the flip-flops' clock pins most of the rest.
 
-The larger logic leaks more. In the last run its 40 flip-flops give 0.70 µA, 35 of them dfrtp_1, which the Liberty gives 35.4 nW each against 27.5 nW for a dfxtp_1 without reset. The 21 buffers that placement adds, nine of them on flip-flops' outputs, give 0.15 µA, and the gates the rest. The flow therefore maps no half-adder cells, buffers no ports, and builds its clock tree of clkbuf_4 without dummy loads, which cut the leakage from 2.33 to 2.04 µA and the search's current by a fifth. Area-driven mapping in ABC, tried with the port buffers and the large clock buffers already gone, made it worse (2.45 µA, with 169 nand2_1), and a core utilisation of 50% (2.05 µA) or placement that is not timing-driven (2.11 µA) did not help. The row therefore misses its 2 µA by 0.04 µA on this logic.
+The larger logic leaks more. In the last run its 40 flip-flops give 0.70 µA, 35 of them dfrtp_1, which the Liberty gives 35.4 nW each against 27.5 nW for a dfxtp_1 without reset. The 21 buffers that placement adds, nine of them on flip-flops' outputs, give 0.15 µA, and the gates the rest. The flow therefore maps no half-adder cells, buffers no ports, and builds its clock tree of clkbuf_4 without dummy loads, which cut the leakage from 2.33 to 2.04 µA and the search's current by a fifth. Area-driven mapping in ABC, tried with the port buffers and the large clock buffers already gone, made it worse (2.45 µA, with 169 nand2_1), and a core utilisation of 50% (2.05 µA) or placement that is not timing-driven (2.11 µA) did not help. That logic therefore missed the row's 2 µA by 0.04 µA.
+
+The fix was in the logic. One register now holds the bits that the probes keep, then the walk's position, then the trim, and the position that a probe applies is decoded from it and the bit under test, where two registers of eight bits held them before. The search's counters take no reset, because a search sets them at its start and no output reads them before. The routed logic then has 25 flip-flops (11 dfrtp_1, 3 dfstp_1 and 11 dfxtp_1) and one dlclkp_1, and `make flow` gave 1.65 µA asleep, 2.74 µA awake after done and 101 µA searching, with the same search as before: the logic bench's figures did not move in any digit.
