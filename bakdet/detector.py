@@ -6,7 +6,9 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, stimulus
+import numpy as np
+
+from . import measure, stimulus, trim_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_SUPPLY = 1.8
@@ -15,16 +17,20 @@ VREF = 1.2
 ALPHA = 1 / 60
 CODE_BITS = 7
 MIDSCALE = 64
+TOP_POSITION = 2**(CODE_BITS + 1) - 1
 RELEASE = 5e-9
 TIMEOUT = 1800
 QUIET_SOURCES = "Vrfp rfp 0 0\nVrfn rfn 0 0\n"
 SIGNALS = ["v(xdut.lpp)", "v(xdut.lpn)", "v(dout)", "v(xdut.xcore.sq)", "v(xdut.xcore.rp)",
            "v(xdut.vgrep)", "v(xdut.vgsq)", "i(vdd)", "i(vref)"]
+CLOCK_SIGNALS = [*SIGNALS, "v(clk_logic)"]
 
 # trim logic, as trim_search.sv runs it
 LOGIC_SOURCES = [ROOT / "logic" / "trim_search.sv", ROOT / "logic" / "cosim" / "trim_search_cosim.sv"]
 LOGIC_PROGRAM = "trim_logic"
 LOGIC_SIGNALS = [*(f"v(logic_code{bit})" for bit in reversed(range(CODE_BITS))), "v(logic_half_step)", "v(logic_done)"]
+NOISY_INPUT = f"v(xdut.{trim_noise.NOISY_NET})"
+TRIM_SIGNALS = [*SIGNALS[:7], NOISY_INPUT, *LOGIC_SIGNALS]
 SEARCH_BITS = 7
 # dout is read this long before each rising clock edge, ahead of the clock's own 50 ps lead and ramp
 DOUT_LEAD = 0.3e-9
@@ -46,15 +52,27 @@ class Conditions:
     folder: Path
     supply: float
     temperature: float
+    # the mismatch sample's seed, None for nominal devices
+    seed: int = None
 
     @classmethod
     def from_environment(cls):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(name)]
+        if "SIGNOFF_SEED" not in os.environ:
+            missing.append("SIGNOFF_SEED")
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+
+        # signoff leaves the seed empty for nominal devices
+        text = os.environ["SIGNOFF_SEED"].strip()
+        try:
+            seed = int(text) if text else None
+        except ValueError:
+            raise SimulationError(f"SIGNOFF_SEED is not a whole number ({text!r})") from None
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                   seed)
 
 
 def code_bits(code: int) -> list:
@@ -72,17 +90,17 @@ class Detector:
         self.mode = mode
         self.start = 2 * mode.period
         self.runs = 0
-        self.threshold_code = None
-        self.threshold_half_step = None
 
     def symbol_edge(self, k: int) -> float:
         """The rising clock edge that decides symbol k."""
         return self.start + (k + 1) * self.mode.period
 
     def deck(self, title: str, supply: float, temperature: float, code: int, stimulus_file: str, stop: float,
-             data_file: str, half_step: bool = False, logic: bool = False) -> str:
+             data_file: str, half_step: bool = False, logic: bool = False, top: Path = None,
+             signals=SIGNALS) -> str:
         """A deck that runs one transient; with no data file it only loads the circuit, for a session.
-        With logic, the trim logic sets the code and half_step in place of the sources."""
+        With logic, the trim logic sets the code and half_step in place of the sources, the trim's signals
+        are saved, and the run ends a symbol after the logic is done. top replaces the plain top level."""
         period = self.mode.period
         slow = supply if self.mode.name == "slow" else 0.0
         bits = code_bits(code)
@@ -100,7 +118,7 @@ class Detector:
             title,
             f".include {self.conditions.header}",
             f".include {self.conditions.netlist}",
-            f".include {ROOT / 'spice' / 'bakdet.spice'}",
+            f".include {top or ROOT / 'spice' / 'bakdet.spice'}",
             "",
             "* supply and reference",
             f"Vdd vdd 0 {supply}",
@@ -130,8 +148,8 @@ class Detector:
             "set wr_singlescale",
             "set wr_vecnames",
             f"option temp={temperature}",
-            "save " + " ".join(SIGNALS + (LOGIC_SIGNALS if logic else [])),
-            *(analysis(stop, data_file, *([SIGNALS + LOGIC_SIGNALS, period / TRIM_STEPS_PER_SYMBOL] if logic else []))
+            "save " + " ".join(TRIM_SIGNALS if logic else signals),
+            *((trim_analysis(stop, data_file, period, supply) if logic else analysis(stop, data_file, signals))
               if data_file else []),
             ".endc",
             ".end",
@@ -139,7 +157,7 @@ class Detector:
         return "\n".join(lines) + "\n"
 
     def run(self, name: str, supply: float, temperature: float, code: int, stop: float, bits=None,
-            amplitude_pp: float = 0.0, half_step: bool = False) -> dict:
+            amplitude_pp: float = 0.0, half_step: bool = False, signals=SIGNALS) -> dict:
         folder = self.conditions.folder
         stimulus_file = folder / f"{name}.rf"
         if bits:
@@ -151,7 +169,7 @@ class Detector:
         data_file.unlink(missing_ok=True)
         deck_file = folder / f"{name}.sp"
         deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, {name}", supply, temperature, code,
-                                       stimulus_file.name, stop, data_file.name, half_step))
+                                       stimulus_file.name, stop, data_file.name, half_step, signals=signals))
         log_file = folder / f"{name}.log"
         with log_file.open("w") as log:
             result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
@@ -160,7 +178,7 @@ class Detector:
         failed = failures(log_file.read_text(errors="replace"))
         if result.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed on {deck_file} ({result.returncode}): {' | '.join(failed[:3])}")
-        return read_waves(data_file)
+        return read_waves(data_file, signals)
 
     def settled(self, code: int, supply: float, temperature: float, symbols: int = 8,
                 half_step: bool = False, session=None) -> dict:
@@ -168,7 +186,7 @@ class Detector:
         No decision is read: near the null the comparator may still be resolving when dout is read, and the
         trim logic reads its own decisions in the trim run."""
         stop = self.start + symbols * self.mode.period
-        name = f"zero_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
+        name = f"zero_{self.mode.name}_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
         if session:
             waves = session.run(name, code)
         else:
@@ -177,23 +195,31 @@ class Detector:
         return {key: measure.window_mean(waves["time"], waves[key], *window)
                 for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
 
-    def trim(self) -> tuple:
-        """The trim code that the trim logic finds at 1.8 V and 27 C through the comparator, in one transient,
-        and every code it probed (each half a step above its code). The threshold code that the logic then
-        applies is kept in threshold_code."""
+    def trim(self, spectrum: trim_noise.Spectrum) -> "Trim":
+        """The trim that the trim logic finds at 1.8 V and 27 C through the comparator, in one transient, with
+        seeded noise at the comparator input at every deciding edge, and every position that it probed."""
         folder = self.conditions.folder
         compile_logic(folder)
         period = self.mode.period
         stop = trim_stop(period)
-        stimulus_file = folder / "trim.rf"
+        name = f"trim_{self.mode.name}"
+
+        # noise at each deciding edge, the sample's own draw for this mode
+        instants = deciding_edges(period, stop)
+        powers = trim_noise.sampled_powers(spectrum, period, instants.size)
+        noise = trim_noise.draw(powers, trim_noise.generator(self.conditions.seed, f"trim noise {self.mode.name}"))
+        top = folder / f"{name}_top.spice"
+        top.write_text(trim_noise.noisy_top((ROOT / "spice" / "bakdet.spice").read_text(), instants, noise.values))
+
+        stimulus_file = folder / f"{name}.rf"
         stimulus_file.write_text(QUIET_SOURCES)
-        data_file = folder / "trim.dat"
+        data_file = folder / f"{name}.dat"
         data_file.unlink(missing_ok=True)
-        deck_file = folder / "trim.sp"
+        deck_file = folder / f"{name}.sp"
         deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, trim search by the logic", TRIM_SUPPLY,
                                        TRIM_TEMPERATURE, MIDSCALE, stimulus_file.name, stop, data_file.name,
-                                       logic=True))
-        log_file = folder / "trim.log"
+                                       logic=True, top=top))
+        log_file = folder / f"{name}.log"
         with log_file.open("w") as log:
             result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=TIMEOUT)
@@ -201,29 +227,117 @@ class Detector:
         failed = failures(log_file.read_text(errors="replace"))
         if result.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed on {deck_file} ({result.returncode}): {' | '.join(failed[:3])}")
-        waves = read_waves(data_file, SIGNALS + LOGIC_SIGNALS)
+        waves = read_waves(data_file, TRIM_SIGNALS)
+        check_noise(waves, instants, noise.values)
 
+        # probes, each read over its last symbol and decided by its last three votes
         symbols = search_symbols(waves, period, TRIM_SUPPLY)
-        probes = probe_windows(symbols, SEARCH_BITS)
-        points = {}
-        for code, (first, last) in probes.items():
+        windows = probe_windows(symbols, SEARCH_BITS)
+        probes = {}
+        for position, (first, last) in windows.items():
             window = (last * period, (last + 1) * period)
-            points[code] = {key: measure.window_mean(waves["time"], waves[key], *window)
-                            for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
-            points[code]["decision"] = measure.majority([symbols[n]["decision"] for n in range(last - 2, last + 1)])
-        trim_code = flip_code({code: point["decision"] for code, point in points.items()})
+            probes[position] = {key: measure.window_mean(waves["time"], waves[key], *window)
+                                for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
+            probes[position]["decision"] = measure.majority([symbols[n]["decision"] for n in range(last - 2, last + 1)])
 
-        # the code that the logic holds once done
+        # the threshold that the logic applied once done, and the trim position below it
         final = symbols[max(symbols)]
-        if not final["done"] or not final["half_step"]:
-            raise SimulationError(f"the trim logic was not done with half_step high at {stop:.4g} s ({final})")
-        expected = min(trim_code + self.mode.code_steps, 2**CODE_BITS - 1)
-        if final["code"] != expected:
-            raise SimulationError(f"the trim logic applied code {final['code']}, where its probes give trim "
-                                  f"{trim_code} and threshold {expected}")
-        self.threshold_code = final["code"]
-        self.threshold_half_step = bool(final["half_step"])
-        return trim_code, points
+        if not final["done"]:
+            raise SimulationError(f"the trim logic was not done at {waves['time'][-1]:.4g} s ({final})")
+        threshold = final["position"]
+        position = trim_position(threshold, self.mode.code_steps)
+        order = sorted(windows, key=lambda probed: windows[probed][0])
+        check_search([(probed, probes[probed]["decision"]) for probed in order], position)
+        return Trim(position, threshold, probes, noise)
+
+
+@dataclass
+class Trim:
+    """The trim position (2 code + half_step) that the logic found, the threshold position that it applied,
+    the figures of every position it probed, and the noise drawn for the search."""
+    position: int
+    threshold: int
+    probes: dict
+    noise: trim_noise.Draw
+
+    @property
+    def code(self) -> int:
+        return self.position >> 1
+
+    @property
+    def half_step(self) -> bool:
+        return bool(self.position & 1)
+
+    @property
+    def threshold_code(self) -> int:
+        return self.threshold >> 1
+
+    @property
+    def threshold_half_step(self) -> bool:
+        return bool(self.threshold & 1)
+
+    def noise_figures(self) -> dict:
+        return {"trim_noise_sigma_mv": 1e3 * self.noise.sigma, "trim_noise_frozen_mv": 1e3 * self.noise.frozen,
+                "trim_noise_rms_mv": 1e3 * self.noise.rms}
+
+
+def deciding_edges(period: float, stop: float) -> np.ndarray:
+    """Every rising clock edge of a run that stops at stop, where the comparator decides."""
+    count = int(round(stop / period))
+    if count < 2 or abs(stop / period - count) > 1e-6:
+        raise ValueError(f"a run of {stop:.4g} s is not a whole number of periods of {period:.4g} s")
+    return period * np.arange(1, count + 1)
+
+
+def check_noise(waves: dict, instants, values, tolerance: float = 1e-6) -> None:
+    """The noise source's value at each deciding edge that the run reached, read back from the comparator's
+    input, must be the value drawn for it."""
+    time = waves["time"]
+    instants, values = np.asarray(instants, float), np.asarray(values, float)
+    reached = instants <= time[-1]
+    if not np.any(reached):
+        raise measure.MeasurementError("the trim run reached no deciding edge")
+    read = np.interp(instants[reached], time, waves[NOISY_INPUT] - waves["v(xdut.lpp)"])
+    worst = float(np.max(np.abs(read - values[reached])))
+    if worst > tolerance:
+        raise measure.MeasurementError(f"the noise at the comparator input is {1e6 * worst:.3g} uV from its draw")
+
+
+def trim_position(threshold: int, steps: int) -> int:
+    """The trim position below a threshold position, which the logic sets 2 steps + 1 half steps above it."""
+    if not 0 <= threshold <= TOP_POSITION:
+        raise measure.MeasurementError(f"threshold position {threshold} is outside 0 to {TOP_POSITION}")
+    if threshold == TOP_POSITION:
+        raise measure.MeasurementError("the threshold sits at the top position, where the logic saturates it, "
+                                       "so the trim position can't be read from it")
+    position = threshold - 2 * steps - 1
+    if position < 0:
+        raise measure.MeasurementError(f"threshold position {threshold} lies less than {steps} steps and a half "
+                                       f"above the bottom")
+    return position
+
+
+def check_search(decisions: list, position: int) -> int:
+    """The logic's probes in order, each (position, decision), must be those of its successive approximation,
+    which from trial 64 keeps each trial whose probe half a step below it decided 1, and the trim position
+    must be the code that it reached, without the half step. Returns that code."""
+    if len(decisions) != SEARCH_BITS:
+        raise measure.MeasurementError(f"the logic probed {len(decisions)} positions, not {SEARCH_BITS}")
+    trial, kept = MIDSCALE, 0
+    for index, (probed, decision) in enumerate(decisions):
+        bit = SEARCH_BITS - 1 - index
+        if probed != 2 * trial - 1:
+            raise measure.MeasurementError(f"probe {index + 1} sits at position {probed}, where the search "
+                                           f"puts it at {2 * trial - 1}")
+        if decision not in (0, 1):
+            raise measure.MeasurementError(f"the probe at position {probed} gave no decision ({decision!r})")
+        kept = trial if decision else kept
+        if bit:
+            trial = kept | (1 << (bit - 1))
+    if position != 2 * kept:
+        raise measure.MeasurementError(f"the threshold gives trim position {position}, where the probes give "
+                                       f"code {kept}, position {2 * kept}")
+    return kept
 
 
 def trim_stop(period: float) -> float:
@@ -291,44 +405,30 @@ def search_symbols(waves: dict, period: float, supply: float) -> dict:
             raise measure.MeasurementError(f"the logic's outputs sit between levels in symbol {n}")
         code = sum(bit << (CODE_BITS - 1 - k) for k, bit in enumerate(bits[:CODE_BITS]))
         symbols[n] = {"code": code, "half_step": bits[CODE_BITS], "done": bits[CODE_BITS + 1],
-                      "decision": dout[index]}
+                      "position": 2 * code + bits[CODE_BITS], "decision": dout[index]}
     return symbols
 
 
-def probe_windows(symbols: dict, count: int, votes: int = 3) -> dict:
-    """The first and last symbol of each code that the logic held with half_step high before done, by code."""
+def probe_windows(symbols: dict, count: int, votes: int = 3, first: int = START_EDGE) -> dict:
+    """The first and last symbol of each position that the logic held from the start edge until done, by position."""
     probes, previous = {}, None
     for n in sorted(symbols):
         symbol = symbols[n]
-        if not symbol["half_step"] or symbol["done"]:
+        if n < first or symbol["done"]:
             previous = None
             continue
-        if symbol["code"] != previous:
-            if symbol["code"] in probes:
-                raise measure.MeasurementError(f"the logic probed code {symbol['code']} twice")
-            probes[symbol["code"]] = [n, n]
-        probes[symbol["code"]][1] = n
-        previous = symbol["code"]
+        if symbol["position"] != previous:
+            if symbol["position"] in probes:
+                raise measure.MeasurementError(f"the logic probed position {symbol['position']} twice")
+            probes[symbol["position"]] = [n, n]
+        probes[symbol["position"]][1] = n
+        previous = symbol["position"]
     if len(probes) != count:
-        raise measure.MeasurementError(f"the logic probed {len(probes)} codes, not {count}")
-    short = [code for code, (first, last) in probes.items() if last - first + 1 < votes]
+        raise measure.MeasurementError(f"the logic probed {len(probes)} positions, not {count}")
+    short = [position for position, (start, last) in probes.items() if last - start + 1 < votes]
     if short:
-        raise measure.MeasurementError(f"codes {short} were held for fewer than {votes} symbols")
-    return {code: tuple(span) for code, span in probes.items()}
-
-
-def flip_code(decisions: dict, top: int = 2**CODE_BITS - 1) -> int:
-    """The lowest probed code that decided 0, or the top code where none did; the decisions must fall once."""
-    if not decisions:
-        raise measure.MeasurementError("no probed code")
-    codes = sorted(decisions)
-    order = [decisions[code] for code in codes]
-    if any(bit not in (0, 1) for bit in order):
-        raise measure.MeasurementError(f"a probe gave no decision ({order})")
-    if order != sorted(order, reverse=True):
-        raise measure.MeasurementError(f"decisions do not fall as the code rises ({dict(zip(codes, order))})")
-    zeros = [code for code in codes if decisions[code] == 0]
-    return zeros[0] if zeros else top
+        raise measure.MeasurementError(f"positions {short} were held for fewer than {votes} symbols")
+    return {position: tuple(span) for position, span in probes.items()}
 
 
 class Session:
@@ -413,6 +513,23 @@ def analysis(stop: float, data_file: str, signals=SIGNALS, max_step: float = 0.5
     return [f"tran 50p {stop:.6e} 0 {max_step:.4e}", f"wrdata {data_file} " + " ".join(signals)]
 
 
+def trim_analysis(stop: float, data_file: str, period: float, supply: float) -> list:
+    """The trim transient, halted once the logic raises done and resumed for one more symbol, so that the
+    symbol after done is read whatever the search took; stop is the logic's worst case."""
+    return [
+        f"stop when v(logic_done) > {supply / 2:g}",
+        f"tran 50p {stop:.6e} 0 {period / TRIM_STEPS_PER_SYMBOL:.4e}",
+        "let trim_halted = time[length(time) - 1]",
+        f"if trim_halted < {stop - period / 2:.6e}",
+        f"let trim_end = trim_halted + {period:.6e}",
+        "delete all",
+        "stop when time > $&trim_end",
+        "resume",
+        "end",
+        f"wrdata {data_file} " + " ".join(TRIM_SIGNALS),
+    ]
+
+
 def failures(text: str) -> list:
     return [line for line in text.splitlines()
             if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
@@ -435,14 +552,14 @@ def print_figures(figures: dict) -> None:
         print(f"{name} = {value:.6g}")
 
 
-def gains(points: dict, code: int) -> tuple:
-    """Squarer gain and chain gain, gate to output, from the trim code and the nearest other code the search read."""
-    others = sorted((c for c in points if c != code), key=lambda c: (abs(c - code), c))
-    if not others:
-        raise measure.MeasurementError("the trim search read only one code")
-    low, high = sorted((code, others[0]))
-    shift = points[high]["gate"] - points[low]["gate"]
+def gains(probes: dict, position: int) -> tuple:
+    """Squarer gain and chain gain, gate to output, between the two probed positions nearest the trim position."""
+    nearest = sorted(probes, key=lambda probed: (abs(probed - position), probed))[:2]
+    if len(nearest) < 2:
+        raise measure.MeasurementError("the trim search read only one position")
+    low, high = sorted(nearest)
+    shift = probes[high]["gate"] - probes[low]["gate"]
     if shift <= 0:
-        raise measure.MeasurementError(f"the gate shift does not rise from code {low} to {high}")
-    return (-(points[high]["squarer"] - points[low]["squarer"]) / shift,
-            -(points[high]["lp"] - points[low]["lp"]) / shift)
+        raise measure.MeasurementError(f"the gate shift does not rise from position {low} to {high}")
+    return (-(probes[high]["squarer"] - probes[low]["squarer"]) / shift,
+            -(probes[high]["lp"] - probes[low]["lp"]) / shift)

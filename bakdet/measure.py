@@ -147,27 +147,26 @@ def find_flip(probe, low: int = 0, high: int = 127, limit: int = 12) -> tuple:
     return hi, seen
 
 
-def analog_null(seen: dict) -> float:
-    """The code at which the low-pass output crosses zero, from probes taken half a step above their codes.
-
-    seen maps codes to (decision, output) as find_flip leaves them. Interpolates between the two nearest
-    codes on either side of the zero, or extrapolates from the two codes nearest it."""
-    if len(seen) < 2:
-        raise MeasurementError("the analog null needs at least two probed codes")
-    codes = sorted(seen)
-    outputs = [seen[c][1] for c in codes]
+def null_position(outputs: dict) -> float:
+    """The position (2 code + half_step) at which the low-pass output crosses zero, from the outputs of probed
+    positions. Interpolates between the two neighbouring positions on either side of the zero, or
+    extrapolates from the two positions nearest it."""
+    if len(outputs) < 2:
+        raise MeasurementError("the analog null needs at least two probed positions")
+    positions = sorted(outputs)
+    values = [outputs[p] for p in positions]
     pair = None
-    for k in range(len(codes) - 1):
-        if (outputs[k] >= 0) != (outputs[k + 1] >= 0):
+    for k in range(len(positions) - 1):
+        if (values[k] >= 0) != (values[k + 1] >= 0):
             pair = (k, k + 1)
             break
     if pair is None:
-        nearest = sorted(range(len(codes)), key=lambda k: abs(outputs[k]))[:2]
+        nearest = sorted(range(len(positions)), key=lambda k: abs(values[k]))[:2]
         pair = tuple(sorted(nearest))
-    (c1, c2), (y1, y2) = (codes[pair[0]], codes[pair[1]]), (outputs[pair[0]], outputs[pair[1]])
+    (p1, p2), (y1, y2) = (positions[pair[0]], positions[pair[1]]), (values[pair[0]], values[pair[1]])
     if y1 == y2:
-        raise MeasurementError(f"codes {c1} and {c2} give no slope")
-    return c1 + 0.5 + (0 - y1) * (c2 - c1) / (y2 - y1)
+        raise MeasurementError(f"positions {p1} and {p2} give no slope")
+    return p1 + (0 - y1) * (p2 - p1) / (y2 - y1)
 
 
 def null_point(codes, outputs, gate_shifts, extrapolate: bool = False) -> float:
@@ -308,3 +307,33 @@ def worst_on_resistance(conductances: dict) -> tuple:
         if worst is None or resistance > worst[1]:
             worst = (name, resistance)
     return worst
+
+
+def crossings(time, value, level: float, direction: int = 0) -> np.ndarray:
+    """Instants at which a waveform crosses level, interpolated between samples: rising (direction 1),
+    falling (-1) or both (0)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasurementError("a crossing needs at least two points of time and value")
+    above = value > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        k = k[above[k + 1] == (direction > 0)]
+    share = (level - value[k]) / (value[k + 1] - value[k])
+    return time[k] + share * (time[k + 1] - time[k])
+
+
+def clock_to_output(time, clock, data, level: float, period: float) -> tuple:
+    """Smallest and largest delay from a rising clock edge to a change of data, each change taken from the
+    latest rising edge before it. A change with no rising edge within one period before it fails."""
+    edges = crossings(time, clock, level, 1)
+    changes = crossings(time, data, level)
+    if edges.size == 0 or changes.size == 0:
+        raise MeasurementError(f"{edges.size} rising clock edges and {changes.size} changes of data: no delay to read")
+    latest = np.searchsorted(edges, changes, side="right") - 1
+    if np.any(latest < 0):
+        raise MeasurementError(f"data changes at {changes[latest < 0][0]:.4g} s, before the first rising clock edge")
+    delays = changes - edges[latest]
+    if np.any(delays > period):
+        raise MeasurementError(f"data changes {delays.max():.4g} s after a rising clock edge, more than a period")
+    return float(delays.min()), float(delays.max())

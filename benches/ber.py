@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+import noise as noise_bench
 from bakdet import measure, stimulus
-from bakdet.detector import VREF, Conditions, Detector, gains, print_figures
+from bakdet.detector import CLOCK_SIGNALS, VREF, Conditions, Detector, gains, print_figures
 
 SYMBOLS = {"fast": 64, "slow": 24}
 
@@ -23,17 +24,16 @@ def main() -> None:
     conditions = Conditions.from_environment()
     detector = Detector(conditions, mode)
 
-    # the logic trims at 1.8 V and 27 C; its threshold code is then held at the corner
-    trim_code, points = detector.trim()
-    code = detector.threshold_code
-    squarer_gain, chain_gain = gains(points, trim_code)
+    # the logic trims at 1.8 V and 27 C with noise at the comparator; its threshold is then held at the corner
+    trim = detector.trim(noise_bench.trim_spectrum(conditions, mode.name))
+    squarer_gain, chain_gain = gains(trim.probes, trim.position)
 
     # symbol stream at the corner
     count = SYMBOLS[mode.name]
     bits = stimulus.prbs7(stimulus.LEAD_IN_SYMBOLS + count)
     stop = detector.symbol_edge(len(bits) - 1) + mode.period
-    waves = detector.run(f"{mode.name}_symbols", conditions.supply, conditions.temperature, code, stop, bits, amplitude,
-                         detector.threshold_half_step)
+    waves = detector.run(f"{mode.name}_symbols", conditions.supply, conditions.temperature, trim.threshold_code,
+                         stop, bits, amplitude, trim.threshold_half_step, CLOCK_SIGNALS)
     time = waves["time"]
     counted = range(stimulus.LEAD_IN_SYMBOLS, len(bits))
     reads = [detector.symbol_edge(k) + mode.period / 2 for k in counted]
@@ -57,11 +57,17 @@ def main() -> None:
     # sq settled, over the second half of zeros that follow zeros
     quiet = [measure.window_mean(time, waves["v(xdut.xcore.sq)"], detector.symbol_edge(k) - mode.period / 2,
                                  detector.symbol_edge(k)) for k in counted if not bits[k] and not bits[k - 1]]
+    # dout from the logic's clock, over the whole stream
+    delays = measure.clock_to_output(time, waves["v(clk_logic)"], waves["v(dout)"], conditions.supply / 2, mode.period)
+
     figures = {
         "errors": errors,
         "undecided": sum(1 for got in decided if got is None),
-        "trim_code": trim_code,
-        "threshold_code": code,
+        "trim_code": trim.code,
+        "trim_half_step": int(trim.half_step),
+        "threshold_code": trim.threshold_code,
+        "threshold_half_step": int(trim.threshold_half_step),
+        **trim.noise_figures(),
         "squarer_gain": squarer_gain,
         "chain_gain": chain_gain,
         "sq_v": float(np.mean(quiet)),
@@ -69,7 +75,9 @@ def main() -> None:
         "lowest_one_mv": 1e3 * min(every_one),
         "highest_zero_mv": 1e3 * max(every_zero),
         "power_mw": 1e3 * (supply_current * conditions.supply + reference_current * VREF),
-        "ngspice_runs": detector.runs,
+        "dout_delay_min_ns": 1e9 * delays[0],
+        "dout_delay_max_ns": 1e9 * delays[1],
+        "ngspice_runs": detector.runs + noise_bench.RUNS_PER_MODE,
     }
     print_figures(figures)
 

@@ -199,7 +199,7 @@ def poles(conditions: Conditions, mode: str, gates=None) -> tuple:
     return low_pass, measure.pole_frequency(response[:, 0], response[:, 1])
 
 
-def run_sources(detector: Detector, name: str, sources: str, code: int, stop: float) -> dict:
+def run_sources(detector: Detector, name: str, sources: str, code: int, stop: float, half_step: bool) -> dict:
     """One transient of the whole detector at the corner with the given RF sources."""
     conditions = detector.conditions
     stimulus_file = conditions.folder / f"{name}.rf"
@@ -208,7 +208,8 @@ def run_sources(detector: Detector, name: str, sources: str, code: int, stop: fl
     data_file.unlink(missing_ok=True)
     deck_file = conditions.folder / f"{name}.sp"
     deck_file.write_text(detector.deck(f"bakdet {detector.mode.name} mode, {name}", conditions.supply,
-                                       conditions.temperature, code, stimulus_file.name, stop, data_file.name))
+                                       conditions.temperature, code, stimulus_file.name, stop, data_file.name,
+                                       half_step))
     log_file = conditions.folder / f"{name}.log"
     with log_file.open("w") as log:
         result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=conditions.folder, stdout=log,
@@ -259,11 +260,11 @@ def main() -> None:
     if whole_steps < 1:
         raise measure.MeasurementError(f"a threshold of {steps} steps has no whole step to read the step size")
 
-    # trim at 1.8 V and 27 C, held at the corner
-    trim_code, _ = fast.trim()
-    threshold_code = trim_code + whole_steps
+    # trim at 1.8 V and 27 C with noise at the comparator, held at the corner
+    trim = fast.trim(noise_bench.trim_spectrum(conditions, "fast"))
+    threshold_code = trim.code + whole_steps
     if threshold_code > 127:
-        raise measure.MeasurementError(f"trim code {trim_code} leaves no room for {whole_steps} threshold steps")
+        raise measure.MeasurementError(f"trim code {trim.code} leaves no room for {whole_steps} threshold steps")
 
     # poles from AC runs at the released operating point
     gates = gate_nodes(conditions.netlist.read_text())
@@ -275,10 +276,10 @@ def main() -> None:
     for mode in PERIODS:
         figures[f"{mode}_noise_uv"] = 1e6 * noise_bench.mode_noise(conditions, mode)["total"]
 
-    # quiet runs at the trim code and at the threshold code
+    # quiet runs at the trim position and whole steps above it
     stop = fast.start + STOP_SYMBOLS * period
-    with Session(fast, "corner", conditions.supply, conditions.temperature, stop) as session:
-        quiet = session.run("quiet", trim_code)
+    with Session(fast, "corner", conditions.supply, conditions.temperature, stop, trim.half_step) as session:
+        quiet = session.run("quiet", trim.code)
         threshold = session.run("threshold", threshold_code)
     window = (stop - period, stop)
     levels = {name: {key: measure.window_mean(waves["time"], waves[key], *window) for key in ("lp", "gate")}
@@ -295,7 +296,8 @@ def main() -> None:
 
     # conversion from the tone, against the quiet run
     tone_start, tone_stop = fast.start + TONE_ON * period, fast.start + TONE_OFF * period
-    tone = run_sources(fast, "tone", tone_sources(tone_start, tone_stop, TONE_PEAK, "rfp", "rfn"), trim_code, stop)
+    tone = run_sources(fast, "tone", tone_sources(tone_start, tone_stop, TONE_PEAK, "rfp", "rfn"), trim.code, stop,
+                       trim.half_step)
     grid = np.arange(0, stop, 2e-12)
     unit = two_pole(grid, tone_wave(grid, tone_start, tone_stop, TONE_PEAK)**2,
                     1e6 * figures["squarer_pole_mhz"], 1e6 * figures["fast_pole_mhz"])
@@ -306,7 +308,8 @@ def main() -> None:
 
     # the 4-pulse burst, transistors against the model
     model = Model.from_figures(figures)
-    burst = fast.run("burst", conditions.supply, conditions.temperature, trim_code, stop, BURST_BITS, BURST_AMPLITUDE)
+    burst = fast.run("burst", conditions.supply, conditions.temperature, trim.code, stop, BURST_BITS, BURST_AMPLITUDE,
+                     trim.half_step)
     burst_start = fast.start + BURST_BITS.index(1) * period
     transistor_peak = peak_above_quiet(burst["time"], burst["lp"], quiet["time"], quiet["lp"], burst_start, stop)
     source = stimulus.pulse_train(grid, BURST_BITS, fast.mode, fast.start, BURST_AMPLITUDE)
@@ -320,7 +323,9 @@ def main() -> None:
     sensitivity, lines = sensitivity_figures(model)
     figures.update(sensitivity)
 
-    figures["trim_code"] = trim_code
+    figures["trim_code"] = trim.code
+    figures["trim_half_step"] = int(trim.half_step)
+    figures.update(trim.noise_figures())
     print("Noise figures are estimates from .noise at the released operating point; "
           "ngspice has no periodic noise analysis.")
     for line in lines:

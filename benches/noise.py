@@ -2,12 +2,13 @@
 """Noise at the comparator input in each mode, an estimate from .noise at the released operating point."""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bakdet import measure, noise
-from bakdet.detector import Conditions
+from bakdet import measure, noise, trim_noise
+from bakdet.detector import TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions
 from pole import PERIODS, released_ac
 
 # The trim is found once and held, so nothing removes slow noise: flicker adds about the same power
@@ -28,6 +29,9 @@ STRONGARM_CAPACITANCE = 50e-15
 STRONGARM_GAIN = 4.5
 
 COMPARATOR = "xdut.xcomp."
+
+# a released transient and the noise and AC runs from it
+RUNS_PER_MODE = 2
 
 
 def probes(mode: str, low: float) -> list:
@@ -54,11 +58,11 @@ def mode_noise(conditions: Conditions, mode: str) -> dict:
     folder = conditions.folder
 
     # low-pass output, the sampled node
-    frequency, spectra = noise.read_spectra(folder / f"{mode}_noise_lp.dat")
-    total = noise.band_power(frequency, spectra["onoise_spectrum"], low, HIGH)
-    parts = noise.contributors(frequency, noise.device_spectra(spectra), low, HIGH)
+    frequency_lp, spectra_lp = noise.read_spectra(folder / f"{mode}_noise_lp.dat")
+    total = noise.band_power(frequency_lp, spectra_lp["onoise_spectrum"], low, HIGH)
+    parts = noise.contributors(frequency_lp, noise.device_spectra(spectra_lp), low, HIGH)
     noise.check_sum(parts, total)
-    lowest_decade = noise.band_power(frequency, spectra["onoise_spectrum"], low, 10 * low)
+    lowest_decade = noise.band_power(frequency_lp, spectra_lp["onoise_spectrum"], low, 10 * low)
 
     # preamplifier's own devices at its output, referred back through its gain
     frequency, spectra = noise.read_spectra(folder / f"{mode}_noise_preamp.dat")
@@ -75,6 +79,8 @@ def mode_noise(conditions: Conditions, mode: str) -> dict:
 
     lp = total**0.5
     return {
+        "frequency": frequency_lp,
+        "lp_density": spectra_lp["onoise_spectrum"],
         "lp": lp,
         "preamp": preamp,
         "strongarm": strongarm,
@@ -84,6 +90,20 @@ def mode_noise(conditions: Conditions, mode: str) -> dict:
         "low_hz": low,
         "parts": [(name, power / total) for name, power in parts],
     }
+
+
+def trim_spectrum(conditions: Conditions, mode: str) -> trim_noise.Spectrum:
+    """The spectrum at the comparator input at the trim condition, from the released operating point in the
+    trim's mode, run in a folder of its own on a copy of the header at 1.8 V and 27 C, which keeps the
+    sample's seed and so its mismatch draw."""
+    folder = conditions.folder / f"trim_noise_{mode}"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(trim_noise.trim_header(conditions.header.read_text(), TRIM_SUPPLY, TRIM_TEMPERATURE))
+    trim = replace(conditions, header=header, folder=folder, supply=TRIM_SUPPLY, temperature=TRIM_TEMPERATURE)
+    result = mode_noise(trim, mode)
+    return trim_noise.Spectrum(result["frequency"], result["lp_density"], result["low_hz"], HIGH,
+                               noise.root_sum_square(result["preamp"], result["strongarm"]))
 
 
 def main() -> None:

@@ -131,20 +131,32 @@ def test_trim_refuses_an_undecided_probe():
         measure.find_flip(lambda code: (None, 0.0))
 
 
+def positions_of(seen):
+    """find_flip's probes, each half a step above its code, as outputs by position."""
+    return {2 * code + 1: output for code, (_, output) in seen.items()}
+
+
 @pytest.mark.parametrize("null", [64.3, 20.8, 0.4])
-def test_analog_null_of_the_probes(null):
+def test_null_position_of_the_probes(null):
     _, seen = measure.find_flip(comparator(null))
-    assert measure.analog_null(seen) == pytest.approx(null, abs=1e-6)
+    assert measure.null_position(positions_of(seen)) == pytest.approx(2 * null, abs=1e-6)
 
 
-def test_analog_null_sees_past_a_comparator_offset():
+def test_null_position_sees_past_a_comparator_offset():
     _, seen = measure.find_flip(comparator(70.2, offset=10.5e-3))
-    assert measure.analog_null(seen) == pytest.approx(70.2, abs=1e-6)
+    assert measure.null_position(positions_of(seen)) == pytest.approx(140.4, abs=1e-6)
 
 
-def test_analog_null_needs_two_probes():
+def test_null_position_extrapolates_past_the_probes():
+    assert measure.null_position({250: 14e-3, 252: 7e-3}) == pytest.approx(254)
+    assert measure.null_position({252: 7e-3, 250: 14e-3}) == pytest.approx(254)
+
+
+def test_null_position_needs_two_probes_with_a_slope():
     with pytest.raises(measure.MeasurementError, match="two"):
-        measure.analog_null({64: (1, 3e-3)})
+        measure.null_position({129: 3e-3})
+    with pytest.raises(measure.MeasurementError, match="slope"):
+        measure.null_position({127: 3e-3, 129: 3e-3})
 
 
 @pytest.mark.parametrize("reads, expected", [([1, 1, 0], 1), ([0, 1, 0], 0), ([0, 0, 0], 0), ([1, 1, 1], 1)])
@@ -366,3 +378,52 @@ def test_on_resistance_picks_the_weakest_switch_in_either_order(order):
 def test_on_resistance_refuses_an_off_or_garbled_switch(bad):
     with pytest.raises(measure.MeasurementError):
         measure.worst_on_resistance(bad)
+
+
+# clock to output
+
+def clocked(delays, period=16.67e-9, step=10e-12):
+    """A clock rising at each period, high for half of it, and data that changes delays[k] after edge k + 1."""
+    time = np.arange(0, (len(delays) + 2) * period, step)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    clock[time < period] = 0.0
+    changes = [(k + 1) * period + delay for k, delay in enumerate(delays)]
+    data = 1.8 * (np.searchsorted(changes, time, side="right") % 2)
+    return time, clock, data
+
+
+@pytest.mark.parametrize("delays", [[0.9e-9, 1.4e-9, 1.1e-9], [1.4e-9, 0.9e-9, 1.1e-9]])
+def test_clock_to_output_reads_the_smallest_and_largest_delay(delays):
+    time, clock, data = clocked(delays)
+    low, high = measure.clock_to_output(time, clock, data, 0.9, 16.67e-9)
+    assert low == pytest.approx(0.9e-9, abs=20e-12)
+    assert high == pytest.approx(1.4e-9, abs=20e-12)
+
+
+def test_clock_to_output_counts_from_the_rising_edge():
+    time, clock, data = clocked([10e-9, 10e-9])
+    assert measure.clock_to_output(time, clock, data, 0.9, 16.67e-9)[0] == pytest.approx(10e-9, abs=20e-12)
+    inverted = measure.clock_to_output(time, 1.8 - clock, data, 0.9, 16.67e-9)
+    assert inverted[0] == pytest.approx(10e-9 - 16.67e-9 / 2, abs=20e-12)
+
+
+def test_clock_to_output_refuses_a_change_before_the_first_edge():
+    time, clock, data = clocked([1e-9])
+    data[(time > 0.2e-9) & (time < 0.5e-9)] = 1.8
+    with pytest.raises(measure.MeasurementError, match="before the first"):
+        measure.clock_to_output(time, clock, data, 0.9, 16.67e-9)
+
+
+def test_clock_to_output_refuses_a_stopped_clock_or_still_data():
+    time, clock, data = clocked([1e-9])
+    with pytest.raises(measure.MeasurementError, match="no delay"):
+        measure.clock_to_output(time, np.zeros(time.size), data, 0.9, 16.67e-9)
+    with pytest.raises(measure.MeasurementError, match="no delay"):
+        measure.clock_to_output(time, clock, np.zeros(time.size), 0.9, 16.67e-9)
+
+
+def test_clock_to_output_refuses_a_change_a_period_late():
+    time, clock, data = clocked([1e-9, 1e-9])
+    clock[(time > 2 * 16.67e-9 - 1e-9) & (time < 3.5 * 16.67e-9)] = 0.0
+    with pytest.raises(measure.MeasurementError, match="more than a period"):
+        measure.clock_to_output(time, clock, data, 0.9, 16.67e-9)

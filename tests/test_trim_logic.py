@@ -3,63 +3,131 @@ import subprocess
 import numpy as np
 import pytest
 
-from bakdet import detector, measure
+from bakdet import detector, measure, stimulus
 
 PERIOD = 1 / 60e6
 
 
 def symbols_of(sequence):
     """Symbols numbered from 1, each (code, half_step, done, decision)."""
-    return {n: {"code": code, "half_step": half, "done": done, "decision": decision}
+    return {n: {"code": code, "half_step": half, "done": done, "position": 2 * code + half, "decision": decision}
             for n, (code, half, done, decision) in enumerate(sequence, start=1)}
 
 
-def test_flip_code_is_the_lowest_code_that_decides_zero():
-    assert detector.flip_code({63: 1, 95: 0, 79: 0, 71: 1, 75: 0, 73: 1, 74: 0}) == 74
+# the search of the logic from trial 64, as (position, decision), and its trim code
+SEARCH = [(127, 1), (191, 0), (159, 0), (143, 1), (151, 0), (147, 1), (149, 0)]
+SEARCH_CODE = 74
 
 
-def test_flip_code_with_no_zero_is_the_top_code():
-    assert detector.flip_code({63: 1, 95: 1, 111: 1, 119: 1, 123: 1, 125: 1, 126: 1}) == 127
+def test_the_search_gives_its_code_and_the_trim_position_below_the_threshold():
+    threshold = 2 * (SEARCH_CODE + 5) + 1
+    position = detector.trim_position(threshold, 5)
+    assert position == 2 * SEARCH_CODE
+    assert detector.check_search(SEARCH, position) == SEARCH_CODE
 
 
-def test_flip_code_refuses_decisions_that_rise():
+def test_a_search_with_no_zero_ends_at_the_top_code():
+    search = [(127, 1), (191, 1), (223, 1), (239, 1), (247, 1), (251, 1), (253, 1)]
+    assert detector.check_search(search, 254) == 127
+
+
+def test_a_trim_position_that_the_probes_do_not_give_fails():
+    with pytest.raises(measure.MeasurementError, match="probes give"):
+        detector.check_search(SEARCH, 2 * SEARCH_CODE + 2)
+    with pytest.raises(measure.MeasurementError, match="probes give"):
+        detector.check_search(SEARCH, 2 * SEARCH_CODE - 2)
+
+
+def test_a_probe_out_of_the_search_order_fails():
+    swapped = [SEARCH[1], SEARCH[0], *SEARCH[2:]]
+    with pytest.raises(measure.MeasurementError, match="search puts it"):
+        detector.check_search(swapped, 2 * SEARCH_CODE)
+
+
+def test_a_probe_that_decided_the_other_way_fails():
+    flipped = [*SEARCH[:3], (143, 0), *SEARCH[4:]]
     with pytest.raises(measure.MeasurementError):
-        detector.flip_code({63: 0, 95: 1})
+        detector.check_search(flipped, 2 * SEARCH_CODE)
 
 
-def test_flip_code_refuses_an_undecided_probe():
+def test_a_search_that_is_short_or_undecided_fails():
+    with pytest.raises(measure.MeasurementError, match="not 7"):
+        detector.check_search(SEARCH[:6], 2 * SEARCH_CODE)
+    with pytest.raises(measure.MeasurementError, match="no decision"):
+        detector.check_search([*SEARCH[:6], (149, None)], 2 * SEARCH_CODE)
+
+
+@pytest.mark.parametrize("threshold", [255, 256, -1, 10])
+def test_a_saturated_or_garbled_threshold_fails(threshold):
     with pytest.raises(measure.MeasurementError):
-        detector.flip_code({63: 1, 95: None})
+        detector.trim_position(threshold, 5)
 
 
-def test_probe_windows_span_each_code():
+def test_the_trim_position_follows_the_threshold_steps():
+    assert detector.trim_position(139, 5) == 128
+    assert detector.trim_position(139, 4) == 130
+
+
+def test_probe_windows_span_each_position():
     sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 0, 1, 0)] * 2
     windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {63: (2, 6), 95: (7, 11)}
+    assert windows == {127: (2, 6), 191: (7, 11)}
 
 
 def test_probe_windows_leave_out_the_threshold_held_with_the_half_step():
-    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 1, 1, 0)] * 4
+    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 1, 1, 0)] * 4
     windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {63: (1, 5), 95: (6, 10)}
+    assert windows == {127: (2, 6), 191: (7, 11)}
+
+
+def test_probe_windows_key_a_half_step_apart():
+    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(63, 0, 0, 1)] * 5 + [(74, 1, 1, 0)]
+    windows = detector.probe_windows(symbols_of(sequence), 2)
+    assert windows == {127: (2, 6), 126: (7, 11)}
 
 
 def test_probe_windows_refuse_a_short_hold():
-    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 2 + [(74, 0, 1, 0)]
+    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 2 + [(74, 0, 1, 0)]
     with pytest.raises(measure.MeasurementError, match="fewer"):
         detector.probe_windows(symbols_of(sequence), 2)
 
 
 def test_probe_windows_refuse_a_missing_probe():
-    sequence = [(63, 1, 0, 1)] * 5 + [(74, 0, 1, 0)]
+    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(74, 0, 1, 0)]
     with pytest.raises(measure.MeasurementError, match="not 2"):
         detector.probe_windows(symbols_of(sequence), 2)
 
 
-def test_probe_windows_refuse_a_code_probed_twice():
-    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(63, 1, 0, 1)] * 5
+def test_probe_windows_refuse_a_position_probed_twice():
+    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(63, 1, 0, 1)] * 5
     with pytest.raises(measure.MeasurementError, match="twice"):
         detector.probe_windows(symbols_of(sequence), 3)
+
+
+def probes_at(outputs):
+    """Probes at the given positions whose gate rises 0.156 mV a step and whose outputs are given."""
+    return {position: {"gate": 0.078e-3 * position, "lp": lp, "squarer": lp / 8.5} for position, lp in outputs.items()}
+
+
+def test_gains_take_the_two_positions_nearest_the_trim():
+    probes = probes_at({127: 3.5e-3, 129: -3.5e-3, 191: -230e-3, 135: -40e-3})
+    squarer, chain = detector.gains(probes, 128)
+    assert chain == pytest.approx(7e-3 / 0.156e-3)
+    assert squarer == pytest.approx(chain / 8.5)
+
+
+@pytest.mark.parametrize("outputs", [{127: 3.5e-3, 129: -3.5e-3}, {129: -3.5e-3, 127: 3.5e-3}])
+def test_gains_in_either_order_of_probes(outputs):
+    assert detector.gains(probes_at(outputs), 128)[1] == pytest.approx(7e-3 / 0.156e-3)
+
+
+def test_gains_refuse_one_probe_or_a_falling_gate():
+    with pytest.raises(measure.MeasurementError, match="only one"):
+        detector.gains(probes_at({127: 3.5e-3}), 128)
+    probes = probes_at({127: 3.5e-3, 129: -3.5e-3})
+    probes[129]["gate"] = probes[127]["gate"] - 1e-4
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        detector.gains(probes, 128)
 
 
 def logic_waves(codes, supply=1.8, samples=40):
@@ -77,8 +145,8 @@ def logic_waves(codes, supply=1.8, samples=40):
 def test_search_symbols_read_the_code_most_significant_bit_first():
     waves = logic_waves([(64, 1, 0), (1, 0, 1)])
     symbols = detector.search_symbols(waves, PERIOD, 1.8)
-    assert symbols[1]["code"] == 64 and symbols[1]["half_step"] == 1
-    assert symbols[2]["code"] == 1 and symbols[2]["done"] == 1
+    assert symbols[1]["code"] == 64 and symbols[1]["half_step"] == 1 and symbols[1]["position"] == 129
+    assert symbols[2]["code"] == 1 and symbols[2]["done"] == 1 and symbols[2]["position"] == 2
 
 
 def test_search_symbols_read_dout_just_before_the_next_edge():
@@ -107,7 +175,8 @@ def logic_run(folder, release):
     stop = detector.trim_stop(PERIOD)
     deck = "\n".join([
         "trim logic against a known flip",
-        f"Vclk clk 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        # the comparator gates the logic clock in the detector; here the clock drives it directly
+        f"Vclk clk_logic 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Vslow slow 0 0",
         f"Vsleep sleep_source 0 pwl(0 1.8 {release - 50e-12:.4e} 1.8 {release + 50e-12:.4e} 0)",
         *detector.logic_lines(1.8, PERIOD),
@@ -133,10 +202,13 @@ def logic_run(folder, release):
 def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
     symbols = logic_run(tmp_path, detector.RELEASE)
     windows = detector.probe_windows(symbols, detector.SEARCH_BITS)
-    decisions = {code: symbols[last]["decision"] for code, (first, last) in windows.items()}
-    assert detector.flip_code(decisions) == 40
+    order = sorted(windows, key=lambda position: windows[position][0])
+    decisions = [(position, symbols[windows[position][1]]["decision"]) for position in order]
     final = symbols[max(symbols)]
     assert (final["code"], final["half_step"], final["done"]) == (45, 1, 1)
+    position = detector.trim_position(final["position"], stimulus.FAST.code_steps)
+    assert position == 80
+    assert detector.check_search(decisions, position) == 40
 
 
 def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
