@@ -38,7 +38,7 @@ SETTLE_SYMBOLS = 6
 WAKE_SYMBOLS = 2
 START_EDGE = 2
 # The RF input is quiet through the trim, so the step is capped at a fraction of a symbol, not of a pulse.
-TRIM_STEPS_PER_SYMBOL = 32
+TRIM_STEPS_PER_SYMBOL = 16
 
 
 class SimulationError(RuntimeError):
