@@ -1,6 +1,7 @@
 """The whole detector in a bench deck: writes the deck on the sign-off header and netlist, runs ngspice, reads the waveforms."""
 
 import os
+import re
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -26,16 +27,16 @@ SIGNALS = ["v(xdut.lpp)", "v(xdut.lpn)", "v(dout)", "v(xdut.xcore.sq)", "v(xdut.
 CLOCK_SIGNALS = [*SIGNALS, "v(clk_logic)"]
 
 # trim logic, as trim_search.sv runs it
-LOGIC_SOURCES = [ROOT / "logic" / "trim_search.sv", ROOT / "logic" / "cosim" / "trim_search_cosim.sv"]
+LOGIC_DESIGN = ROOT / "logic" / "trim_search.sv"
+LOGIC_SOURCES = [ROOT / "logic" / "clock_gate.sv", LOGIC_DESIGN, ROOT / "logic" / "cosim" / "trim_search_cosim.sv"]
 LOGIC_PROGRAM = "trim_logic"
 LOGIC_SIGNALS = [*(f"v(logic_code{bit})" for bit in reversed(range(CODE_BITS))), "v(logic_half_step)", "v(logic_done)"]
 NOISY_INPUT = f"v(xdut.{trim_noise.NOISY_NET})"
 TRIM_SIGNALS = [*SIGNALS[:7], NOISY_INPUT, *LOGIC_SIGNALS]
 SEARCH_BITS = 7
+SEARCH_VOTES = 3
 # dout is read this long before each rising clock edge, ahead of the clock's own 50 ps lead and ramp
 DOUT_LEAD = 0.3e-9
-SETTLE_SYMBOLS = 6
-WAKE_SYMBOLS = 2
 START_EDGE = 2
 # The RF input is quiet through the trim, so the step is capped at a fraction of a symbol, not of a pulse.
 TRIM_STEPS_PER_SYMBOL = 16
@@ -230,15 +231,16 @@ class Detector:
         waves = read_waves(data_file, TRIM_SIGNALS)
         check_noise(waves, instants, noise.values)
 
-        # probes, each read over its last symbol and decided by its last three votes
+        # every position the logic held, with the ones among the decisions it counted there
+        timing = search_timing()
         symbols = search_symbols(waves, period, TRIM_SUPPLY)
-        windows = probe_windows(symbols, SEARCH_BITS)
-        probes = {}
-        for position, (first, last) in windows.items():
-            window = (last * period, (last + 1) * period)
-            probes[position] = {key: measure.window_mean(waves["time"], waves[key], *window)
-                                for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
-            probes[position]["decision"] = measure.majority([symbols[n]["decision"] for n in range(last - 2, last + 1)])
+        windows = probe_windows(symbols, timing)
+        sequence = []
+        for position, first, last, counted in windows:
+            reads = [symbols[n]["decision"] for n in range(last - counted + 1, last + 1)]
+            if any(read not in (0, 1) for read in reads):
+                raise measure.MeasurementError(f"dout was not decided in every read of position {position} ({reads})")
+            sequence.append((position, sum(reads)))
 
         # the threshold that the logic applied once done, and the trim position below it
         final = symbols[max(symbols)]
@@ -246,8 +248,15 @@ class Detector:
             raise SimulationError(f"the trim logic was not done at {waves['time'][-1]:.4g} s ({final})")
         threshold = final["position"]
         position = trim_position(threshold, self.mode.code_steps)
-        order = sorted(windows, key=lambda probed: windows[probed][0])
-        check_search([(probed, probes[probed]["decision"]) for probed in order], position)
+        check_search(sequence, position, timing)
+
+        # figures of each position over its last symbol, a position probed and then walked by its walk
+        probes = {}
+        for (probed, first, last, counted), (_, ones) in zip(windows, sequence):
+            window = (last * period, (last + 1) * period)
+            probes[probed] = {key: measure.window_mean(waves["time"], waves[key], *window)
+                              for key in ("lp", "gate", "squarer", "v(xdut.xcore.sq)")}
+            probes[probed].update(ones=ones, decisions=counted, decision=int(2 * ones > counted))
         return Trim(position, threshold, probes, noise)
 
 
@@ -317,35 +326,105 @@ def trim_position(threshold: int, steps: int) -> int:
     return position
 
 
-def check_search(decisions: list, position: int) -> int:
-    """The logic's probes in order, each (position, decision), must be those of its successive approximation,
-    which from trial 64 keeps each trial whose probe half a step below it decided 1, and the trim position
-    must be the code that it reached, without the half step. Returns that code."""
-    if len(decisions) != SEARCH_BITS:
-        raise measure.MeasurementError(f"the logic probed {len(decisions)} positions, not {SEARCH_BITS}")
+def check_search(sequence: list, position: int, timing) -> int:
+    """The positions that the logic held in order, each (position, ones among its counted decisions), must be
+    those of its search, and the trim position the one that the search ends on. The successive approximation
+    keeps each trial from 64 whose probe half a step below it decided 1 by a majority of three. The walk starts
+    at twice the code it reached, takes the null as above a position where more than half of the decisions
+    were ones, moves that way until a position disagrees, it has held POSITION_LIMIT positions or the range
+    ends, and on a disagreement keeps the upper of the last two if their ones add to more than one position's
+    decisions. Returns the trim position."""
+    if len(sequence) <= SEARCH_BITS:
+        raise measure.MeasurementError(f"the logic held {len(sequence)} positions, fewer than its {SEARCH_BITS} "
+                                       f"probes and a walk")
+
+    # successive approximation
     trial, kept = MIDSCALE, 0
-    for index, (probed, decision) in enumerate(decisions):
+    for index, (probed, ones) in enumerate(sequence[:SEARCH_BITS]):
         bit = SEARCH_BITS - 1 - index
         if probed != 2 * trial - 1:
             raise measure.MeasurementError(f"probe {index + 1} sits at position {probed}, where the search "
                                            f"puts it at {2 * trial - 1}")
-        if decision not in (0, 1):
-            raise measure.MeasurementError(f"the probe at position {probed} gave no decision ({decision!r})")
-        kept = trial if decision else kept
+        if not 0 <= ones <= SEARCH_VOTES:
+            raise measure.MeasurementError(f"the probe at position {probed} counts {ones} ones of {SEARCH_VOTES}")
+        kept = trial if 2 * ones > SEARCH_VOTES else kept
         if bit:
             trial = kept | (1 << (bit - 1))
-    if position != 2 * kept:
-        raise measure.MeasurementError(f"the threshold gives trim position {position}, where the probes give "
-                                       f"code {kept}, position {2 * kept}")
-    return kept
+
+    # counted walk from twice the code
+    walk = sequence[SEARCH_BITS:]
+    expected, direction, previous, trim = 2 * kept, None, None, None
+    for index, (probed, ones) in enumerate(walk):
+        if trim is not None:
+            raise measure.MeasurementError(f"the walk went on to position {probed} after it had ended on {trim}")
+        if probed != expected:
+            raise measure.MeasurementError(f"walk position {index + 1} is {probed}, where the search puts it at {expected}")
+        if not 0 <= ones <= timing.walk_decisions:
+            raise measure.MeasurementError(f"position {probed} counts {ones} ones of {timing.walk_decisions}")
+        above = 2 * ones > timing.walk_decisions
+        heading = above if index == 0 else direction
+        if index > 0 and above != direction:
+            upper = probed if direction else probed + 1
+            trim = upper if previous + ones > timing.walk_decisions else upper - 1
+        elif index == timing.walk_limit - 1 or probed == (TOP_POSITION if heading else 0):
+            trim = probed
+        else:
+            direction, previous = heading, ones
+            expected = probed + 1 if heading else probed - 1
+    if trim is None:
+        raise measure.MeasurementError(f"the walk held {len(walk)} positions and had not ended")
+    if position not in {probed for probed, _ in walk}:
+        raise measure.MeasurementError(f"trim position {position} is not one of the walk's positions")
+    if position != trim:
+        raise measure.MeasurementError(f"the threshold gives trim position {position}, where the search ends on {trim}")
+    return trim
 
 
-def trim_stop(period: float) -> float:
-    """One symbol after the trim logic is done. Sleep falls before the first edge, and a probe counts
-    from the later of the start edge and the logic's wake edge."""
+@dataclass(frozen=True)
+class SearchTiming:
+    """Symbols of the logic's search, from the parameters of trim_search.sv."""
+    settle: int
+    wake: int
+    walk_settle: int
+    walk_decisions: int
+    walk_limit: int
+
+    @property
+    def walk_symbols(self) -> int:
+        return self.walk_settle + self.walk_decisions
+
+    @property
+    def worst_symbols(self) -> int:
+        """Symbols from the start edge to the edge that raises done, with the longest walk."""
+        return SEARCH_BITS * self.settle + self.walk_limit * self.walk_symbols
+
+
+LOGIC_PARAMETERS = {"settle": "SETTLE", "wake": "WAKE", "walk_settle": "POSITION_SETTLE",
+                    "walk_decisions": "POSITION_DECISIONS", "walk_limit": "POSITION_LIMIT"}
+
+
+def search_timing(text: str = None) -> SearchTiming:
+    """The search's timing from the default of each parameter of trim_search in its RTL."""
+    text = LOGIC_DESIGN.read_text() if text is None else text
+    values = {}
+    for field, name in LOGIC_PARAMETERS.items():
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise SimulationError(f"the trim logic states parameter {name} {len(found)} times, not once")
+        values[field] = int(found[0])
+    timing = SearchTiming(**values)
+    if timing.settle < SEARCH_VOTES or timing.walk_decisions < 1 or timing.walk_limit < 1:
+        raise SimulationError(f"the trim logic's timing {timing} leaves no votes to read")
+    return timing
+
+
+def trim_stop(period: float, timing: SearchTiming = None) -> float:
+    """One symbol after the trim logic is done at the latest, with its longest walk. Sleep falls before the
+    first edge, and a probe counts from the later of the start edge and the logic's wake edge."""
     if RELEASE >= period:
         raise ValueError("the trim deck must release sleep before the first clock edge")
-    return (max(START_EDGE, WAKE_SYMBOLS) + SEARCH_BITS * SETTLE_SYMBOLS + 1) * period
+    timing = timing or search_timing()
+    return (max(START_EDGE, timing.wake) + timing.worst_symbols + 1) * period
 
 
 def logic_lines(supply: float, period: float) -> list:
@@ -409,26 +488,31 @@ def search_symbols(waves: dict, period: float, supply: float) -> dict:
     return symbols
 
 
-def probe_windows(symbols: dict, count: int, votes: int = 3, first: int = START_EDGE) -> dict:
-    """The first and last symbol of each position that the logic held from the start edge until done, by position."""
-    probes, previous = {}, None
+def probe_windows(symbols: dict, timing: SearchTiming, first: int = START_EDGE) -> list:
+    """Each position that the logic held from the start edge until done, in order, as (position, first symbol,
+    last symbol, decisions counted): the probes of the successive approximation, then the walk's positions,
+    each held for exactly its number of symbols."""
+    runs = []
     for n in sorted(symbols):
         symbol = symbols[n]
         if n < first or symbol["done"]:
-            previous = None
             continue
-        if symbol["position"] != previous:
-            if symbol["position"] in probes:
-                raise measure.MeasurementError(f"the logic probed position {symbol['position']} twice")
-            probes[symbol["position"]] = [n, n]
-        probes[symbol["position"]][1] = n
-        previous = symbol["position"]
-    if len(probes) != count:
-        raise measure.MeasurementError(f"the logic probed {len(probes)} positions, not {count}")
-    short = [position for position, (start, last) in probes.items() if last - start + 1 < votes]
-    if short:
-        raise measure.MeasurementError(f"positions {short} were held for fewer than {votes} symbols")
-    return {position: tuple(span) for position, span in probes.items()}
+        if runs and runs[-1][0] == symbol["position"] and runs[-1][2] == n - 1:
+            runs[-1][2] = n
+        else:
+            runs.append([symbol["position"], n, n])
+    if len(runs) <= SEARCH_BITS:
+        raise measure.MeasurementError(f"the logic held {len(runs)} positions, fewer than its {SEARCH_BITS} "
+                                       f"probes and a walk")
+    windows = []
+    for index, (position, start, last) in enumerate(runs):
+        held, counted = (timing.settle, SEARCH_VOTES) if index < SEARCH_BITS else (timing.walk_symbols,
+                                                                                    timing.walk_decisions)
+        if last - start + 1 != held:
+            raise measure.MeasurementError(f"position {position} was held for {last - start + 1} symbols from symbol "
+                                           f"{start}, not {held}")
+        windows.append((position, start, last, counted))
+    return windows
 
 
 class Session:
@@ -553,11 +637,17 @@ def print_figures(figures: dict) -> None:
 
 
 def gains(probes: dict, position: int) -> tuple:
-    """Squarer gain and chain gain, gate to output, between the two probed positions nearest the trim position."""
-    nearest = sorted(probes, key=lambda probed: (abs(probed - position), probed))[:2]
-    if len(nearest) < 2:
-        raise measure.MeasurementError("the trim search read only one position")
-    low, high = sorted(nearest)
+    """Squarer gain and chain gain, gate to output, between the nearest probed positions either side of the
+    trim position, or the two nearest it where one side has none."""
+    below = [probed for probed in probes if probed < position]
+    above = [probed for probed in probes if probed > position]
+    if below and above:
+        low, high = max(below), min(above)
+    else:
+        nearest = sorted(probes, key=lambda probed: (abs(probed - position), probed))[:2]
+        if len(nearest) < 2:
+            raise measure.MeasurementError("the trim search read only one position")
+        low, high = sorted(nearest)
     shift = probes[high]["gate"] - probes[low]["gate"]
     if shift <= 0:
         raise measure.MeasurementError(f"the gate shift does not rise from position {low} to {high}")

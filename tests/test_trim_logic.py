@@ -14,47 +14,73 @@ def symbols_of(sequence):
             for n, (code, half, done, decision) in enumerate(sequence, start=1)}
 
 
-# the search of the logic from trial 64, as (position, decision), and its trim code
-SEARCH = [(127, 1), (191, 0), (159, 0), (143, 1), (151, 0), (147, 1), (149, 0)]
+# the successive approximation from trial 64, as (position, ones of three votes), and the code it reaches
+SEARCH = [(127, 3), (191, 0), (159, 0), (143, 3), (151, 0), (147, 2), (149, 1)]
 SEARCH_CODE = 74
+TIMING = detector.SearchTiming(settle=6, wake=2, walk_settle=3, walk_decisions=12, walk_limit=3)
 
 
-def test_the_search_gives_its_code_and_the_trim_position_below_the_threshold():
-    threshold = 2 * (SEARCH_CODE + 5) + 1
-    position = detector.trim_position(threshold, 5)
-    assert position == 2 * SEARCH_CODE
-    assert detector.check_search(SEARCH, position) == SEARCH_CODE
+@pytest.mark.parametrize("walk, trim", [
+    ([(148, 12), (149, 0)], 148),
+    ([(148, 12), (149, 3)], 149),
+    ([(148, 2), (147, 9)], 147),
+    ([(148, 5), (147, 10)], 148),
+    ([(148, 12), (149, 12), (150, 12)], 150),
+    ([(148, 0), (147, 0), (146, 0)], 146),
+    ([(148, 12), (149, 12), (150, 0)], 149),
+    ([(148, 12), (149, 12), (150, 2)], 150),
+])
+def test_the_walk_ends_where_the_logic_does(walk, trim):
+    assert detector.check_search(SEARCH + walk, trim, TIMING) == trim
 
 
-def test_a_search_with_no_zero_ends_at_the_top_code():
-    search = [(127, 1), (191, 1), (223, 1), (239, 1), (247, 1), (251, 1), (253, 1)]
-    assert detector.check_search(search, 254) == 127
+def test_the_trim_position_lies_below_the_threshold():
+    assert detector.trim_position(148 + 11, 5) == 148
+    assert detector.trim_position(149 + 11, 5) == 149
+    assert detector.trim_position(139, 4) == 130
 
 
-def test_a_trim_position_that_the_probes_do_not_give_fails():
-    with pytest.raises(measure.MeasurementError, match="probes give"):
-        detector.check_search(SEARCH, 2 * SEARCH_CODE + 2)
-    with pytest.raises(measure.MeasurementError, match="probes give"):
-        detector.check_search(SEARCH, 2 * SEARCH_CODE - 2)
+def test_a_search_with_no_zero_walks_to_the_top():
+    search = [(127, 3), (191, 3), (223, 3), (239, 3), (247, 3), (251, 3), (253, 3)]
+    assert detector.check_search(search + [(254, 12), (255, 12)], 255, TIMING) == 255
+
+
+def test_a_search_with_no_one_ends_at_the_bottom():
+    search = [(127, 0), (63, 0), (31, 0), (15, 0), (7, 0), (3, 0), (1, 0)]
+    assert detector.check_search(search + [(0, 0)], 0, TIMING) == 0
+    assert detector.trim_position(11, 5) == 0
+
+
+def test_a_trim_position_that_the_search_does_not_end_on_fails():
+    with pytest.raises(measure.MeasurementError, match="ends on"):
+        detector.check_search(SEARCH + [(148, 12), (149, 3)], 148, TIMING)
+    with pytest.raises(measure.MeasurementError, match="not one of"):
+        detector.check_search(SEARCH + [(148, 12), (149, 3)], 150, TIMING)
 
 
 def test_a_probe_out_of_the_search_order_fails():
     swapped = [SEARCH[1], SEARCH[0], *SEARCH[2:]]
     with pytest.raises(measure.MeasurementError, match="search puts it"):
-        detector.check_search(swapped, 2 * SEARCH_CODE)
+        detector.check_search(swapped + [(148, 12), (149, 0)], 148, TIMING)
 
 
 def test_a_probe_that_decided_the_other_way_fails():
-    flipped = [*SEARCH[:3], (143, 0), *SEARCH[4:]]
-    with pytest.raises(measure.MeasurementError):
-        detector.check_search(flipped, 2 * SEARCH_CODE)
+    flipped = [*SEARCH[:3], (143, 1), *SEARCH[4:]]
+    with pytest.raises(measure.MeasurementError, match="search puts it"):
+        detector.check_search(flipped + [(148, 12), (149, 0)], 148, TIMING)
 
 
-def test_a_search_that_is_short_or_undecided_fails():
-    with pytest.raises(measure.MeasurementError, match="not 7"):
-        detector.check_search(SEARCH[:6], 2 * SEARCH_CODE)
-    with pytest.raises(measure.MeasurementError, match="no decision"):
-        detector.check_search([*SEARCH[:6], (149, None)], 2 * SEARCH_CODE)
+@pytest.mark.parametrize("walk, message", [
+    ([(150, 12), (151, 0)], "search puts it"),
+    ([(148, 12), (147, 0)], "search puts it"),
+    ([(148, 12), (149, 0), (150, 0)], "after it had ended"),
+    ([(148, 12), (149, 12)], "had not ended"),
+    ([], "fewer than"),
+    ([(148, 13), (149, 0)], "ones of 12"),
+])
+def test_a_walk_that_is_not_the_logic_s_fails(walk, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        detector.check_search(SEARCH + walk, 148, TIMING)
 
 
 @pytest.mark.parametrize("threshold", [255, 256, -1, 10])
@@ -63,45 +89,59 @@ def test_a_saturated_or_garbled_threshold_fails(threshold):
         detector.trim_position(threshold, 5)
 
 
-def test_the_trim_position_follows_the_threshold_steps():
-    assert detector.trim_position(139, 5) == 128
-    assert detector.trim_position(139, 4) == 130
+def held(search, walk, timing=TIMING, lead=1):
+    """Symbols from 1: lead symbols of the reset code, each probe for its symbols, each walk position for
+    its symbols, then two of the threshold with done."""
+    sequence = [(69, 0, 0, 0)] * lead
+    for position, ones in search:
+        sequence += [(position >> 1, position & 1, 0, 1 if ones >= 2 else 0)] * timing.settle
+    for position, ones in walk:
+        sequence += [(position >> 1, position & 1, 0, 0)] * timing.walk_symbols
+    threshold = 159
+    return symbols_of(sequence + [(threshold >> 1, threshold & 1, 1, 0)] * 2)
 
 
-def test_probe_windows_span_each_position():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 0, 1, 0)] * 2
-    windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {127: (2, 6), 191: (7, 11)}
+def test_probe_windows_follow_the_search_and_its_walk():
+    windows = detector.probe_windows(held(SEARCH, [(148, 12), (149, 0)]), TIMING)
+    assert [window[0] for window in windows] == [position for position, _ in SEARCH] + [148, 149]
+    assert windows[0] == (127, 2, 7, 3)
+    assert windows[7] == (148, 44, 58, 12)
+    assert windows[8] == (149, 59, 73, 12)
 
 
-def test_probe_windows_leave_out_the_threshold_held_with_the_half_step():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 1, 1, 0)] * 4
-    windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {127: (2, 6), 191: (7, 11)}
-
-
-def test_probe_windows_key_a_half_step_apart():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(63, 0, 0, 1)] * 5 + [(74, 1, 1, 0)]
-    windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {127: (2, 6), 126: (7, 11)}
+def test_probe_windows_take_a_position_probed_and_then_walked():
+    search = [(127, 3), (191, 0), (159, 0), (143, 0), (135, 0), (131, 0), (129, 0)]
+    windows = detector.probe_windows(held(search, [(128, 2), (127, 12)]), TIMING)
+    assert [window[0] for window in windows][-3:] == [129, 128, 127]
+    assert windows[0][0] == windows[-1][0] == 127
 
 
 def test_probe_windows_refuse_a_short_hold():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 2 + [(74, 0, 1, 0)]
-    with pytest.raises(measure.MeasurementError, match="fewer"):
-        detector.probe_windows(symbols_of(sequence), 2)
+    symbols = held(SEARCH, [(148, 12), (149, 0)])
+    symbols[30]["code"], symbols[30]["position"] = 0, 0
+    with pytest.raises(measure.MeasurementError, match="held for"):
+        detector.probe_windows(symbols, TIMING)
 
 
-def test_probe_windows_refuse_a_missing_probe():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(74, 0, 1, 0)]
-    with pytest.raises(measure.MeasurementError, match="not 2"):
-        detector.probe_windows(symbols_of(sequence), 2)
+def test_probe_windows_refuse_a_search_without_its_walk():
+    with pytest.raises(measure.MeasurementError, match="fewer than"):
+        detector.probe_windows(held(SEARCH[:6], []), TIMING)
 
 
-def test_probe_windows_refuse_a_position_probed_twice():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(63, 1, 0, 1)] * 5
-    with pytest.raises(measure.MeasurementError, match="twice"):
-        detector.probe_windows(symbols_of(sequence), 3)
+def test_the_search_timing_is_read_from_the_logic():
+    timing = detector.search_timing()
+    assert timing.worst_symbols == 87
+    text = detector.LOGIC_DESIGN.read_text()
+    assert detector.search_timing(text.replace("POSITION_DECISIONS = 12", "POSITION_DECISIONS = 16")).walk_decisions == 16
+
+
+@pytest.mark.parametrize("change", [("POSITION_LIMIT = 3", "POSITION_REACH = 3"),
+                                    ("parameter int SETTLE = 6,", "parameter int SETTLE = 6,\n    parameter int SETTLE = 6,")])
+def test_a_logic_without_one_statement_of_a_parameter_fails(change):
+    text = detector.LOGIC_DESIGN.read_text()
+    assert change[0] in text
+    with pytest.raises(detector.SimulationError, match="parameter"):
+        detector.search_timing(text.replace(*change))
 
 
 def probes_at(outputs):
@@ -114,6 +154,16 @@ def test_gains_take_the_two_positions_nearest_the_trim():
     squarer, chain = detector.gains(probes, 128)
     assert chain == pytest.approx(7e-3 / 0.156e-3)
     assert squarer == pytest.approx(chain / 8.5)
+
+
+def test_gains_take_the_positions_either_side_of_a_walked_trim():
+    probes = probes_at({127: 3.5e-3, 128: 0.4e-3, 129: -3.5e-3})
+    probes[128]["lp"] = 5e-3
+    assert detector.gains(probes, 128)[1] == pytest.approx(7e-3 / 0.156e-3)
+
+
+def test_gains_with_probes_on_one_side_take_the_two_nearest():
+    assert detector.gains(probes_at({129: -3.5e-3, 131: -10.5e-3, 191: -230e-3}), 128)[1] == pytest.approx(7e-3 / 0.156e-3)
 
 
 @pytest.mark.parametrize("outputs", [{127: 3.5e-3, 129: -3.5e-3}, {129: -3.5e-3, 127: 3.5e-3}])
@@ -201,14 +251,17 @@ def logic_run(folder, release):
 
 def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
     symbols = logic_run(tmp_path, detector.RELEASE)
-    windows = detector.probe_windows(symbols, detector.SEARCH_BITS)
-    order = sorted(windows, key=lambda position: windows[position][0])
-    decisions = [(position, symbols[windows[position][1]]["decision"]) for position in order]
+    timing = detector.search_timing()
+    windows = detector.probe_windows(symbols, timing)
+    sequence = [(position, sum(symbols[n]["decision"] for n in range(last - counted + 1, last + 1)))
+                for position, first, last, counted in windows]
+    assert [position for position, _ in sequence[-2:]] == [80, 81]
+    assert windows[-2][1:3] == (44, 58) and windows[-1][1:3] == (59, 73)
     final = symbols[max(symbols)]
     assert (final["code"], final["half_step"], final["done"]) == (45, 1, 1)
     position = detector.trim_position(final["position"], stimulus.FAST.code_steps)
     assert position == 80
-    assert detector.check_search(decisions, position) == 40
+    assert detector.check_search(sequence, position, timing) == 80
 
 
 def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
@@ -220,16 +273,21 @@ def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
 
 
 def test_logic_waits_for_a_late_release_in_ngspice(tmp_path):
-    """Sleep still high on the start edge: the search waits, so the trim deck's stop leaves it unfinished."""
+    """Sleep still high on the start edge: the first probe starts over until two edges have seen sleep low,
+    so it is held longer, which the trim reading refuses, and the search still ends on the same threshold."""
     symbols = logic_run(tmp_path, (detector.START_EDGE + 0.5) * PERIOD)
     final = symbols[max(symbols)]
-    assert final["done"] == 0 and final["half_step"] == 1
-    assert not any(symbol["done"] for symbol in symbols.values())
+    assert (final["position"], final["done"]) == (91, 1)
+    first = [n for n in sorted(symbols) if symbols[n]["position"] == 127]
+    assert first[0] > detector.START_EDGE and len(first) > detector.search_timing().settle
+    with pytest.raises(measure.MeasurementError, match="held for"):
+        detector.probe_windows(symbols, detector.search_timing())
 
 
-def test_trim_stop_is_one_symbol_after_the_last_probe():
-    assert detector.trim_stop(PERIOD) == pytest.approx(45 * PERIOD)
-    assert detector.trim_stop(4 * PERIOD) == pytest.approx(180 * PERIOD)
+def test_trim_stop_is_one_symbol_after_the_longest_walk():
+    assert detector.trim_stop(PERIOD) == pytest.approx(90 * PERIOD)
+    assert detector.trim_stop(4 * PERIOD) == pytest.approx(360 * PERIOD)
+    assert detector.trim_stop(PERIOD, detector.SearchTiming(6, 2, 3, 12, 1)) == pytest.approx(60 * PERIOD)
 
 
 def test_trim_stop_refuses_a_release_after_the_first_edge(monkeypatch):
