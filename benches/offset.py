@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import noise as noise_bench
 from bakdet import measure, stimulus
-from bakdet.detector import CODE_BITS, TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions, Detector, Session, print_figures
+from bakdet.detector import CODE_BITS, TOP_POSITION, TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions, Detector, Session, print_figures
 
 SETTLED_SYMBOLS = 8
 
@@ -59,9 +59,11 @@ def main() -> None:
     nearest = sorted(probes, key=lambda position: (abs(position - null), position))[:2]
     untrimmed = measure.null_point(nearest, [probes[p]["lp"] for p in nearest], [probes[p]["gate"] for p in nearest],
                                    extrapolate=True)
+    analog_position = int(min(max(round(null), 0), TOP_POSITION))
     analog_code = int(min(max(round(null / 2), 0), 2**CODE_BITS - 1))
     figures["untrimmed_mv"] = 1e3 * untrimmed
     figures["analog_code"] = analog_code
+    figures["analog_position"] = analog_position
 
     # held at the corner in both modes at the trim position
     if trim:
@@ -74,6 +76,8 @@ def main() -> None:
             "trim_code": trim.code,
             "trim_half_step": int(trim.half_step),
             "code_difference": trim.code - analog_code,
+            "trim_position": trim.position,
+            "position_difference": trim.position - analog_position,
             **trim.noise_figures(),
         }
     figures["ngspice_runs"] = runs + fast.runs + slow.runs
