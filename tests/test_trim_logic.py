@@ -3,63 +3,181 @@ import subprocess
 import numpy as np
 import pytest
 
-from bakdet import detector, measure
+from bakdet import detector, measure, stimulus
 
 PERIOD = 1 / 60e6
 
 
 def symbols_of(sequence):
     """Symbols numbered from 1, each (code, half_step, done, decision)."""
-    return {n: {"code": code, "half_step": half, "done": done, "decision": decision}
+    return {n: {"code": code, "half_step": half, "done": done, "position": 2 * code + half, "decision": decision}
             for n, (code, half, done, decision) in enumerate(sequence, start=1)}
 
 
-def test_flip_code_is_the_lowest_code_that_decides_zero():
-    assert detector.flip_code({63: 1, 95: 0, 79: 0, 71: 1, 75: 0, 73: 1, 74: 0}) == 74
+# the successive approximation from trial 64, as (position, ones of three votes), and the code it reaches
+SEARCH = [(127, 3), (191, 0), (159, 0), (143, 3), (151, 0), (147, 2), (149, 1)]
+SEARCH_CODE = 74
+TIMING = detector.SearchTiming(settle=6, wake=2, walk_settle=3, walk_decisions=12, walk_limit=3)
 
 
-def test_flip_code_with_no_zero_is_the_top_code():
-    assert detector.flip_code({63: 1, 95: 1, 111: 1, 119: 1, 123: 1, 125: 1, 126: 1}) == 127
+@pytest.mark.parametrize("walk, trim", [
+    ([(148, 12), (149, 0)], 148),
+    ([(148, 12), (149, 3)], 149),
+    ([(148, 2), (147, 9)], 147),
+    ([(148, 5), (147, 10)], 148),
+    ([(148, 12), (149, 12), (150, 12)], 150),
+    ([(148, 0), (147, 0), (146, 0)], 146),
+    ([(148, 12), (149, 12), (150, 0)], 149),
+    ([(148, 12), (149, 12), (150, 2)], 150),
+])
+def test_the_walk_ends_where_the_logic_does(walk, trim):
+    assert detector.check_search(SEARCH + walk, trim, TIMING) == trim
 
 
-def test_flip_code_refuses_decisions_that_rise():
+def test_the_trim_position_lies_below_the_threshold():
+    assert detector.trim_position(148 + 11, 5) == 148
+    assert detector.trim_position(149 + 11, 5) == 149
+    assert detector.trim_position(139, 4) == 130
+
+
+def test_a_search_with_no_zero_walks_to_the_top():
+    search = [(127, 3), (191, 3), (223, 3), (239, 3), (247, 3), (251, 3), (253, 3)]
+    assert detector.check_search(search + [(254, 12), (255, 12)], 255, TIMING) == 255
+
+
+def test_a_search_with_no_one_ends_at_the_bottom():
+    search = [(127, 0), (63, 0), (31, 0), (15, 0), (7, 0), (3, 0), (1, 0)]
+    assert detector.check_search(search + [(0, 0)], 0, TIMING) == 0
+    assert detector.trim_position(11, 5) == 0
+
+
+def test_a_trim_position_that_the_search_does_not_end_on_fails():
+    with pytest.raises(measure.MeasurementError, match="ends on"):
+        detector.check_search(SEARCH + [(148, 12), (149, 3)], 148, TIMING)
+    with pytest.raises(measure.MeasurementError, match="not one of"):
+        detector.check_search(SEARCH + [(148, 12), (149, 3)], 150, TIMING)
+
+
+def test_a_probe_out_of_the_search_order_fails():
+    swapped = [SEARCH[1], SEARCH[0], *SEARCH[2:]]
+    with pytest.raises(measure.MeasurementError, match="search puts it"):
+        detector.check_search(swapped + [(148, 12), (149, 0)], 148, TIMING)
+
+
+def test_a_probe_that_decided_the_other_way_fails():
+    flipped = [*SEARCH[:3], (143, 1), *SEARCH[4:]]
+    with pytest.raises(measure.MeasurementError, match="search puts it"):
+        detector.check_search(flipped + [(148, 12), (149, 0)], 148, TIMING)
+
+
+@pytest.mark.parametrize("walk, message", [
+    ([(150, 12), (151, 0)], "search puts it"),
+    ([(148, 12), (147, 0)], "search puts it"),
+    ([(148, 12), (149, 0), (150, 0)], "after it had ended"),
+    ([(148, 12), (149, 12)], "had not ended"),
+    ([], "fewer than"),
+    ([(148, 13), (149, 0)], "ones of 12"),
+])
+def test_a_walk_that_is_not_the_logic_s_fails(walk, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        detector.check_search(SEARCH + walk, 148, TIMING)
+
+
+@pytest.mark.parametrize("threshold", [255, 256, -1, 10])
+def test_a_saturated_or_garbled_threshold_fails(threshold):
     with pytest.raises(measure.MeasurementError):
-        detector.flip_code({63: 0, 95: 1})
+        detector.trim_position(threshold, 5)
 
 
-def test_flip_code_refuses_an_undecided_probe():
-    with pytest.raises(measure.MeasurementError):
-        detector.flip_code({63: 1, 95: None})
+def held(search, walk, timing=TIMING, lead=1):
+    """Symbols from 1: lead symbols of the reset code, each probe for its symbols, each walk position for
+    its symbols, then two of the threshold with done."""
+    sequence = [(69, 0, 0, 0)] * lead
+    for position, ones in search:
+        sequence += [(position >> 1, position & 1, 0, 1 if ones >= 2 else 0)] * timing.settle
+    for position, ones in walk:
+        sequence += [(position >> 1, position & 1, 0, 0)] * timing.walk_symbols
+    threshold = 159
+    return symbols_of(sequence + [(threshold >> 1, threshold & 1, 1, 0)] * 2)
 
 
-def test_probe_windows_span_each_code():
-    sequence = [(69, 0, 0, 0)] + [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 0, 1, 0)] * 2
-    windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {63: (2, 6), 95: (7, 11)}
+def test_probe_windows_follow_the_search_and_its_walk():
+    windows = detector.probe_windows(held(SEARCH, [(148, 12), (149, 0)]), TIMING)
+    assert [window[0] for window in windows] == [position for position, _ in SEARCH] + [148, 149]
+    assert windows[0] == (127, 2, 7, 3)
+    assert windows[7] == (148, 44, 58, 12)
+    assert windows[8] == (149, 59, 73, 12)
 
 
-def test_probe_windows_leave_out_the_threshold_held_with_the_half_step():
-    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(74, 1, 1, 0)] * 4
-    windows = detector.probe_windows(symbols_of(sequence), 2)
-    assert windows == {63: (1, 5), 95: (6, 10)}
+def test_probe_windows_take_a_position_probed_and_then_walked():
+    search = [(127, 3), (191, 0), (159, 0), (143, 0), (135, 0), (131, 0), (129, 0)]
+    windows = detector.probe_windows(held(search, [(128, 2), (127, 12)]), TIMING)
+    assert [window[0] for window in windows][-3:] == [129, 128, 127]
+    assert windows[0][0] == windows[-1][0] == 127
 
 
 def test_probe_windows_refuse_a_short_hold():
-    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 2 + [(74, 0, 1, 0)]
-    with pytest.raises(measure.MeasurementError, match="fewer"):
-        detector.probe_windows(symbols_of(sequence), 2)
+    symbols = held(SEARCH, [(148, 12), (149, 0)])
+    symbols[30]["code"], symbols[30]["position"] = 0, 0
+    with pytest.raises(measure.MeasurementError, match="held for"):
+        detector.probe_windows(symbols, TIMING)
 
 
-def test_probe_windows_refuse_a_missing_probe():
-    sequence = [(63, 1, 0, 1)] * 5 + [(74, 0, 1, 0)]
-    with pytest.raises(measure.MeasurementError, match="not 2"):
-        detector.probe_windows(symbols_of(sequence), 2)
+def test_probe_windows_refuse_a_search_without_its_walk():
+    with pytest.raises(measure.MeasurementError, match="fewer than"):
+        detector.probe_windows(held(SEARCH[:6], []), TIMING)
 
 
-def test_probe_windows_refuse_a_code_probed_twice():
-    sequence = [(63, 1, 0, 1)] * 5 + [(95, 1, 0, 0)] * 5 + [(63, 1, 0, 1)] * 5
-    with pytest.raises(measure.MeasurementError, match="twice"):
-        detector.probe_windows(symbols_of(sequence), 3)
+def test_the_search_timing_is_read_from_the_logic():
+    timing = detector.search_timing()
+    assert timing.worst_symbols == 87
+    text = detector.LOGIC_DESIGN.read_text()
+    assert detector.search_timing(text.replace("POSITION_DECISIONS = 12", "POSITION_DECISIONS = 16")).walk_decisions == 16
+
+
+@pytest.mark.parametrize("change", [("POSITION_LIMIT = 3", "POSITION_REACH = 3"),
+                                    ("parameter int SETTLE = 6,", "parameter int SETTLE = 6,\n    parameter int SETTLE = 6,")])
+def test_a_logic_without_one_statement_of_a_parameter_fails(change):
+    text = detector.LOGIC_DESIGN.read_text()
+    assert change[0] in text
+    with pytest.raises(detector.SimulationError, match="parameter"):
+        detector.search_timing(text.replace(*change))
+
+
+def probes_at(outputs):
+    """Probes at the given positions whose gate rises 0.156 mV a step and whose outputs are given."""
+    return {position: {"gate": 0.078e-3 * position, "lp": lp, "squarer": lp / 8.5} for position, lp in outputs.items()}
+
+
+def test_gains_take_the_two_positions_nearest_the_trim():
+    probes = probes_at({127: 3.5e-3, 129: -3.5e-3, 191: -230e-3, 135: -40e-3})
+    squarer, chain = detector.gains(probes, 128)
+    assert chain == pytest.approx(7e-3 / 0.156e-3)
+    assert squarer == pytest.approx(chain / 8.5)
+
+
+def test_gains_take_the_positions_either_side_of_a_walked_trim():
+    probes = probes_at({127: 3.5e-3, 128: 0.4e-3, 129: -3.5e-3})
+    probes[128]["lp"] = 5e-3
+    assert detector.gains(probes, 128)[1] == pytest.approx(7e-3 / 0.156e-3)
+
+
+def test_gains_with_probes_on_one_side_take_the_two_nearest():
+    assert detector.gains(probes_at({129: -3.5e-3, 131: -10.5e-3, 191: -230e-3}), 128)[1] == pytest.approx(7e-3 / 0.156e-3)
+
+
+@pytest.mark.parametrize("outputs", [{127: 3.5e-3, 129: -3.5e-3}, {129: -3.5e-3, 127: 3.5e-3}])
+def test_gains_in_either_order_of_probes(outputs):
+    assert detector.gains(probes_at(outputs), 128)[1] == pytest.approx(7e-3 / 0.156e-3)
+
+
+def test_gains_refuse_one_probe_or_a_falling_gate():
+    with pytest.raises(measure.MeasurementError, match="only one"):
+        detector.gains(probes_at({127: 3.5e-3}), 128)
+    probes = probes_at({127: 3.5e-3, 129: -3.5e-3})
+    probes[129]["gate"] = probes[127]["gate"] - 1e-4
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        detector.gains(probes, 128)
 
 
 def logic_waves(codes, supply=1.8, samples=40):
@@ -77,8 +195,8 @@ def logic_waves(codes, supply=1.8, samples=40):
 def test_search_symbols_read_the_code_most_significant_bit_first():
     waves = logic_waves([(64, 1, 0), (1, 0, 1)])
     symbols = detector.search_symbols(waves, PERIOD, 1.8)
-    assert symbols[1]["code"] == 64 and symbols[1]["half_step"] == 1
-    assert symbols[2]["code"] == 1 and symbols[2]["done"] == 1
+    assert symbols[1]["code"] == 64 and symbols[1]["half_step"] == 1 and symbols[1]["position"] == 129
+    assert symbols[2]["code"] == 1 and symbols[2]["done"] == 1 and symbols[2]["position"] == 2
 
 
 def test_search_symbols_read_dout_just_before_the_next_edge():
@@ -107,7 +225,8 @@ def logic_run(folder, release):
     stop = detector.trim_stop(PERIOD)
     deck = "\n".join([
         "trim logic against a known flip",
-        f"Vclk clk 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        # the comparator gates the logic clock in the detector; here the clock drives it directly
+        f"Vclk clk_logic 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Vslow slow 0 0",
         f"Vsleep sleep_source 0 pwl(0 1.8 {release - 50e-12:.4e} 1.8 {release + 50e-12:.4e} 0)",
         *detector.logic_lines(1.8, PERIOD),
@@ -132,11 +251,17 @@ def logic_run(folder, release):
 
 def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
     symbols = logic_run(tmp_path, detector.RELEASE)
-    windows = detector.probe_windows(symbols, detector.SEARCH_BITS)
-    decisions = {code: symbols[last]["decision"] for code, (first, last) in windows.items()}
-    assert detector.flip_code(decisions) == 40
+    timing = detector.search_timing()
+    windows = detector.probe_windows(symbols, timing)
+    sequence = [(position, sum(symbols[n]["decision"] for n in range(last - counted + 1, last + 1)))
+                for position, first, last, counted in windows]
+    assert [position for position, _ in sequence[-2:]] == [80, 81]
+    assert windows[-2][1:3] == (44, 58) and windows[-1][1:3] == (59, 73)
     final = symbols[max(symbols)]
     assert (final["code"], final["half_step"], final["done"]) == (45, 1, 1)
+    position = detector.trim_position(final["position"], stimulus.FAST.code_steps)
+    assert position == 80
+    assert detector.check_search(sequence, position, timing) == 80
 
 
 def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
@@ -148,16 +273,21 @@ def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
 
 
 def test_logic_waits_for_a_late_release_in_ngspice(tmp_path):
-    """Sleep still high on the start edge: the search waits, so the trim deck's stop leaves it unfinished."""
+    """Sleep still high on the start edge: the first probe starts over until two edges have seen sleep low,
+    so it is held longer, which the trim reading refuses, and the search still ends on the same threshold."""
     symbols = logic_run(tmp_path, (detector.START_EDGE + 0.5) * PERIOD)
     final = symbols[max(symbols)]
-    assert final["done"] == 0 and final["half_step"] == 1
-    assert not any(symbol["done"] for symbol in symbols.values())
+    assert (final["position"], final["done"]) == (91, 1)
+    first = [n for n in sorted(symbols) if symbols[n]["position"] == 127]
+    assert first[0] > detector.START_EDGE and len(first) > detector.search_timing().settle
+    with pytest.raises(measure.MeasurementError, match="held for"):
+        detector.probe_windows(symbols, detector.search_timing())
 
 
-def test_trim_stop_is_one_symbol_after_the_last_probe():
-    assert detector.trim_stop(PERIOD) == pytest.approx(45 * PERIOD)
-    assert detector.trim_stop(4 * PERIOD) == pytest.approx(180 * PERIOD)
+def test_trim_stop_is_one_symbol_after_the_longest_walk():
+    assert detector.trim_stop(PERIOD) == pytest.approx(90 * PERIOD)
+    assert detector.trim_stop(4 * PERIOD) == pytest.approx(360 * PERIOD)
+    assert detector.trim_stop(PERIOD, detector.SearchTiming(6, 2, 3, 12, 1)) == pytest.approx(60 * PERIOD)
 
 
 def test_trim_stop_refuses_a_release_after_the_first_edge(monkeypatch):
