@@ -62,8 +62,8 @@ def symbol_levels(time, level, bits, edges, first: int = 1) -> dict:
 
 def read_symbol_run(folder, mode_name: str) -> dict:
     """Levels in mV by kind of symbol before, from the symbol run that a ber bench left in folder, with
-    the threshold it ran at and the figures it printed. The stream's length and the half step are read
-    from the run's own deck."""
+    the threshold it ran at above the trim, in steps, and the figures it printed. The stream's length and
+    the threshold's half step are read from the run's own deck."""
     folder = Path(folder)
     if mode_name not in stimulus.MODES:
         raise MeasurementError(f"mode must be one of {', '.join(stimulus.MODES)}, not {mode_name!r}")
@@ -99,9 +99,16 @@ def read_symbol_run(folder, mode_name: str) -> dict:
     levels = symbol_levels(waves["time"], waves["lp"], bits, edges, stimulus.LEAD_IN_SYMBOLS)
 
     figures = parse_figures(log.read_text(errors="replace"),
-                            ["errors", "trim_code", "threshold_code", "chain_gain", "lowest_one_mv", "highest_zero_mv"])
-    steps = round(figures["threshold_code"] - figures["trim_code"])
-    half_step = float(half[1]) > 0
+                            ["errors", "trim_code", "trim_half_step", "threshold_code", "threshold_half_step",
+                             "chain_gain", "lowest_one_mv", "highest_zero_mv"])
+
+    # The trim and the threshold are positions on the half-step grid, so the half step of either counts.
+    if (float(half[1]) > 0) != (figures["threshold_half_step"] > 0):
+        raise MeasurementError(f"{deck} holds the half step {'on' if float(half[1]) > 0 else 'off'}, but the bench "
+                               f"printed threshold_half_step = {figures['threshold_half_step']:g}")
+    half_steps = round(2 * (figures["threshold_code"] - figures["trim_code"])
+                       + figures["threshold_half_step"] - figures["trim_half_step"])
+    steps, half_step = half_steps // 2, half_steps % 2 == 1
     return {
         "corner": title[1],
         "amplitude_pp": float(title[2]),

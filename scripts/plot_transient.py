@@ -39,9 +39,13 @@ def simulate(folder: Path) -> Path:
     return runs[0]
 
 
+def half_step(bit: float) -> str:
+    return " with the half step" if bit else ""
+
+
 def plot(run: Path, commit: str, output: Path) -> str:
     figures = measure.parse_figures((run / "command.log").read_text(errors="replace"),
-                                    ["errors", "trim_code", "threshold_code"])
+                                    ["errors", "trim_code", "trim_half_step", "threshold_code", "threshold_half_step"])
     if figures["errors"] != 0:
         raise measure.MeasurementError(f"the run at tt decided {figures['errors']:g} symbols wrongly")
     waves = read_waves(run / "fast_symbols.dat")
@@ -79,8 +83,9 @@ def plot(run: Path, commit: str, output: Path) -> str:
     caption = (f"Fast mode at tt, {AMPLITUDE * 1e3:.0f} mVpp, nominal devices, from a fresh `signoff sim "
                f"signoff/bakdet.toml fast_ber --corner tt --samples 0 --at vin_pp={AMPLITUDE:g}` on commit {commit}, "
                f"on the {datasheet.SOURCES[datasheet.netlist_of(run.parent.parent.parent, 'fast_ber')]}. "
-               f"The trim code is {figures['trim_code']:.0f} and the threshold code "
-               f"{figures['threshold_code']:.0f} with the half step, applied at the replica gate, so the threshold is zero at the "
+               f"The trim is code {figures['trim_code']:.0f}{half_step(figures['trim_half_step'])} and the threshold "
+               f"code {figures['threshold_code']:.0f}{half_step(figures['threshold_half_step'])}, 5.5 steps above it, "
+               f"applied at the replica gate, so the threshold is zero at the "
                f"comparator input. The bits sent are marked above each symbol, and each grey line is a deciding "
                f"clock edge. The run decided all 64 symbols without error.")
     datasheet.save_plot(figure, output, caption)

@@ -79,7 +79,7 @@ def test_a_garbled_waveform_fails(garble):
 
 # a ber bench's folder
 
-def write_run(folder, lp_of_symbol, symbols=24, rows=None, half=1.8):
+def write_run(folder, lp_of_symbol, symbols=24, rows=None, half=1.8, trim=(64, 0), threshold=(69, 1)):
     """A fast symbol run as the ber bench leaves it: deck, header, figures and waveforms."""
     mode = stimulus.FAST
     bits = stimulus.prbs7(symbols)
@@ -100,7 +100,8 @@ def write_run(folder, lp_of_symbol, symbols=24, rows=None, half=1.8):
     (folder / "fast_symbols.dat").write_text("\n".join(lines) + "\n")
     levels = [lp_of_symbol(k, bits) for k in range(stimulus.LEAD_IN_SYMBOLS, symbols)]
     (folder / "command.log").write_text(
-        f"errors = 0\ntrim_code = 64\nthreshold_code = 69\nchain_gain = 40\n"
+        f"errors = 0\ntrim_code = {trim[0]}\ntrim_half_step = {trim[1]}\nthreshold_code = {threshold[0]}\n"
+        f"threshold_half_step = {threshold[1]}\nchain_gain = 40\n"
         f"lowest_one_mv = {1e3 * min(v for v in levels if v > 0):.4f}\nhighest_zero_mv = {1e3 * max(v for v in levels if v < 0):.4f}\n")
     return bits
 
@@ -125,6 +126,18 @@ def test_a_run_folder_gives_the_levels_of_its_stream(tmp_path):
     }
     assert found["levels_mv"] == pytest.approx(expected, abs=1e-6)
     assert (found["corner"], found["half_step"], found["threshold_steps"], found["mismatch"]) == ("ss_cold", True, 5, False)
+
+
+def test_a_trim_on_the_half_step_counts_it(tmp_path):
+    tmp = tmp_path
+    write_run(tmp, level_by_kind, half=0.0, trim=(63, 1), threshold=(69, 0))
+    found = margins.read_symbol_run(tmp, "fast")
+    assert (found["threshold_steps"], found["half_step"], found["threshold"]) == (5, True, 5.5)
+    write_run(tmp, level_by_kind, half=1.8, trim=(64, 1), threshold=(70, 0))
+    with pytest.raises(measure.MeasurementError, match="threshold_half_step"):
+        margins.read_symbol_run(tmp, "fast")
+    write_run(tmp, level_by_kind, half=1.8, trim=(64, 0), threshold=(70, 1))
+    assert margins.read_symbol_run(tmp, "fast")["threshold"] == 6.5
 
 
 def test_step_at_the_corner_from_two_runs():
