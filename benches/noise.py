@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bakdet import measure, noise, trim_noise
-from bakdet.detector import TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions
-from pole import PERIODS, released_ac
+from bakdet.detector import CODE_BITS, TRIM_SUPPLY, TRIM_TEMPERATURE, Conditions
+from pole import CODE, PERIODS, released_ac
 
 # The trim is found once and held, so nothing removes slow noise: flicker adds about the same power
 # for every decade further down. We count a bit error rate near 1e-6 over a million symbols, and
@@ -52,10 +52,34 @@ def probes(mode: str, low: float) -> list:
     ]
 
 
-def mode_noise(conditions: Conditions, mode: str) -> dict:
+def null_search(supply: float) -> list:
+    """Control lines that set the code bit by bit from the top to the highest code at which the low-pass
+    output is still positive, the code just below its null, and print each bit."""
+    lines = [f"alter vcode{bit} dc = 0" for bit in range(CODE_BITS)]
+    for bit in reversed(range(CODE_BITS)):
+        lines += [f"alter vcode{bit} dc = {supply}", "op", "let lp_now = v(xdut.lpp) - v(xdut.lpn)",
+                  "if lp_now > 0", f'echo "null_bit{bit} = 1"', "else", f'echo "null_bit{bit} = 0"',
+                  f"alter vcode{bit} dc = 0", "end"]
+    return lines
+
+
+def null_code(log: Path) -> int:
+    """The code that null_search left, from the bits that the run printed."""
+    if not log.exists():
+        raise measure.MeasurementError(f"{log} was not written")
+    bits = measure.parse_figures(log.read_text(errors="replace"), [f"null_bit{bit}" for bit in range(CODE_BITS)])
+    if any(value not in (0, 1) for value in bits.values()):
+        raise measure.MeasurementError(f"{log}: a bit of the null search is neither 0 nor 1 ({bits})")
+    return sum(int(bits[f"null_bit{bit}"]) << bit for bit in range(CODE_BITS))
+
+
+def mode_noise(conditions: Conditions, mode: str, at_null: bool = False) -> dict:
+    """Noise at code 67, or with at_null at the code just below the null of the low-pass output, where a
+    mismatch sample's trim makes its decisions. Far from the null the preamplifier leaves its linear range."""
     low = 1 / (WINDOW_SYMBOLS * PERIODS[mode])
-    released_ac(conditions, mode, probes(mode, low))
+    released_ac(conditions, mode, (null_search(conditions.supply) if at_null else []) + probes(mode, low))
     folder = conditions.folder
+    code = null_code(folder / f"{mode}_ac.log") if at_null else CODE
 
     # low-pass output, the sampled node
     frequency_lp, spectra_lp = noise.read_spectra(folder / f"{mode}_noise_lp.dat")
@@ -88,6 +112,7 @@ def mode_noise(conditions: Conditions, mode: str) -> dict:
         "lowest_decade": lowest_decade**0.5,
         "preamp_gain": gain,
         "low_hz": low,
+        "code": code,
         "parts": [(name, power / total) for name, power in parts],
     }
 
@@ -101,7 +126,7 @@ def trim_spectrum(conditions: Conditions, mode: str) -> trim_noise.Spectrum:
     header = folder / "header.spice"
     header.write_text(trim_noise.trim_header(conditions.header.read_text(), TRIM_SUPPLY, TRIM_TEMPERATURE))
     trim = replace(conditions, header=header, folder=folder, supply=TRIM_SUPPLY, temperature=TRIM_TEMPERATURE)
-    result = mode_noise(trim, mode)
+    result = mode_noise(trim, mode, at_null=True)
     return trim_noise.Spectrum(result["frequency"], result["lp_density"], result["low_hz"], HIGH,
                                noise.root_sum_square(result["preamp"], result["strongarm"]))
 
