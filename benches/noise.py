@@ -40,11 +40,13 @@ def probes(mode: str, low: float) -> list:
         # KLU stops .noise with an error, so this run takes the default sparse solver
         "option sparse",
         "alter vref acmag=1",
+        # each analysis numbers its plot after every plot before it, so the densities are read as the
+        # plot before the integrated noise
         f"noise v(xdut.lpp,xdut.lpn) vref {sweep}",
-        "setplot noise1",
+        "setplot previous",
         f"wrdata {mode}_noise_lp.dat all",
         f"noise v(xdut.xcomp.pre_p,xdut.xcomp.pre_n) vref {sweep}",
-        "setplot noise3",
+        "setplot previous",
         f"wrdata {mode}_noise_preamp.dat all",
         f"ac dec {POINTS_PER_DECADE} {low:.6g} 1g",
         "let preamp_gain = mag((v(xdut.xcomp.pre_p)-v(xdut.xcomp.pre_n))/(v(xdut.lpp)-v(xdut.lpn)))",

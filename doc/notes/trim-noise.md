@@ -8,7 +8,7 @@ The low-pass nets sit upstream of the source, so the low-pass output that the tr
 
 ## The spectrum at the trim condition
 
-Before each trim the bench runs the noise bench's own `.noise` in the trim's mode, from the released operating point at code 67 (`trim_spectrum` in `benches/noise.py`). It runs on a copy of the header with its temperature and supply lines set to 27 C and 1.8 V. The copy keeps the seed, the models and every other line, so the run draws the sample's mismatch. It works in a folder of its own, `trim_noise_fast` or `trim_noise_slow`, so the model bench's noise runs at the corner keep their files. We take the density of v(lpp, lpn) over the noise bench's band, from the symbol rate over 10^6 to 5 GHz, and the comparator's own part referred to its input as the noise bench refers it. At ff_hot with nominal devices the trim's rms per decision, 3.872 mV in fast mode, equals the noise bench's `fast_uv` at 1.8 V and 27 C, and the noise bench prints the same figures as before.
+Before each trim the bench runs the noise bench's own `.noise` in the trim's mode, from the released operating point, at the code just below the null of the low-pass output, which a search of operating points finds first (`trim_spectrum` in `benches/noise.py`, and the note "Noise of the trim away from the null"). It runs on a copy of the header with its temperature and supply lines set to 27 C and 1.8 V. The copy keeps the seed, the models and every other line, so the run draws the sample's mismatch. It works in a folder of its own, `trim_noise_fast` or `trim_noise_slow`, so the model bench's noise runs at the corner keep their files. We take the density of v(lpp, lpn) over the noise bench's band, from the symbol rate over 10^6 to 5 GHz, and the comparator's own part referred to its input as the noise bench refers it. At ff_hot with nominal devices the trim's rms per decision, 3.872 mV in fast mode, equals the noise bench's `fast_uv` at 1.8 V and 27 C, and the noise bench prints the same figures as before.
 
 ## The values at the deciding edges
 
