@@ -285,9 +285,17 @@ class Trim:
     def threshold_half_step(self) -> bool:
         return bool(self.threshold & 1)
 
+    @property
+    def residue(self) -> float:
+        """The low-pass output at the trim position at the trim condition, noiseless, over the last symbol
+        that the position was held: what the trim leaves of the offset there."""
+        if self.position not in self.probes:
+            raise measure.MeasurementError(f"the trim position {self.position} was never probed")
+        return self.probes[self.position]["lp"]
+
     def noise_figures(self) -> dict:
         return {"trim_noise_sigma_mv": 1e3 * self.noise.sigma, "trim_noise_frozen_mv": 1e3 * self.noise.frozen,
-                "trim_noise_rms_mv": 1e3 * self.noise.rms}
+                "trim_noise_rms_mv": 1e3 * self.noise.rms, "trim_residue_mv": 1e3 * self.residue}
 
 
 def deciding_edges(period: float, stop: float) -> np.ndarray:

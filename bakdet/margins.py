@@ -100,7 +100,7 @@ def read_symbol_run(folder, mode_name: str) -> dict:
 
     figures = parse_figures(log.read_text(errors="replace"),
                             ["errors", "trim_code", "trim_half_step", "threshold_code", "threshold_half_step",
-                             "chain_gain", "lowest_one_mv", "highest_zero_mv"])
+                             "trim_residue_mv", "chain_gain", "lowest_one_mv", "highest_zero_mv"])
 
     # The trim and the threshold are positions on the half-step grid, so the half step of either counts.
     if (float(half[1]) > 0) != (figures["threshold_half_step"] > 0):

@@ -72,12 +72,12 @@ def pulse_train(t, bits, mode: Mode, start: float, amplitude_pp: float, sigma: f
 
 
 def pulse_sources(bits, mode: Mode, start: float, amplitude_pp: float, positive: str, negative: str,
-                  sigma: float = SIGMA, grid: float = 40e-12, half_width: float = 5.5) -> str:
+                  sigma: float = SIGMA, grid: float = 60e-12, half_width: float = 5.5) -> str:
     """Behavioural sources for the pulse train of pulse_train, each carrying half of the differential voltage.
 
     ngspice takes 4 to 5 timepoints between two breakpoints of a PWL source, so a PWL pulse on a 10 ps grid
     costs about 450. Here the pulse is a formula of time, and a gate source holds breakpoints only inside the
-    pulses, 40 ps apart, which is enough to keep ngspice from stepping over a pulse."""
+    pulses, 60 ps apart, which is enough to keep ngspice from stepping over a pulse."""
     slot = mode.period / mode.pulses_per_symbol
     if 2 * half_width * sigma >= slot - 2 * grid:
         raise ValueError(f"pulses of {2 * half_width * sigma:.3g} s don't fit slots of {slot:.3g} s")

@@ -102,15 +102,21 @@ def main() -> None:
         else:
             step, step_at = run["figures"]["chain_gain"] * LSB_MV, "trim"
 
+        # The trim of the run left a residue, noise included, that moved its threshold off the null plus its
+        # steps. The offset rows bound that residue, so the levels are taken against the null plus the steps.
+        residue_steps = run["figures"]["trim_residue_mv"] / (run["figures"]["chain_gain"] * LSB_MV)
+        against_null = {kind: level - residue_steps * step for kind, level in levels.items()}
+
         # a corner without its own offset rows takes the largest of the others
         offset = offsets[mode].get(corner, max(offsets[mode].values()))
         rows.append([corner, mode, run["threshold_steps"], int(run["half_step"]),
-                     *(f"{levels[kind]:.3f}" for kind in margins.KINDS.values()),
+                     *(f"{against_null[kind]:.3f}" for kind in margins.KINDS.values()),
                      f"{step:.3f}", step_at, f"{offset:.2f}", f"{noise[corner][mode]:.3f}"])
 
     command = "python3 scripts/threshold_runs.py " + " ".join(sys.argv[1:])
     print("# Levels at the comparator input just before each deciding edge, by kind of symbol before, from")
-    print("# fast_ber and slow_ber at 400 mVpp with nominal devices, each run at the steps given. The step is")
+    print("# fast_ber and slow_ber at 400 mVpp with nominal devices, each run at the steps given, taken against the")
+    print("# null plus the steps: each run's trim residue at the trim condition, in steps, is taken off. The step is")
     print("# read at the corner from a second run at another threshold where there is one, else it is the")
     print("# run's chain gain at the trim condition times the trim step. Noise from the noise bench at the")
     print("# same corner, offset the larger end of mean and 3 sigma of offset_trimmed (slow mode:")

@@ -101,7 +101,7 @@ def write_run(folder, lp_of_symbol, symbols=24, rows=None, half=1.8, trim=(64, 0
     levels = [lp_of_symbol(k, bits) for k in range(stimulus.LEAD_IN_SYMBOLS, symbols)]
     (folder / "command.log").write_text(
         f"errors = 0\ntrim_code = {trim[0]}\ntrim_half_step = {trim[1]}\nthreshold_code = {threshold[0]}\n"
-        f"threshold_half_step = {threshold[1]}\nchain_gain = 40\n"
+        f"threshold_half_step = {threshold[1]}\ntrim_residue_mv = 0.5\nchain_gain = 40\n"
         f"lowest_one_mv = {1e3 * min(v for v in levels if v > 0):.4f}\nhighest_zero_mv = {1e3 * max(v for v in levels if v < 0):.4f}\n")
     return bits
 

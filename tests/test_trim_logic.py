@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from bakdet import detector, measure, stimulus
+from bakdet import detector, measure, stimulus, trim_noise
 
 PERIOD = 1 / 60e6
 
@@ -294,3 +294,12 @@ def test_trim_stop_refuses_a_release_after_the_first_edge(monkeypatch):
     monkeypatch.setattr(detector, "RELEASE", 2 * PERIOD)
     with pytest.raises(ValueError):
         detector.trim_stop(PERIOD)
+
+
+def test_the_residue_is_the_output_at_the_trim_position():
+    draw = trim_noise.Draw(np.zeros(3), 0.0, 1e-3)
+    trim = detector.Trim(129, 140, {127: {"lp": 4e-3}, 129: {"lp": -1.5e-3}, 128: {"lp": 1.2e-3}}, draw)
+    assert trim.residue == pytest.approx(-1.5e-3)
+    assert trim.noise_figures()["trim_residue_mv"] == pytest.approx(-1.5)
+    with pytest.raises(measure.MeasurementError, match="never probed"):
+        detector.Trim(130, 141, {127: {"lp": 4e-3}, 129: {"lp": -1.5e-3}}, draw).residue

@@ -6,7 +6,7 @@ With the extracted core, `.ci/run` took 42 and 46 minutes on 8 cores. Almost all
 
 The pulses were PWL sources with a point every 10 ps inside each pulse. ngspice cuts its step to a tenth of the distance to the next breakpoint after each one and then doubles it, so it took 4 to 5 timepoints between two points of the source, about 450 a pulse. The fast symbol run at tt took 66,932 timepoints, most of them inside the pulses.
 
-The pulse is now a behavioural source, the fifth derivative of the Gaussian written as a function of time in each slot, gated by a PWL source that is one over symbols of ones (`stimulus.pulse_sources`). Without breakpoints ngspice stepped straight over the pulses and read the low-pass output up to 60 mV wrong, so the gate source keeps breakpoints 40 ps apart inside each pulse and none between pulses. On the first 300 ns of the fast deck at tt, taking the same sources on a 10 ps grid as the reference, the settled low-pass output at the deciding edges read at most 0.68 mV low with a 40 ps grid, 0.57 mV with 60 ps, 1.63 mV with 80 ps, and 0.95 mV with the old PWL. The fast symbol run at tt now takes 22,213 timepoints.
+The pulse is now a behavioural source, the fifth derivative of the Gaussian written as a function of time in each slot, gated by a PWL source that is one over symbols of ones (`stimulus.pulse_sources`). Without breakpoints ngspice stepped straight over the pulses and read the low-pass output up to 60 mV wrong, so the gate source keeps breakpoints 40 ps apart inside each pulse and none between pulses. On the first 300 ns of the fast deck at tt, taking the same sources on a 10 ps grid as the reference, the settled low-pass output at the deciding edges read at most 0.68 mV low with a 40 ps grid, 0.57 mV with 60 ps, 1.63 mV with 80 ps, and 0.95 mV with the old PWL. The fast symbol run at tt now takes 22,213 timepoints. The counted trim search later lengthened every trim, so the grid went to 60 ps, which the same comparison had put as close to the reference as 40 ps. `fast_ber` at ss_cold with nominal devices then read its lowest one, highest zero and signal within 0.23 mV of the 40 ps grid on the same commit (47.76, -21.18 and 85.68 mV against 47.53, -21.20 and 85.46 mV), in three quarters of the time.
 
 `signoff sim signoff/bakdet.toml fast_ber --corner tt --samples 0` then read 90.06 mV of signal, 55.49 mV for the lowest one and -34.13 mV for the highest zero, against 89.84, 55.28 and -34.12 mV with the PWL source in the fresh-clone run of commit 8dec55d. The first two slow samples at tt read 92.98 and 101.35 mV of signal against 92.86 and 101.30 mV.
 
