@@ -489,3 +489,135 @@ bridges' timing against dout, or in the model's equations and fits, whose burst 
      - minor
      - The grid's minimum is refined before a rate is called unreached.
      - unit test with a target just above the minimum
+
+Review of the landed detector
+-----------------------------
+
+Once the model, the logic and the datasheet had landed, a reviewer who had no part in them reran a fresh
+clone's ``.ci/run``, read the netlists, the layout script, the logic and its flow, and ran short benches
+on the extracted core with nominal devices, a Monte Carlo of the logic's search in noise and OpenSTA's
+``report_power`` on a synthesis of the logic. A second reviewer then read the plan of the repairs against
+the design as built, without simulating, and its findings follow in the same table (R1 to R7). The
+findings on strong signals and on the bias's current are repaired in the work that adds the dump mode and
+in the work that draws every block, and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim search ran in a noiseless transient, but each decision near the null carries about
+       0.43 step rms of white noise and 0.22 step of flicker frozen over the search. A successive
+       approximation with a majority of three cannot correct a probe that goes the wrong way: a Monte
+       Carlo of the RTL's search with that noise, over the 30 offset samples of CI, put offset_trimmed at
+       ff_hot at 10.5 mV (white) and 11.7 mV (with flicker), and 1 to 3% of parts more than a step off.
+     - serious
+     - The search keeps its successive approximation and then walks a grid of half steps, counting 12
+       decisions at each of up to three positions and keeping the one nearest the null from the counts,
+       so that noise dithers a count instead of flipping a bit. The threshold takes the half step as its
+       lowest bit. Every trimming bench draws seeded noise at the comparator input from ``.noise`` at the
+       trim condition, at the code just below the sample's null, white and flicker folded onto the
+       deciding edges, in its own copy of the top level.
+     - rows offset_trimmed and offset_trimmed_slow under the noisy trim; ``logic_bench`` figures of
+       1,000 noisy trials in each mode
+   * - 2
+     - ``trim_search`` clocked its 36 flip-flops in sleep: 108 µW at ff_100C_1v95 and 60 MHz, about
+       55 µA against the specification's 5 µA, which ``sleep.sp`` never saw.
+     - serious
+     - The comparator gates the logic's clock (``clk_logic``), so no cell of the logic sees a clock in
+       sleep. The logic clears its wake count and holds ``done`` low from ``sleep`` without a clock, stops
+       its own clock once done with a dlclkp, and keeps its probes, walk and trim in one register with
+       unreset counters, for less leakage.
+     - row logic_sleep (routed logic, gate-level activity, at most 2 µA) beside sleep_current;
+       ``logic_bench`` and ``logic_reset``
+   * - 3
+     - Strong signals fail at ss_cold: 15 errors in 64 in fast mode at 1.0 and 1.4 Vpp, and 4 in 24 in
+       slow mode at 0.8 Vpp, every error a zero after a one, because a one's residue grows with the
+       square of the amplitude against a threshold fixed in steps.
+     - serious
+     - Open: a dump mode that starts each symbol from rest is the next piece of work.
+     - none yet
+   * - 4
+     - lpn's track ran beside vss in the core: extracted lpn to vss 18.8 fF against 15.5 fF for lpp, and
+       rp to vss 10.8 fF against 7.9 fF for sq.
+     - minor
+     - sq and rp share a track pitch with an empty track on their outer sides, lpp and lpn each sit
+       between two empty tracks, each pair's tracks have one length, and lpn takes the inner track.
+     - extracted netlist read after ``make layout``
+   * - 5
+     - The offset bench's fast and slow held runs wrote the same file names, so the slow run overwrote
+       the fast one's deck, log and data.
+     - minor
+     - The held runs write ``zero_fast_*`` and ``zero_slow_*``.
+     - ``offset`` bench
+   * - 6
+     - The flow's SDC took dout's earliest arrival as 1.0 ns, but the ff_hot waveform shows 0.82 to
+       0.92 ns after the comparator's clock edge.
+     - minor
+     - dout's input delays come from transistor runs against ``clk_logic``, with margin (0.43 ns earliest,
+       3.1 ns latest), and the flow prints the hold slack of the paths from dout at both fast corners.
+     - row logic_slack_fast and the figures ``hold_dout_*``; ``fast_ber`` prints ``dout_delay_min_ns``
+       and ``dout_delay_max_ns``
+   * - 7
+     - Stated figures that runs contradict: preamplifier gain 3.0 to 4.0 (2.8 to 3.3), 2R = 168 kΩ,
+       the 10 kΩ loads (9.74 kΩ). The step moved 2.3% from -20 to 85 C at tt, because the 0.35 µm wide
+       divider resistors were half head resistance, which has no temperature coefficient.
+     - minor
+     - Comments give what runs give. The divider resistors are 2.85 µm wide, head 8% of each, and the
+       step in the detector at tt reads 156.16, 156.10 and 155.91 µV at -20, 27 and 85 C.
+     - netlist read; margin table in the README
+   * - 8
+     - The bias draws 545 µA of the 1,155 µA supply current at tt, mostly two whole-size copies of a
+       squarer device.
+     - minor (energy)
+     - Open: cut before the bias is drawn.
+     - row power_fast
+   * - R1
+     - A dump through the release equalizer leaves 30 to 46% of the state in fast mode and 77 to 84% in
+       slow mode at ss_cold.
+     - serious
+     - Open, with finding 3.
+     - none yet
+   * - R2
+     - A dump started on the latch's completion overlaps the next symbol's first pulse by a
+       data-dependent amount.
+     - serious
+     - Open, with finding 3.
+     - none yet
+   * - R3
+     - A dlclkp alone leaves the flops that watch start and sleep, and the gate, on the clock: 6.7 to
+       8.4 µA at ff_100C_1v95 and 60 MHz from the Liberty.
+     - serious
+     - The clock stops ahead of every cell of the logic, in the comparator's transistor gate, whose enable
+       changes only while clk is low. The logic's own dlclkp serves only once done.
+     - row logic_sleep; ``logic_bench`` cases of a release in the clock's high phase
+   * - R4
+     - A counted search makes each trim 1.6 to 2.9 times longer, which would take the offset bench's
+       trims alone to 35 to 66 minutes on 8 cores.
+     - serious
+     - The cost per symbol was measured first and the smallest count that the trials support taken.
+       The trim transient halts one symbol after done, its step cap is a 16th of a symbol, the offset
+       bench runs no logic at tt, one noisy trim per sample and mode serves every run that holds it,
+       and the pulses' breakpoints sit 60 ps apart.
+     - the whole run's time in the README; doc/notes/trim-noise.md
+   * - R5
+     - Quarter-size copies of the squarer device in the bias would fall into other model bins.
+     - serious
+     - Open: the bias cut comes with the work that draws every block.
+     - none yet
+   * - R6
+     - Counting removes white noise only; the flicker frozen over a search stays.
+     - minor
+     - The half step is an extra bit of the trim and the threshold, which halves the rounding residue.
+     - row offset_trimmed under the noisy trim
+   * - R7
+     - Gating the clock once done would freeze the code, so a change of mode after done would keep the
+       old mode's steps.
+     - minor
+     - Once done the code follows the held trim and ``slow`` without a clock.
+     - ``logic_bench`` cases of a change of mode after done with unequal steps

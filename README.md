@@ -95,20 +95,23 @@ make test               # unit tests, make layout (signoff/core.toml), then sign
 | `clk` | in | symbol clock, 60 MHz (fast) or 16 MHz (slow); the rising edge decides |
 | `slow` | in | 1 selects slow mode, 0 fast mode |
 | `sleep` | in | 1 power-gates every block and holds `dout` low |
-| `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
-| `half_step` | in | 1 moves the replica's gate bias by half a ladder step, during the trim search and with the threshold |
+| `code6` to `code0` | in | ladder code, the trim plus the threshold steps |
+| `half_step` | in | 1 moves the replica's gate bias by half a ladder step; the lowest bit of the trim search's positions and of the threshold |
 | `dout` | out | the decided bit, valid from a rising clock edge until the next one |
+| `clk_logic` | out | the trim logic's clock: `clk` gated in the comparator block, stopped low in sleep, and started and stopped only while `clk` is low |
 
 Every digital input enters its block through a small inverter. The nets `sq`, `rp`, `lpp` and `lpn` keep these names because the benches probe them.
 
 ## How the detector is trimmed and judged
 
-The trim code is found the way the part will find it, through the comparator's decision. With `half_step` high, an extra R-2R section below bit 0 moves the replica's gate bias by exactly half a step, so the code at which the decision flips from one to zero is the code nearest the null of the comparator's input, its own offset included. The trim logic (`logic/trim_search.sv`, below) searches it at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold code when it is done. The benches read every probe from that transient, check that the logic's code follows from its probes, and then hold the code that the logic applied at the corner's supply and temperature. The threshold is the trim code plus 5 steps in either mode with `half_step` held high, 5.5 steps above the trim, which keeps both noise margins above 4.75 sigma at every corner with the symbol before counted (see Noise and threshold margins). One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim is found the way the part will find it, through the comparator's decision. `half_step` drives an extra R-2R section below bit 0 that moves the replica's gate bias by exactly half a step, so the code and `half_step` together set a position on a grid of half steps, p = 2 × code + `half_step`. The trim logic (`logic/trim_search.sv`, below) searches the position nearest the null of the comparator's input, its own offset included, at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold when it is done. The benches read every probe from that transient, replay the logic's rules on its decisions, and then hold the trim or the threshold that the logic applied at the corner's supply and temperature. The threshold is the trim plus 5.5 steps in either mode, applied with the half step as its lowest bit, which keeps both noise margins above 4.75 sigma at every corner with the symbol before counted (see Noise and threshold margins). One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+
+ngspice's devices are silent in a transient, so the trim transient carries noise of its own. Before each trim the bench runs `.noise` at the trim condition, at the code just below the sample's null, and draws from that spectrum, with a seed fixed by the sample and the mode, the noise that the comparator sees at each deciding edge: the whole band folded onto the edges, a frozen part for the flicker slower than the search, and the comparator's own noise afresh at every edge (`bakdet/trim_noise.py`, doc/notes/trim-noise.md). A PWL source in the bench's own copy of the top level adds it between the core's `lpp` and the comparator's input. The symbol runs and the held runs that read the rows' figures are noiseless.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `fast_ber`, `slow_ber` | trim, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `threshold_code`, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` (ones after a one less zeros after a zero), and `lowest_one_mv` and `highest_zero_mv` against the threshold, over every one and zero whatever the symbol before |
-| `offset` | trim in fast mode, then the low-pass output at zero input at the corner with the trim code held, clock running, in fast and in slow mode | `trimmed_mv` and `trimmed_slow_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition), and for reading `analog_code`, the code nearest the analog null, with `code_difference` from the trim code |
+| `fast_ber`, `slow_ber` | noisy trim in the bench's mode, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `trim_half_step`, `threshold_code`, `threshold_half_step`, the trim's noise (`trim_noise_sigma_mv` per decision, `trim_noise_frozen_mv` drawn, `trim_noise_rms_mv`) and `trim_residue_mv`, the low-pass output left at the trim position, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` (ones after a one less zeros after a zero), `lowest_one_mv` and `highest_zero_mv` against the threshold, over every one and zero whatever the symbol before, and `dout_delay_min_ns` and `dout_delay_max_ns` from `clk_logic` to a change of `dout` |
+| `offset` | at ss_cold and ff_hot, where the trimmed rows are judged, a noisy trim in fast mode, then the low-pass output at zero input at the corner with the trim position held, clock running, in fast and in slow mode; at tt no trim, and settled runs find the analog null | `trimmed_mv` and `trimmed_slow_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition), and for reading `analog_position`, the position nearest the analog null, with `position_difference` from the trim position |
 | `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz`, and for reading only `switch_kohm`, the highest on-resistance of the capacitor switches that are on in each mode, 1/(gds of NMOS + gds of PMOS) at that operating point; printed on the schematic only, because an extracted core has no device instances to probe |
 | `noise` | .noise at code 67 from the released operating point, at v(lpp, lpn) and at the preamplifier's output, and an AC run for the preamplifier's gain | for reading only, per mode: `uv` (total), `lp_uv`, `preamp_uv`, `strongarm_uv`, `lowest_decade_uv`, `preamp_gain`, and the largest contributors by device |
 | `release` | sleep falls just after a clock edge, code 67; latest time at which lpp, lpn or their difference is more than 1 mV from itself 20 symbols later at the same clock phase | `fast_ns`, `slow_ns` |
@@ -116,33 +119,33 @@ The trim code is found the way the part will find it, through the comparator's d
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
 | `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source that the bench splices between the follower and vcm in its own copy of the netlist, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
 | `model` | its own block runs at the corner: AC for the squarer node's and both low-pass poles, a 4 GHz tone of the burst's mean square held 40 ns through 2 × 50 Ω, quiet runs at the trim code and 5 steps above it, .noise in each mode, and a 4-pulse burst at 400 mVpp on the whole detector | `burst_error_pct`, and for reading the fitted parameters, the model's window of amplitudes for 1e-3 and 1e-6 in each mode (`fast_1e6_mvpp` to `fast_1e6_high_mvpp` and the like) and its error rate at 400 mVpp (see The model) |
-| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, 568 cases in both modes: 400 drawn over the whole range and at both ends, 96 of sleep and start, and 72 with the flip near a half step and the poles of ss | `failures` |
+| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, behind a model of the comparator's logic clock gate: 664 cases in both modes with exact checks, over the range, at its ends, of sleep and start, near half steps with the poles of ss, with dithered decisions, and of a change of mode after done with unequal steps; then 1,000 noisy trials in each mode with Gaussian noise on every decision and a frozen flicker offset, sized from `.noise` at the trim condition at ff | `failures`, and for reading `fast_residue_sd_steps`, `fast_residue_worst_steps`, `fast_trials_over_one_step` and their slow twins |
 | `logic_reset` | the trim logic in Icarus from unknown inputs, reset with the clock stopped, a search, a sleep and a reset in mid-search | `unknowns` |
-| `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), repaired at ss_n40C_1v60 and ff_100C_1v95 and timed at both ss and both ff Liberty corners with a 5% derate | `slack_slow_ns` and `slack_fast_ns`, the worst of setup and hold over each pair, and `violations`, routing DRC and antenna |
+| `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), repaired at ss_n40C_1v60 and ff_100C_1v95 and timed at both ss and both ff Liberty corners with a 5% derate; then a gate-level run of the routed netlist in Icarus and `report_power` at ff_100C_1v95 on its activity | `slack_slow_ns` and `slack_fast_ns`, the worst of setup and hold over each pair, `violations`, routing DRC and antenna, `logic_sleep_ua`, and for reading `logic_awake_ua`, `logic_search_ua` and `hold_dout_*` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
 
 ## Trim logic
 
-The trim search is a small synthesisable block, `trim_search` in `logic/trim_search.sv`, that sits beside the detector on the always-on supply and drives its code and `half_step` pins. With the RF input quiet it runs a successive approximation on `dout`, one bit a probe from the top, with `half_step` high, so that the code at which the decision flips is the one nearest the null. Each probe holds its code for six symbols and takes the majority of the decisions read on its last three clock edges, which fall 3, 4 and 5 symbols after the code moved, when the low-pass output and the gate networks have settled within 0.04 of a step at ss. A search therefore takes 42 symbols after its start, 0.70 µs in fast mode and 2.6 µs in slow mode. When it is done the logic applies the trim code plus 5 steps, saturated at 127, keeps `half_step` high, and raises `done`.
+The trim search is a small synthesisable block, `trim_search` in `logic/trim_search.sv`, that sits beside the detector on the always-on supply and drives its code and `half_step` pins. With the RF input quiet it first runs a successive approximation on `dout` with `half_step` high, one bit a probe from the top, which finds the code c nearest the null. Each probe holds its code for six symbols and takes the majority of the decisions read on its last three clock edges, 3, 4 and 5 symbols after the code moved. Near the null a single decision can go either way in noise, so the logic then walks the grid of half steps from position 2c. At each position it waits three symbols and counts twelve decisions, and it moves one position towards the null while the majority agrees, up to three positions. When the majority turns, it keeps the upper of the last two positions if their counts add to more than twelve, since the noise dithers both counts alike, and the lower otherwise. The search takes at most 87 symbols after its start, 1.45 µs in fast mode and 5.4 µs in slow mode. When it is done the logic applies the trim plus 11 half steps, saturated at the top position, as the code and `half_step`, and raises `done`. doc/notes/trim-logic-counted-search.md gives the trials behind the count.
 
 | Port | Direction | Function |
 |---|---|---|
-| `clk` | in | the symbol clock; `dout` is read on its rising edge, where it still holds the decision of the edge before |
+| `clk` | in | the detector's `clk_logic`, stopped low in sleep; `dout` is read on its rising edge, where it still holds the decision of the edge before |
 | `rst_n` | in | asynchronous reset, low active; clears `done` and applies code 69 with `half_step` low, and begins no search |
 | `start` | in | a search begins when `start` is seen high at a rising edge after it was seen low at the one before, so it must be held across an edge |
-| `sleep` | in | the detector's sleep; while it is high `done` is low and a search in progress goes back to its first probe |
-| `slow` | in | the mode, which sets the threshold steps (5 in both modes) |
+| `sleep` | in | the detector's sleep; while it is high `done` is low, and a search in progress goes back to its first probe after release |
+| `slow` | in | the mode, which sets the threshold steps (5.5 in both modes) |
 | `dout` | in | the detector's decision |
-| `code[6:0]` | out | the probe during a search, the threshold code once done |
-| `half_step` | out | high during a search and with the threshold |
+| `code[6:0]` | out | the probe during a search, the threshold's code once done |
+| `half_step` | out | the lowest bit of the position during a search and of the threshold once done |
 | `done` | out | the threshold is applied and the search was not cut by a sleep |
 
-The detector holds `dout` low while it sleeps, so the logic ignores it then. After release a probe counts only once two clock edges have seen `sleep` low, so that its first vote reads a decision made about four symbols after the low-pass outputs were let go. A finished code is kept through any sleep, and only a new start or a reset clears it. The reasons for each of these are in doc/notes/trim-logic-sleep.md and doc/notes/trim-logic-settling.md.
+The detector holds `dout` low while it sleeps, and the comparator stops `clk_logic`, so no cell of the logic sees a clock edge then. The logic therefore clears its wake count and holds `done` low from `sleep` without a clock. After release a probe counts only once two clock edges have seen `sleep` low, so that its first vote reads a decision made about four symbols after the low-pass outputs were let go. The logic stops its own clock with the library's clock gate (`logic/clock_gate.sv`, a dlclkp) once a search is done and the wake count is full, and opens it again for a change of `start`. Once done it applies the threshold from the held trim and `slow` without a clock, so a change of mode still moves the threshold. A finished trim is kept through any sleep, and only a new start or a reset clears it. doc/notes/trim-logic-sleep.md, doc/notes/trim-logic-settling.md and doc/notes/trim-logic-sleep-power.md give the reasons.
 
-In the transistor benches the same RTL runs inside ngspice through d_cosim and Icarus (`logic/cosim/trim_search_cosim.sv`, one input vector and one output vector), with its inputs read through adc_bridges of 10 ps, 300 ps through the logic, and outputs of 100 ps edges that drive the code pins through 1 kΩ, as the code sources of the other benches do. `bakdet/detector.py` writes that deck, starts the search on the second clock edge, reads each probe from the transient, and checks that the code the logic applied follows from its own probes.
+In the transistor benches the same RTL runs inside ngspice through d_cosim and Icarus (`logic/cosim/trim_search_cosim.sv`, one input vector and one output vector), clocked by `clk_logic`, with its inputs read through adc_bridges of 10 ps, 300 ps through the logic, and outputs of 100 ps edges that drive the code pins through 1 kΩ, as the code sources of the other benches do. `bakdet/detector.py` writes that deck, starts the search on the second clock edge, reads each probe and walk position from the transient, replays the logic's rules on its decisions, and halts the transient one symbol after `done`.
 
-The block goes through the kit's stock OpenROAD flow for sky130hd with `make flow` (`flow/`). The flow repairs at ss_n40C_1v60 and ff_100C_1v95, where setup and hold are worst, and `flow/report.tcl` times the routed design at all four of the ss and ff Liberty corners at 1.60 and 1.95 V, -40 and 100 C, with a 5% derate on every delay, at the 60 MHz symbol clock.
+The block goes through the kit's stock OpenROAD flow for sky130hd with `make flow` (`flow/`). The flow repairs at ss_n40C_1v60 and ff_100C_1v95, where setup and hold are worst, and `flow/report.tcl` times the routed design at all four of the ss and ff Liberty corners at 1.60 and 1.95 V, -40 and 100 C, with a 5% derate on every delay, at the 60 MHz symbol clock. dout's input delays come from transistor runs against `clk_logic`, 0.43 ns at the earliest and 3.1 ns at the latest with margin (`flow/trim_search.sdc`). The flow then runs the routed netlist in Icarus with the kit's cell models behind a model of the comparator's clock gate, through a search, 240 symbols awake after done and 240 asleep with the clock running, and `report_power` at ff_100C_1v95 reads each window's activity (`flow/power.tcl`). The flow maps no half-adder cells, buffers no ports and builds its clock tree of clkbuf_4, which cut the logic's leakage.
 
 ## Layout
 
@@ -164,7 +167,7 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 | Load resistors | dummy, RLP, dummy, RLN, dummy, under one vdd strap |
 | Pole capacitors | CSLOWA CGP CFIXA, the load resistors, then CFIXB CGN CSLOWB as their mirror image |
 | Input capacitors | CCP CRA, then CRB CCN as their mirror image |
-| sq, rp, lpp, lpn | sq and rp on neighbouring tracks of one length; lpp and lpn on fixed tracks, two empty tracks apart |
+| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpn on the inner one; extracted, lpp and lpn see 16.7 and 16.9 fF to vss, sq and rp 8.4 and 8.6 fF |
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 

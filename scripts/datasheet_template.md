@@ -19,10 +19,10 @@ The `slow` pin sets the rate. In slow mode a switch adds a second capacitor acro
 
 | Mode | Symbol rate | Pulses a symbol | Low-pass pole | Threshold |
 |---|---|---|---|---|
-| fast (`slow` low) | 60 Mb/s | 4 | 30 MHz | trim code + 5.5 steps |
-| slow (`slow` high) | 16 Mb/s | 16 | 7.5 MHz | trim code + 5.5 steps |
+| fast (`slow` low) | 60 Mb/s | 4 | 30 MHz | trim + 5.5 steps |
+| slow (`slow` high) | 16 Mb/s | 16 | 7.5 MHz | trim + 5.5 steps |
 
-The trim code is found at 1.8 V and 27 C with zero input, through the comparator's own decision. With `half_step` high the ladder sits half a step higher, so the code at which the decision flips is the code nearest the comparator's null. The trim logic (`logic/trim_search.sv`) runs this search on the part itself and in every transistor bench. The code is then held at every supply and temperature, and the threshold is the trim code plus 5 steps with `half_step` kept high, 5.5 steps in all, which keeps both noise margins at 400 mVpp above 4.75 sigma at every corner with the symbol before counted. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
+The trim is found at 1.8 V and 27 C with zero input, through the comparator's own decision. `half_step` moves the ladder by half a step, so together with the code it sets a position on a grid of half steps. The trim logic (`logic/trim_search.sv`) first runs a successive approximation with `half_step` high, which finds the code nearest the comparator's null, then counts twelve decisions at each of up to three neighbouring positions and keeps the one nearest the null, so that the noise on each decision dithers the count instead of flipping a bit of the search. It runs this search on the part itself and in every transistor bench, where the trim's decisions carry seeded noise drawn from the noise estimate at the trim condition. The trim is then held at every supply and temperature, and the threshold is the trim plus 5.5 steps, applied with the half step as its lowest bit, which keeps both noise margins at 400 mVpp above 4.75 sigma at every corner with the symbol before counted. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
 
 ## Ports
 
@@ -34,9 +34,10 @@ The trim code is found at 1.8 V and 27 C with zero input, through the comparator
 | `clk` | in | symbol clock, 60 MHz (fast) or 16 MHz (slow), deciding on its rising edge |
 | `slow` | in | high selects slow mode |
 | `sleep` | in | high power-gates every block and holds `dout` low |
-| `code6` to `code0` | in | ladder code, the trim code plus the threshold steps |
-| `half_step` | in | high moves the replica's gate bias up by half a step, during the trim search and with the threshold |
+| `code6` to `code0` | in | ladder code, the trim plus the threshold steps |
+| `half_step` | in | high moves the replica's gate bias up by half a step, the lowest bit of the trim search's positions and of the threshold |
 | `dout` | out | the decided bit, valid from a rising clock edge until the next one |
+| `clk_logic` | out | the trim logic's clock, `clk` gated so that it stops low in sleep and starts and stops only while `clk` is low |
 
 ## Operating conditions
 
@@ -46,9 +47,11 @@ $corners
 
 ## Electrical characteristics
 
-$run_sentence Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so the error counts are noiseless.
+$run_sentence Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so every trim carries seeded noise at the comparator input drawn from the noise estimate at the trim condition, and the error counts of the symbol runs are noiseless.
 
 $rows
+
+The part's sleep current is the sum of `sleep_current`, the analog blocks from `benches/sleep.sp`, and `logic_sleep`, the routed trim logic from the flow, both with the clock running, against the specification's 5 µA.
 
 $pending
 

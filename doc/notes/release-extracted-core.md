@@ -30,3 +30,7 @@ At ss, 1.62 V, 85 C the aim would need the equalizer released sooner after sleep
 ## After the shorter gate-bias dividers
 
 The gate-bias dividers' bottom resistors were later cut from 2.46 to 1.46 kΩ for noise (note "Zeros after a one too close to the threshold"). The gate nets then settle through about 1.4 kΩ, and the fast release on the extracted core fell to 46.3 ns at ss_cold and 51.63 ns at ss, 1.62 V, 85 C in `signoff sim signoff/bakdet.toml release` on that commit. The aim of three symbols is then met at the three corners, and missed only at 85 C at ss_cold, by 1.6 ns, and at the crossing of typical transistors with the passives high at 85 C (50.93 ns in `make crossings`). That row stays pending with its new best figure.
+
+## After the wider dividers and the paired tracks
+
+The gate-bias dividers were then drawn 2.85 µm wide at the same resistance, to hold the step over temperature, and the core's outputs moved to tracks with the same neighbours. In the fresh-clone `.ci/run` of commit 1a8cb8a the fast release read 45.93 ns at ss_cold and 51.92 ns at ss_cold and 85 C, 0.29 ns more than before. The aim at 85 C stays pending with its best figure, 51.63 ns.
