@@ -95,7 +95,7 @@ def read_symbol_run(folder, mode_name: str) -> dict:
     run = detector.Detector(None, mode)
     bits = stimulus.prbs7(round(symbols))
     edges = [run.symbol_edge(k) for k in range(len(bits))]
-    waves = detector.read_waves(folder / f"{mode.name}_symbols.dat")
+    waves = detector.read_waves(folder / f"{mode.name}_symbols.dat", detector.CLOCK_SIGNALS)
     levels = symbol_levels(waves["time"], waves["lp"], bits, edges, stimulus.LEAD_IN_SYMBOLS)
 
     figures = parse_figures(log.read_text(errors="replace"),

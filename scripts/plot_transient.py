@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from bakdet import datasheet, measure, stimulus
-from bakdet.detector import read_waves
+from bakdet.detector import CLOCK_SIGNALS, read_waves
 
 AMPLITUDE = 0.4
 SHOWN_SYMBOLS = 20
@@ -48,7 +48,7 @@ def plot(run: Path, commit: str, output: Path) -> str:
                                     ["errors", "trim_code", "trim_half_step", "threshold_code", "threshold_half_step"])
     if figures["errors"] != 0:
         raise measure.MeasurementError(f"the run at tt decided {figures['errors']:g} symbols wrongly")
-    waves = read_waves(run / "fast_symbols.dat")
+    waves = read_waves(run / "fast_symbols.dat", CLOCK_SIGNALS)
     mode = stimulus.FAST
     count = stimulus.LEAD_IN_SYMBOLS + 64
     bits = stimulus.prbs7(count)

@@ -94,9 +94,9 @@ def write_run(folder, lp_of_symbol, symbols=24, rows=None, half=1.8, trim=(64, 0
         time.extend([run.symbol_edge(k) - mode.period + 1e-12, run.symbol_edge(k)])
         lp.extend([lp_of_symbol(k, bits)] * 2)
     time, lp = np.array(time + [stop]), np.array(lp + [0.0])
-    table = np.zeros((time.size, len(detector.SIGNALS) + 1))
+    table = np.zeros((time.size, len(detector.CLOCK_SIGNALS) + 1))
     table[:, 0], table[:, 1] = time, lp
-    lines = ["time " + " ".join(detector.SIGNALS)] + [" ".join(f"{x:.9e}" for x in row) for row in table[:rows]]
+    lines = ["time " + " ".join(detector.CLOCK_SIGNALS)] + [" ".join(f"{x:.9e}" for x in row) for row in table[:rows]]
     (folder / "fast_symbols.dat").write_text("\n".join(lines) + "\n")
     levels = [lp_of_symbol(k, bits) for k in range(stimulus.LEAD_IN_SYMBOLS, symbols)]
     (folder / "command.log").write_text(

@@ -17,7 +17,7 @@ One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 88e3ed3, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN, with one row missed, our own release aim of three symbols in fast mode at 85 C, which stands in `signoff/pending` after three recorded attempts. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 1a8cb8a, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. Every trim in those runs carries seeded noise at the comparator input, drawn from the noise estimate at the trim condition, and the symbol and held runs after it are noiseless. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN, with one row missed, our own release aim of three symbols in fast mode at 85 C, which stands in `signoff/pending` after three recorded attempts. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -25,52 +25,59 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit 88
 | function_corners: the same at every corner | 0 | 0 | every corner | extracted core | met |
 | fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | extracted core | met |
 | slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | extracted core | met |
-| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C and held, mean and 3 sigma of 30 | ±10 mV | -8.47 mV | ff_hot (-6.53 mV at ss_cold) | extracted core | met |
-| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | -8.48 mV | ff_hot (-6.53 mV at ss_cold) | extracted core | met |
-| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 5.80 mV | tt | extracted core | met |
-| pole_fast | 21 to 39 MHz | 23.29 MHz | ss_cold (35.73 MHz at ff_hot) | extracted core | met |
-| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.36 MHz | ss_cold at 85 C (36.57 MHz at most) | extracted core | met |
-| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.46 MHz | ff_hot (5.67 MHz at ss_cold) | extracted core | met |
-| pole_slow_temperature_ends (our own row) | 5.25 to 9.75 MHz | 5.46 MHz | ss_cold at 85 C | extracted core | met |
-| release_fast | 66.67 ns | 46.29 ns | ss_cold | extracted core | met |
-| release_fast_temperature_ends (our own row) | 66.67 ns | 51.63 ns | ss_cold at 85 C | extracted core | met |
-| release_slow | 250 ns | 128.5 ns | ss_cold | extracted core | met |
-| release_slow_temperature_ends (our own row) | 250 ns | 132.4 ns | ss_cold at 85 C | extracted core | met |
-| release_fast_three_symbols (our own row) | 50 ns | 46.29 ns | ss_cold | extracted core | met |
-| release_fast_three_symbols_temperature_ends (our own row) | 50 ns | 51.63 ns | ss_cold at 85 C | extracted core | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
-| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 128.5 ns, 132.4 ns at 85 C | ss_cold | extracted core | met |
-| power_fast, supply and reference | 4 mW | 2.10 mW | tt | extracted core | met |
-| sleep_current, clock running | 5 µA | 1.45 µA | ff_hot | extracted core | met |
+| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C in noise and held, mean and 3 sigma of 30 | ±10 mV | 9.61 mV | ff_hot (-6.44 mV at ss_cold) | extracted core | met |
+| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | 9.61 mV | ff_hot (-6.44 mV at ss_cold) | extracted core | met |
+| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 6.91 mV | tt | extracted core | met |
+| pole_fast | 21 to 39 MHz | 23.22 MHz | ss_cold (35.62 MHz at ff_hot) | extracted core | met |
+| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.29 MHz | ss_cold at 85 C (36.40 MHz at most) | extracted core | met |
+| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.45 MHz | ff_hot (5.66 MHz at ss_cold) | extracted core | met |
+| pole_slow_temperature_ends (our own row) | 5.25 to 9.75 MHz | 5.45 MHz | ss_cold at 85 C | extracted core | met |
+| release_fast | 66.67 ns | 45.93 ns | ss_cold | extracted core | met |
+| release_fast_temperature_ends (our own row) | 66.67 ns | 51.92 ns | ss_cold at 85 C | extracted core | met |
+| release_slow | 250 ns | 129.1 ns | ss_cold | extracted core | met |
+| release_slow_temperature_ends (our own row) | 250 ns | 133.7 ns | ss_cold at 85 C | extracted core | met |
+| release_fast_three_symbols (our own row) | 50 ns | 45.93 ns | ss_cold | extracted core | met |
+| release_fast_three_symbols_temperature_ends (our own row) | 50 ns | 51.92 ns | ss_cold at 85 C | extracted core | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
+| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 129.1 ns, 133.7 ns at 85 C | ss_cold | extracted core | met |
+| power_fast, supply and reference | 4 mW | 2.11 mW | tt | extracted core | met |
+| sleep_current, analog blocks, clock running | 5 µA | 1.61 µA | ff_hot | extracted core | met |
+| logic_sleep (our own row): routed trim logic asleep, clock running, ff_100C_1v95 | 2 µA | 1.65 µA | one run | routed netlist, Icarus and OpenSTA | met |
 | startup_ramp, beta-multiplier branch | at least 5 µA | 7.33 µA | ss_cold | extracted core | met |
 | startup_release | at least 5 µA | 7.33 µA | ss_cold | extracted core | met |
-| vcm_loop_margin (our own row) | at least 45° | 73.0° | tt | extracted core | met |
-| model_agreement: peak low-pass output of a 4-pulse burst, model against transistors | 15% | 3.86% | ss_cold (3.45% at tt, 1.65% at ff_hot) | model against the extracted core | met |
-| logic_bench: failed checks of 568 cases | 0 | 0 | one run | RTL in Icarus | met |
+| vcm_loop_margin (our own row) | at least 45° | 72.7° | tt | extracted core | met |
+| model_agreement: peak low-pass output of a 4-pulse burst, model against transistors | 15% | 4.25% | ss_cold (2.87% at tt, 1.34% at ff_hot) | model against the extracted core | met |
+| logic_bench: failed checks of 664 cases | 0 | 0 | one run | RTL in Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | one run | RTL in Icarus | met |
-| logic_slack_slow: worst setup and hold slack at ss_n40C_1v60 and ss_100C_1v60, 5% derate | at least 0 ns | 0.121 ns | hold at ss_100C_1v60 | routed netlist, OpenSTA | met |
-| logic_slack_fast: the same at ff_n40C_1v95 and ff_100C_1v95 | at least 0 ns | 0.141 ns | hold at ff_100C_1v95 | routed netlist, OpenSTA | met |
+| logic_slack_slow: worst setup and hold slack at ss_n40C_1v60 and ss_100C_1v60, 5% derate | at least 0 ns | 0.256 ns | hold at ss_n40C_1v60 | routed netlist, OpenSTA | met |
+| logic_slack_fast: the same at ff_n40C_1v95 and ff_100C_1v95 | at least 0 ns | 0.178 ns | hold at ff_100C_1v95 | routed netlist, OpenSTA | met |
 | logic_route: routing DRC and antenna violations | 0 | 0 | one run | routed design | met |
 | fast_300mv (stretch) | 0 | 0 | every corner | extracted core | met, gates nothing |
 
-The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, `short_load` (the low-pass load resistors drawn 24 µm long in place of 42 µm, which moves the model's pole and conversion) failed pole_fast, `half_step_dropped` (the logic drops the half step once done, so the threshold sits half a step low) failed logic_bench, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
+The part's sleep current is the analog blocks' and the logic's together, 1.61 µA and 1.65 µA, 3.26 µA against the specification's 5 µA. The first comes from `sleep.sp` on the extracted core at ff_hot, the second from the routed logic's gate-level activity with `report_power` at ff_100C_1v95, where no pin of the logic moves in sleep and the figure is its leakage. Awake after done the logic draws 2.74 µA, and 101 µA while it searches.
 
-The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains) and at the corner (the rest), from the same run:
+The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, `short_load` (the low-pass load resistors drawn 24 µm long in place of 42 µm, which moves the model's pole and conversion) failed pole_fast, `half_step_dropped` (the logic drops the half step of the threshold once done, so the threshold sits half a step low whenever its position is odd) failed logic_bench, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
+
+The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains, trim) and at the corner (the rest), from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Squarer gain, gate to sq - rp | 5.11 | 4.80 | 5.40 |
-| Chain gain, replica gate to the comparator input | 43.8 | 41.0 | 46.0 |
+| Squarer gain, gate to sq - rp | 5.11 | 4.79 | 5.40 |
+| Chain gain, replica gate to the comparator input | 45.2 | 42.0 | 47.6 |
+| Noise on each decision of the trim, estimate | 3.49 mV | 3.12 mV | 3.84 mV |
 | sq, settled over quiet symbols at the corner | 1.535 V | 1.421 V | 1.625 V |
-| Settled signal at the comparator, 400 mVpp | 90.1 mV | 85.6 mV | 74.8 mV |
-| Lowest one and highest zero against the threshold (5.5 steps), whatever the symbol before | 46.7 / -32.4 mV | 48.3 / -20.7 mV | 32.2 / -38.3 mV |
-| Power | 2.10 mW | 1.31 mW | 3.40 mW |
-| Loop gain at DC, crossing, phase margin | 56.1 dB, 124 MHz, 73.0° | 39.5 dB, 100 MHz, 76.6° | 53.3 dB, 154 MHz, 76.0° |
+| Settled signal at the comparator, 400 mVpp | 90.2 mV | 85.7 mV | 75.0 mV |
+| Lowest one and highest zero against the threshold (5.5 steps), whatever the symbol before | 46.8 / -32.4 mV | 47.8 / -21.2 mV | 33.2 / -37.5 mV |
+| dout after the rising edge of `clk_logic` | 0.95 to 0.97 ns | 1.41 to 1.49 ns | 0.71 to 0.80 ns |
+| Power | 2.11 mW | 1.31 mW | 3.40 mW |
+| Loop gain at DC, crossing, phase margin | 56.1 dB, 123 MHz, 72.7° | 39.5 dB, 101 MHz, 76.8° | 53.3 dB, 152 MHz, 75.3° |
 
-The offset bench prints, beside the trim code that the logic found, the code nearest the analog null of the low-pass output. Over the 90 mismatch samples of the run they were equal in 75 and one code apart in 15, the logic's code higher in 11 and lower in 4. The difference is the comparator's own offset, which the trim through its decision takes in.
+The chain gain reads about 3% above the runs without noise in the trim, because the comparator's decisions kick the low-pass output by up to 0.3 mV and the gain is read from two probes one step apart (doc/notes/trim-noise.md).
+
+The offset bench prints, beside the trim position that the logic found in noise, the position nearest the analog null of the low-pass output. Over the 60 mismatch samples of ss_cold and ff_hot in the run they were equal in 27, one half step apart in 30 (the logic's higher in 16 and lower in 14) and two apart in 3. The difference holds the comparator's own offset, which the trim through its decision takes in, and the noise on the trim's decisions. Of the trimmed offset's spread at ff_hot, 3.06 mV rms, most is the flicker noise frozen over the search (about 2.1 mV rms at the trim condition), which no trim can see (doc/notes/trim-noise.md).
 
 The datasheet, doc/datasheet.md, gathers every row with its minimum, typical and maximum, the sensitivity and the main curves, written by `make datasheet` from this run. The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
 
-The whole `.ci/run` took 2,017 s (34 minutes) of wall time on 8 cores, against an aim of 30 minutes. The logic's flow adds about 4 minutes, on two threads, and the model bench about 3 minutes a corner. Each trim now runs the logic in one transient of 45 symbols, about as long as the session search it replaced (doc/notes/trim-logic-cost.md). The cuts of doc/notes/bench-cost.md hold: the RF pulses are behavioural sources with a coarse breakpoint grid inside each pulse. Each ngspice run is single-threaded, and no sample, corner or row was dropped.
+The whole `.ci/run` took 1,312 s (22 minutes) of wall time on 8 cores, within the aim of 30 minutes, of which the logic's flow took 4.4 minutes on two threads. The counted search makes each trim transient up to 90 symbols where it was 45, and the noise run before it adds about 10 s, but the offset bench now runs no logic at tt, the trim transient halts one symbol after the logic is done, its step cap is a 16th of a symbol, and the pulses' breakpoints sit 60 ps apart (doc/notes/trim-noise.md, doc/notes/bench-cost.md). Each ngspice run is single-threaded, and no sample, corner or row was dropped.
 
 ## Tools and set-up
 
@@ -153,7 +160,7 @@ The drawn core, `bakdet_core`, holds the squarer, its replica, the low-pass ampl
 
 ![The drawn core](doc/layout.png)
 
-*The drawn core, plotted by `make layout-plot` on commit 74e221d. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
+*The drawn core, plotted by `make layout-plot` on commit 1a8cb8a. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
 
 Each transistor group sits in its own tap ring. Every net has one metal-3 track in each channel that it needs: devices reach their tracks on metal-1 stubs, the capacitors and load resistors on metal-4 stubs, and a metal-2 spine joins the two tracks of a net that needs both channels. The low-pass pair, its plate switches and its output equalizer are drawn upside down at the top of the row, so that their drains meet the capacitors in the upper channel without a spine, and each capacitor sits just above the tracks that pass under it.
 
@@ -167,18 +174,18 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 | Load resistors | dummy, RLP, dummy, RLN, dummy, under one vdd strap |
 | Pole capacitors | CSLOWA CGP CFIXA, the load resistors, then CFIXB CGN CSLOWB as their mirror image |
 | Input capacitors | CCP CRA, then CRB CCN as their mirror image |
-| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpn on the inner one; extracted, lpp and lpn see 16.7 and 16.9 fF to vss, sq and rp 8.4 and 8.6 fF |
+| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpn on the inner one; in the extracted netlist lpp and lpn see 16.7 and 16.9 fF to vss, sq and rp 8.4 and 8.6 fF, where lpn saw 18.8 fF against 15.5 fF and rp 10.8 fF against 7.9 fF before |
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 88e3ed3, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
+These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 1a8cb8a, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
-| Area, `bakdet_core.area_um2` | 14,649 um2 (190 x 77 um) |
-| Wiring capacitance, `bakdet_core.wiring_fF` | 808 fF |
-| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.29, 28.30, 35.73 MHz |
-| pole_slow at ss_cold, tt, ff_hot | 5.67, 7.08, 9.46 MHz |
+| Area, `bakdet_core.area_um2` | 15,257 um2 (190 x 80 um) |
+| Wiring capacitance, `bakdet_core.wiring_fF` | 829 fF |
+| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.22, 28.20, 35.62 MHz |
+| pole_slow at ss_cold, tt, ff_hot | 5.66, 7.08, 9.45 MHz |
 | DRC errors, KLayout and Magic | 0 |
 | LVS | match |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
@@ -193,27 +200,29 @@ The comparator's own noise is added in power. The preamplifier's devices are rea
 
 | rms at the comparator input, estimate | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Fast mode, low-pass output | 3.49 mV | 2.50 mV | 4.12 mV |
-| Fast mode, total with the comparator (`fast_uv`) | 3.51 mV | 2.53 mV | 4.14 mV |
-| Slow mode, low-pass output | 2.75 mV | 1.97 mV | 3.24 mV |
+| Fast mode, low-pass output | 3.49 mV | 2.50 mV | 4.11 mV |
+| Fast mode, total with the comparator (`fast_uv`) | 3.51 mV | 2.53 mV | 4.13 mV |
+| Slow mode, low-pass output | 2.75 mV | 1.97 mV | 3.23 mV |
 | Slow mode, total with the comparator (`slow_uv`) | 2.77 mV | 2.00 mV | 3.26 mV |
 | Preamplifier, referred to its input | 0.37 mV | 0.34 mV | 0.40 mV |
 | StrongARM, referred to the preamplifier's input | 0.088 mV | 0.090 mV | 0.091 mV |
 
-These come from `signoff sim signoff/bakdet.toml noise --corner tt,ss_cold,ff_hot --samples 0` on commit b76ffbe, with nominal devices and the extracted core. At ff_hot in fast mode the three largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 10.7% and `xr_gsq_bottom` 10.4% of the power, down from 14.2% and 13.8% before they were cut from 2.46 to 1.46 kΩ) and the squarer and replica fingers (eight extracted fingers at 8.0 to 8.1% each, 65% together). In slow mode the fingers' share rises (9.0 to 9.2% each), because the lower pole cuts the white noise of every device but not the flicker noise, most of which is theirs.
+These come from `signoff sim signoff/bakdet.toml fast_ber slow_ber noise --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4` on commit ca37427, whose circuit is that of the run in Results, with nominal devices and the extracted core. At ff_hot in fast mode the largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 10.5% and `xr_gsq_bottom` 10.3% of the power) and the squarer and replica fingers (eight extracted fingers at 8.0 to 8.2% each, 65% together). Most of the fingers' share is flicker noise, whose 1/f corner at the low-pass output sits near 5 MHz, so the lower slow pole cuts the white noise of every device but not theirs. The same estimate, run at the trim condition and at each sample's null, sizes the noise of every trim (see How the detector is trimmed and judged). At ff, 1.8 V and 27 C it gives 3.87 mV on each decision in fast mode, of which about 2.1 mV is flicker slower than a whole search and stays frozen over it. No count of decisions can see that part, so it is the largest term of the trimmed offset.
 
-The threshold is chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The symbol before counts: a one leaves about a tenth of its level at the next deciding edge at ss_cold, where the fast pole is lowest, so the zeros after a one sit nearest the threshold there, and the ones after a zero at ff_hot, where the signal is smallest. No whole number of steps holds both, so the threshold keeps the half step on with its 5 steps, and the gate-bias dividers' bottom resistors were cut from 2.46 to 1.46 kΩ for 3% less noise (doc/notes/threshold-intersymbol.md, with the attempts that led there).
+The threshold is chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset of the noisy trim, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The symbol before counts: a one leaves about a tenth of its level at the next deciding edge at ss_cold, where the fast pole is lowest, so the zeros after a one sit nearest the threshold there, and the ones after a zero at ff_hot, where the signal is smallest. No whole number of steps holds both, so the threshold is 5.5 steps above the trim, and the gate-bias dividers' bottom resistors were cut from 2.46 to 1.46 kΩ for 3% less noise (doc/notes/threshold-intersymbol.md, with the attempts that led there).
 
-The levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core (`signoff sim signoff/bakdet.toml fast_ber slow_ber --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4` on commit b76ffbe, whose circuit is that of the run in Results), by kind of symbol before, just before each deciding edge. The offset is the larger end of mean and 3 sigma of offset_trimmed (slow mode: offset_trimmed_slow) in the run of commit 88e3ed3, and the larger of the two corners at tt, where those rows are not run. `scripts/threshold_runs.py` writes `tables/threshold_runs.csv` from those runs, and `scripts/margins.py --steps 5.5 5.5` prints the table.
+The levels are read by `fast_ber` and `slow_ber` at 400 mVpp with nominal devices on the extracted core, in the runs on commit ca37427 named above, by kind of symbol before, just before each deciding edge. Each of those runs trims in noise, so its threshold sits off the null plus 5.5 steps by what its trim left, and the table takes the levels against the null plus the steps, less that residue in steps (`trim_residue_mv`, -0.07 to -0.02 mV in fast mode and 3.2 to 3.6 mV in slow mode, where the frozen flicker drawn for the nominal slow trim moved it by a half step). The offset is the larger end of mean and 3 sigma of offset_trimmed (slow mode: offset_trimmed_slow) in the run of commit 1a8cb8a, and the larger of the two corners at tt, where those rows are not run. `scripts/threshold_runs.py` writes `tables/threshold_runs.csv` from those runs, and `scripts/margins.py --steps 5.5 5.5` prints the table.
 
 | Corner | Mode | Steps | Zero after zero | Zero after one | One after zero | One after one | Offset, 3 sigma | Noise sigma | Zero margin | One margin | Levels from |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 5.5 | -37.7 mV | -32.4 mV | 46.7 mV | 52.0 mV | 8.47 mV | 3.51 mV | 6.82 | 10.89 | `fast_ber` at 5.5 steps |
-| ss_cold | fast | 5.5 | -28.5 mV | -20.7 mV | 48.3 mV | 56.2 mV | 6.53 mV | 2.53 mV | 5.62 | 16.53 | `fast_ber` at 5.5 steps |
-| ff_hot | fast | 5.5 | -40.4 mV | -38.3 mV | 32.2 mV | 34.3 mV | 8.47 mV | 4.14 mV | 7.21 | 5.73 | `fast_ber` at 5.5 steps |
-| tt | slow | 5.5 | -37.6 mV | -32.2 mV | 45.6 mV | 50.9 mV | 8.48 mV | 2.77 mV | 8.57 | 13.37 | `slow_ber` at 5.5 steps |
-| ss_cold | slow | 5.5 | -28.3 mV | -19.9 mV | 47.0 mV | 55.4 mV | 6.53 mV | 2.00 mV | 6.66 | 20.21 | `slow_ber` at 5.5 steps |
-| ff_hot | slow | 5.5 | -40.4 mV | -38.5 mV | 31.2 mV | 33.1 mV | 8.48 mV | 3.26 mV | 9.21 | 6.98 | `slow_ber` at 5.5 steps |
+| tt | fast | 5.5 | -37.6 mV | -32.3 mV | 46.9 mV | 52.2 mV | 9.61 mV | 3.51 mV | 6.46 | 10.62 | `fast_ber` at 5.5 steps |
+| ss_cold | fast | 5.5 | -29.0 mV | -21.2 mV | 47.8 mV | 55.7 mV | 6.44 mV | 2.53 mV | 5.83 | 16.37 | `fast_ber` at 5.5 steps |
+| ff_hot | fast | 5.5 | -39.5 mV | -37.4 mV | 33.3 mV | 35.4 mV | 9.61 mV | 4.13 mV | 6.72 | 5.74 | `fast_ber` at 5.5 steps |
+| tt | slow | 5.5 | -37.5 mV | -32.2 mV | 45.8 mV | 51.2 mV | 9.61 mV | 2.77 mV | 8.13 | 13.04 | `slow_ber` at 5.5 steps |
+| ss_cold | slow | 5.5 | -29.3 mV | -20.8 mV | 46.0 mV | 54.5 mV | 6.44 mV | 2.00 mV | 7.19 | 19.77 | `slow_ber` at 5.5 steps |
+| ff_hot | slow | 5.5 | -39.5 mV | -37.6 mV | 32.3 mV | 34.2 mV | 9.61 mV | 3.26 mV | 8.60 | 6.97 | `slow_ber` at 5.5 steps |
+
+The worst margins are 5.74 sigma in fast mode and 6.97 sigma in slow mode, both on the ones after a zero at ff_hot. The step no longer moves with temperature: the gate-bias dividers are drawn 2.85 µm wide, so their head resistance, which has no temperature coefficient, is 8% of each, and the step reads 156.16, 156.10 and 155.91 µV at -20, 27 and 85 C, where 0.35 µm wide resistors gave 157.58, 156.19 and 153.97 µV. These come from settled runs of the whole detector at codes 64 and 72, tt, 1.8 V, nominal devices, with the extracted core of commit a73bfb3, written by a scratch script with `bakdet/detector.py` and not kept.
 
 Every run in the table decided all its symbols without error.
 
@@ -221,29 +230,29 @@ Every run in the table decided all its symbols without error.
 
 `bakdet/model.py` writes the low-pass output as lp(t) = G·k·(h_sq ∗ h_lp ∗ v²)(t) + V_os. Here v is the source's open-circuit differential voltage, h_sq and h_lp are one-pole responses of unit DC gain at the squarer node's pole and the low-pass pole of the mode, G·k is the conversion from the source's mean square to volts at the comparator input, and V_os is the trimmed offset. A symbol is decided at its end against the threshold, 5.5 steps above the trim, with Gaussian noise of the mode's sigma from the noise estimate and the trimmed offset at the end of its range that hurts that symbol. What is left of the three symbols before adds to its level, and the error rate is the mean over the 16 histories, as on random data. The noise is an estimate from .noise, so every error rate of the model is an estimate too.
 
-The `model` bench fits the model at each corner from its own runs on the same netlists as every other bench, then checks it on a burst of 4 pulses at 400 mVpp in fast mode on the whole detector with the trim code held. The conversion comes from a 4 GHz tone held for 40 ns through 2 × 50 Ω and the coupling capacitors, at the mean square of the burst's symbol (51.7 mV peak), because an AC run is linear and can't give a second-order term, and a tone at the pulses' crest compresses the low-pass stage (doc/notes/model-tone-amplitude.md). The squarer node's pole is read with the inputs driven, so that the gates' common mode does not leak into it (doc/notes/model-squarer-pole.md). The model takes the specification's 10 mV bound as its 3-sigma trimmed offset, because the bench runs with nominal devices. The figures below come from the run of commit 88e3ed3 that the Results give.
+The `model` bench fits the model at each corner from its own runs on the same netlists as every other bench, then checks it on a burst of 4 pulses at 400 mVpp in fast mode on the whole detector with the trim held, after a trim with noise like every other bench's. The conversion comes from a 4 GHz tone held for 40 ns through 2 × 50 Ω and the coupling capacitors, at the mean square of the burst's symbol (51.7 mV peak), because an AC run is linear and can't give a second-order term, and a tone at the pulses' crest compresses the low-pass stage (doc/notes/model-tone-amplitude.md). The squarer node's pole is read with the inputs driven, so that the gates' common mode does not leak into it (doc/notes/model-squarer-pole.md). The model takes the specification's 10 mV bound as its 3-sigma trimmed offset, because the bench runs with nominal devices. The figures below come from the run of commit 1a8cb8a that the Results give.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Conversion G·k | 62.6 V/V² | 60.6 V/V² | 51.1 V/V² |
-| Squarer node's pole | 288 MHz | 270 MHz | 314 MHz |
-| Low-pass pole, fast and slow | 28.30, 7.08 MHz | 23.29, 5.67 MHz | 35.73, 9.46 MHz |
-| Chain gain and threshold step at the comparator | 44.2, 6.89 mV | 34.4, 5.33 mV | 46.7, 7.35 mV |
+| Conversion G·k | 62.6 V/V² | 60.5 V/V² | 51.1 V/V² |
+| Squarer node's pole | 287 MHz | 270 MHz | 313 MHz |
+| Low-pass pole, fast and slow | 28.20, 7.08 MHz | 23.22, 5.66 MHz | 35.62, 9.45 MHz |
+| Chain gain and threshold step at the comparator | 44.2, 6.89 mV | 34.4, 5.42 mV | 46.7, 7.20 mV |
 | Trimmed offset of the nominal part | -0.03 mV | -0.02 mV | 0.03 mV |
-| Noise sigma, fast and slow, estimate | 3.51, 2.77 mV | 2.53, 2.00 mV | 4.14, 3.26 mV |
-| Burst peak, transistors and model | 89.8, 92.9 mV | 80.5, 83.6 mV | 81.0, 82.4 mV |
-| burst_error_pct | 3.45% | 3.86% | 1.65% |
+| Noise sigma, fast and slow, estimate | 3.51, 2.77 mV | 2.53, 2.00 mV | 4.13, 3.26 mV |
+| Burst peak, transistors and model | 90.2, 92.8 mV | 79.9, 83.3 mV | 81.1, 82.2 mV |
+| burst_error_pct | 2.87% | 4.25% | 1.34% |
 
 The error rate is not monotonic in amplitude. It falls while the ones clear the threshold, and rises again once the residue of the ones before a zero lifts that zero towards it, so each rate is reached over a window of amplitudes (doc/notes/model-error-rate-window.md). Fast mode has 4 pulses a symbol at the fast pole, slow mode 16 at the slow pole.
 
 | Model, offset at its 10 mV bound | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Fast mode, error rate 1e-3 | 329 to 806 mVpp | 306 to 523 mVpp | 372 to 1336 mVpp |
-| Fast mode, error rate 1e-6 | 347 to 653 mVpp | 321 to 417 mVpp | 393 to 1048 mVpp |
-| Fast mode, error rate at 400 mVpp | 3.8e-12 | 2.9e-7 | 5.7e-8 |
-| Slow mode, error rate 1e-3 | 322 to 771 mVpp | 301 to 493 mVpp | 361 to 1389 mVpp |
-| Slow mode, error rate 1e-6 | 336 to 670 mVpp | 313 to 424 mVpp | 378 to 1186 mVpp |
-| Slow mode, error rate at 400 mVpp | 8.3e-17 | 6.1e-8 | 1.0e-12 |
+| Fast mode, error rate 1e-3 | 329 to 801 mVpp | 309 to 533 mVpp | 370 to 1300 mVpp |
+| Fast mode, error rate 1e-6 | 347 to 650 mVpp | 323 to 430 mVpp | 391 to 1006 mVpp |
+| Fast mode, error rate at 400 mVpp | 4.2e-12 | 1.1e-7 | 1.9e-8 |
+| Slow mode, error rate 1e-3 | 322 to 770 mVpp | 303 to 502 mVpp | 359 to 1360 mVpp |
+| Slow mode, error rate 1e-6 | 336 to 668 mVpp | 315 to 434 mVpp | 376 to 1152 mVpp |
+| Slow mode, error rate at 400 mVpp | 9.2e-17 | 1.5e-8 | 1.6e-13 |
 
 `make model` runs the bench at the three corners with nominal devices.
 
@@ -265,10 +274,10 @@ In every failing run the highest zero sat more than 25 mV below the threshold, s
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `squarer.spice`, `lpamp.spice`, `core.spice` (cell `bakdet_core`), `comparator.spice`, `trim.spice`, `bias.spice`, and the top level `bakdet.spice` |
-| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, `model.py`, and `noise.py`, which no row judges |
-| `logic/` | the trim search `trim_search.sv`, its d_cosim wrapper under `cosim/`, its Icarus bench, behavioural detector and reset test under `bench/`, and `icarus.py`, which runs them |
-| `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC, the post-tree repair and the timing report, run by `run.py` |
-| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`), judge threshold margins (`margins.py`), the model of errors and noise (`model.py`), the sensitivity bisection (`sensitivity.py`) and the datasheet's reading of a sign-off run (`datasheet.py`) |
+| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, `model.py`, and `noise.py`, which no row judges and which also gives every trim its spectrum |
+| `logic/` | the trim search `trim_search.sv` and its clock gate `clock_gate.sv`, its d_cosim wrapper under `cosim/`, its Icarus bench, behavioural detector, model of the comparator's clock gate and reset test under `bench/`, and `icarus.py`, which runs them |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC, the post-tree repair, the timing report, and the gate-level bench and power session of the sleep figure (`power_bench.sv`, `power.tcl`), run by `run.py` |
+| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`), draw the trim's noise at the deciding edges (`trim_noise.py`), judge threshold margins (`margins.py`), the model of errors and noise (`model.py`), the sensitivity bisection (`sensitivity.py`) and the datasheet's reading of a sign-off run (`datasheet.py`) |
 | `layout/` | `core.py`, which draws the core, and `plot.py`, which plots it |
 | `signoff/` | the configurations, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py`, `threshold_runs.csv`, the levels, offset and noise behind the margin table, written by `scripts/threshold_runs.py`, and `sensitivity.csv`, every run of `make sensitivity` |
