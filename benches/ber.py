@@ -58,7 +58,13 @@ def main() -> None:
     quiet = [measure.window_mean(time, waves["v(xdut.xcore.sq)"], detector.symbol_edge(k) - mode.period / 2,
                                  detector.symbol_edge(k)) for k in counted if not bits[k] and not bits[k - 1]]
     # dout from the logic's clock, over the whole stream
-    delays = measure.clock_to_output(time, waves["v(clk_logic)"], waves["v(dout)"], conditions.supply / 2, mode.period)
+    # A stream decided all zeros, as below the sensitivity, moves dout never: its errors still count.
+    delays = None
+    if measure.crossings(time, waves["v(dout)"], conditions.supply / 2).size:
+        delays = measure.clock_to_output(time, waves["v(clk_logic)"], waves["v(dout)"], conditions.supply / 2,
+                                         mode.period)
+    else:
+        print("dout never changed over the stream, so no delay from clk_logic is read")
 
     figures = {
         "errors": errors,
@@ -75,8 +81,7 @@ def main() -> None:
         "lowest_one_mv": 1e3 * min(every_one),
         "highest_zero_mv": 1e3 * max(every_zero),
         "power_mw": 1e3 * (supply_current * conditions.supply + reference_current * VREF),
-        "dout_delay_min_ns": 1e9 * delays[0],
-        "dout_delay_max_ns": 1e9 * delays[1],
+        **({"dout_delay_min_ns": 1e9 * delays[0], "dout_delay_max_ns": 1e9 * delays[1]} if delays else {}),
         "ngspice_runs": detector.runs + noise_bench.RUNS_PER_MODE,
     }
     print_figures(figures)
