@@ -180,7 +180,8 @@ def noiseless_section(table: Path) -> str:
     if set(smallest) != expected:
         raise measure.MeasurementError(f"{table} holds {sorted(smallest)}, not every mode at ss_cold and ff_hot")
     lines = [f"The noiseless figures come from `make sensitivity` on commit {commit}, each run a `signoff sim` of "
-             f"`fast_ber` or `slow_ber` at the corner with nominal devices and the trim found as in sign-off. "
+             f"`fast_ber` or `slow_ber` at the corner with nominal devices and the trim found in noise as in "
+             f"sign-off. "
              f"Every run, failures included, is in tables/sensitivity.csv.", "",
              "| Mode | Corner | Smallest amplitude without error | Errors one step below | Runs |",
              "|---|---|---|---|---|"]
@@ -190,9 +191,9 @@ def noiseless_section(table: Path) -> str:
         lines.append(f"| {mode} | {corner} | {smallest[mode, corner]} mVpp | {below.errors} of {SYMBOLS[mode]} at "
                      f"{below.amplitude_mv} mVpp | {len(mine)} |")
     lines += ["", f"At 1.62 V (ss_cold) the transistors decide every symbol from {smallest['fast', 'ss_cold']} mVpp "
-                  f"in fast mode and {smallest['slow', 'ss_cold']} mVpp in slow mode. These runs have no noise and "
-                  f"no mismatch, so a part needs more than this, by the noise and offset margins that the model "
-                  f"takes."]
+                  f"in fast mode and {smallest['slow', 'ss_cold']} mVpp in slow mode. These runs have no noise in "
+                  f"their symbols and no mismatch, so a part needs more than this, by the noise and offset margins "
+                  f"that the model takes."]
     return "\n".join(lines)
 
 

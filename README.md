@@ -258,16 +258,16 @@ The error rate is not monotonic in amplitude. It falls while the ones clear the 
 
 ## Sensitivity
 
-The detector's main figure is the smallest pulse decided without error at 1.62 V. The model gives it with noise, from the table above: at ss_cold, the corner at 1.62 V, an error rate of 1e-6 needs 321 mVpp in fast mode and 313 mVpp in slow mode, with the offset at its 10 mV bound. The transistors give it without noise: `make sensitivity` bisects in 10 mV steps on `fast_ber` and `slow_ber` with nominal devices on the extracted core, and keeps every run in `tables/sensitivity.csv`. On commit 7ea588c, whose circuit and benches are those of the run above, it found:
+The detector's main figure is the smallest pulse decided without error at 1.62 V. The model gives it with noise, from the table above: at ss_cold, the corner at 1.62 V, an error rate of 1e-6 needs 323 mVpp in fast mode and 315 mVpp in slow mode, with the offset at its 10 mV bound. The transistors give it without noise in the symbols: `make sensitivity` bisects in 10 mV steps on `fast_ber` and `slow_ber` with nominal devices on the extracted core, each run after its own trim in noise, and keeps every run in `tables/sensitivity.csv`. On commit f8ff302, whose circuit is that of the run above, it found:
 
 | Mode | Corner | No error from | Errors one step below |
 |---|---|---|---|
-| fast | ss_cold | 250 mVpp | 15 of 64 at 240 mVpp |
-| fast | ff_hot | 300 mVpp | 31 of 64 at 290 mVpp |
-| slow | ss_cold | 250 mVpp | 8 of 24 at 240 mVpp |
-| slow | ff_hot | 300 mVpp | 14 of 24 at 290 mVpp |
+| fast | ss_cold | 260 mVpp | 2 of 64 and 2 undecided at 250 mVpp |
+| fast | ff_hot | 300 mVpp | 15 of 64 at 290 mVpp |
+| slow | ss_cold | 240 mVpp | 8 of 24 at 230 mVpp |
+| slow | ff_hot | 290 mVpp | 8 of 24 at 280 mVpp |
 
-In every failing run the highest zero sat more than 25 mV below the threshold, so every error was a one read as a zero, and the threshold sets the figure: the lowest one after a zero must clear 5.5 steps. At ff_hot it cleared them by 0.65 mV at 300 mVpp, so the stretch row's 300 mVpp is met there at the edge.
+In every failing run the highest zero sat more than 23 mV below the threshold, so every error was a one read as a zero, and the threshold sets the figure: the lowest one after a zero must clear 5.5 steps. At ff_hot in fast mode it cleared them by 1.62 mV at 300 mVpp, so the stretch row's 300 mVpp is met there at the edge. At 250 mVpp at ss_cold in fast mode the lowest one sat 0.77 mV above the threshold and still failed, within the comparator's own offset. The nominal slow trims drew a frozen flicker value that left them half a step below the null, so their threshold sits lower than the fast trims' and slow mode reaches 10 mV lower here, a figure of that one draw.
 
 ## Layout of the project
 
