@@ -54,7 +54,7 @@ def plot(run: Path, commit: str, output: Path) -> str:
     bits = stimulus.prbs7(count)
     start = 2 * mode.period
 
-    # symbols from the end of the lead-in
+    # symbols after the first eight, which no row counts
     first = stimulus.LEAD_IN_SYMBOLS
     window = (start + first * mode.period, start + (first + SHOWN_SYMBOLS) * mode.period)
     shown = (waves["time"] >= window[0]) & (waves["time"] <= window[1] + mode.period)
