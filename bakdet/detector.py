@@ -438,7 +438,7 @@ def trim_stop(period: float, timing: SearchTiming = None) -> float:
 def logic_lines(supply: float, period: float) -> list:
     """The trim logic in Icarus through d_cosim, between bridges, clocked by the comparator's logic clock
     gate, with its reset and start as sources and sleep from the deck's own sleep source."""
-    inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_sleep", "logic_slow", "logic_dout"]
+    inputs = ["logic_clk", "logic_rst_n", "logic_start", "logic_sleep", "logic_slow", "logic_dump", "logic_dout"]
     digital = [f"logic_{name}_d" for name in [*(f"code{bit}" for bit in reversed(range(CODE_BITS))), "half_step", "done"]]
     analog = [signal[2:-1] for signal in LOGIC_SIGNALS]
     start = (START_EDGE - 0.5) * period
@@ -447,7 +447,8 @@ def logic_lines(supply: float, period: float) -> list:
         f"Vrst_n rst_n_source 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + 100e-12:.6e} {supply})",
         f"Vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {supply})",
         # sleep from its source ahead of the 1 kOhm, which saves a sixth of the trim run's time
-        f"Alogic_inputs [clk_logic rst_n_source start_source sleep_source slow dout] [{' '.join(inputs)}] logic_input",
+        f"Alogic_inputs [clk_logic rst_n_source start_source sleep_source slow dump dout] [{' '.join(inputs)}] "
+        "logic_input",
         f"Alogic [{' '.join(inputs)}] [{' '.join(digital)}] {LOGIC_PROGRAM}",
         f"Alogic_outputs [{' '.join(digital)}] [{' '.join(analog)}] logic_output",
         "* The bridges default to 1 ns; these are a standard cell's delays and edges.",
@@ -460,12 +461,15 @@ def logic_lines(supply: float, period: float) -> list:
 
 
 def compile_logic(folder: Path) -> Path:
-    """The trim logic compiled for d_cosim, with each mode's threshold steps from the stimulus."""
+    """The trim logic compiled for d_cosim, with each mode's threshold steps from the stimulus, with and
+    without dump."""
     program = folder / LOGIC_PROGRAM
     program.unlink(missing_ok=True)
     result = subprocess.run(["iverilog", "-g2012", "-s", "trim_search_cosim",
                              f"-Ptrim_search_cosim.FAST_STEPS={stimulus.FAST.code_steps}",
                              f"-Ptrim_search_cosim.SLOW_STEPS={stimulus.SLOW.code_steps}",
+                             f"-Ptrim_search_cosim.DUMP_FAST_STEPS={stimulus.FAST_DUMP.code_steps}",
+                             f"-Ptrim_search_cosim.DUMP_SLOW_STEPS={stimulus.SLOW_DUMP.code_steps}",
                              "-o", str(program), *map(str, LOGIC_SOURCES)],
                             cwd=folder, capture_output=True, text=True, timeout=120)
     if result.returncode != 0 or not program.exists():

@@ -15,10 +15,33 @@ class Mode:
     symbol_rate: float
     pulses_per_symbol: int
     threshold_steps: float
+    # dump mode: the deciding edge comes this long after the centre of the symbol's last pulse
+    dump: bool = False
+    edge_after_last_pulse: float = None
+
+    def __post_init__(self):
+        if self.dump != (self.edge_after_last_pulse is not None):
+            raise ValueError("a dump mode states its clock phase, and only a dump mode does")
+        if self.dump and not 0 < self.edge_after_last_pulse < self.period / self.pulses_per_symbol:
+            raise ValueError(f"the deciding edge {self.edge_after_last_pulse:.3g} s after the last pulse is "
+                             f"outside its slot")
 
     @property
     def period(self) -> float:
         return 1.0 / self.symbol_rate
+
+    @property
+    def label(self) -> str:
+        """The mode's name in file names and seeds: the rate, and dump where it dumps."""
+        return f"{self.name}_dump" if self.dump else self.name
+
+    @property
+    def pulse_delay(self) -> float:
+        """How much later than the centres of their slots the pulses sit against the clock. Without dump the
+        deciding edge ends the symbol, half a slot after its last pulse."""
+        if not self.dump:
+            return 0.0
+        return self.period / self.pulses_per_symbol / 2 - self.edge_after_last_pulse
 
     @property
     def code_steps(self) -> int:
@@ -30,6 +53,11 @@ class Mode:
 FAST = Mode("fast", 60e6, 4, 5.5)
 SLOW = Mode("slow", 16e6, 16, 5.5)
 MODES = {mode.name: mode for mode in (FAST, SLOW)}
+
+# Dump mode decides nearer the last pulse, so that the dump ends before the next symbol's first pulse.
+FAST_DUMP = Mode("fast", 60e6, 4, 4.5, dump=True, edge_after_last_pulse=1.0e-9)
+SLOW_DUMP = Mode("slow", 16e6, 16, 4.5, dump=True, edge_after_last_pulse=1.0e-9)
+DUMP_MODES = {mode.name: mode for mode in (FAST_DUMP, SLOW_DUMP)}
 
 
 def prbs7(count: int, seed: int = PRBS_SEED) -> list:
