@@ -126,11 +126,13 @@ class Detector:
             f"Vref vref_source 0 {VREF}",
             "Rref vref_source vref 100",
             "",
-            "* clock, mode and sleep through 1 kOhm",
+            "* clock, modes and sleep through 1 kOhm",
             f"Vclk clk_source 0 pulse(0 {supply} {period - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
             "Rclk clk_source clk 1k",
             f"Vslow slow_source 0 {slow}",
             "Rslow slow_source slow 1k",
+            f"Vdump dump_source 0 {supply if self.mode.dump else 0}",
+            "Rdump dump_source dump 1k",
             f"Vsleep sleep_source 0 pwl(0 {supply} {RELEASE - 50e-12:.4e} {supply} {RELEASE + 50e-12:.4e} 0)",
             "Rsleep sleep_source sleep 1k",
             "",
@@ -141,7 +143,7 @@ class Detector:
             "Rinp rfp inp 50",
             "Rinn rfn inn 50",
             "",
-            "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet",
+            "Xdut vdd 0 inp inn vref clk slow dump sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet",
             "Cdout dout 0 20f",
             "",
             ".control",
@@ -162,14 +164,14 @@ class Detector:
         folder = self.conditions.folder
         stimulus_file = folder / f"{name}.rf"
         if bits:
-            sources = stimulus.pulse_sources(bits, self.mode, self.start, amplitude_pp, "rfp", "rfn")
+            sources = stimulus.pulse_sources(bits, self.mode, self.start + self.mode.pulse_delay, amplitude_pp, "rfp", "rfn")
         else:
             sources = QUIET_SOURCES
         stimulus_file.write_text(sources)
         data_file = folder / f"{name}.dat"
         data_file.unlink(missing_ok=True)
         deck_file = folder / f"{name}.sp"
-        deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, {name}", supply, temperature, code,
+        deck_file.write_text(self.deck(f"bakdet {self.mode.label} mode, {name}", supply, temperature, code,
                                        stimulus_file.name, stop, data_file.name, half_step, signals=signals))
         log_file = folder / f"{name}.log"
         with log_file.open("w") as log:
@@ -187,7 +189,7 @@ class Detector:
         No decision is read: near the null the comparator may still be resolving when dout is read, and the
         trim logic reads its own decisions in the trim run."""
         stop = self.start + symbols * self.mode.period
-        name = f"zero_{self.mode.name}_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
+        name = f"zero_{self.mode.label}_{code}{'h' if half_step else ''}_{supply:g}v_{temperature:g}c"
         if session:
             waves = session.run(name, code)
         else:
@@ -203,12 +205,12 @@ class Detector:
         compile_logic(folder)
         period = self.mode.period
         stop = trim_stop(period)
-        name = f"trim_{self.mode.name}"
+        name = f"trim_{self.mode.label}"
 
         # noise at each deciding edge, the sample's own draw for this mode
         instants = deciding_edges(period, stop)
         powers = trim_noise.sampled_powers(spectrum, period, instants.size)
-        noise = trim_noise.draw(powers, trim_noise.generator(self.conditions.seed, f"trim noise {self.mode.name}"))
+        noise = trim_noise.draw(powers, trim_noise.generator(self.conditions.seed, f"trim noise {self.mode.label}"))
         top = folder / f"{name}_top.spice"
         top.write_text(trim_noise.noisy_top((ROOT / "spice" / "bakdet.spice").read_text(), instants, noise.values))
 
@@ -217,7 +219,7 @@ class Detector:
         data_file = folder / f"{name}.dat"
         data_file.unlink(missing_ok=True)
         deck_file = folder / f"{name}.sp"
-        deck_file.write_text(self.deck(f"bakdet {self.mode.name} mode, trim search by the logic", TRIM_SUPPLY,
+        deck_file.write_text(self.deck(f"bakdet {self.mode.label} mode, trim search by the logic", TRIM_SUPPLY,
                                        TRIM_TEMPERATURE, MIDSCALE, stimulus_file.name, stop, data_file.name,
                                        logic=True, top=top))
         log_file = folder / f"{name}.log"
@@ -541,7 +543,7 @@ class Session:
         stimulus_file = self.folder / f"{name}.rf"
         stimulus_file.write_text(QUIET_SOURCES)
         deck_file = self.folder / f"{name}.sp"
-        deck_file.write_text(detector.deck(f"bakdet {detector.mode.name} mode, {name} session", supply, temperature,
+        deck_file.write_text(detector.deck(f"bakdet {detector.mode.label} mode, {name} session", supply, temperature,
                                            MIDSCALE, stimulus_file.name, stop, "", half_step))
         self.deck_file = deck_file
         self.log = (self.folder / f"{name}.log").open("w")

@@ -50,6 +50,7 @@ def deck(conditions: Conditions, mode: str, analysis: str, probes=None, blocks=(
         "Rclk clk_source clk 1k",
         f"Vslow slow_source 0 {supply if mode == 'slow' else 0}",
         "Rslow slow_source slow 1k",
+        "Rdump dump 0 1k",
         f"Vsleep sleep_source 0 pwl(0 {supply} 2n {supply} 2.1n 0)" if analysis == "release" else "Vsleep sleep_source 0 0",
         "Rsleep sleep_source sleep 1k",
         "",
@@ -62,7 +63,7 @@ def deck(conditions: Conditions, mode: str, analysis: str, probes=None, blocks=(
         "Rinp inp 0 50",
         "Rinn inn 0 50",
         "",
-        "Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet",
+        "Xdut vdd 0 inp inn vref clk slow dump sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet",
         "Cdout dout 0 20f",
         "",
     ]

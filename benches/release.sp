@@ -12,6 +12,7 @@ Vclk clk_source 0 pulse(0 {vdd} {clock_period/2} 100p 100p {clock_period/2-100p}
 Rclk clk_source clk 1k
 Vslow slow_source 0 {slow_select*vdd}
 Rslow slow_source slow 1k
+Rdump dump 0 1k
 * release just after a rising edge, so the sequencer waits a whole symbol
 Vsleep sleep_source 0 pwl(0 {vdd} {clock_period/2+0.3n} {vdd} {clock_period/2+0.4n} 0)
 Rsleep sleep_source sleep 1k
@@ -38,7 +39,7 @@ Rhalf half_source half_step 1k
 Rinp inp 0 50
 Rinn inn 0 50
 
-Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet
+Xdut vdd 0 inp inn vref clk slow dump sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet
 Cdout dout 0 20f
 
 .control

@@ -11,6 +11,7 @@ Vsleep sleep_source 0 pwl(0 0 12u 0 12.0001u {vdd} 14u {vdd} 14.0001u 0)
 Rsleep sleep_source sleep 1k
 Rclk clk 0 1k
 Rslow slow 0 1k
+Rdump dump 0 1k
 Rcode6 code6 0 1k
 Rcode5 code5 0 1k
 Rcode4 code4 0 1k
@@ -24,7 +25,7 @@ Rhalf half_step 0 1k
 Rinp inp 0 50
 Rinn inn 0 50
 
-Xdut vdd 0 inp inn vref clk slow sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet
+Xdut vdd 0 inp inn vref clk slow dump sleep code6 code5 code4 code3 code2 code1 code0 dout half_step clk_logic bakdet
 Cdout dout 0 20f
 
 .control

@@ -1,5 +1,5 @@
-* bakdet comparator: preamplifier, StrongARM, SR latch and release sequencer
-.subckt bakdet_comparator vdd vss lpp lpn clk sleep vbn eq dout clk_logic
+* bakdet comparator: preamplifier, StrongARM, SR latch, release sequencer and dump sequencer
+.subckt bakdet_comparator vdd vss lpp lpn clk sleep vbn eq dump dump_pulse dout clk_logic
 .param wpair=20 lpair=1 lload=34
 
 * sleep input
@@ -156,6 +156,38 @@ Xlogic_nand_pb clk_logic_n logic_enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L
 Xlogic_drv_n clk_logic clk_logic_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlogic_drv_p clk_logic clk_logic_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* dump input, held off in sleep
+Xdump_inv_n dump_b dump vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_inv_p dump_b dump vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_en_na dump_enable dump_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_en_nb dump_enable sleep_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_en_pa dump_en_mid sleep_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_en_pb dump_enable dump_b dump_en_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dump delay line from the gated clock
+Xdump_delay1_n dump_delay1 clk_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_delay1_p dump_delay1 clk_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay2_n dump_start dump_delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_delay2_p dump_start dump_delay1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay3_n dump_delay3 dump_start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_delay3_p dump_delay3 dump_start vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay4_n dump_delay4 dump_delay3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_delay4_p dump_delay4 dump_delay3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay5_n dump_stop_n dump_delay4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump_delay5_p dump_stop_n dump_delay4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dump pulse, from the start tap high to the stop tap low
+Xdump_nand_na dump_pulse_n dump_start dump_nand_mid1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_nb dump_nand_mid1 dump_stop_n dump_nand_mid2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_nc dump_nand_mid2 dump_enable vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_pa dump_pulse_n dump_start vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_pb dump_pulse_n dump_stop_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_pc dump_pulse_n dump_enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dump pulse driver, to the core's own buffer
+Xdump_drv_n dump_pulse dump_pulse_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_drv_p dump_pulse dump_pulse_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire loads, estimates until drawn
 Cw_pre_p pre_p vss 5f
 Cw_pre_n pre_n vss 5f
@@ -181,4 +213,7 @@ Cw_logic_enable logic_enable vss 1f
 Cw_logic_enable_n logic_enable_n vss 1f
 Cw_clk_logic_n clk_logic_n vss 1f
 Cw_clk_logic clk_logic vss 3f
+Cw_dump_enable dump_enable vss 1f
+Cw_dump_pulse_n dump_pulse_n vss 1f
+Cw_dump_pulse dump_pulse vss 3f
 .ends bakdet_comparator

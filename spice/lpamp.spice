@@ -1,6 +1,6 @@
 * bakdet low-pass amplifier
-.subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb lpp lpn
-.param win=36 lin=1 lload=42 wfix=5.4 wground=6.7 wslow=14.3
+.subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb dump_gate lpp lpn
+.param win=36 lin=1 lload=42 wfix=5.4 wground=6.7 wslow=14.3 wdump=8 wdump_plate=16
 
 * input pair
 * W*L = 36 um2 for offset; 1.7 uA/um at L = 1 um at tt gives gm/ID near 14 (tables/nfet_01v8_gmid.csv)
@@ -55,4 +55,12 @@ XMEQSP sq eqb rp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * output equalizer
 XMEQLN lpp eq lpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEQLP lpp eqb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dump switches, lpp to lpn and each slow-capacitor half plate to plate
+* lvt PMOS alone, as the outputs sit too high for an NMOS at ss. Two devices across the outputs, drain
+* and source swapped, load both alike.
+XMDUMPA lpp dump_gate lpn vdd sky130_fd_pr__pfet_01v8_lvt w={wdump} l=0.35 ad={0.29*wdump} as={0.29*wdump} pd={2*(wdump+0.29)} ps={2*(wdump+0.29)}
+XMDUMPB lpn dump_gate lpp vdd sky130_fd_pr__pfet_01v8_lvt w={wdump} l=0.35 ad={0.29*wdump} as={0.29*wdump} pd={2*(wdump+0.29)} ps={2*(wdump+0.29)}
+XMDUMPSA slowa dump_gate lpp vdd sky130_fd_pr__pfet_01v8_lvt w={wdump_plate} l=0.35 ad={0.29*wdump_plate} as={0.29*wdump_plate} pd={2*(wdump_plate+0.29)} ps={2*(wdump_plate+0.29)}
+XMDUMPSB slowb_plate dump_gate lpn vdd sky130_fd_pr__pfet_01v8_lvt w={wdump_plate} l=0.35 ad={0.29*wdump_plate} as={0.29*wdump_plate} pd={2*(wdump_plate+0.29)} ps={2*(wdump_plate+0.29)}
 .ends bakdet_lpamp
