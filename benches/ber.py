@@ -10,21 +10,62 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 import noise as noise_bench
-from bakdet import measure, stimulus
+from bakdet import dump, measure, stimulus
 from bakdet.detector import CLOCK_SIGNALS, VREF, Conditions, Detector, gains, print_figures
 
 SYMBOLS = {"fast": 64, "slow": 24}
+# The dump switches conduct while the core's dump_gate is low.
+DUMP_SIGNALS = ["v(clk)", "v(xdut.xcore.dump_gate)"]
+
+
+def plate_signals(netlist: str) -> list:
+    """The slow capacitor's free plates, by their names in the extracted core or in the schematic."""
+    names = ("xlpamp_slowa", "xlpamp_slowb_plate") if "xlpamp_slowa" in netlist else ("xlpamp.slowa", "xlpamp.slowb_plate")
+    return [f"v(xdut.xcore.{name})" for name in names]
+
+
+def dump_figures(waves: dict, detector: Detector, bits, counted, plates) -> dict:
+    """The dump's timing after each deciding edge, the state it leaves and the room before the next pulse."""
+    mode, supply = detector.mode, detector.conditions.supply
+    time = waves["time"]
+    pulses = dump.pulses_after_edges(time, waves["v(clk)"], supply - waves["v(xdut.xcore.dump_gate)"], supply / 2,
+                                     mode.period)
+    voltages = {"lp": waves["lp"]}
+    if mode.name == "slow":
+        voltages["plate_a"] = waves["v(xdut.lpp)"] - waves[plates[0]]
+        voltages["plate_b"] = waves["v(xdut.lpn)"] - waves[plates[1]]
+    edges = [detector.symbol_edge(k) for k in counted]
+    read = pulses[(pulses[:, 0] > edges[0] - mode.period / 2) & (pulses[:, 0] < edges[-1] + mode.period / 2)]
+    left = dump.state_left(time, voltages, read, [bits[k] for k in counted], edges)
+    delays = read[:, 1:] - read[:, :1]
+    first = dump.first_pulse_start(mode.period, mode.pulses_per_symbol, mode.edge_after_last_pulse, stimulus.SIGMA)
+    figures = {
+        "dump_start_min_ns": 1e9 * delays[:, 0].min(),
+        "dump_start_ns": 1e9 * delays[:, 0].max(),
+        "dump_end_ns": 1e9 * delays[:, 1].max(),
+        "dump_width_min_ns": 1e9 * (delays[:, 1] - delays[:, 0]).min(),
+        "first_pulse_ns": 1e9 * first,
+        "dump_room_ns": 1e9 * (first - delays[:, 1].max()),
+    }
+    figures.update({f"state_left_{name}_pct": 100 * value for name, value in left.items()})
+    figures["state_left_pct"] = 100 * max(abs(value) for value in left.values())
+    return figures
 
 
 def main() -> None:
-    if len(sys.argv) != 2 or sys.argv[1] not in SYMBOLS:
-        sys.exit(f"usage: {sys.argv[0]} fast|slow")
-    mode = stimulus.MODES[sys.argv[1]]
+    arguments = sys.argv[1:]
+    dumping = "--dump" in arguments
+    rates = [argument for argument in arguments if argument != "--dump"]
+    if len(rates) != 1 or rates[0] not in SYMBOLS or arguments.count("--dump") > 1:
+        sys.exit(f"usage: {sys.argv[0]} fast|slow [--dump]")
+    mode = (stimulus.DUMP_MODES if dumping else stimulus.MODES)[rates[0]]
     amplitude = float(os.environ.get("SIGNOFF_VIN_PP", "0.4"))
     conditions = Conditions.from_environment()
     detector = Detector(conditions, mode)
 
-    # the logic trims at 1.8 V and 27 C with noise at the comparator; its threshold is then held at the corner
+    # The logic trims at 1.8 V and 27 C with noise at the comparator, in the mode that will be used; its
+    # threshold is then held at the corner. The noise is that of the rate's own .noise run, since a dump
+    # after each edge leaves the noise at the next edge within a few percent of its steady value.
     trim = detector.trim(noise_bench.trim_spectrum(conditions, mode.name))
     squarer_gain, chain_gain = gains(trim.probes, trim.position)
 
@@ -32,8 +73,10 @@ def main() -> None:
     count = SYMBOLS[mode.name]
     bits = stimulus.prbs7(stimulus.LEAD_IN_SYMBOLS + count)
     stop = detector.symbol_edge(len(bits) - 1) + mode.period
-    waves = detector.run(f"{mode.name}_symbols", conditions.supply, conditions.temperature, trim.threshold_code,
-                         stop, bits, amplitude, trim.threshold_half_step, CLOCK_SIGNALS)
+    plates = plate_signals(conditions.netlist.read_text()) if mode.dump and mode.name == "slow" else []
+    signals = CLOCK_SIGNALS + (DUMP_SIGNALS + plates if mode.dump else [])
+    waves = detector.run(f"{mode.label}_symbols", conditions.supply, conditions.temperature, trim.threshold_code,
+                         stop, bits, amplitude, trim.threshold_half_step, signals)
     time = waves["time"]
     counted = range(stimulus.LEAD_IN_SYMBOLS, len(bits))
     reads = [detector.symbol_edge(k) + mode.period / 2 for k in counted]
@@ -80,8 +123,10 @@ def main() -> None:
         "signal_mv": 1e3 * (np.mean(ones) - np.mean(zeros)),
         "lowest_one_mv": 1e3 * min(every_one),
         "highest_zero_mv": 1e3 * max(every_zero),
+        "residue_pct": 100 * dump.residue(before, [bits[k] for k in counted]),
         "power_mw": 1e3 * (supply_current * conditions.supply + reference_current * VREF),
         **({"dout_delay_min_ns": 1e9 * delays[0], "dout_delay_max_ns": 1e9 * delays[1]} if delays else {}),
+        **(dump_figures(waves, detector, bits, counted, plates) if mode.dump else {}),
         "ngspice_runs": detector.runs + noise_bench.RUNS_PER_MODE,
     }
     print_figures(figures)

@@ -1,6 +1,6 @@
 * bakdet low-pass amplifier
 .subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb dump_gate lpp lpn
-.param win=36 lin=1 lload=42 wfix=5.4 wground=6.7 wslow=14.3 wdump=8 wdump_plate=16
+.param win=36 lin=1 lload=42 wfix=5.4 wground=5.9 wslow=14.3 wdump=9 wdump_plate=18
 
 * input pair
 * W*L = 36 um2 for offset; 1.7 uA/um at L = 1 um at tt gives gm/ID near 14 (tables/nfet_01v8_gmid.csv)

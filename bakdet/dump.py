@@ -1,0 +1,98 @@
+"""Figures of the dump: when it shorts the low-pass outputs after each deciding edge, what of a symbol it
+leaves, and how far it stays from the next symbol's first pulse."""
+
+import numpy as np
+
+from .measure import MeasurementError, crossings
+
+# The benches' pulses are nonzero within this many sigma of their centres (stimulus.pulse_sources).
+PULSE_HALF_WIDTH = 5.5
+
+
+def pulses_after_edges(time, clock, line, level: float, period: float) -> np.ndarray:
+    """Start and end of the dump pulse after each rising clock edge, as rows of (edge, start, end). Each pulse
+    must start after its edge and end before the next one; an edge whose pulse is missing fails, except the
+    last, whose pulse the run may have cut."""
+    edges = crossings(time, clock, level, 1)
+    rises = crossings(time, line, level, 1)
+    falls = crossings(time, line, level, -1)
+    if edges.size == 0 or rises.size == 0:
+        raise MeasurementError(f"{edges.size} rising clock edges and {rises.size} dump pulses: nothing to read")
+    rows = []
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < edges.size else edge + period
+        started = rises[(rises > edge) & (rises < following)]
+        if started.size == 0:
+            if index + 1 == edges.size and following > time[-1]:
+                break
+            raise MeasurementError(f"no dump pulse after the clock edge at {edge:.4g} s")
+        if started.size > 1:
+            raise MeasurementError(f"{started.size} dump pulses after the clock edge at {edge:.4g} s")
+        ended = falls[(falls > started[0]) & (falls < following)]
+        if ended.size == 0:
+            raise MeasurementError(f"the dump pulse that starts at {started[0]:.4g} s does not end before the next "
+                                   f"clock edge")
+        rows.append((edge, started[0], ended[0]))
+    if not rows:
+        raise MeasurementError("no dump pulse ended within the run")
+    return np.array(rows)
+
+
+def state_left(time, voltages: dict, pulses, bits, edges) -> dict:
+    """What each dump leaves of a symbol, for each voltage by name: the difference between symbols of ones and
+    symbols of zeros that follow zeros at the dump's end, over that difference at its start. pulses holds
+    (edge, start, end) rows and edges the deciding edge of each of bits, a period or more apart."""
+    pulses = np.asarray(pulses, float)
+    if pulses.ndim != 2 or pulses.shape[1] != 3 or not len(pulses):
+        raise MeasurementError("no dump pulses to read the state left from")
+    edges = np.asarray(edges, float)
+    if edges.size != len(bits) or edges.size < 2:
+        raise MeasurementError(f"{len(bits)} bits against {edges.size} deciding edges")
+    tolerance = np.min(np.diff(edges)) / 4
+    ones, zeros = [], []
+    for k, edge in enumerate(edges):
+        match = np.nonzero(np.abs(pulses[:, 0] - edge) < tolerance)[0]
+        if match.size != 1:
+            raise MeasurementError(f"{match.size} dump pulses at the deciding edge at {edge:.4g} s")
+        if bits[k]:
+            ones.append(pulses[match[0]])
+        elif k and not bits[k - 1]:
+            zeros.append(pulses[match[0]])
+    if not ones or not zeros:
+        raise MeasurementError(f"{len(ones)} dumps after ones and {len(zeros)} after settled zeros: no state to compare")
+    ones, zeros = np.array(ones), np.array(zeros)
+    left = {}
+    for name, voltage in voltages.items():
+        held = np.mean(np.interp(ones[:, 1], time, voltage)) - np.mean(np.interp(zeros[:, 1], time, voltage))
+        kept = np.mean(np.interp(ones[:, 2], time, voltage)) - np.mean(np.interp(zeros[:, 2], time, voltage))
+        if held == 0:
+            raise MeasurementError(f"{name} holds no difference between ones and zeros when the dump starts")
+        left[name] = float(kept / held)
+    return left
+
+
+def first_pulse_start(period: float, pulses_per_symbol: int, edge_after_last_pulse: float, sigma: float) -> float:
+    """Time from a deciding edge to the start of the next symbol's first pulse, where the benches' pulse begins."""
+    slot = period / pulses_per_symbol
+    start = slot - edge_after_last_pulse - PULSE_HALF_WIDTH * sigma
+    if start <= 0:
+        raise MeasurementError(f"the next pulse would start {start:.3g} s after the deciding edge")
+    return start
+
+
+def residue(levels, bits) -> float:
+    """What a one leaves at the next deciding edge, as a fraction of the one's own level: the mean level of
+    zeros after a one less that of zeros after a zero, over the mean level of ones less that of zeros after
+    a zero. levels are read at the deciding edge of each of bits."""
+    if len(levels) != len(bits):
+        raise MeasurementError(f"{len(levels)} levels against {len(bits)} bits")
+    after_one = [level for k, level in enumerate(levels) if k and not bits[k] and bits[k - 1]]
+    after_zero = [level for k, level in enumerate(levels) if k and not bits[k] and not bits[k - 1]]
+    ones = [level for level, bit in zip(levels, bits) if bit]
+    if not after_one or not after_zero or not ones:
+        raise MeasurementError("the stream lacks a zero after a one, a zero after a zero or a one")
+    rest = float(np.mean(after_zero))
+    signal = float(np.mean(ones)) - rest
+    if signal <= 0:
+        raise MeasurementError(f"the ones sit {1e3 * signal:.3g} mV from the zeros, no level to compare")
+    return (float(np.mean(after_one)) - rest) / signal
