@@ -21,6 +21,7 @@ module power_bench;
     logic       start = 1'b0;
     logic       sleep = 1'b0;
     logic       slow = 1'b0;
+    logic       dump = 1'b0;
     logic       dout = 1'b0;
     wire  [6:0] code;
     wire        half_step;
@@ -30,7 +31,7 @@ module power_bench;
     string vcd;
     real   window_start;
 
-    trim_search trim (.clk(clk_logic), .rst_n, .start, .sleep, .slow, .dout, .code, .half_step, .done);
+    trim_search trim (.clk(clk_logic), .rst_n, .start, .sleep, .slow, .dump, .dout, .code, .half_step, .done);
 
     // symbol clock
     initial forever #(PERIOD_NS / 2) clk = !clk;

@@ -18,8 +18,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
 set_input_delay -clock clk -max 3.1 [get_ports dout]
 set_input_delay -clock clk -min 0.43 [get_ports dout]
-set_input_delay -clock clk -max [expr {0.3 * $period}] [get_ports {rst_n start sleep slow}]
-set_input_delay -clock clk -min 0.0 [get_ports {rst_n start sleep slow}]
+set_input_delay -clock clk -max [expr {0.3 * $period}] [get_ports {rst_n start sleep slow dump}]
+set_input_delay -clock clk -min 0.0 [get_ports {rst_n start sleep slow dump}]
 
 # outputs, whose code settles the ladder over several symbols
 set_load 0.01 [all_outputs]

@@ -5,13 +5,17 @@
 // on dout with half_step high finds the code c nearest the null. A counted walk then starts at position 2c
 // and moves one position at a time towards the null, up to three positions, and keeps the position nearest
 // the null from the counts of ones at the last two. The threshold is that trim plus the mode's steps and one
-// half step, saturated at position 255, and it follows the mode pin without a clock once done.
+// half step, saturated at position 255, and once done it follows slow and dump without a clock. The steps
+// depend on the rate and on dump, in which the detector shorts its low-pass outputs just after every deciding
+// edge, but the search itself does not read dump.
 // A search begins when start is seen high at a rising edge of clk after it was seen low at the edge before,
 // so start must be held across a rising edge, and a reset does not begin one. A finished trim is kept
 // through any sleep of the detector.
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
+    parameter int DUMP_FAST_STEPS = 4,
+    parameter int DUMP_SLOW_STEPS = 4,
     parameter int SETTLE = 6,
     parameter int WAKE = 2,
     parameter int POSITION_SETTLE = 3,
@@ -23,6 +27,7 @@ module trim_search #(
     input  logic       start,
     input  logic       sleep,
     input  logic       slow,
+    input  logic       dump,
     input  logic       dout,
     output logic [6:0] code,
     output logic       half_step,
@@ -83,9 +88,14 @@ module trim_search #(
     logic [7:0]            upper;
 
     // trim plus the mode's steps and a half step, saturated at the top position
-    function automatic logic [7:0] threshold(input logic [7:0] base, input logic slow_mode);
+    function automatic logic [7:0] threshold(input logic [7:0] base, input logic slow_mode, input logic dump_mode);
+        logic [8:0] steps;
         logic [8:0] sum;
-        sum = {1'b0, base} + (slow_mode ? 9'(2 * SLOW_STEPS + 1) : 9'(2 * FAST_STEPS + 1));
+        if (dump_mode)
+            steps = slow_mode ? 9'(2 * DUMP_SLOW_STEPS + 1) : 9'(2 * DUMP_FAST_STEPS + 1);
+        else
+            steps = slow_mode ? 9'(2 * SLOW_STEPS + 1) : 9'(2 * FAST_STEPS + 1);
+        sum = {1'b0, base} + steps;
         threshold = sum[8] ? 8'd255 : sum[7:0];
     endfunction
 
@@ -99,7 +109,7 @@ module trim_search #(
     // position that a probe applies follows from it and the bit under test. It saves eight flops, whose
     // leakage counts in sleep.
     assign probe_position = {trial - 7'd1, 1'b1};
-    assign applied = finished ? threshold(held, slow) : state == PROBE ? probe_position : held;
+    assign applied = finished ? threshold(held, slow, dump) : state == PROBE ? probe_position : held;
     assign code = applied[7:1];
     assign half_step = applied[0];
     assign done = finished && !sleep;

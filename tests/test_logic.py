@@ -24,7 +24,7 @@ slow_residue_mean_steps = -0.0121
 slow_residue_sd_steps = 0.3088
 slow_residue_worst_steps = 1.033
 slow_trials_over_one_step = 2
-cases = 664
+cases = 808
 failures = 0
 """
 
@@ -115,14 +115,24 @@ def test_a_clock_left_running_once_done_is_caught(tmp_path):
     assert slipped(tmp_path, ".enable(clock_enable)", ".enable(1'b1)") > 0
 
 
-def test_a_threshold_that_ignores_the_mode_is_caught(tmp_path):
-    assert slipped(tmp_path, "threshold(held, slow)", "threshold(held, 1'b0)") > 0
+def test_a_threshold_that_ignores_the_rate_is_caught(tmp_path):
+    assert slipped(tmp_path, "threshold(held, slow, dump)", "threshold(held, 1'b0, dump)") > 0
+
+
+def test_a_threshold_that_ignores_dump_is_caught(tmp_path):
+    assert slipped(tmp_path, "threshold(held, slow, dump)", "threshold(held, slow, 1'b0)") > 0
+
+
+def test_dump_steps_of_the_other_rate_are_caught(tmp_path):
+    assert slipped(tmp_path, "slow_mode ? 9'(2 * DUMP_SLOW_STEPS + 1) : 9'(2 * DUMP_FAST_STEPS + 1)",
+                   "slow_mode ? 9'(2 * DUMP_FAST_STEPS + 1) : 9'(2 * DUMP_SLOW_STEPS + 1)") > 0
 
 
 def test_the_cosim_wrapper_compiles_with_the_steps_as_parameters(tmp_path):
     program = tmp_path / "trim_logic"
     result = subprocess.run(["iverilog", "-g2012", "-s", "trim_search_cosim", "-Ptrim_search_cosim.FAST_STEPS=5",
-                             "-Ptrim_search_cosim.SLOW_STEPS=7", "-o", str(program), str(CLOCK_GATE), str(RTL),
+                             "-Ptrim_search_cosim.SLOW_STEPS=7", "-Ptrim_search_cosim.DUMP_FAST_STEPS=3",
+                             "-Ptrim_search_cosim.DUMP_SLOW_STEPS=4", "-o", str(program), str(CLOCK_GATE), str(RTL),
                              str(icarus.LOGIC / "cosim" / "trim_search_cosim.sv")],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr

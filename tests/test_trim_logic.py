@@ -1,4 +1,7 @@
+import dataclasses
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +9,7 @@ import pytest
 from bakdet import detector, measure, stimulus, trim_noise
 
 PERIOD = 1 / 60e6
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def symbols_of(sequence):
@@ -217,9 +221,9 @@ def test_search_symbols_refuse_a_level_between_rails():
         detector.search_symbols(waves, PERIOD, 1.8)
 
 
-def logic_run(folder, release):
+def logic_run(folder, release, dump=False):
     """The compiled logic between its bridges, against a decision that flips above code 40 with the half
-    step, with sleep falling at release; its symbols."""
+    step, with sleep falling at release and dump held; its symbols."""
     detector.compile_logic(folder)
     code_value = " + ".join(f"{1 << bit}*v(code{bit})" for bit in range(detector.CODE_BITS))
     stop = detector.trim_stop(PERIOD)
@@ -228,12 +232,14 @@ def logic_run(folder, release):
         # the comparator gates the logic clock in the detector; here the clock drives it directly
         f"Vclk clk_logic 0 pulse(0 1.8 {PERIOD - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Vslow slow 0 0",
+        f"Vdump dump 0 {1.8 if dump else 0}",
         f"Vsleep sleep_source 0 pwl(0 1.8 {release - 50e-12:.4e} 1.8 {release + 50e-12:.4e} 0)",
         *detector.logic_lines(1.8, PERIOD),
         *[f"Cload{bit} code{bit} 0 10f" for bit in range(detector.CODE_BITS)],
         "Chalf half_step 0 10f",
         f"Bdout dout 0 V = (({code_value} + 0.5*v(half_step)) / 1.8 < 40.2) ? 1.8 : 0",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         *detector.analysis(stop, "logic.dat", ["v(dout)", *detector.LOGIC_SIGNALS], PERIOD / 32),
@@ -262,6 +268,58 @@ def test_logic_finds_a_known_flip_in_ngspice(tmp_path):
     position = detector.trim_position(final["position"], stimulus.FAST.code_steps)
     assert position == 80
     assert detector.check_search(sequence, position, timing) == 80
+
+
+def test_logic_applies_the_fast_dump_steps_in_ngspice(tmp_path, monkeypatch):
+    """Unequal steps in the four modes, so that dump in the wrong bit or the wrong parameter shows."""
+    for name, steps in (("FAST", 5.5), ("SLOW", 7.5), ("FAST_DUMP", 3.5), ("SLOW_DUMP", 4.5)):
+        monkeypatch.setattr(stimulus, name, dataclasses.replace(getattr(stimulus, name), threshold_steps=steps))
+    symbols = logic_run(tmp_path, detector.RELEASE, dump=True)
+    final = symbols[max(symbols)]
+    assert (final["code"], final["half_step"], final["done"]) == (43, 1, 1)
+    assert detector.trim_position(final["position"], stimulus.FAST_DUMP.code_steps) == 80
+
+
+def wrapper_inputs(text: str) -> list:
+    """Ports of trim_search on the co-simulation wrapper's input vector, most significant bit first."""
+    widths = re.findall(r"\binput\s+logic\s+\[(\d+):0\]\s+inputs\b", text)
+    if len(widths) != 1:
+        raise ValueError(f"the wrapper declares its input vector {len(widths)} times, not once")
+    ports = {}
+    for port, bit in re.findall(r"\.(\w+)\(\s*inputs\[(\d+)\]\s*\)", text):
+        if int(bit) in ports:
+            raise ValueError(f"inputs[{bit}] drives both {ports[int(bit)]} and {port}")
+        ports[int(bit)] = port
+    bits = int(widths[0]) + 1
+    if sorted(ports) != list(range(bits)):
+        raise ValueError(f"the wrapper connects bits {sorted(ports)} of its {bits} inputs")
+    return [ports[bit] for bit in reversed(range(bits))]
+
+
+def deck_inputs() -> list:
+    """Inputs of the trim logic in the d_cosim deck, first listed first."""
+    instances = [line for line in detector.logic_lines(1.8, PERIOD) if line.startswith("Alogic ")]
+    assert len(instances) == 1, instances
+    return [name.removeprefix("logic_") for name in re.match(r"Alogic \[([^\]]*)\]", instances[0])[1].split()]
+
+
+def test_the_cosim_wrapper_takes_the_deck_s_inputs_in_its_order():
+    wrapper = Path(detector.ROOT, "logic", "cosim", "trim_search_cosim.sv").read_text()
+    assert wrapper_inputs(wrapper) == deck_inputs()
+    assert len(deck_inputs()) == 7
+
+
+def test_a_wrapper_of_six_inputs_disagrees_with_the_deck():
+    assert wrapper_inputs((CASES / "trim_search_cosim_six_inputs.sv").read_text()) != deck_inputs()
+
+
+@pytest.mark.parametrize("change", [("[6:0] inputs", "[7:0] inputs"), (".dump(inputs[1])", ".dump(inputs[2])"),
+                                    ("input  logic [6:0] inputs,", "")])
+def test_a_garbled_wrapper_fails(change):
+    wrapper = Path(detector.ROOT, "logic", "cosim", "trim_search_cosim.sv").read_text()
+    assert change[0] in wrapper
+    with pytest.raises(ValueError):
+        wrapper_inputs(wrapper.replace(*change))
 
 
 def test_a_logic_that_does_not_compile_fails(tmp_path, monkeypatch):

@@ -6,14 +6,16 @@
 // sign on each rising clock edge, after a delay, with its own noise: a frozen offset, a Gaussian draw on
 // every decision, or a dither that cycles through four fixed values. Asleep, dout is held low, the gates
 // sit at mid-scale and the low-pass outputs are shorted until the first clock edge after the bias has
-// started again.
+// started again. With dump high the low-pass outputs are shorted for DUMP_NS after every deciding edge.
 module detector_model #(
     parameter real DELAY_NS = 2.0,
     parameter real BIAS_START_NS = 15.0,
+    parameter real DUMP_NS = 1.0,
     parameter int STEPS_PER_SYMBOL = 20
 ) (
     input  logic       clk,
     input  logic       sleep,
+    input  logic       dump,
     input  logic [6:0] code,
     input  logic       half_step,
     output logic       dout
@@ -52,6 +54,11 @@ module detector_model #(
     always @(posedge clk)
         if (!sleep && $realtime - released_ns >= BIAS_START_NS)
             shorted = 1'b0;
+
+    // dump, after which the low-pass outputs start from rest
+    always @(posedge clk)
+        if (dump)
+            #(DUMP_NS * 1ns) lowpass = 0.0;
 
     // two poles, stepped at a twentieth of a symbol
     initial begin

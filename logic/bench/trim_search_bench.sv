@@ -1,16 +1,22 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of the trim search around the behavioural detector, behind the comparator's clock
-// gate. A second search with unequal steps reads the same decisions, so that a change of mode shows.
+// gate. A second search with unequal steps in all four modes reads the same decisions, so that a change of
+// rate or dump shows.
 module trim_search_bench;
 
     localparam int FAST_STEPS = 5;
     localparam int SLOW_STEPS = 5;
+    localparam int DUMP_FAST_STEPS = 4;
+    localparam int DUMP_SLOW_STEPS = 4;
     localparam int UNEQUAL_FAST_STEPS = 5;
     localparam int UNEQUAL_SLOW_STEPS = 7;
+    localparam int UNEQUAL_DUMP_FAST_STEPS = 3;
+    localparam int UNEQUAL_DUMP_SLOW_STEPS = 4;
     localparam int CASES = 400;
     localparam int SLEEP_CASES = 24;
     localparam int MOVED_CASES = 24;
+    localparam int TIE_CASES = 4 * 6 * 12;
     localparam int NOISE_TRIALS = 1000;
     localparam int PROBE_SYMBOLS = 6;
     localparam int PROBES_END = 7 * PROBE_SYMBOLS;
@@ -36,6 +42,7 @@ module trim_search_bench;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       slow = 1'b0;
+    logic       dump = 1'b0;
     logic       sleep = 1'b0;
     logic       dout;
     logic [6:0] code;
@@ -55,14 +62,16 @@ module trim_search_bench;
 
     comparator_clock_gate clock_gate (.clk, .sleep, .clk_logic);
 
-    trim_search #(.FAST_STEPS(FAST_STEPS), .SLOW_STEPS(SLOW_STEPS)) search (
-        .clk(clk_logic), .rst_n, .start, .sleep, .slow, .dout, .code, .half_step, .done);
+    trim_search #(.FAST_STEPS(FAST_STEPS), .SLOW_STEPS(SLOW_STEPS), .DUMP_FAST_STEPS(DUMP_FAST_STEPS),
+                  .DUMP_SLOW_STEPS(DUMP_SLOW_STEPS)) search (
+        .clk(clk_logic), .rst_n, .start, .sleep, .slow, .dump, .dout, .code, .half_step, .done);
 
-    trim_search #(.FAST_STEPS(UNEQUAL_FAST_STEPS), .SLOW_STEPS(UNEQUAL_SLOW_STEPS)) unequal (
-        .clk(clk_logic), .rst_n, .start, .sleep, .slow, .dout, .code(unequal_code),
+    trim_search #(.FAST_STEPS(UNEQUAL_FAST_STEPS), .SLOW_STEPS(UNEQUAL_SLOW_STEPS),
+                  .DUMP_FAST_STEPS(UNEQUAL_DUMP_FAST_STEPS), .DUMP_SLOW_STEPS(UNEQUAL_DUMP_SLOW_STEPS)) unequal (
+        .clk(clk_logic), .rst_n, .start, .sleep, .slow, .dump, .dout, .code(unequal_code),
         .half_step(unequal_half_step), .done(unequal_done));
 
-    detector_model detector (.clk, .sleep, .code, .half_step, .dout);
+    detector_model detector (.clk, .sleep, .dump, .code, .half_step, .dout);
 
     // symbol clock of the selected mode
     initial forever #(period_ns / 2 * 1ns) clk = !clk;
@@ -119,6 +128,23 @@ module trim_search_bench;
         return 2 * applied_code + applied_half_step;
     endfunction
 
+    // steps of each search in a mode
+    function automatic int steps(input logic slow_mode, input logic dump_mode);
+        if (dump_mode)
+            return slow_mode ? DUMP_SLOW_STEPS : DUMP_FAST_STEPS;
+        return slow_mode ? SLOW_STEPS : FAST_STEPS;
+    endfunction
+
+    function automatic int unequal_steps(input logic slow_mode, input logic dump_mode);
+        if (dump_mode)
+            return slow_mode ? UNEQUAL_DUMP_SLOW_STEPS : UNEQUAL_DUMP_FAST_STEPS;
+        return slow_mode ? UNEQUAL_SLOW_STEPS : UNEQUAL_FAST_STEPS;
+    endfunction
+
+    function automatic string mode_name(input logic slow_mode, input logic dump_mode);
+        return {slow_mode ? "slow" : "fast", dump_mode ? " dump" : ""};
+    endfunction
+
     // uniform on [low, high) from the bench's seed, and for the noise trials from theirs
     function automatic real draw(input real low, input real high);
         return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
@@ -149,9 +175,10 @@ module trim_search_bench;
         return fraction < 0.1 || fraction > 0.9 ? flip_point + 0.1 : flip_point;
     endfunction
 
-    task automatic set_detector(input logic slow_mode, input real flip_point, input real lowpass_tau_ns,
-                                input real gate_tau_ns, input bit dithered);
+    task automatic set_detector(input logic slow_mode, input logic dump_mode, input real flip_point,
+                                input real lowpass_tau_ns, input real gate_tau_ns, input bit dithered);
         slow = slow_mode;
+        dump = dump_mode;
         period_ns = slow_mode ? 62.5 : 16.667;
         detector.period_ns = period_ns;
         detector.lowpass_tau_ns = lowpass_tau_ns;
@@ -168,11 +195,11 @@ module trim_search_bench;
         @(negedge clk) start = 1'b0;
     endtask
 
-    // both searches hold the threshold of this trim in the mode on the pin
+    // both searches hold the threshold of this trim in the mode on the pins
     task automatic check_threshold(input string label, input int trim);
         int expected, unequal_expected;
-        expected = threshold(trim, slow ? SLOW_STEPS : FAST_STEPS);
-        unequal_expected = threshold(trim, slow ? UNEQUAL_SLOW_STEPS : UNEQUAL_FAST_STEPS);
+        expected = threshold(trim, steps(slow, dump));
+        unequal_expected = threshold(trim, unequal_steps(slow, dump));
         check(applied(code, half_step) == expected,
               $sformatf("%s: code %0d, half_step %b, expected position %0d", label, code, half_step, expected));
         check(applied(unequal_code, unequal_half_step) == unequal_expected,
@@ -239,13 +266,15 @@ module trim_search_bench;
         end
     endtask
 
-    task automatic run_case(input int index, input logic slow_mode, input real flip_point, input bit dithered);
+    task automatic run_case(input int index, input logic slow_mode, input logic dump_mode, input real flip_point,
+                            input bit dithered);
         int trim, edges;
         string label;
 
-        set_detector(slow_mode, flip_point, draw(0.30, 0.45) * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
+        set_detector(slow_mode, dump_mode, flip_point, draw(0.30, 0.45) * (slow_mode ? 62.5 : 16.667), 5.0,
+                     dithered);
         trim = expected_trim(flip_point);
-        label = $sformatf("case %0d, %s mode, flip point %.3f", index, slow_mode ? "slow" : "fast", flip_point);
+        label = $sformatf("case %0d, %s mode, flip point %.3f", index, mode_name(slow_mode, dump_mode), flip_point);
         if (dithered) label = {label, " with the dither"};
         cases++;
 
@@ -259,13 +288,22 @@ module trim_search_bench;
         check(internal_edges == edges, $sformatf("%s: %0d edges of the logic's clock once done", label,
                                                  internal_edges - edges));
 
-        // a change of mode with the logic's clock stopped moves the threshold only
+        // a change of rate, of dump, or of both with the logic's clock stopped moves the threshold only
         slow = !slow_mode;
-        #1ns check_threshold({label, ", after a change of mode"}, trim);
+        #1ns check_threshold({label, ", after a change of rate"}, trim);
+        dump = !dump_mode;
+        #1ns check_threshold({label, ", after a change of dump"}, trim);
+        slow = slow_mode;
+        dump = dump_mode;
+        #1ns check_threshold({label, ", after a change of rate and dump together"}, trim);
 
         // a sleep holds dout low and must not move the trim, and a change of mode in sleep still applies
         asleep_for(label, 6);
+        slow = !slow_mode;
+        dump = !dump_mode;
+        #1ns check_threshold({label, ", after a change of rate and dump in sleep"}, trim);
         slow = slow_mode;
+        dump = dump_mode;
         #1ns check_threshold({label, ", after a change of mode in sleep"}, trim);
         asleep_for(label, 6);
         release_sleep(index % 3 == 0);
@@ -276,16 +314,17 @@ module trim_search_bench;
 
     // A start pulse inside a sleep meets no edge of the logic's clock, but a start held through the release
     // begins a search once the detector is awake.
-    task automatic start_in_sleep(input int index, input logic slow_mode, input real flip_point, input bit dithered);
+    task automatic start_in_sleep(input int index, input logic slow_mode, input logic dump_mode, input real flip_point,
+                                  input bit dithered);
         int held;
         string label;
-        set_detector(slow_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
-        label = $sformatf("start in sleep %0d, %s mode, flip point %.3f", index, slow_mode ? "slow" : "fast",
+        set_detector(slow_mode, dump_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
+        label = $sformatf("start in sleep %0d, %s mode, flip point %.3f", index, mode_name(slow_mode, dump_mode),
                           flip_point);
         cases++;
-        held = applied(code, half_step);
         sleep = 1'b1;
         repeat (4) @(negedge clk);
+        held = applied(code, half_step);
         pulse_start();
         asleep_for(label, 4);
         release_sleep(index % 2);
@@ -301,12 +340,12 @@ module trim_search_bench;
     endtask
 
     // a sleep in the middle of a search, with start held high through it for odd cases
-    task automatic sleep_in_search(input int index, input logic slow_mode, input real flip_point, input int after,
-                                   input bit dithered);
+    task automatic sleep_in_search(input int index, input logic slow_mode, input logic dump_mode, input real flip_point,
+                                   input int after, input bit dithered);
         string label;
-        set_detector(slow_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
+        set_detector(slow_mode, dump_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
         label = $sformatf("sleep %0d symbols into a search %0d, %s mode, flip point %.3f", after, index,
-                          slow_mode ? "slow" : "fast", flip_point);
+                          mode_name(slow_mode, dump_mode), flip_point);
         cases++;
         @(negedge clk) start = 1'b1;
         if (index % 2 == 0) @(negedge clk) start = 1'b0;
@@ -321,10 +360,11 @@ module trim_search_bench;
     endtask
 
     // start seen on the first rising edge after release
-    task automatic start_at_release(input int index, input logic slow_mode, input real flip_point, input bit dithered);
+    task automatic start_at_release(input int index, input logic slow_mode, input logic dump_mode,
+                                    input real flip_point, input bit dithered);
         string label;
-        set_detector(slow_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
-        label = $sformatf("start at release %0d, %s mode, flip point %.3f", index, slow_mode ? "slow" : "fast",
+        set_detector(slow_mode, dump_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
+        label = $sformatf("start at release %0d, %s mode, flip point %.3f", index, mode_name(slow_mode, dump_mode),
                           flip_point);
         cases++;
         asleep_for(label, 6);
@@ -335,12 +375,12 @@ module trim_search_bench;
     endtask
 
     // a start pulse that no rising edge sees begins nothing
-    task automatic start_between_edges(input int index, input logic slow_mode, input real flip_point,
-                                       input bit dithered);
+    task automatic start_between_edges(input int index, input logic slow_mode, input logic dump_mode,
+                                       input real flip_point, input bit dithered);
         int trim;
         string label;
-        set_detector(slow_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
-        label = $sformatf("start between edges %0d, %s mode", index, slow_mode ? "slow" : "fast");
+        set_detector(slow_mode, dump_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
+        label = $sformatf("start between edges %0d, %s mode", index, mode_name(slow_mode, dump_mode));
         cases++;
         trim = expected_trim(flip_point);
         pulse_start();
@@ -356,22 +396,23 @@ module trim_search_bench;
     endtask
 
     // flip point near a tie, with the poles at ss
-    task automatic near_tie(input logic slow_mode, input real flip_point);
-        set_detector(slow_mode, flip_point, slow_mode ? SS_SLOW_TAU_NS : SS_FAST_TAU_NS, SS_GATE_TAU_NS, 1'b0);
+    task automatic near_tie(input logic slow_mode, input logic dump_mode, input real flip_point);
+        set_detector(slow_mode, dump_mode, flip_point, slow_mode ? SS_SLOW_TAU_NS : SS_FAST_TAU_NS, SS_GATE_TAU_NS,
+                     1'b0);
         cases++;
         pulse_start();
-        finish_search($sformatf("%s mode at ss, flip point %.2f", slow_mode ? "slow" : "fast", flip_point),
+        finish_search($sformatf("%s mode at ss, flip point %.2f", mode_name(slow_mode, dump_mode), flip_point),
                       position_below(flip_point), SEARCH_SYMBOLS, 1'b1, nearest_code(flip_point));
     endtask
 
     // The flip point moves once the probes are done, as if they had erred, so that the walk needs its second
     // or third position, and stops at the third.
-    task automatic moved_flip(input int index, input logic slow_mode, input real flip_point, input real move,
-                              input bit dithered);
+    task automatic moved_flip(input int index, input logic slow_mode, input logic dump_mode, input real flip_point,
+                              input real move, input bit dithered);
         int start_position, trim;
         string label;
-        set_detector(slow_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
-        label = $sformatf("flip point moved %0d, %s mode, from %.3f by %.3f", index, slow_mode ? "slow" : "fast",
+        set_detector(slow_mode, dump_mode, flip_point, 0.4 * (slow_mode ? 62.5 : 16.667), 5.0, dithered);
+        label = $sformatf("flip point moved %0d, %s mode, from %.3f by %.3f", index, mode_name(slow_mode, dump_mode),
                           flip_point, move);
         if (dithered) label = {label, " with the dither"};
         cases++;
@@ -399,12 +440,13 @@ module trim_search_bench;
     int  over_one_step[2] = '{0, 0};
 
     // One trial with the noise of the mode and the poles at ss. The trim is read back from the threshold,
-    // so the flip point stays where the threshold does not saturate.
+    // so the flip point stays where the threshold does not saturate. The trials run without dump: the search
+    // does not read it, and the noise that they draw was sized by .noise without dump.
     task automatic noise_trial(input int index, input logic slow_mode);
         real flip_point, residue;
-        int steps, trim;
+        int trim;
         flip_point = trial_draw(0.0, 120.0);
-        set_detector(slow_mode, flip_point, slow_mode ? SS_SLOW_TAU_NS : SS_FAST_TAU_NS, SS_GATE_TAU_NS, 1'b0);
+        set_detector(slow_mode, 1'b0, flip_point, slow_mode ? SS_SLOW_TAU_NS : SS_FAST_TAU_NS, SS_GATE_TAU_NS, 1'b0);
         detector.frozen_offset = (slow_mode ? SLOW_FROZEN_MV : FAST_FROZEN_MV) / STEP_MV * trial_normal();
         detector.decision_sigma = (slow_mode ? SLOW_DECISION_MV : FAST_DECISION_MV) / STEP_MV;
         pulse_start();
@@ -419,8 +461,7 @@ module trim_search_bench;
                   $sformatf("noise trial %0d, %s mode: done after %0d symbols", index, slow_mode ? "slow" : "fast",
                             symbols));
         end
-        steps = slow_mode ? SLOW_STEPS : FAST_STEPS;
-        trim = applied(code, half_step) - 2 * steps - 1;
+        trim = applied(code, half_step) - 2 * steps(slow_mode, 1'b0) - 1;
         residue = trim / 2.0 - flip_point;
         residue_sum[slow_mode] += residue;
         residue_squares[slow_mode] += residue * residue;
@@ -440,9 +481,12 @@ module trim_search_bench;
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
 
+        // The dither splits two positions at their midpoint only at the full signal, which a dump cuts short
+        // before each decision, so the dithered cases run without dump.
         for (int index = 0; index < CASES; index++) begin
-            bit dithered;
+            bit dithered, dumped;
             dithered = (index / 8) % 2;
+            dumped = !dithered && (index / 16) % 2;
 
             // a quarter of the cases near each end of the range, the rest across it
             case (index % 4)
@@ -451,39 +495,41 @@ module trim_search_bench;
                 default: flip_point = draw(-0.5, 127.5);
             endcase
 
-            run_case(index, (index / 4) % 2, away_from_ties(flip_point, dithered), dithered);
+            run_case(index, (index / 4) % 2, dumped, away_from_ties(flip_point, dithered), dithered);
         end
 
         // sleep and start
         for (int index = 0; index < SLEEP_CASES; index++) begin
-            bit dithered;
+            bit dithered, dumped;
             dithered = (index / 2) % 2;
+            dumped = !dithered && (index / 4) % 2;
             flip_point = away_from_ties(index == 0 ? 80.3 : draw(0.7, 126.3), dithered);
-            start_in_sleep(index, index % 2, flip_point, dithered);
-            sleep_in_search(index, index % 2, flip_point, sleep_after(index), dithered);
-            start_at_release(index, index % 2, flip_point, dithered);
-            start_between_edges(index, index % 2, flip_point, dithered);
+            start_in_sleep(index, index % 2, dumped, flip_point, dithered);
+            sleep_in_search(index, index % 2, dumped, flip_point, sleep_after(index), dithered);
+            start_at_release(index, index % 2, dumped, flip_point, dithered);
+            start_between_edges(index, index % 2, dumped, flip_point, dithered);
         end
 
         // ties of the probes after the 64, 32 and 16-code moves and of the walk positions next to them, from
-        // 0.05 to 0.3 of a step either side
-        for (int mode = 0; mode < 2; mode++)
+        // 0.05 to 0.3 of a step either side, in each of the four modes
+        for (int mode = 0; mode < 4; mode++)
             foreach (ties[point])
                 for (int offset = 1; offset <= 6; offset++) begin
-                    near_tie(mode, ties[point] + 0.05 * offset);
-                    near_tie(mode, ties[point] - 0.05 * offset);
+                    near_tie(mode % 2, mode / 2, ties[point] + 0.05 * offset);
+                    near_tie(mode % 2, mode / 2, ties[point] - 0.05 * offset);
                 end
 
         // the walk's reach after the probes
         for (int index = 0; index < MOVED_CASES; index++) begin
-            bit dithered;
+            bit dithered, dumped;
             real move;
             dithered = (index / 2) % 2;
+            dumped = !dithered && (index / 4) % 2;
             // the probes end at the nearest code even with the dither
             flip_point = $floor(draw(4.0, 123.0)) + draw(-0.15, 0.15);
             move = (index % 4 < 2 ? 1.0 : -1.0) * draw(0.6, 1.4);
             move = away_from_ties(flip_point + move, dithered) - flip_point;
-            moved_flip(index, index % 2, flip_point, move, dithered);
+            moved_flip(index, index % 2, dumped, flip_point, move, dithered);
         end
 
         // noise trials, the flip point drawn across the codes
@@ -513,7 +559,7 @@ module trim_search_bench;
         int limit;
         limit = NOISE_TRIALS;
         void'($value$plusargs("noise_trials=%d", limit));
-        #((CASES + 4 * SLEEP_CASES + 144 + MOVED_CASES + 2 * limit) * (SEARCH_SYMBOLS + 80) * 62.5 * 1ns);
+        #((CASES + 4 * SLEEP_CASES + TIE_CASES + MOVED_CASES + 2 * limit) * (SEARCH_SYMBOLS + 80) * 62.5 * 1ns);
         $display("watchdog: the bench did not finish");
         $fatal(1);
     end

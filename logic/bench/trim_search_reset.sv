@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Reset test of the trim search behind the comparator's clock gate: every output must be known from the
-// moment rst_n falls, with the inputs unknown and the clock stopped.
+// moment rst_n falls, with the inputs unknown and the clock stopped. It runs with dump low, then high.
 module trim_search_reset;
 
     localparam int SEARCH_SYMBOLS = 7 * 6 + 3 * (3 + 12);
@@ -12,6 +12,7 @@ module trim_search_reset;
     logic       start = 1'bx;
     logic       sleep = 1'bx;
     logic       slow = 1'bx;
+    logic       dump = 1'bx;
     logic       dout = 1'bx;
     logic [6:0] code;
     logic       half_step;
@@ -25,10 +26,10 @@ module trim_search_reset;
 
     comparator_clock_gate clock_gate (.clk, .sleep, .clk_logic);
 
-    trim_search search (.clk(clk_logic), .rst_n, .start, .sleep, .slow, .dout, .code, .half_step, .done);
+    trim_search search (.clk(clk_logic), .rst_n, .start, .sleep, .slow, .dump, .dout, .code, .half_step, .done);
 
-    trim_search #(.FAST_STEPS(5), .SLOW_STEPS(7)) unequal (
-        .clk(clk_logic), .rst_n, .start, .sleep, .slow, .dout, .code(unequal_code),
+    trim_search #(.FAST_STEPS(5), .SLOW_STEPS(7), .DUMP_FAST_STEPS(3), .DUMP_SLOW_STEPS(4)) unequal (
+        .clk(clk_logic), .rst_n, .start, .sleep, .slow, .dump, .dout, .code(unequal_code),
         .half_step(unequal_half_step), .done(unequal_done));
 
     always #8.333ns if (running) clk = !clk;
@@ -60,8 +61,13 @@ module trim_search_reset;
         end
     endtask
 
-    initial begin
+    task automatic run(input logic dump_level);
         // reset with the clock stopped and every input unknown
+        start = 1'bx;
+        sleep = 1'bx;
+        slow = 1'bx;
+        dump = 1'bx;
+        dout = 1'bx;
         #5ns rst_n = 1'b0;
         #1ns check("reset, clock stopped");
 
@@ -73,6 +79,7 @@ module trim_search_reset;
         start = 1'b0;
         sleep = 1'b0;
         slow = 1'b0;
+        dump = dump_level;
         dout = 1'b0;
         @(negedge clk) rst_n = 1'b1;
         symbols(4, "after reset");
@@ -85,11 +92,20 @@ module trim_search_reset;
         // a change of mode once done, with the clock stopped, then in sleep
         symbols(2, "done");
         slow = 1'b1;
-        #1ns check("after a change of mode");
+        #1ns check("after a change of rate");
+        dump = !dump_level;
+        #1ns check("after a change of dump");
+        slow = 1'b0;
+        dump = dump_level;
+        #1ns check("after a change of rate and dump together");
         sleep = 1'b1;
         symbols(2, "asleep once done");
-        slow = 1'b0;
+        slow = 1'b1;
+        dump = !dump_level;
         #1ns check("after a change of mode in sleep");
+        slow = 1'b0;
+        dump = dump_level;
+        #1ns check("after a change of mode back in sleep");
         sleep = 1'b0;
         symbols(2, "awake once done");
 
@@ -119,6 +135,13 @@ module trim_search_reset;
         rst_n = 1'b1;
         symbols(4, "after the second reset");
 
+        // the clock stopped low for the next reset
+        @(negedge clk) running = 1'b0;
+    endtask
+
+    initial begin
+        run(1'b0);
+        run(1'b1);
         $display("checks = %0d", checks);
         $display("unknowns = %0d", unknowns);
         $finish;

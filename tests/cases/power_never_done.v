@@ -1,9 +1,10 @@
-module trim_search (clk, rst_n, start, sleep, slow, dout, code, half_step, done);
+module trim_search (clk, rst_n, start, sleep, slow, dump, dout, code, half_step, done);
  input clk;
  input rst_n;
  input start;
  input sleep;
  input slow;
+ input dump;
  input dout;
  output [6:0] code;
  output half_step;
