@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -337,3 +338,45 @@ def clock_to_output(time, clock, data, level: float, period: float) -> tuple:
     if np.any(delays > period):
         raise MeasurementError(f"data changes {delays.max():.4g} s after a rising clock edge, more than a period")
     return float(delays.min()), float(delays.max())
+
+
+@dataclass(frozen=True)
+class DumpTiming:
+    """Earliest and latest start and end of the dump pulse, in seconds after the rising clock edge before it,
+    over a number of edges."""
+    edges: int
+    earliest_start: float
+    latest_start: float
+    earliest_end: float
+    latest_end: float
+
+
+def dump_timing(time, clock, dump, supply: float) -> DumpTiming:
+    """The dump pulse after each rising clock edge that the waveforms hold, the dump line high while its
+    switches conduct; both cross at half the supply. Each edge needs one pulse that ends before the next edge,
+    or before the end of the waveforms after the last edge."""
+    time, clock, dump = (np.asarray(values, float) for values in (time, clock, dump))
+    if dump.size != time.size:
+        raise MeasurementError("the dump line needs a value at each point of time")
+    level = supply / 2
+    edges = crossings(time, clock, level, 1)
+    if edges.size == 0:
+        raise MeasurementError("the clock has no rising edge")
+    rises, falls = crossings(time, dump, level, 1), crossings(time, dump, level, -1)
+
+    starts, ends = [], []
+    for k, edge in enumerate(edges):
+        following = edges[k + 1] if k + 1 < edges.size else time[-1]
+        if np.interp(edge, time, dump) > level:
+            raise MeasurementError(f"the dump line is high at the rising clock edge at {edge:.4g} s")
+        mine = rises[(rises > edge) & (rises < following)]
+        if mine.size != 1:
+            raise MeasurementError(f"{mine.size} dump pulses start between the rising clock edge at {edge:.4g} s "
+                                   f"and {following:.4g} s, not one")
+        end = falls[falls > mine[0]]
+        if end.size == 0 or end[0] >= following:
+            raise MeasurementError(f"the dump pulse that starts at {mine[0]:.4g} s does not end before "
+                                   f"{following:.4g} s")
+        starts.append(mine[0] - edge)
+        ends.append(end[0] - edge)
+    return DumpTiming(edges.size, min(starts), max(starts), min(ends), max(ends))

@@ -14,6 +14,25 @@ The error rate is not monotonic in amplitude. It falls while the ones clear the 
 once the residue of the ones before a zero lifts that zero to it, so a rate is reached over a window of
 amplitudes, which can close below the 400 mVpp of the binding rows.
 
+In dump mode the low-pass outputs are shorted for about a nanosecond, from a fixed delay after every
+deciding edge until t_d after it, so each symbol starts from rest. t_d is the bench's dump_end_ns, read in
+fast dump mode and taken at both rates. A symbol's level at its own deciding edge, a period T after the
+edge before, is
+
+    lp_d = G·k·(h_sq ∗ h_lp ∗ v_s²)(T)
+
+with v_s the symbol's own pulses alone, delayed against the clock by the dump mode's pulse delay, so that
+the edge comes a fixed time after the centre of the last pulse. A zero's level is zero, and a dump that
+would take more than 1e-3 of a symbol's pulses fails the model. The static parts
+of the output, the trimmed offset and the threshold's steps, start from zero at t_d and recover with the
+low-pass pole f_lp, so at the edge they carry
+
+    r = 1 - exp(-2π·f_lp·(T - t_d))
+
+of their settled value: the threshold is N_d steps times the step times r, with N_d the dump mode's own
+steps, and the trimmed offset's range is scaled by r too. No symbol before adds to the level, and the
+error rate is the mean of a one's and a zero's. The noise is the mode's sigma as without dump.
+
 The noise sigma is an estimate from .noise at the released operating point, with the comparator's own
 noise added in power. ngspice has no periodic noise analysis, so every error rate here rests on that
 estimate and none is simulated.
@@ -29,7 +48,8 @@ from . import stimulus
 
 POLES = ("fast", "slow")
 FIGURES = ("conversion_v_per_v2", "squarer_pole_mhz", "fast_pole_mhz", "slow_pole_mhz", "step_mv", "offset_mv",
-           "threshold_steps", "fast_noise_uv", "slow_noise_uv")
+           "threshold_steps", "fast_noise_uv", "slow_noise_uv", "dump_end_ns", "fast_dump_threshold_steps",
+           "slow_dump_threshold_steps")
 
 # The specification's bound on the 3-sigma trimmed offset. The model bench runs with nominal devices,
 # so its own offset is one sample and no 3-sigma; the error rates take the bound.
@@ -125,6 +145,8 @@ class Model:
     offset: float
     threshold_steps: float
     noise: dict
+    dump_end: float
+    dump_threshold_steps: dict
     offset_bound: float = OFFSET_BOUND
     responses: dict = field(default_factory=dict, repr=False, compare=False)
 
@@ -135,24 +157,54 @@ class Model:
         for name in FIGURES:
             if name != "offset_mv" and values[name] <= 0:
                 raise ModelError(f"{name} = {values[name]} must be positive")
-        # the threshold may hold a half step above its whole steps
-        steps = values["threshold_steps"]
-        if 2 * steps != round(2 * steps):
-            raise ModelError(f"threshold_steps = {steps} is not a multiple of half a step")
+        # a threshold may hold a half step above its whole steps
+        for name in ("threshold_steps", *(f"{pole}_dump_threshold_steps" for pole in POLES)):
+            if 2 * values[name] != round(2 * values[name]):
+                raise ModelError(f"{name} = {values[name]} is not a multiple of half a step")
         if not (math.isfinite(offset_bound) and offset_bound >= 0):
             raise ModelError(f"an offset bound of {offset_bound} V is not usable")
-        return cls(conversion=values["conversion_v_per_v2"],
-                   squarer_pole=1e6 * values["squarer_pole_mhz"],
-                   poles={pole: 1e6 * values[f"{pole}_pole_mhz"] for pole in POLES},
-                   step=1e-3 * values["step_mv"],
-                   offset=1e-3 * values["offset_mv"],
-                   threshold_steps=round(2 * steps) / 2,
-                   noise={pole: 1e-6 * values[f"{pole}_noise_uv"] for pole in POLES},
-                   offset_bound=offset_bound)
+        model = cls(conversion=values["conversion_v_per_v2"],
+                    squarer_pole=1e6 * values["squarer_pole_mhz"],
+                    poles={pole: 1e6 * values[f"{pole}_pole_mhz"] for pole in POLES},
+                    step=1e-3 * values["step_mv"],
+                    offset=1e-3 * values["offset_mv"],
+                    threshold_steps=round(2 * values["threshold_steps"]) / 2,
+                    noise={pole: 1e-6 * values[f"{pole}_noise_uv"] for pole in POLES},
+                    dump_end=1e-9 * values["dump_end_ns"],
+                    dump_threshold_steps={pole: round(2 * values[f"{pole}_dump_threshold_steps"]) / 2
+                                          for pole in POLES},
+                    offset_bound=offset_bound)
+
+        # a dump that reaches into a symbol's pulses fails here, not in a window
+        for pole in POLES:
+            model.symbol_response(stimulus.DUMP_MODES[pole].pulses_per_symbol, pole, dump=True)
+        return model
 
     @property
     def threshold(self) -> float:
         return self.threshold_steps * self.step
+
+    def recovery(self, pole: str) -> float:
+        """r, the share of their settled value that the offset and the threshold's steps regain between the
+        dump's end and the next deciding edge."""
+        frequency = self.pole(pole)
+        settling = stimulus.DUMP_MODES[pole].period - self.dump_end
+        if settling <= 0:
+            raise ModelError(f"a dump that ends {1e9 * self.dump_end:.3g} ns after the edge leaves no time to "
+                             f"settle before the next one at the {pole} pole")
+        return 1 - math.exp(-2 * math.pi * frequency * settling)
+
+    def decision_threshold(self, pole: str, dump: bool = False) -> float:
+        """The threshold at the comparator at the deciding edge."""
+        if not dump:
+            return self.threshold
+        recovered = self.recovery(pole)
+        return self.dump_threshold_steps[pole] * self.step * recovered
+
+    def offset_range(self, pole: str, dump: bool = False) -> tuple:
+        """The trimmed offset's range at the deciding edge."""
+        scale = self.recovery(pole) if dump else 1.0
+        return -self.offset_bound * scale, self.offset_bound * scale
 
     def pole(self, pole: str) -> float:
         if pole not in POLES:
@@ -164,9 +216,12 @@ class Model:
         squared = np.asarray(source, float)**2
         return self.conversion * two_pole(time, squared, self.squarer_pole, self.pole(pole)) + self.offset
 
-    def symbol_response(self, pulses: int, pole: str) -> tuple:
+    def symbol_response(self, pulses: int, pole: str, dump: bool = False) -> tuple:
         """Low-pass output above its quiet level per V² of amplitude_pp², for one symbol of ones that
-        starts at rest, at the end of that symbol and at the end of each of the MEMORY symbols after it."""
+        starts at rest, at the end of that symbol and at the end of each of the MEMORY symbols after it.
+        In dump mode only at its own deciding edge, since the dump clears it before the next symbol."""
+        if dump:
+            return self.dump_response(pulses, pole)
         key = (pulses, pole)
         if key not in self.responses:
             mode = symbol_mode(pulses, pole)
@@ -182,60 +237,81 @@ class Model:
             self.responses[key] = tuple(values[:-1])
         return self.responses[key]
 
-    def level(self, amplitude_pp: float, bits, pulses: int, pole: str) -> float:
+    def dump_response(self, pulses: int, pole: str) -> tuple:
+        key = (pulses, pole, "dump")
+        if key not in self.responses:
+            mode = symbol_mode(pulses, pole, dump=True)
+            time = np.linspace(0, mode.period, int(round(mode.period / TIME_STEP)) + 1)
+            train = stimulus.pulse_train(time, [1], mode, mode.pulse_delay, 1.0)
+            squared = train**2
+
+            # the dump may take no more of the symbol's own pulses than the model leaves out elsewhere
+            energy = np.concatenate([[0.0], np.cumsum(np.diff(time) * (squared[1:] + squared[:-1]) / 2)])
+            latest = float(np.interp(LEFT_OUT_BOUND * energy[-1], energy, time))
+            if self.dump_end > latest:
+                raise ModelError(f"the dump ends {1e9 * self.dump_end:.3g} ns after the edge and takes more than "
+                                 f"{LEFT_OUT_BOUND:g} of a symbol of {pulses} pulses at the {pole} pole, whose first "
+                                 f"pulse it must leave by {1e9 * latest:.3g} ns")
+            response = self.conversion * two_pole(time, squared, self.squarer_pole, self.pole(pole))
+            self.responses[key] = (float(response[-1]),)
+        return self.responses[key]
+
+    def level(self, amplitude_pp: float, bits, pulses: int, pole: str, dump: bool = False) -> float:
         """Noiseless output above the quiet level at the end of the last of bits, the earliest first. Bits more
-        than MEMORY symbols before the last are left out."""
+        than MEMORY symbols before the last are left out, and in dump mode every bit before the last."""
         bits = list(bits)
         if not bits or any(bit not in (0, 1) for bit in bits):
             raise ModelError(f"bits are one or more of 0 and 1, not {bits!r}")
-        response = self.symbol_response(pulses, pole)
+        response = self.symbol_response(pulses, pole, dump)
         latest_first = bits[::-1][:MEMORY + 1]
         return amplitude_pp**2 * sum(bit * value for bit, value in zip(latest_first, response))
 
-    def case_errors(self, amplitude_pp: float, pulses: int, pole: str) -> dict:
+    def case_errors(self, amplitude_pp: float, pulses: int, pole: str, dump: bool = False) -> dict:
         """Error probability of a symbol after each history of MEMORY symbols, keyed by the bits with the
-        decided one last."""
+        decided one last; in dump mode of a zero and a one alone."""
         if not (math.isfinite(amplitude_pp) and amplitude_pp >= 0):
             raise ModelError(f"an amplitude of {amplitude_pp} Vpp is not usable")
-        offsets = (-self.offset_bound, self.offset_bound)
+        offsets = self.offset_range(pole, dump)
+        threshold = self.decision_threshold(pole, dump)
         errors = {}
-        for bits in itertools.product((0, 1), repeat=MEMORY + 1):
+        for bits in itertools.product((0, 1), repeat=1 if dump else MEMORY + 1):
             bit = bits[-1]
-            level = self.level(amplitude_pp, bits, pulses, pole) + hurting_offset(bit, offsets)
-            margin = level - self.threshold if bit else self.threshold - level
+            level = self.level(amplitude_pp, bits, pulses, pole, dump) + hurting_offset(bit, offsets)
+            margin = level - threshold if bit else threshold - level
             errors[bits] = tail(margin / self.noise[pole])
         return errors
 
-    def error_rate(self, amplitude_pp: float, pulses: int, pole: str) -> float:
+    def error_rate(self, amplitude_pp: float, pulses: int, pole: str, dump: bool = False) -> float:
         """Symbol error probability on random data, the mean over every history of MEMORY symbols.
 
         Independent and equally likely bits see each history equally often, and PRBS7 does so to within one
         in 127. The worst history alone would be the rate of a stream that repeats it; case_errors gives it."""
-        errors = self.case_errors(amplitude_pp, pulses, pole)
+        errors = self.case_errors(amplitude_pp, pulses, pole, dump)
         return sum(errors.values()) / len(errors)
 
-    def scan(self, pulses: int, pole: str) -> tuple:
+    def scan(self, pulses: int, pole: str, dump: bool = False) -> tuple:
         """Error rates on a geometric grid of amplitudes, and the lowest rate with its amplitude. The grid's
         lowest point is refined between its neighbours, because a window narrower than a grid step can hold
         rates that no grid point shows."""
         grid = np.geomspace(LOWEST_AMPLITUDE, HIGHEST_AMPLITUDE, GRID_POINTS)
-        rates = np.array([self.error_rate(amplitude, pulses, pole) for amplitude in grid])
+        rates = np.array([self.error_rate(amplitude, pulses, pole, dump) for amplitude in grid])
         k = int(np.argmin(rates))
-        at = golden_minimum(lambda amplitude: self.error_rate(amplitude, pulses, pole),
+        at = golden_minimum(lambda amplitude: self.error_rate(amplitude, pulses, pole, dump),
                             grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)])
-        lowest = self.error_rate(at, pulses, pole)
+        lowest = self.error_rate(at, pulses, pole, dump)
         if lowest > rates[k]:
             lowest, at = float(rates[k]), float(grid[k])
         return grid, rates, lowest, at
 
-    def window(self, rate: float, pulses: int, pole: str) -> Window:
+    def window(self, rate: float, pulses: int, pole: str, dump: bool = False) -> Window:
         """The amplitudes whose error rate is at most rate."""
         if not 0 < rate < 0.5:
             raise ModelError(f"an error rate of {rate} is not between 0 and 0.5")
-        grid, rates, lowest, at = self.scan(pulses, pole)
+        grid, rates, lowest, at = self.scan(pulses, pole, dump)
+        where = f"with {pulses} pulses at the {pole} pole{' in dump mode' if dump else ''}"
         if lowest > rate:
-            raise ModelError(f"no amplitude up to {HIGHEST_AMPLITUDE} Vpp reaches {rate:g} with {pulses} pulses at "
-                             f"the {pole} pole; the lowest rate is {lowest:.3g}, at {1e3 * at:.4g} mVpp")
+            raise ModelError(f"no amplitude up to {HIGHEST_AMPLITUDE} Vpp reaches {rate:g} {where}; the lowest "
+                             f"rate is {lowest:.3g}, at {1e3 * at:.4g} mVpp")
 
         # one run of reaching points around the lowest
         place = int(np.searchsorted(grid, at))
@@ -247,13 +323,12 @@ class Model:
         while last < amplitudes.size - 1 and reached[last + 1]:
             last += 1
         if reached[:first].any() or reached[last + 1:].any():
-            raise ModelError(f"the rate reaches {rate:g} in more than one window of amplitude with {pulses} pulses "
-                             f"at the {pole} pole")
+            raise ModelError(f"the rate reaches {rate:g} in more than one window of amplitude {where}")
 
         def edge(failing, reaching):
             for _ in range(60):
                 middle = math.sqrt(failing * reaching)
-                if self.error_rate(middle, pulses, pole) <= rate:
+                if self.error_rate(middle, pulses, pole, dump) <= rate:
                     reaching = middle
                 else:
                     failing = middle
@@ -263,9 +338,9 @@ class Model:
         high = None if last == amplitudes.size - 1 else edge(amplitudes[last + 1], amplitudes[last])
         return Window(low, high, lowest, at)
 
-    def sensitivity(self, rate: float, pulses: int, pole: str) -> float:
+    def sensitivity(self, rate: float, pulses: int, pole: str, dump: bool = False) -> float:
         """The smallest amplitude in Vpp whose error rate is at most rate, the lower edge of its window."""
-        return self.window(rate, pulses, pole).low
+        return self.window(rate, pulses, pole, dump).low
 
 
 def golden_minimum(function, low: float, high: float, iterations: int = 60) -> float:
@@ -287,11 +362,19 @@ def golden_minimum(function, low: float, high: float, iterations: int = 60) -> f
     return math.exp((a + b) / 2)
 
 
-def symbol_mode(pulses: int, pole: str) -> stimulus.Mode:
-    """A symbol of the given number of pulses in equal slots, at the symbol rate of the mode whose pole it is."""
+def symbol_mode(pulses: int, pole: str, dump: bool = False) -> stimulus.Mode:
+    """A symbol of the given number of pulses in equal slots, at the symbol rate of the mode whose pole it is,
+    and in dump mode at that mode's clock phase."""
     if pole not in stimulus.MODES:
         raise ModelError(f"the pole is 'fast' or 'slow', not {pole!r}")
     if not isinstance(pulses, (int, np.integer)) or isinstance(pulses, bool) or pulses < 1:
         raise ModelError(f"pulses per symbol must be a whole number of at least 1, not {pulses!r}")
-    mode = stimulus.MODES[pole]
-    return stimulus.Mode(mode.name, mode.symbol_rate, int(pulses), mode.threshold_steps)
+    if not dump:
+        mode = stimulus.MODES[pole]
+        return stimulus.Mode(mode.name, mode.symbol_rate, int(pulses), mode.threshold_steps)
+    mode = stimulus.DUMP_MODES[pole]
+    try:
+        return stimulus.Mode(mode.name, mode.symbol_rate, int(pulses), mode.threshold_steps, dump=True,
+                             edge_after_last_pulse=mode.edge_after_last_pulse)
+    except ValueError as error:
+        raise ModelError(f"{pulses} pulses at the {pole} pole in dump mode: {error}") from None

@@ -13,7 +13,7 @@ import numpy as np
 
 import noise as noise_bench
 from bakdet import measure, stimulus
-from bakdet.detector import Conditions, Detector, Session, SimulationError, failures, print_figures, read_waves
+from bakdet.detector import SIGNALS, Conditions, Detector, Session, SimulationError, failures, print_figures, read_waves
 from bakdet.model import HIGHEST_AMPLITUDE, Model, ModelError, two_pole
 from pole import PERIODS, deck, ngspice
 
@@ -37,8 +37,14 @@ TONE_GRID = 40e-12
 TONE_WINDOW = (2.5e-9, 0.3e-9)
 
 SQUARER_MODEL = "sky130_fd_pr__nfet_01v8"
-SENSITIVITY = {"fast": (4, "fast"), "slow": (16, "slow")}
+SENSITIVITY = {mode.label: (mode.pulses_per_symbol, mode.name, mode.dump)
+               for mode in (stimulus.FAST, stimulus.SLOW, stimulus.FAST_DUMP, stimulus.SLOW_DUMP)}
 RATE_EXPONENTS = (3, 6)
+
+# The dump's timing is read on six deciding edges of a quiet run in fast dump mode, leaving out the first two,
+# which come while the detector settles from the release.
+DUMP_SIGNALS = [*SIGNALS, "v(xdut.dump_pulse)", "v(clk)"]
+DUMP_EDGES = 6
 
 # amplitude of the binding rows
 ROW_AMPLITUDE = 0.4
@@ -221,16 +227,32 @@ def run_sources(detector: Detector, name: str, sources: str, code: int, stop: fl
     return read_waves(data_file)
 
 
+def dump_figures(conditions: Conditions, code: int, half_step: bool) -> dict:
+    """The latest start and the latest end of the dump after a deciding edge, in a quiet transient of the
+    whole detector in fast dump mode at the given code."""
+    detector = Detector(conditions, stimulus.FAST_DUMP)
+    period = detector.mode.period
+    stop = detector.start + (DUMP_EDGES + 0.5) * period
+    waves = detector.run("dump", conditions.supply, conditions.temperature, code, stop, half_step=half_step,
+                         signals=DUMP_SIGNALS)
+    kept = waves["time"] >= detector.start + period / 2
+    timing = measure.dump_timing(waves["time"][kept], waves["v(clk)"][kept], waves["v(xdut.dump_pulse)"][kept],
+                                 conditions.supply)
+    if timing.edges != DUMP_EDGES:
+        raise measure.MeasurementError(f"the dump run holds {timing.edges} deciding edges, not {DUMP_EDGES}")
+    return {"dump_start_ns": 1e9 * timing.latest_start, "dump_end_ns": 1e9 * timing.latest_end}
+
+
 def sensitivity_figures(model: Model) -> tuple:
     """Both edges in mVpp of the window of amplitude over which each mode reaches each rate, and each mode's
     rate at the rows' amplitude. A line says where a window is closed or still holds at the model's highest
     amplitude, whose figures are then left out, and where one ends below the rows' amplitude."""
     figures, lines = {}, []
-    for mode, (pulses, pole) in SENSITIVITY.items():
+    for mode, (pulses, pole, dump) in SENSITIVITY.items():
         for exponent in RATE_EXPONENTS:
             name = f"{mode}_1e{exponent}"
             try:
-                window = model.window(10.0**-exponent, pulses, pole)
+                window = model.window(10.0**-exponent, pulses, pole, dump)
             except ModelError as error:
                 lines.append(f"{name}_mvpp not reached: {error}")
                 continue
@@ -243,7 +265,7 @@ def sensitivity_figures(model: Model) -> tuple:
             if window.high < ROW_AMPLITUDE:
                 lines.append(f"{mode} mode reaches 1e-{exponent} from {1e3 * window.low:.1f} to "
                              f"{1e3 * window.high:.1f} mVpp, a window that ends below {1e3 * ROW_AMPLITUDE:.0f} mVpp")
-        figures[f"{mode}_{1e3 * ROW_AMPLITUDE:.0f}mv_rate"] = model.error_rate(ROW_AMPLITUDE, pulses, pole)
+        figures[f"{mode}_{1e3 * ROW_AMPLITUDE:.0f}mv_rate"] = model.error_rate(ROW_AMPLITUDE, pulses, pole, dump)
     return figures, lines
 
 
@@ -293,6 +315,11 @@ def main() -> None:
     figures["step_mv"] = 1e3 * drop / whole_steps
     figures["chain_gain"] = drop / shift
     figures["threshold_steps"] = steps
+
+    # the dump's timing at the trim code, and the dump modes' own threshold steps
+    figures.update(dump_figures(conditions, trim.code, trim.half_step))
+    for mode in stimulus.DUMP_MODES.values():
+        figures[f"{mode.label}_threshold_steps"] = mode.threshold_steps
 
     # conversion from the tone, against the quiet run
     tone_start, tone_stop = fast.start + TONE_ON * period, fast.start + TONE_OFF * period

@@ -13,12 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bakdet import datasheet, measure, sensitivity
+from bakdet.model import HIGHEST_AMPLITUDE
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 UNITS = {"uA": "µA", "degrees": "°"}
 STATUS = {"pass": "met", "fail": "missed"}
 SENSITIVITY_RATES = ["1e3", "1e6"]
-SYMBOLS = {"fast": 64, "slow": 24}
+WINDOW_MODES = ["fast", "slow", "fast_dump", "slow_dump"]
+WINDOW_CORNERS = ["ss_cold", "ff_hot"]
 NOISE_FIGURES = ["fast_noise_uv", "slow_noise_uv"]
 READING = [
     ("fast_ber", "squarer_gain", "Squarer gain, gate to sq - rp", "{:.2f}"),
@@ -110,27 +112,70 @@ def reading_table(run: Path) -> str:
     return "\n".join(lines)
 
 
+def not_reached(text: str, name: str) -> bool:
+    """Whether the model bench's log says that it did not reach a figure."""
+    return re.search(rf"^{name} not reached:", text, re.MULTILINE) is not None
+
+
+def model_window(run: Path, corner: str, mode: str) -> tuple:
+    """Both edges of the model bench's window at 1e-6 in one mode, as text; an edge that the bench says it did
+    not reach is written as such, and one missing without that line fails."""
+    log = run / "spec" / "model" / corner / "command.log"
+    figures = datasheet.all_figures(log)
+    text = log.read_text(errors="replace")
+    low, high = f"{mode}_1e6_mvpp", f"{mode}_1e6_high_mvpp"
+    if low not in figures:
+        if not not_reached(text, low):
+            raise measure.MeasurementError(f"{log} gives no {low}")
+        return "not reached", "not reached"
+    if high in figures:
+        return f"{figures[low]:.0f} mVpp", f"{figures[high]:.0f} mVpp"
+    if not not_reached(text, high):
+        raise measure.MeasurementError(f"{log} gives no {high}")
+    return f"{figures[low]:.0f} mVpp", f"not reached up to {1e3 * HIGHEST_AMPLITUDE:.0f} mVpp"
+
+
+def windows_section(run: Path, commit: str, table: Path) -> str:
+    """Each mode's window of amplitude at both corners, from the model at 1e-6 and from the noiseless runs."""
+    table_commit, runs = sensitivity.read_table(table)
+    cases = [(mode, corner) for mode in WINDOW_MODES for corner in WINDOW_CORNERS]
+    noiseless = sensitivity.windows(runs, cases)
+    modelled = datasheet.model_in_run(run)
+    lines = [f"Each mode's window of amplitude at the two corners comes from the model at an error rate of 1e-6, "
+             f"from the `model` bench of the run of commit {commit}, and from the noiseless runs of `make "
+             f"sensitivity` on commit {table_commit}, each a `signoff sim` of the mode's symbol bench with nominal "
+             f"devices on the {datasheet.SOURCES['extracted']}.", "",
+             "| Mode | Corner | Window | From | To | Source |", "|---|---|---|---|---|---|"]
+    for mode, corner in cases:
+        if modelled:
+            low, high = model_window(run, corner, mode)
+        else:
+            low = high = "missing, the model is pending"
+        lines.append(f"| {mode} | {corner} | error rate 1e-6 or less | {low} | {high} | model, `model` bench |")
+        window = noiseless[mode, corner]
+        high = f"not reached up to {window.highest_mv} mVpp" if window.above else f"{window.highest_mv} mVpp"
+        lines.append(f"| {mode} | {corner} | no error, noiseless | {window.lowest_mv} mVpp | {high} | "
+                     f"extracted core, `{mode}_ber` |")
+    return "\n".join(lines)
+
+
 def model_sensitivity(run: Path, corner: str) -> dict:
     """The model bench's window of amplitude at each rate and its rate at 400 mVpp, as text. A window that the
     bench says is closed or open at the top is shown as such, and a figure missing without that line fails."""
     log = run / "spec" / "model" / corner / "command.log"
     figures = datasheet.all_figures(log)
     text = log.read_text(errors="replace")
-
-    def said(name):
-        return re.search(rf"^{name} not reached:", text, re.MULTILINE)
-
     shown = {}
     for mode in ("fast", "slow"):
         for rate in SENSITIVITY_RATES:
             low, high = f"{mode}_{rate}_mvpp", f"{mode}_{rate}_high_mvpp"
             if low not in figures:
-                if not said(low):
+                if not not_reached(text, low):
                     raise measure.MeasurementError(f"{log} gives no {low}")
                 shown[mode, rate] = "not reached"
             elif high in figures:
                 shown[mode, rate] = f"{figures[low]:.0f} to {figures[high]:.0f} mVpp"
-            elif said(high):
+            elif not_reached(text, high):
                 shown[mode, rate] = f"{figures[low]:.0f} mVpp and above"
             else:
                 raise measure.MeasurementError(f"{log} gives no {high}")
@@ -173,27 +218,31 @@ def model_sections(run: Path, commit: str, error_rate_plot: Path) -> tuple:
     return "\n".join(sensitivity_lines), "\n".join(noise_lines), error_rate
 
 
+def errors_at(run: sensitivity.Run) -> str:
+    undecided = f" and {run.undecided} undecided" if run.undecided else ""
+    return f"{run.errors} errors{undecided} at {run.amplitude_mv} mVpp"
+
+
 def noiseless_section(table: Path) -> str:
+    """The runs just outside each noiseless edge."""
     commit, runs = sensitivity.read_table(table)
-    smallest = sensitivity.smallest_passing(runs)
-    expected = {(mode, corner) for mode in ("fast", "slow") for corner in ("ss_cold", "ff_hot")}
-    if set(smallest) != expected:
-        raise measure.MeasurementError(f"{table} holds {sorted(smallest)}, not every mode at ss_cold and ff_hot")
-    lines = [f"The noiseless figures come from `make sensitivity` on commit {commit}, each run a `signoff sim` of "
-             f"`fast_ber` or `slow_ber` at the corner with nominal devices and the trim found in noise as in "
-             f"sign-off. "
-             f"Every run, failures included, is in tables/sensitivity.csv.", "",
-             "| Mode | Corner | Smallest amplitude without error | Errors one step below | Runs |",
+    cases = [(mode, corner) for mode in WINDOW_MODES for corner in WINDOW_CORNERS]
+    windows = sensitivity.windows(runs, cases)
+    lines = [f"Each run of `make sensitivity` on commit {commit} trims in noise as in sign-off and then runs its "
+             f"symbols without noise. Every run, failures included, is in tables/sensitivity.csv.", "",
+             "| Mode | Corner | One step below the lowest | One step above the highest | Runs |",
              "|---|---|---|---|---|"]
-    for mode, corner in sorted(expected, key=lambda case: (case[0] != "fast", case[1] != "ss_cold")):
-        mine = {run.amplitude_mv: run for run in runs if (run.mode, run.corner) == (mode, corner)}
-        below = mine[smallest[mode, corner] - sensitivity.STEP_MV]
-        lines.append(f"| {mode} | {corner} | {smallest[mode, corner]} mVpp | {below.errors} of {SYMBOLS[mode]} at "
-                     f"{below.amplitude_mv} mVpp | {len(mine)} |")
-    lines += ["", f"At 1.62 V (ss_cold) the transistors decide every symbol from {smallest['fast', 'ss_cold']} mVpp "
-                  f"in fast mode and {smallest['slow', 'ss_cold']} mVpp in slow mode. These runs have no noise in "
-                  f"their symbols and no mismatch, so a part needs more than this, by the noise and offset margins "
-                  f"that the model takes."]
+    for mode, corner in cases:
+        mine = [run for run in runs if (run.mode, run.corner) == (mode, corner)]
+        lower = {run.amplitude_mv: run for run in mine if run.edge == "lower"}
+        upper = {run.amplitude_mv: run for run in mine if run.edge == "upper"}
+        window = windows[mode, corner]
+        below = errors_at(lower[window.lowest_mv - sensitivity.STEP_MV])
+        above = ("no run, the search's cap passed" if window.above
+                 else errors_at(upper[window.highest_mv + sensitivity.UPPER_STEP_MV]))
+        lines.append(f"| {mode} | {corner} | {below} | {above} | {len(mine)} |")
+    lines += ["", "These runs have no noise in their symbols and no mismatch, so a part needs more than their lowest "
+                  "amplitude, by the noise and offset margins that the model takes."]
     return "\n".join(lines)
 
 
@@ -226,6 +275,7 @@ def main() -> None:
         "pending": ("These rows stand in the pending list of that commit:\n\n" + "\n".join(waiting)) if waiting else "",
         "reading": reading_table(run),
         "model_sensitivity": model_sensitivity,
+        "windows": windows_section(run, commit, arguments.sensitivity),
         "noiseless": noiseless_section(arguments.sensitivity),
         "noise": noise,
         "error_rate": error_rate,

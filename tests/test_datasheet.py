@@ -316,3 +316,97 @@ def test_a_row_without_values_must_be_pending(tmp_path):
     assert "| `pole_fast`: Fast pole | 28.3 | 28.3 | 28.3 | MHz | 21 to 39 | met | extracted core, `pole` |" in table
     assert "| at most 15 | missing | model, not run |" in table
     assert waiting == ["- model_agreement: not built"]
+
+
+WINDOW_LOG = """Noise figures are estimates from .noise at the released operating point; ngspice has no periodic noise analysis.
+slow_1e6_mvpp not reached: no amplitude up to 2.0 Vpp reaches 1e-06 with 16 pulses at the slow pole
+fast_dump_1e6_high_mvpp not reached: the rate holds up to 2000 mVpp, the highest amplitude the model takes
+slow_dump_1e6_high_mvpp not reached: the rate holds up to 2000 mVpp, the highest amplitude the model takes
+fast_1e6_mvpp = 323.442
+fast_1e6_high_mvpp = 429.622
+fast_400mv_rate = 1.09526e-07
+fast_dump_1e6_mvpp = 284.063
+slow_dump_1e6_mvpp = 283.297
+"""
+
+
+def window_table(path, skip=()):
+    """Both edges of every mode at both corners: errors below 260 mVpp (250 in dump mode) and above 1000 mVpp
+    in fast and slow mode, none up to the cap in dump mode."""
+    from bakdet import sensitivity
+
+    log = "errors = {}\nundecided = {}\nlowest_one_mv = 1.0\nhighest_zero_mv = -20.0\n"
+    runs = []
+    for mode in ("fast", "slow", "fast_dump", "slow_dump"):
+        for corner in ("ss_cold", "ff_hot"):
+            if (mode, corner) in skip:
+                continue
+            lowest = 250 if mode.endswith("dump") else 260
+            for amplitude in (lowest - 10, lowest, lowest + 20):
+                counts = (0, 0) if amplitude >= lowest else (2, 2)
+                runs.append(sensitivity.run_from_log(mode, corner, amplitude, log.format(*counts)))
+            upper = [(2000, 0)] if mode.endswith("dump") else [(2000, 9), (400, 0), (1200, 15), (800, 0), (1000, 0)]
+            for amplitude, errors in upper:
+                runs.append(sensitivity.run_from_log(mode, corner, amplitude, log.format(errors, 0), "upper"))
+    sensitivity.write_table(path, "def5678", runs)
+    return path
+
+
+def test_windows_of_each_mode_name_their_sources(tmp_path):
+    sheet = script("datasheet")
+    for corner in sheet.CORNERS:
+        bench_run(tmp_path, "model", corner, "* bakdet_core, extracted by Magic", WINDOW_LOG)
+    section = sheet.windows_section(tmp_path, "abc1234", window_table(tmp_path / "sensitivity.csv"))
+    assert "commit abc1234" in section and "commit def5678" in section
+    assert ("| fast | ss_cold | error rate 1e-6 or less | 323 mVpp | 430 mVpp | model, `model` bench |"
+            in section.splitlines())
+    assert ("| fast | ss_cold | no error, noiseless | 260 mVpp | 1000 mVpp | extracted core, `fast_ber` |"
+            in section.splitlines())
+    assert "| slow | ff_hot | error rate 1e-6 or less | not reached | not reached | model, `model` bench |" in section
+    assert ("| fast_dump | ff_hot | error rate 1e-6 or less | 284 mVpp | not reached up to 2000 mVpp | model, "
+            "`model` bench |") in section
+    assert ("| slow_dump | ss_cold | no error, noiseless | 250 mVpp | not reached up to 2000 mVpp | extracted core, "
+            "`slow_dump_ber` |") in section
+    assert len([line for line in section.splitlines() if line.startswith(("| fast", "| slow"))]) == 16
+
+    noiseless = sheet.noiseless_section(tmp_path / "sensitivity.csv")
+    assert "| fast | ss_cold | 2 errors and 2 undecided at 250 mVpp | 15 errors at 1200 mVpp | 8 |" in noiseless
+    assert "| slow_dump | ff_hot | 2 errors and 2 undecided at 240 mVpp | no run, the search's cap passed | 4 |" in noiseless
+
+
+@pytest.mark.parametrize("old, new, message", [("fast_dump_1e6_mvpp = 284.063", "", "no fast_dump_1e6_mvpp"),
+                                               ("slow_dump_1e6_high_mvpp not reached", "note", "no slow_dump_1e6_high"),
+                                               ("fast_1e6_high_mvpp =", "fast_high =", "no fast_1e6_high_mvpp")])
+def test_windows_fail_on_a_model_figure_missing_without_reason(tmp_path, old, new, message):
+    sheet = script("datasheet")
+    for corner in sheet.CORNERS:
+        bench_run(tmp_path, "model", corner, "* bakdet_core", WINDOW_LOG.replace(old, new))
+    with pytest.raises(measure.MeasurementError, match=message):
+        sheet.windows_section(tmp_path, "abc1234", window_table(tmp_path / "sensitivity.csv"))
+
+
+def test_windows_fail_on_a_corner_or_mode_missing(tmp_path):
+    sheet = script("datasheet")
+    bench_run(tmp_path, "model", "ss_cold", "* bakdet_core", WINDOW_LOG)
+    with pytest.raises(measure.MeasurementError, match="ff_hot/command.log is missing"):
+        sheet.windows_section(tmp_path, "abc1234", window_table(tmp_path / "sensitivity.csv"))
+    bench_run(tmp_path, "model", "ff_hot", "* bakdet_core", WINDOW_LOG)
+    table = window_table(tmp_path / "partial.csv", skip=[("slow_dump", "ff_hot")])
+    with pytest.raises(measure.MeasurementError, match="slow_dump mode at ff_hot has no lower edge"):
+        sheet.windows_section(tmp_path, "abc1234", table)
+    with pytest.raises(measure.MeasurementError, match="slow_dump mode at ff_hot has no lower edge"):
+        sheet.noiseless_section(table)
+
+
+def test_windows_while_the_model_is_pending(tmp_path):
+    sheet = script("datasheet")
+    run = tmp_path / "build" / "signoff" / "bakdet"
+    run.mkdir(parents=True)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("model    the model is not built yet\n")
+    section = sheet.windows_section(run, "abc1234", window_table(tmp_path / "sensitivity.csv"))
+    assert ("| fast | ff_hot | error rate 1e-6 or less | missing, the model is pending | missing, the model is "
+            "pending | model, `model` bench |") in section
+    (tmp_path / "signoff" / "pending").write_text("logic    the logic is not built yet\n")
+    with pytest.raises(measure.MeasurementError, match="not pending"):
+        sheet.windows_section(run, "abc1234", window_table(tmp_path / "sensitivity.csv"))

@@ -427,3 +427,76 @@ def test_clock_to_output_refuses_a_change_a_period_late():
     clock[(time > 2 * 16.67e-9 - 1e-9) & (time < 3.5 * 16.67e-9)] = 0.0
     with pytest.raises(measure.MeasurementError, match="more than a period"):
         measure.clock_to_output(time, clock, data, 0.9, 16.67e-9)
+
+
+# dump pulse
+
+PERIOD = 1 / 60e6
+
+
+def dumped(pulses, step=5e-12, tail=0.5):
+    """A 1.62 V clock rising at each period after the first, with 40 ps ramps, and a dump line high from
+    pulses[k][0] to pulses[k][1] after edge k + 1; the waveforms end tail periods after the last edge."""
+    supply = 1.62
+    time = np.arange(0, (len(pulses) + tail) * PERIOD, step)
+    phase = time % PERIOD
+    clock = supply * np.clip(np.minimum(phase / 40e-12 + 0.5, (PERIOD / 2 - phase) / 40e-12 + 0.5), 0, 1)
+    clock[time < PERIOD / 2] = 0.0
+    dump = np.zeros(time.size)
+    for k, (start, end) in enumerate(pulses, start=1):
+        rising = np.clip((time - k * PERIOD - start) / 40e-12 + 0.5, 0, 1)
+        falling = np.clip((time - k * PERIOD - end) / 40e-12 + 0.5, 0, 1)
+        dump += supply * (rising - falling)
+    return time, clock, dump, supply
+
+
+@pytest.mark.parametrize("pulses", [[(0.6e-9, 1.7e-9), (0.9e-9, 2.3e-9), (0.7e-9, 1.9e-9)],
+                                    [(0.9e-9, 2.3e-9), (0.6e-9, 1.9e-9), (0.7e-9, 1.7e-9)]])
+def test_dump_timing_reads_the_earliest_and_latest_start_and_end(pulses):
+    timing = measure.dump_timing(*dumped(pulses))
+    assert timing.edges == 3
+    assert timing.earliest_start == pytest.approx(0.6e-9, abs=5e-12)
+    assert timing.latest_start == pytest.approx(0.9e-9, abs=5e-12)
+    assert timing.earliest_end == pytest.approx(1.7e-9, abs=5e-12)
+    assert timing.latest_end == pytest.approx(2.3e-9, abs=5e-12)
+
+
+def test_dump_timing_counts_from_the_rising_edge():
+    time, clock, dump, supply = dumped([(0.6e-9, 1.7e-9), (0.6e-9, 1.7e-9)], tail=0.9)
+    falling = dumped([(PERIOD / 2 + 0.6e-9, PERIOD / 2 + 1.7e-9)] * 2, tail=0.9)[2]
+    timing = measure.dump_timing(time, supply - clock, falling, supply)
+    assert timing.latest_start == pytest.approx(0.6e-9, abs=5e-12)
+    assert measure.dump_timing(time, clock, dump, supply).latest_end == pytest.approx(1.7e-9, abs=5e-12)
+
+
+def test_dump_timing_refuses_a_missing_pulse_or_clock():
+    time, clock, dump, supply = dumped([(0.6e-9, 1.7e-9), (0.6e-9, 1.7e-9), (0.6e-9, 1.7e-9)])
+    dump[(time > 1.9 * PERIOD) & (time < 2.9 * PERIOD)] = 0.0
+    with pytest.raises(measure.MeasurementError, match="0 dump pulses"):
+        measure.dump_timing(time, clock, dump, supply)
+    with pytest.raises(measure.MeasurementError, match="no rising edge"):
+        measure.dump_timing(time, np.zeros(time.size), dump, supply)
+    with pytest.raises(measure.MeasurementError, match="a value at each point"):
+        measure.dump_timing(time, clock, dump[:-10], supply)
+
+
+def test_dump_timing_refuses_a_pulse_that_runs_into_the_next_edge():
+    time, clock, dump, supply = dumped([(0.6e-9, 1.7e-9), (0.6e-9, PERIOD + 0.2e-9)])
+    with pytest.raises(measure.MeasurementError, match="does not end before"):
+        measure.dump_timing(time, clock, dump, supply)
+
+    # nor may the waveforms end while the last pulse lasts, or hold two pulses after one edge
+    time, clock, dump, supply = dumped([(0.6e-9, 1.7e-9), (0.6e-9, 1.7e-9)], tail=0.1)
+    with pytest.raises(measure.MeasurementError, match="does not end before"):
+        measure.dump_timing(time, clock, dump, supply)
+    time, clock, dump, supply = dumped([(0.6e-9, 1.7e-9), (0.6e-9, 1.7e-9)])
+    dump[(time > PERIOD + 3e-9) & (time < PERIOD + 4e-9)] = supply
+    with pytest.raises(measure.MeasurementError, match="2 dump pulses"):
+        measure.dump_timing(time, clock, dump, supply)
+
+
+def test_dump_timing_refuses_a_dump_line_high_at_an_edge():
+    time, clock, dump, supply = dumped([(0.6e-9, 1.7e-9), (0.6e-9, 1.7e-9)])
+    dump[time < PERIOD + 0.1e-9] = supply
+    with pytest.raises(measure.MeasurementError, match="high at the rising clock edge"):
+        measure.dump_timing(time, clock, dump, supply)

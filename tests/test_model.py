@@ -215,7 +215,7 @@ class Shaped(Model):
 
     shape = None
 
-    def error_rate(self, amplitude_pp, pulses, pole):
+    def error_rate(self, amplitude_pp, pulses, pole, dump=False):
         return self.shape(amplitude_pp)
 
 
@@ -242,6 +242,85 @@ def test_an_unreachable_rate_fails(model):
 def test_bad_symbols_fail(model, pulses, pole):
     with pytest.raises(ModelError):
         model.error_rate(0.4, pulses, pole)
+
+
+# dump mode
+
+def test_recovery_after_the_dump_against_a_hand_value(model):
+    # 1 - exp(-2 pi 28.3 MHz (16.667 - 2) ns) and 1 - exp(-2 pi 7.08 MHz (62.5 - 2) ns)
+    assert model.recovery("fast") == pytest.approx(0.92633, abs=1e-4)
+    assert model.recovery("slow") == pytest.approx(0.93222, abs=1e-4)
+    assert model.decision_threshold("fast", dump=True) == pytest.approx(4.5 * 7.1e-3 * 0.92633, rel=1e-4)
+    assert model.decision_threshold("slow", dump=True) == pytest.approx(4.5 * 7.1e-3 * 0.93222, rel=1e-4)
+    assert model.decision_threshold("fast") == model.threshold == pytest.approx(5 * 7.1e-3)
+    assert model.offset_range("slow", dump=True) == pytest.approx((-9.3222e-3, 9.3222e-3), rel=1e-4)
+    with pytest.raises(ModelError, match="pole"):
+        model.recovery("medium")
+
+
+def test_each_dump_rate_takes_its_own_threshold_steps():
+    figures = read_figures("model_figures_tt.txt")
+    figures["fast_dump_threshold_steps"] = "3.5"
+    model = Model.from_figures(figures)
+    assert model.decision_threshold("fast", dump=True) == pytest.approx(3.5 * 7.1e-3 * 0.92633, rel=1e-4)
+    assert model.decision_threshold("slow", dump=True) == pytest.approx(4.5 * 7.1e-3 * 0.93222, rel=1e-4)
+
+
+def test_a_zero_in_dump_mode_starts_from_rest(model):
+    for pulses, pole in ((4, "fast"), (16, "slow")):
+        own, = model.symbol_response(pulses, pole, dump=True)
+        assert model.level(0.4, [1, 1, 1, 0], pulses, pole, dump=True) == 0.0
+        assert model.level(0.4, [0], pulses, pole, dump=True) == 0.0
+        assert model.level(0.4, [1, 0, 1, 1], pulses, pole, dump=True) == pytest.approx(0.16 * own, rel=1e-12)
+        assert model.level(0.4, [0, 0, 0, 1], pulses, pole, dump=True) == pytest.approx(0.16 * own, rel=1e-12)
+
+
+@pytest.mark.parametrize("pole", ["fast", "slow"])
+def test_a_dump_one_is_a_lone_one_read_its_pulse_delay_before_the_end_of_its_symbol(model, pole):
+    dumping = stimulus.DUMP_MODES[pole]
+    plain = stimulus.MODES[pole]
+    time = np.arange(0, 2 * plain.period, 2e-12)
+    train = stimulus.pulse_train(time, [1, 0], plain, 0.0, 0.4)
+    lone = model.low_pass(time, train, pole) - model.offset
+    instant = plain.period - dumping.pulse_delay
+    expected = float(np.interp(instant, time, lone))
+    level = model.level(0.4, [1], plain.pulses_per_symbol, pole, dump=True)
+    assert level == pytest.approx(expected, rel=1e-4)
+
+    # read at the end of the symbol it would be more than 1% away
+    assert abs(model.level(0.4, [1], plain.pulses_per_symbol, pole) - level) > 0.01 * level
+
+
+def test_case_errors_in_dump_mode_against_their_margins(cold):
+    own, = cold.symbol_response(4, "fast", dump=True)
+    r = cold.recovery("fast")
+    amplitude, sigma, threshold, offset = 0.3, 2.60474e-3, 4.5 * 5.3388e-3 * r, 10e-3 * r
+    errors = cold.case_errors(amplitude, 4, "fast", dump=True)
+    assert set(errors) == {(0,), (1,)}
+    assert errors[1, ] == pytest.approx(tail((amplitude**2 * own - offset - threshold) / sigma), rel=1e-9)
+    assert errors[0, ] == pytest.approx(tail((threshold - offset) / sigma), rel=1e-9)
+    assert cold.error_rate(amplitude, 4, "fast", dump=True) == pytest.approx((errors[0, ] + errors[1, ]) / 2)
+
+
+@pytest.mark.parametrize("pulses, pole", [(4, "fast"), (16, "slow")])
+def test_a_dump_window_has_no_upper_edge(model, pulses, pole):
+    window = model.window(1e-6, pulses, pole, dump=True)
+    assert window.high is None
+    assert model.error_rate(window.low, pulses, pole, dump=True) == pytest.approx(1e-6, rel=1e-3)
+    assert model.error_rate(0.99 * window.low, pulses, pole, dump=True) > 1e-6
+    assert model.error_rate(2.0, pulses, pole, dump=True) < 1e-6
+    assert model.sensitivity(1e-6, pulses, pole, dump=True) == window.low
+    # the lower threshold and no residue against a zero
+    assert window.low < model.sensitivity(1e-6, pulses, pole)
+
+
+def test_a_dump_that_takes_part_of_the_first_pulse_fails():
+    figures = read_figures("model_figures_tt.txt")
+    figures["dump_end_ns"] = "2.6"
+    Model.from_figures(figures)
+    figures["dump_end_ns"] = "3.0"
+    with pytest.raises(ModelError, match="first pulse it must leave by 2.9"):
+        Model.from_figures(figures)
 
 
 # noise
@@ -278,6 +357,11 @@ def test_a_threshold_may_hold_a_half_step():
 def test_a_missing_parameter_fails():
     with pytest.raises(ModelError, match="slow_pole_mhz"):
         Model.from_figures(read_figures("model_figures_missing.txt"))
+    for name in ("dump_end_ns", "slow_dump_threshold_steps"):
+        figures = read_figures("model_figures_tt.txt")
+        del figures[name]
+        with pytest.raises(ModelError, match=f"needs {name}"):
+            Model.from_figures(figures)
 
 
 def test_a_garbled_parameter_fails():
@@ -287,7 +371,9 @@ def test_a_garbled_parameter_fails():
 
 @pytest.mark.parametrize("name, value", [("squarer_pole_mhz", "-410"), ("fast_noise_uv", "nan"),
                                          ("threshold_steps", "4.3"), ("conversion_v_per_v2", "0"),
-                                         ("step_mv", None)])
+                                         ("step_mv", None), ("dump_end_ns", "-1"), ("dump_end_ns", "2 ns"),
+                                         ("dump_end_ns", None), ("fast_dump_threshold_steps", "4.2"),
+                                         ("slow_dump_threshold_steps", "inf")])
 def test_values_that_are_not_believable_fail(name, value):
     figures = read_figures("model_figures_tt.txt")
     figures[name] = value
@@ -307,11 +393,19 @@ def test_the_bench_gives_both_edges_and_says_where_a_window_ends_below_400_mvpp(
     assert figures["slow_400mv_rate"] == pytest.approx(cold.error_rate(0.4, 16, "slow"))
     assert figures["fast_400mv_rate"] > 1e-6 and figures["slow_400mv_rate"] > 1e-6
     assert sorted(line.split()[0] for line in lines if "ends below 400 mVpp" in line) == ["fast", "slow"]
-    assert len(figures) == 10
+    assert len(figures) == 10 + 6
+
+    # in dump mode each window is open at the top, at the dump's own threshold
+    dump = cold.window(1e-6, 16, "slow", dump=True)
+    assert figures["slow_dump_1e6_mvpp"] == pytest.approx(1e3 * dump.low)
+    assert "slow_dump_1e6_high_mvpp" not in figures and "fast_dump_1e3_high_mvpp" not in figures
+    assert figures["fast_dump_400mv_rate"] == pytest.approx(cold.error_rate(0.4, 4, "fast", dump=True))
+    assert sorted(line.split()[0] for line in lines if "not reached" in line) == [
+        f"{mode}_dump_1e{exponent}_high_mvpp" for mode in ("fast", "slow") for exponent in (3, 6)]
 
     figures, lines = bench.sensitivity_figures(model)
     assert figures["fast_1e6_high_mvpp"] > 400 and figures["fast_400mv_rate"] < 1e-6
-    assert lines == []
+    assert all(line.split()[0].split("_")[1] == "dump" for line in lines) and len(lines) == 4
 
 
 def test_the_bench_says_where_a_window_is_closed_or_open():
@@ -404,6 +498,38 @@ def test_gate_nodes_of_the_extracted_core():
 def test_gate_nodes_of_the_schematic_core():
     text = "\n".join((ROOT / "spice" / name).read_text() for name in ("squarer.spice", "lpamp.spice", "core.spice"))
     assert bench.gate_nodes(text) == ("xdut.xcore.xsquarer.gsqn", "xdut.xcore.xsquarer.grepa")
+
+
+def dump_run(late_edge=None):
+    """A stand-in for the detector's transient in dump mode: the deck's clock, rising at each period, and a dump
+    from 0.8 to 2.1 ns after each edge, from 0.8 to 2.4 ns after the edge at late_edge periods."""
+
+    def run(self, name, supply, temperature, code, stop, bits=None, amplitude_pp=0.0, half_step=False,
+            signals=None):
+        assert self.mode == stimulus.FAST_DUMP and not bits and signals == bench.DUMP_SIGNALS
+        period = self.mode.period
+        time = np.arange(0, stop, 5e-12)
+        phase = time % period
+        clock = supply * np.clip(np.minimum(phase / 50e-12 + 0.5, (period / 2 - phase) / 50e-12 + 0.5), 0, 1)
+        edges = np.floor(time / period)
+        end = np.where(edges == late_edge, 2.4e-9, 2.1e-9)
+        dump = supply * ((phase > 0.8e-9) & (phase < end) & (edges >= 1))
+        return {"time": time, "v(clk)": clock, "v(xdut.dump_pulse)": dump}
+
+    return run
+
+
+def test_the_dump_run_reads_six_edges_after_the_release(monkeypatch, tmp_path):
+    conditions = bench.Conditions(tmp_path / "header", tmp_path / "netlist", tmp_path, 1.62, -20.0)
+    monkeypatch.setattr(bench.Detector, "run", dump_run())
+    figures = bench.dump_figures(conditions, 64, False)
+    assert figures == {"dump_start_ns": pytest.approx(0.8, abs=0.01), "dump_end_ns": pytest.approx(2.1, abs=0.01)}
+
+    # the edges of the first two symbols are left out, and the last one counts
+    monkeypatch.setattr(bench.Detector, "run", dump_run(late_edge=2))
+    assert bench.dump_figures(conditions, 64, False)["dump_end_ns"] == pytest.approx(2.1, abs=0.01)
+    monkeypatch.setattr(bench.Detector, "run", dump_run(late_edge=8))
+    assert bench.dump_figures(conditions, 64, False)["dump_end_ns"] == pytest.approx(2.4, abs=0.01)
 
 
 def test_a_netlist_without_two_gates_a_side_fails():
