@@ -371,7 +371,8 @@ def test_windows_of_each_mode_name_their_sources(tmp_path):
 
     noiseless = sheet.noiseless_section(tmp_path / "sensitivity.csv")
     assert "| fast | ss_cold | 2 errors and 2 undecided at 250 mVpp | 15 errors at 1200 mVpp | 8 |" in noiseless
-    assert "| slow_dump | ff_hot | 2 errors and 2 undecided at 240 mVpp | no run, the search's cap passed | 4 |" in noiseless
+    assert ("| slow_dump | ff_hot | 2 errors and 2 undecided at 240 mVpp | no run, the search's cap passed | 4 |"
+            in noiseless)
 
 
 @pytest.mark.parametrize("old, new, message", [("fast_dump_1e6_mvpp = 284.063", "", "no fast_dump_1e6_mvpp"),
