@@ -1,47 +1,16 @@
-"""Figures of the dump: when it shorts the low-pass outputs after each deciding edge, what of a symbol it
-leaves, and how far it stays from the next symbol's first pulse."""
+"""Figures of the dump: what of a symbol it leaves, and where the next symbol's first pulse starts.
+measure.dump_pulses reads when it shorts the outputs."""
 
 import numpy as np
 
-from .measure import MeasurementError, crossings
-
-# The benches' pulses are nonzero within this many sigma of their centres (stimulus.pulse_sources).
-PULSE_HALF_WIDTH = 5.5
-
-
-def pulses_after_edges(time, clock, line, level: float, period: float) -> np.ndarray:
-    """Start and end of the dump pulse after each rising clock edge, as rows of (edge, start, end). Each pulse
-    must start after its edge and end before the next one; an edge whose pulse is missing fails, except the
-    last, whose pulse the run may have cut."""
-    edges = crossings(time, clock, level, 1)
-    rises = crossings(time, line, level, 1)
-    falls = crossings(time, line, level, -1)
-    if edges.size == 0 or rises.size == 0:
-        raise MeasurementError(f"{edges.size} rising clock edges and {rises.size} dump pulses: nothing to read")
-    rows = []
-    for index, edge in enumerate(edges):
-        following = edges[index + 1] if index + 1 < edges.size else edge + period
-        started = rises[(rises > edge) & (rises < following)]
-        if started.size == 0:
-            if index + 1 == edges.size and following > time[-1]:
-                break
-            raise MeasurementError(f"no dump pulse after the clock edge at {edge:.4g} s")
-        if started.size > 1:
-            raise MeasurementError(f"{started.size} dump pulses after the clock edge at {edge:.4g} s")
-        ended = falls[(falls > started[0]) & (falls < following)]
-        if ended.size == 0:
-            raise MeasurementError(f"the dump pulse that starts at {started[0]:.4g} s does not end before the next "
-                                   f"clock edge")
-        rows.append((edge, started[0], ended[0]))
-    if not rows:
-        raise MeasurementError("no dump pulse ended within the run")
-    return np.array(rows)
+from .measure import MeasurementError
+from .stimulus import PULSE_HALF_WIDTH
 
 
 def state_left(time, voltages: dict, pulses, bits, edges) -> dict:
     """What each dump leaves of a symbol, for each voltage by name: the difference between symbols of ones and
-    symbols of zeros that follow zeros at the dump's end, over that difference at its start. pulses holds
-    (edge, start, end) rows and edges the deciding edge of each of bits, a period or more apart."""
+    symbols of zeros that follow zeros at the dump's end, over that difference at its start. pulses holds the
+    (edge, start, end) rows of measure.dump_pulses and edges the deciding edge of each of bits."""
     pulses = np.asarray(pulses, float)
     if pulses.ndim != 2 or pulses.shape[1] != 3 or not len(pulses):
         raise MeasurementError("no dump pulses to read the state left from")

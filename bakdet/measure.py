@@ -351,8 +351,8 @@ class DumpTiming:
     latest_end: float
 
 
-def dump_timing(time, clock, dump, supply: float) -> DumpTiming:
-    """The dump pulse after each rising clock edge that the waveforms hold, the dump line high while its
+def dump_pulses(time, clock, dump, supply: float) -> np.ndarray:
+    """The dump pulse after each rising clock edge that the waveforms hold, as rows of (edge, start, end), the dump line high while its
     switches conduct; both cross at half the supply. Each edge needs one pulse that ends before the next edge,
     or before the end of the waveforms after the last edge."""
     time, clock, dump = (np.asarray(values, float) for values in (time, clock, dump))
@@ -364,7 +364,7 @@ def dump_timing(time, clock, dump, supply: float) -> DumpTiming:
         raise MeasurementError("the clock has no rising edge")
     rises, falls = crossings(time, dump, level, 1), crossings(time, dump, level, -1)
 
-    starts, ends = [], []
+    rows = []
     for k, edge in enumerate(edges):
         following = edges[k + 1] if k + 1 < edges.size else time[-1]
         if np.interp(edge, time, dump) > level:
@@ -377,6 +377,12 @@ def dump_timing(time, clock, dump, supply: float) -> DumpTiming:
         if end.size == 0 or end[0] >= following:
             raise MeasurementError(f"the dump pulse that starts at {mine[0]:.4g} s does not end before "
                                    f"{following:.4g} s")
-        starts.append(mine[0] - edge)
-        ends.append(end[0] - edge)
-    return DumpTiming(edges.size, min(starts), max(starts), min(ends), max(ends))
+        rows.append((edge, mine[0], end[0]))
+    return np.array(rows)
+
+
+def dump_timing(time, clock, dump, supply: float) -> DumpTiming:
+    """Earliest and latest start and end of the dump pulses of dump_pulses, after their edges."""
+    rows = dump_pulses(time, clock, dump, supply)
+    starts, ends = rows[:, 1] - rows[:, 0], rows[:, 2] - rows[:, 0]
+    return DumpTiming(len(rows), float(starts.min()), float(starts.max()), float(ends.min()), float(ends.max()))

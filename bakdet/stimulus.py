@@ -7,6 +7,8 @@ import numpy as np
 SIGMA = 89e-12
 PRBS_SEED = 0b1011011
 LEAD_IN_SYMBOLS = 8
+# The benches' pulses are nonzero within this many sigma of their centres.
+PULSE_HALF_WIDTH = 5.5
 
 
 @dataclass(frozen=True)
@@ -49,14 +51,15 @@ class Mode:
         return int(self.threshold_steps)
 
 
-# The threshold is the trim code plus 5 steps, with the half step held on (see the note on zeros after a one).
+# The threshold is the trim plus 5 steps and a half (see the note on zeros after a one).
 FAST = Mode("fast", 60e6, 4, 5.5)
 SLOW = Mode("slow", 16e6, 16, 5.5)
 MODES = {mode.name: mode for mode in (FAST, SLOW)}
 
-# Dump mode decides nearer the last pulse, so that the dump ends before the next symbol's first pulse.
-FAST_DUMP = Mode("fast", 60e6, 4, 4.5, dump=True, edge_after_last_pulse=1.0e-9)
-SLOW_DUMP = Mode("slow", 16e6, 16, 4.5, dump=True, edge_after_last_pulse=1.0e-9)
+# Dump mode decides nearer the last pulse, so that the dump ends before the next symbol's first pulse. Its
+# steps balance the ones at 400 mVpp against the zeros after a one at 1.4 Vpp (note "Dump mode's threshold").
+FAST_DUMP = Mode("fast", 60e6, 4, 6.5, dump=True, edge_after_last_pulse=1.0e-9)
+SLOW_DUMP = Mode("slow", 16e6, 16, 5.5, dump=True, edge_after_last_pulse=1.0e-9)
 DUMP_MODES = {mode.name: mode for mode in (FAST_DUMP, SLOW_DUMP)}
 
 
@@ -100,7 +103,7 @@ def pulse_train(t, bits, mode: Mode, start: float, amplitude_pp: float, sigma: f
 
 
 def pulse_sources(bits, mode: Mode, start: float, amplitude_pp: float, positive: str, negative: str,
-                  sigma: float = SIGMA, grid: float = 60e-12, half_width: float = 5.5) -> str:
+                  sigma: float = SIGMA, grid: float = 60e-12, half_width: float = PULSE_HALF_WIDTH) -> str:
     """Behavioural sources for the pulse train of pulse_train, each carrying half of the differential voltage.
 
     ngspice takes 4 to 5 timepoints between two breakpoints of a PWL source, so a PWL pulse on a 10 ps grid

@@ -28,8 +28,10 @@ def dump_figures(waves: dict, detector: Detector, bits, counted, plates) -> dict
     """The dump's timing after each deciding edge, the state it leaves and the room before the next pulse."""
     mode, supply = detector.mode, detector.conditions.supply
     time = waves["time"]
-    pulses = dump.pulses_after_edges(time, waves["v(clk)"], supply - waves["v(xdut.xcore.dump_gate)"], supply / 2,
-                                     mode.period)
+    # the clock edge at the run's end has no dump in the run
+    kept = time < detector.symbol_edge(counted[-1]) + mode.period / 2
+    pulses = measure.dump_pulses(time[kept], waves["v(clk)"][kept], supply - waves["v(xdut.xcore.dump_gate)"][kept],
+                                 supply)
     voltages = {"lp": waves["lp"]}
     if mode.name == "slow":
         voltages["plate_a"] = waves["v(xdut.lpp)"] - waves[plates[0]]

@@ -43,7 +43,8 @@ RATE_EXPONENTS = (3, 6)
 
 # The dump's timing is read on six deciding edges of a quiet run in fast dump mode, leaving out the first two,
 # which come while the detector settles from the release.
-DUMP_SIGNALS = [*SIGNALS, "v(xdut.dump_pulse)", "v(clk)"]
+# The dump switches conduct while the core's dump_gate is low.
+DUMP_SIGNALS = [*SIGNALS, "v(xdut.xcore.dump_gate)", "v(clk)"]
 DUMP_EDGES = 6
 
 # amplitude of the binding rows
@@ -236,8 +237,8 @@ def dump_figures(conditions: Conditions, code: int, half_step: bool) -> dict:
     waves = detector.run("dump", conditions.supply, conditions.temperature, code, stop, half_step=half_step,
                          signals=DUMP_SIGNALS)
     kept = waves["time"] >= detector.start + period / 2
-    timing = measure.dump_timing(waves["time"][kept], waves["v(clk)"][kept], waves["v(xdut.dump_pulse)"][kept],
-                                 conditions.supply)
+    switches_on = conditions.supply - waves["v(xdut.xcore.dump_gate)"][kept]
+    timing = measure.dump_timing(waves["time"][kept], waves["v(clk)"][kept], switches_on, conditions.supply)
     if timing.edges != DUMP_EDGES:
         raise measure.MeasurementError(f"the dump run holds {timing.edges} deciding edges, not {DUMP_EDGES}")
     return {"dump_start_ns": 1e9 * timing.latest_start, "dump_end_ns": 1e9 * timing.latest_end}

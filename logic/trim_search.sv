@@ -14,8 +14,8 @@
 module trim_search #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
-    parameter int DUMP_FAST_STEPS = 4,
-    parameter int DUMP_SLOW_STEPS = 4,
+    parameter int DUMP_FAST_STEPS = 6,
+    parameter int DUMP_SLOW_STEPS = 5,
     parameter int SETTLE = 6,
     parameter int WAKE = 2,
     parameter int POSITION_SETTLE = 3,

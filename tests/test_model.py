@@ -514,7 +514,8 @@ def dump_run(late_edge=None):
         edges = np.floor(time / period)
         end = np.where(edges == late_edge, 2.4e-9, 2.1e-9)
         dump = supply * ((phase > 0.8e-9) & (phase < end) & (edges >= 1))
-        return {"time": time, "v(clk)": clock, "v(xdut.dump_pulse)": dump}
+        # the core's dump_gate is low while the switches conduct
+        return {"time": time, "v(clk)": clock, "v(xdut.xcore.dump_gate)": supply - dump}
 
     return run
 

@@ -39,7 +39,7 @@ save {signals}
 class StubDetector:
     def __init__(self, folder: Path):
         self.conditions = SimpleNamespace(folder=folder)
-        self.mode = SimpleNamespace(name="fast")
+        self.mode = SimpleNamespace(name="fast", label="fast")
         self.runs = 0
 
     def deck(self, title, supply, temperature, code, stimulus_file, stop, data_file, half_step=False):

@@ -201,9 +201,9 @@ def test_the_noisy_top_level_moves_only_the_comparator_input():
     instants = detector.deciding_edges(PERIOD, 6 * PERIOD)
     spliced = trim_noise.noisy_top(text, instants, np.arange(6) * 1e-3)
     comparator = [line for line in spliced.splitlines() if line.lower().startswith("xcomp")]
-    assert comparator == ["Xcomp vdd vss lpp_noisy lpn clk sleep vbn eq dout clk_logic bakdet_comparator"]
+    assert comparator == ["Xcomp vdd vss lpp_noisy lpn clk sleep vbn eq dump dump_pulse dout clk_logic bakdet_comparator"]
     core = [line for line in spliced.splitlines() if line.lower().startswith("xcore")]
-    assert core[0].split()[12:14] == ["lpp", "lpn"]
+    assert core[0].split()[13:15] == ["lpp", "lpn"]
     source = spliced.index("Vtrim_noise lpp_noisy lpp pwl(")
     assert spliced.index(".subckt bakdet") < source < spliced.index(".ends bakdet")
     lines = spliced[source:].splitlines()[1:]

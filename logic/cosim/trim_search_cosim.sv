@@ -4,8 +4,8 @@
 module trim_search_cosim #(
     parameter int FAST_STEPS = 5,
     parameter int SLOW_STEPS = 5,
-    parameter int DUMP_FAST_STEPS = 4,
-    parameter int DUMP_SLOW_STEPS = 4
+    parameter int DUMP_FAST_STEPS = 6,
+    parameter int DUMP_SLOW_STEPS = 5
 ) (
     input  logic [6:0] inputs,
     output logic [8:0] outputs
