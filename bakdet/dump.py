@@ -65,3 +65,13 @@ def residue(levels, bits) -> float:
     if signal <= 0:
         raise MeasurementError(f"the ones sit {1e3 * signal:.3g} mV from the zeros, no level to compare")
     return (float(np.mean(after_one)) - rest) / signal
+
+
+def worst(left: dict) -> tuple:
+    """The voltage whose dump leaves the most of a symbol, with what it leaves, by magnitude."""
+    if not left:
+        raise MeasurementError("no state left to compare")
+    if any(not np.isfinite(value) for value in left.values()):
+        raise MeasurementError(f"a state left is not a number ({left})")
+    name = max(left, key=lambda key: abs(left[key]))
+    return name, left[name]

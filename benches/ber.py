@@ -50,7 +50,7 @@ def dump_figures(waves: dict, detector: Detector, bits, counted, plates) -> dict
         "dump_room_ns": 1e9 * (first - delays[:, 1].max()),
     }
     figures.update({f"state_left_{name}_pct": 100 * value for name, value in left.items()})
-    figures["state_left_pct"] = 100 * max(abs(value) for value in left.values())
+    figures["state_left_pct"] = 100 * abs(dump.worst(left)[1])
     return figures
 
 
