@@ -4,6 +4,8 @@ bakdet is a power-gated pseudo energy detector on SKY130 for a non-coherent impu
 
 One pin sets the rate: fast mode takes 4 pulses a symbol at 60 Mb/s with a 30 MHz pole, and slow mode 16 pulses a symbol at 16 Mb/s with a 7.5 MHz pole.
 
+A second pin, `dump`, is for strong signals. Without it the low-pass output keeps part of each symbol at the next deciding edge, and a one's residue grows with the square of the amplitude while the threshold stays fixed in steps, so the detector errs on pulses only a few dB above the specification's 400 mVpp. With `dump` high, switches of the core's own short the low-pass outputs and each half of the slow capacitor for about a nanosecond after every deciding edge, so each symbol starts from rest. Dump mode decides 1.0 ns after the centre of a symbol's last pulse, nearer than without dump, so that the dump ends before the next symbol's first pulse, and it has its own threshold steps (doc/notes/dump-mode.md, doc/notes/dump-threshold.md).
+
 ```
  inp ──Cc──┬──────────┐                               lpp ┌─────────────────────┐
            │ squarer  ├ sq ──┐   ┌────────────────┐ ──────┤ preamp ─ StrongARM  ├── dout
@@ -101,6 +103,7 @@ make test               # unit tests, make layout (signoff/core.toml), then sign
 | `vref` | in | reference from the bench, 1.2 V, full scale of the trim ladder |
 | `clk` | in | symbol clock, 60 MHz (fast) or 16 MHz (slow); the rising edge decides |
 | `slow` | in | 1 selects slow mode, 0 fast mode |
+| `dump` | in | 1 shorts the low-pass outputs just after each deciding edge, so each symbol starts from rest; the deciding edge then comes 1.0 ns after the centre of the symbol's last pulse |
 | `sleep` | in | 1 power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim plus the threshold steps |
 | `half_step` | in | 1 moves the replica's gate bias by half a ladder step; the lowest bit of the trim search's positions and of the threshold |
@@ -111,13 +114,14 @@ Every digital input enters its block through a small inverter. The nets `sq`, `r
 
 ## How the detector is trimmed and judged
 
-The trim is found the way the part will find it, through the comparator's decision. `half_step` drives an extra R-2R section below bit 0 that moves the replica's gate bias by exactly half a step, so the code and `half_step` together set a position on a grid of half steps, p = 2 × code + `half_step`. The trim logic (`logic/trim_search.sv`, below) searches the position nearest the null of the comparator's input, its own offset included, at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold when it is done. The benches read every probe from that transient, replay the logic's rules on its decisions, and then hold the trim or the threshold that the logic applied at the corner's supply and temperature. The threshold is the trim plus 5.5 steps in either mode, applied with the half step as its lowest bit, which keeps both noise margins above 4.75 sigma at every corner with the symbol before counted (see Noise and threshold margins). One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
+The trim is found the way the part will find it, through the comparator's decision. `half_step` drives an extra R-2R section below bit 0 that moves the replica's gate bias by exactly half a step, so the code and `half_step` together set a position on a grid of half steps, p = 2 × code + `half_step`. The trim logic (`logic/trim_search.sv`, below) searches the position nearest the null of the comparator's input, its own offset included, at 1.8 V and 27 C, at the run's own process corner and mismatch sample, with the clock running and zero input. It runs inside ngspice through d_cosim and Icarus, in one transient, and applies the threshold when it is done. The benches read every probe from that transient, replay the logic's rules on its decisions, and then hold the trim or the threshold that the logic applied at the corner's supply and temperature. The threshold is the trim plus 5.5 steps in either mode without dump, applied with the half step as its lowest bit, which keeps both noise margins above 4.75 sigma at every corner with the symbol before counted (see Noise and threshold margins). In dump mode it is 6.5 steps in fast mode and 5.5 in slow mode, which balance the ones at 400 mVpp against the zeros after a one at 1.4 Vpp (doc/notes/dump-threshold.md), and the trim runs with `dump` high. One step is 156 µV at the replica gate, about 7 mV at the comparator at typical. Every ngspice run of one sample uses the same header and the same elements in the same order, so all of them see the same mismatch draw.
 
 ngspice's devices are silent in a transient, so the trim transient carries noise of its own. Before each trim the bench runs `.noise` at the trim condition, at the code just below the sample's null, and draws from that spectrum, with a seed fixed by the sample and the mode, the noise that the comparator sees at each deciding edge: the whole band folded onto the edges, a frozen part for the flicker slower than the search, and the comparator's own noise afresh at every edge (`bakdet/trim_noise.py`, doc/notes/trim-noise.md). A PWL source in the bench's own copy of the top level adds it between the core's `lpp` and the comparator's input. The symbol runs and the held runs that read the rows' figures are noiseless.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `fast_ber`, `slow_ber` | noisy trim in the bench's mode, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `trim_half_step`, `threshold_code`, `threshold_half_step`, the trim's noise (`trim_noise_sigma_mv` per decision, `trim_noise_frozen_mv` drawn, `trim_noise_rms_mv`) and `trim_residue_mv`, the low-pass output left at the trim position, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` (ones after a one less zeros after a zero), `lowest_one_mv` and `highest_zero_mv` against the threshold, over every one and zero whatever the symbol before, and `dout_delay_min_ns` and `dout_delay_max_ns` from `clk_logic` to a change of `dout` |
+| `fast_ber`, `slow_ber` | noisy trim in the bench's mode, then 8 lead-in and 64 (fast) or 24 (slow) PRBS7 symbols of fifth-derivative Gaussian pulses (σ = 89 ps) through 2 × 50 Ω; a symbol not decided is an error | `errors`, `power_mw` (supply and reference over the counted symbols), and for reading only `trim_code`, `trim_half_step`, `threshold_code`, `threshold_half_step`, the trim's noise (`trim_noise_sigma_mv` per decision, `trim_noise_frozen_mv` drawn, `trim_noise_rms_mv`) and `trim_residue_mv`, the low-pass output left at the trim position, `squarer_gain`, `chain_gain`, `sq_v`, `signal_mv` (ones after a one less zeros after a zero), `lowest_one_mv` and `highest_zero_mv` against the threshold, over every one and zero whatever the symbol before, `residue_pct`, what a one lifts the zero after it by as a share of its level, and `dout_delay_min_ns` and `dout_delay_max_ns` from `clk_logic` to a change of `dout` |
+| `fast_dump_ber`, `slow_dump_ber` | as `fast_ber` and `slow_ber` with `dump` high: the noisy trim in dump mode, then the stream with the pulses delayed so that the deciding edge comes 1.0 ns after each symbol's last pulse | the figures of `fast_ber`, and `dump_start_ns` and `dump_end_ns`, the latest start and end of the switches' conduction after a deciding edge (where the core's `dump_gate` crosses half the supply), `dump_start_min_ns`, `dump_width_min_ns`, `first_pulse_ns`, the start of the next symbol's first pulse, `dump_room_ns` between the two, and `state_left_pct`, what a dump leaves of a one across the outputs and, in slow mode, across each slow-capacitor half |
 | `offset` | at ss_cold and ff_hot, where the trimmed rows are judged, a noisy trim in fast mode, then the low-pass output at zero input at the corner with the trim position held, clock running, in fast and in slow mode; at tt no trim, and settled runs find the analog null | `trimmed_mv` and `trimmed_slow_mv` at the comparator input, `untrimmed_mv` at the replica gate (the gate shift that nulls the output at the trim condition), and for reading `analog_position`, the position nearest the analog null, with `position_difference` from the trim position |
 | `pole` | AC from vref at code 67 from a released operating point; ratio v(lpp, lpn)/v(sq, rp) | `fast_mhz`, `slow_mhz`, and for reading only `switch_kohm`, the highest on-resistance of the capacitor switches that are on in each mode, 1/(gds of NMOS + gds of PMOS) at that operating point; printed on the schematic only, because an extracted core has no device instances to probe |
 | `noise` | .noise at code 67 from the released operating point, at v(lpp, lpn) and at the preamplifier's output, and an AC run for the preamplifier's gain | for reading only, per mode: `uv` (total), `lp_uv`, `preamp_uv`, `strongarm_uv`, `lowest_decade_uv`, `preamp_gain`, and the largest contributors by device |
@@ -126,8 +130,8 @@ ngspice's devices are silent in a transient, so the trim transient carries noise
 | `startup` | 10 µs supply ramp, then sleep and release; current of one beta-multiplier branch | `ramp_ua`, `release_ua` |
 | `loop` | loop gain of the bias loops that set vcm, by double injection at a 0 V break and a 0 A source that the bench splices between the follower and vcm in its own copy of the netlist, from the released operating point | `phase_margin_deg`, `crossing_mhz`, `dc_gain_db` |
 | `model` | its own block runs at the corner: AC for the squarer node's and both low-pass poles, a 4 GHz tone of the burst's mean square held 40 ns through 2 × 50 Ω, quiet runs at the trim code and 5 steps above it, .noise in each mode, and a 4-pulse burst at 400 mVpp on the whole detector | `burst_error_pct`, and for reading the fitted parameters, the model's window of amplitudes for 1e-3 and 1e-6 in each mode (`fast_1e6_mvpp` to `fast_1e6_high_mvpp` and the like) and its error rate at 400 mVpp (see The model) |
-| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, behind a model of the comparator's logic clock gate: 664 cases in both modes with exact checks, over the range, at its ends, of sleep and start, near half steps with the poles of ss, with dithered decisions, and of a change of mode after done with unequal steps; then 1,000 noisy trials in each mode with Gaussian noise on every decision and a frozen flicker offset, sized from `.noise` at the trim condition at ff | `failures`, and for reading `fast_residue_sd_steps`, `fast_residue_worst_steps`, `fast_trials_over_one_step` and their slow twins |
-| `logic_reset` | the trim logic in Icarus from unknown inputs, reset with the clock stopped, a search, a sleep and a reset in mid-search | `unknowns` |
+| `logic_bench` | the trim logic in Icarus around a behavioural detector with a flip point drawn from a fixed seed and two poles, behind a model of the comparator's logic clock gate: 808 cases in the four modes (each rate with and without dump) with exact checks, over the range, at its ends, of sleep and start, near half steps with the poles of ss, with dithered decisions (without dump), and of a change of `slow`, `dump` or both after done with unequal steps; then 1,000 noisy trials in each mode with Gaussian noise on every decision and a frozen flicker offset, sized from `.noise` at the trim condition at ff | `failures`, and for reading `fast_residue_sd_steps`, `fast_residue_worst_steps`, `fast_trials_over_one_step` and their slow twins |
+| `logic_reset` | the trim logic in Icarus from unknown inputs, reset with the clock stopped, a search, a sleep and a reset in mid-search, with `dump` low and then high | `unknowns` |
 | `logic_flow` | the logic through the stock OpenROAD flow for sky130hd (`flow/`), repaired at ss_n40C_1v60 and ff_100C_1v95 and timed at both ss and both ff Liberty corners with a 5% derate; then a gate-level run of the routed netlist in Icarus and `report_power` at ff_100C_1v95 on its activity | `slack_slow_ns` and `slack_fast_ns`, the worst of setup and hold over each pair, `violations`, routing DRC and antenna, `logic_sleep_ua`, and for reading `logic_awake_ua`, `logic_search_ua` and `hold_dout_*` |
 
 The clock's kick moves each low-pass output by a few millivolts in common mode at every edge, which is why the release bench compares each instant with the same clock phase 20 symbols later rather than with a fixed final value.
@@ -142,13 +146,14 @@ The trim search is a small synthesisable block, `trim_search` in `logic/trim_sea
 | `rst_n` | in | asynchronous reset, low active; clears `done` and applies code 69 with `half_step` low, and begins no search |
 | `start` | in | a search begins when `start` is seen high at a rising edge after it was seen low at the one before, so it must be held across an edge |
 | `sleep` | in | the detector's sleep; while it is high `done` is low, and a search in progress goes back to its first probe after release |
-| `slow` | in | the mode, which sets the threshold steps (5.5 in both modes) |
+| `slow` | in | the rate, which with `dump` sets the threshold steps |
+| `dump` | in | dump mode, which with `slow` sets the threshold steps: 5.5 at either rate without dump, 6.5 fast and 5.5 slow with it |
 | `dout` | in | the detector's decision |
 | `code[6:0]` | out | the probe during a search, the threshold's code once done |
 | `half_step` | out | the lowest bit of the position during a search and of the threshold once done |
 | `done` | out | the threshold is applied and the search was not cut by a sleep |
 
-The detector holds `dout` low while it sleeps, and the comparator stops `clk_logic`, so no cell of the logic sees a clock edge then. The logic therefore clears its wake count and holds `done` low from `sleep` without a clock. After release a probe counts only once two clock edges have seen `sleep` low, so that its first vote reads a decision made about four symbols after the low-pass outputs were let go. The logic stops its own clock with the library's clock gate (`logic/clock_gate.sv`, a dlclkp) once a search is done and the wake count is full, and opens it again for a change of `start`. Once done it applies the threshold from the held trim and `slow` without a clock, so a change of mode still moves the threshold. A finished trim is kept through any sleep, and only a new start or a reset clears it. doc/notes/trim-logic-sleep.md, doc/notes/trim-logic-settling.md and doc/notes/trim-logic-sleep-power.md give the reasons.
+The detector holds `dout` low while it sleeps, and the comparator stops `clk_logic`, so no cell of the logic sees a clock edge then. The logic therefore clears its wake count and holds `done` low from `sleep` without a clock. After release a probe counts only once two clock edges have seen `sleep` low, so that its first vote reads a decision made about four symbols after the low-pass outputs were let go. The logic stops its own clock with the library's clock gate (`logic/clock_gate.sv`, a dlclkp) once a search is done and the wake count is full, and opens it again for a change of `start`. Once done it applies the threshold from the held trim, `slow` and `dump` without a clock, so a change of mode still moves the threshold. A finished trim is kept through any sleep, and only a new start or a reset clears it. doc/notes/trim-logic-sleep.md, doc/notes/trim-logic-settling.md and doc/notes/trim-logic-sleep-power.md give the reasons.
 
 In the transistor benches the same RTL runs inside ngspice through d_cosim and Icarus (`logic/cosim/trim_search_cosim.sv`, one input vector and one output vector), clocked by `clk_logic`, with its inputs read through adc_bridges of 10 ps, 300 ps through the logic, and outputs of 100 ps edges that drive the code pins through 1 kΩ, as the code sources of the other benches do. `bakdet/detector.py` writes that deck, starts the search on the second clock edge, reads each probe and walk position from the transient, replays the logic's rules on its decisions, and halts the transient one symbol after `done`.
 
