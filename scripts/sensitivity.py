@@ -22,13 +22,13 @@ TIMEOUT = 3600
 # a zero meet the threshold near 245 mVpp at ss_cold and 305 mVpp at ff_hot, and the comparator needs about
 # 2 mV more. Each bracket holds that with 15 to 25 mV to spare.
 # Without noise or offset, the model of the sign-off run of commit 1a8cb8a puts the ones after a zero at the
-# threshold within 5% of the edges that these brackets found. In dump mode, for a dump that ends 1.5 to
-# 2.3 ns after the edge, it puts a one at 4.5 steps near 203 to 209 mVpp at ss_cold and 246 to 260 mVpp at
-# ff_hot, which the dump brackets hold with 10 to 20 mV to spare.
+# threshold within 5% of the edges that these brackets found. In dump mode the square law on the levels of
+# note "Dump mode's threshold" puts a one at the threshold, 6.5 steps fast and 5.5 slow, near 253 and 235 mVpp
+# at ss_cold and 309 and 298 mVpp at ff_hot, which the dump brackets hold with 15 to 25 mV to spare.
 BRACKETS = {"fast": {"ss_cold": (230, 270), "ff_hot": (290, 330)},
             "slow": {"ss_cold": (230, 270), "ff_hot": (290, 330)},
-            "fast_dump": {"ss_cold": (190, 230), "ff_hot": (230, 270)},
-            "slow_dump": {"ss_cold": (190, 230), "ff_hot": (230, 270)}}
+            "fast_dump": {"ss_cold": (230, 270), "ff_hot": (290, 330)},
+            "slow_dump": {"ss_cold": (210, 250), "ff_hot": (280, 320)}}
 
 
 def commit() -> str:
