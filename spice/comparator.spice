@@ -156,7 +156,7 @@ Xlogic_nand_pb clk_logic_n logic_enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L
 Xlogic_drv_n clk_logic clk_logic_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlogic_drv_p clk_logic clk_logic_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dump input, held off in sleep
+* dump input, held off in sleep, when the release equalizer shorts the outputs
 Xdump_inv_n dump_b dump vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdump_inv_p dump_b dump vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xdump_en_na dump_enable dump_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -165,6 +165,9 @@ Xdump_en_pa dump_en_mid sleep_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 
 Xdump_en_pb dump_enable dump_b dump_en_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * dump delay line from the gated clock
+* The first two stages set the start, about 0.7 ns after the edge at ss_cold, where the StrongARM no longer needs
+* its input. The three L = 0.8 um stages set the length, 1.3 ns at ss_cold and 0.8 ns at ff_hot, so that the
+* switches let go before the next symbol's first pulse in slow mode (2.4 ns after the edge).
 Xdump_delay1_n dump_delay1 clk_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdump_delay1_p dump_delay1 clk_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xdump_delay2_n dump_start dump_delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
