@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import gdstk
@@ -34,6 +34,9 @@ ISLAND_GAP = 0.4
 
 # lower edge of the widest width bin of the MOS models
 WIDEST_BIN = 7.0
+
+# widest finger of a switch below that bin
+SWITCH_FINGER = 4.5
 
 # metal 3 keeps 1.2 um from the bottom plate of a MIM capacitor that it does not belong to
 CAP_CLEARANCE = 1.22
@@ -399,11 +402,13 @@ def capacitor(cell: gdstk.Cell, top_net: str, bottom_net: str) -> Item:
 
 
 def mirrored(item: Item, name: str) -> Item:
-    """A capacitor flipped left to right, so that a pair is symmetric about the space between them."""
+    """An item flipped left to right, so that a pair is symmetric about the space between them."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(item.cell, x_reflection=True, rotation=math.pi))
-    pins = [Pin(pin.net, -pin.x, pin.y, pin.layer) for pin in item.down]
-    return Item(cell, item.width, item.height, down=pins, left=-(item.left + item.width), bottom=item.bottom)
+    up = [Pin(pin.net, -pin.x, pin.y, pin.layer) for pin in item.up]
+    down = [Pin(pin.net, -pin.x, pin.y, pin.layer) for pin in item.down]
+    return Item(cell, item.width, item.height, up=up, down=down, left=-(item.left + item.width), bottom=item.bottom,
+                top_aligned=item.top_aligned)
 
 
 def flipped(item: Item, name: str) -> Item:
@@ -416,10 +421,71 @@ def flipped(item: Item, name: str) -> Item:
                 top_aligned=True)
 
 
+def widened(item: Item, width: float) -> Item:
+    """An item in a wider slot, centred in it."""
+    return replace(item, width=width, left=item.left - (width - item.width) / 2)
+
+
 def spine_column(nets: list) -> Item:
     cell = gdstk.Cell(f"spines_{'_'.join(net for net in nets if net)}")
     return Item(cell, len(nets) * SPINE_PITCH, 0.0, left=-SPINE_PITCH / 2, bottom=0.0,
                 spines=[(net, index * SPINE_PITCH) for index, net in enumerate(nets) if net])
+
+
+# low-pass amplifier
+
+def switch_islands(devices: dict, names: list) -> list:
+    return [islands_of(devices[name], max(1, math.ceil(devices[name].total_width / SWITCH_FINGER)))[0]
+            for name in names]
+
+
+def low_threshold(devices: dict, names: list) -> bool:
+    kinds = {devices[name].model.endswith("_lvt") for name in names}
+    if len(kinds) != 1:
+        sys.exit(f"{', '.join(names)}: one transistor group needs one threshold flavour")
+    return kinds.pop()
+
+
+def switch_group(devices: dict, name: str, names: list, polarity: str, bulk: str) -> Item:
+    """Switches upside down, so that their sources and drains meet the outputs' channel above the row."""
+    group = mos_group(name, switch_islands(devices, names), polarity, low_threshold(devices, names), bulk)
+    return flipped(group, f"{name}_flipped")
+
+
+def lowpass_amplifier(devices: dict) -> tuple:
+    """The low-pass pair and the switch groups on its outputs, upside down, each side's from the pair outwards.
+
+    Each group of side b holds the devices of its counterpart on side a with lpp and lpn, and slowa and
+    slowb_plate, swapped, and is drawn as its mirror image, so that both outputs and both plates see the
+    same devices at the same distances. The output equalizer's NMOS and PMOS face each other across the
+    pair without a mirror, as both run from lpp to lpn, and each pair of groups takes slots of one width."""
+    input_p = islands_of(devices["XMINP"], 2, 2)
+    input_n = islands_of(devices["XMINN"], 2, 2)
+    input_islands = [dummy_of(input_p[0], "vss"), input_p[0], input_n[0], input_n[1], input_p[1],
+                     dummy_of(input_p[0], "vss")]
+    pair = flipped(mos_group("lowpass_pair", input_islands, "n", False, "vss"), "lowpass_pair_flipped")
+    side_a = [switch_group(devices, "output_equalizer_n", ["XMEQLN"], "n", "vss"),
+              switch_group(devices, "dump_a", ["XMDUMPA"], "p", "vdd"),
+              switch_group(devices, "switches_a_n", ["XMFAN", "XMSAN"], "n", "vss"),
+              switch_group(devices, "switches_a_p", ["XMDUMPSA", "XMFAP", "XMSAP"], "p", "vdd")]
+    side_b = [switch_group(devices, "output_equalizer_p", ["XMEQLP"], "p", "vdd"),
+              switch_group(devices, "dump_b", ["XMDUMPB"], "p", "vdd"),
+              switch_group(devices, "switches_b_n", ["XMFBN", "XMSBN"], "n", "vss"),
+              switch_group(devices, "switches_b_p", ["XMDUMPSB", "XMFBP", "XMSBP"], "p", "vdd")]
+    side_a = side_a[:1] + [mirrored(item, f"{item.cell.name}_mirrored") for item in side_a[1:]]
+    for index, (first, second) in enumerate(zip(side_a, side_b)):
+        width = max(first.width, second.width)
+        side_a[index], side_b[index] = widened(first, width), widened(second, width)
+    return side_a, pair, side_b
+
+
+def positions(row: list) -> list:
+    """Offsets of the items of a row, left to right, ITEM_GAP apart."""
+    x, offsets = 0.0, []
+    for item in row:
+        offsets.append(x - item.left)
+        x += item.width + ITEM_GAP
+    return offsets
 
 
 # channels
@@ -431,31 +497,38 @@ def via_stack(cell, x, y):
     square(cell, VIA2, x, y, 0.2)
 
 
-def assign_tracks(spans: dict, fixed: list) -> dict:
-    """Tracks for the nets of one channel, fixed ones first (None keeps a track empty), the rest packed
-    from the left."""
-    tracks, ends = {}, []
+def assign_tracks(spans: dict, fixed: list, twins: list = ()) -> dict:
+    """Tracks for the nets of one channel: fixed ones first (None keeps a track empty), the rest packed
+    from the left, each pair of twins in its turn on the first track free for both."""
+    tracks, taken = {}, []
+
+    def free(index, low, high):
+        return all(high + 1.2 < start or end + 1.2 < low for start, end in taken[index])
+
+    def assign(nets):
+        for index in range(len(taken) + 1):
+            if index == len(taken):
+                taken.append([])
+            if all(free(index, *spans[net]) for net in nets):
+                for net in nets:
+                    tracks[net] = index
+                    taken[index].append(spans[net])
+                return
+
     for net in fixed:
-        if net is None:
-            ends.append(math.inf)
-        elif net in spans:
-            tracks[net] = len(ends)
-            ends.append(math.inf)
-    for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1][0]):
-        if net in tracks:
-            continue
-        for index, end in enumerate(ends):
-            if end + 1.2 < low:
-                tracks[net] = index
-                ends[index] = high
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(high)
+        if net is None or net in spans:
+            if net is not None:
+                tracks[net] = len(taken)
+            taken.append([(-math.inf, math.inf)])
+    partners = {net: twin for twin in twins if all(net in spans for net in twin) for net in twin}
+    for net, _ in sorted(spans.items(), key=lambda entry: entry[1][0]):
+        if net not in tracks:
+            assign(partners.get(net, [net]))
     return tracks
 
 
-def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fixed: list, pairs: list):
+def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fixed: list, pairs: list,
+                 twins: list = ()):
     """Route one channel; direction +1 puts track 0 next to the row below, -1 next to the row above."""
     spans = {}
     for net, x in [(pin.net, pin.x) for pin in pins] + spines:
@@ -466,7 +539,7 @@ def draw_channel(cell, pins: list, spines: list, base: float, direction: int, fi
             low = min(spans[first][0], spans[second][0])
             high = max(spans[first][1], spans[second][1])
             spans[first] = spans[second] = (low, high)
-    tracks = assign_tracks(spans, fixed)
+    tracks = assign_tracks(spans, fixed, twins)
     count = max(tracks.values()) + 1 if tracks else 0
     track_y = {net: base + direction * (0.6 + index * TRACK_PITCH) for net, index in tracks.items()}
     for net, (low, high) in spans.items():
@@ -510,30 +583,19 @@ def main() -> None:
     load_islands = [dummy_of(load_sq[0], "vdd"), load_sq[0], load_rp[0], load_rp[1], load_sq[1],
                     dummy_of(load_sq[0], "vdd")]
 
-    # low-pass input pair, ABBA with dummies
-    input_p = islands_of(device("XMINP"), 2, 2)
-    input_n = islands_of(device("XMINN"), 2, 2)
-    input_islands = [dummy_of(input_p[0], "vss"), input_p[0], input_n[0], input_n[1], input_p[1],
-                     dummy_of(input_p[0], "vss")]
-
     # tail and its footer
     tail = device("XMTAIL")
     foot = device("XMFOOT")
     tail_islands = islands_of(tail, tail.m) + islands_of(foot, foot.m)
 
-    # input inverters
-    inverter_n = [islands_of(device(name), 1)[0] for name in ("XMSLN", "XMSW1N", "XMSW2N", "XMEQ1N", "XMEQ2N")]
-    inverter_p = [islands_of(device(name), 1)[0] for name in ("XMSLP", "XMSW1P", "XMSW2P", "XMEQ1P", "XMEQ2P")]
+    # input inverters and the dump pulse's buffer
+    inverter_devices_n = ["XMSLN", "XMSW1N", "XMSW2N", "XMEQ1N", "XMEQ2N", "XMDUMPN"]
+    inverter_devices_p = ["XMSLP", "XMSW1P", "XMSW2P", "XMEQ1P", "XMEQ2P", "XMDUMPP"]
+    inverter_n = [islands_of(device(name), 1)[0] for name in inverter_devices_n]
+    inverter_p = [islands_of(device(name), 1)[0] for name in inverter_devices_p]
 
-    # slow-mode switches, plate shorts and equalizers, fingers of at most 4.5 um
-    def islands(names):
-        return [islands_of(device(name), max(1, math.ceil(device(name).total_width / 4.5)))[0] for name in names]
-
-    def lvt(names):
-        kinds = {device(name).model.endswith("_lvt") for name in names}
-        if len(kinds) != 1:
-            sys.exit(f"{', '.join(names)}: one transistor group needs one threshold flavour")
-        return kinds.pop()
+    # low-pass pair and the switches on its outputs
+    side_a, lowpass_pair, side_b = lowpass_amplifier(devices)
 
     # resistors and capacitors from the kit's generators
     def capacitor_params(name):
@@ -562,28 +624,25 @@ def main() -> None:
     generated = magic_devices(requests)
 
     # device row, left to right
-    lowpass_pair = flipped(mos_group("lowpass_pair", input_islands, "n", False, "vss"), "lowpass_pair_flipped")
     row = [
-        mos_group("inverters_n", inverter_n, "n", False, "vss"),
-        mos_group("inverters_p", inverter_p, "p", False, "vdd"),
+        mos_group("inverters_n", inverter_n, "n", low_threshold(devices, inverter_devices_n), "vss"),
+        mos_group("inverters_p", inverter_p, "p", low_threshold(devices, inverter_devices_p), "vdd"),
         spine_column(["awake", "slowb", "slowi", "eqb", "eqi"]),
         resistor_array(generated["gate_resistors"], resistor_nets(gate_resistors, "vss")),
         spine_column(["vss", "vdd"]),
         mos_group("lowpass_tail", tail_islands, "n", False, "vss"),
         mos_group("squarer_footers", footer_islands, "n", False, "vss"),
         mos_group("squarer", square_islands, "n", False, "vss"),
-        mos_group("squarer_equalizer_n", islands(["XMEQSN"]), "n", lvt(["XMEQSN"]), "vss"),
-        mos_group("squarer_equalizer_p", islands(["XMEQSP"]), "p", lvt(["XMEQSP"]), "vdd"),
+        mos_group("squarer_equalizer_n", switch_islands(devices, ["XMEQSN"]), "n",
+                  low_threshold(devices, ["XMEQSN"]), "vss"),
+        mos_group("squarer_equalizer_p", switch_islands(devices, ["XMEQSP"]), "p",
+                  low_threshold(devices, ["XMEQSP"]), "vdd"),
         mos_group("squarer_loads", load_islands, "p", True, "vdd"),
         # the low-pass amplifier upside down, so that its outputs meet the capacitors above without a spine
         spine_column(["xlpamp_tail"]),
-        flipped(mos_group("switches_a_p", islands(["XMSAP", "XMFAP"]), "p", lvt(["XMSAP", "XMFAP"]), "vdd"), "switches_a_p_flipped"),
-        flipped(mos_group("switches_a_n", islands(["XMSAN", "XMFAN"]), "n", lvt(["XMSAN", "XMFAN"]), "vss"), "switches_a_n_flipped"),
+        *reversed(side_a),
         lowpass_pair,
-        flipped(mos_group("output_equalizer_n", islands(["XMEQLN"]), "n", lvt(["XMEQLN"]), "vss"), "output_equalizer_n_flipped"),
-        flipped(mos_group("output_equalizer_p", islands(["XMEQLP"]), "p", lvt(["XMEQLP"]), "vdd"), "output_equalizer_p_flipped"),
-        flipped(mos_group("switches_b_n", islands(["XMFBN", "XMSBN"]), "n", lvt(["XMFBN", "XMSBN"]), "vss"), "switches_b_n_flipped"),
-        flipped(mos_group("switches_b_p", islands(["XMFBP", "XMSBP"]), "p", lvt(["XMFBP", "XMSBP"]), "vdd"), "switches_b_p_flipped"),
+        *side_b,
     ]
 
     # capacitor row: input capacitors, then the pole capacitors mirrored about the load resistors
@@ -604,12 +663,10 @@ def main() -> None:
     row_height = max(item.height for item in row)
 
     # positions in the device row, upside-down groups at its top so that their outputs reach the channel above
-    x = 0.0
-    placements, lifts = [], []
-    for item in row:
-        offset = x - item.left
+    placements = positions(row)
+    lifts = []
+    for item, offset in zip(row, placements):
         lift = row_height - item.height if item.top_aligned else 0.0
-        placements.append(offset)
         lifts.append(lift)
         for pin in item.up:
             row_pins_up.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom + lift, pin.layer))
@@ -617,7 +674,6 @@ def main() -> None:
             row_pins_down.append(Pin(pin.net, pin.x + offset, pin.y - item.bottom + lift, pin.layer))
         for net, spine_x in item.spines:
             spines.append((net, spine_x + offset))
-        x += item.width + ITEM_GAP
 
     # x positions of the capacitor row: the load resistors' centre over the low-pass pair, so that the two
     # outputs mirror each other, and the input capacitors to the left
@@ -638,10 +694,15 @@ def main() -> None:
     # Each net of a pair has the same neighbours: sq and rp share a track pitch with an empty track on
     # their outer sides, and lpp and lpn each sit between two empty tracks, two apart, as coupling between
     # them counts twice in the pole. The supplies come next, so that the capacitors over the low-pass
-    # amplifier sit low. The outer output's stubs run longer beside the supplies' stubs, and lpn has more
-    # of its other wiring near vss, so lpn takes the inner track and the two see 16.7 and 16.9 fF to vss.
+    # amplifier sit low. The outer output's stubs run longer beside the supplies' stubs, which gives it
+    # about 2 fF more to ground, and the tail's track runs over side a only, which gives lpp and slowa
+    # 0.7 fF more, so lpp takes the inner track. In fast mode, each plate counted with its own output,
+    # lpp and lpn then see 43.6 and 44.9 fF to ground, where lpn on the inner track gave 45.6 and 43.0 fF.
     lower_fixed = [None, "sq", "rp", None, "vss", "vdd"]
-    upper_fixed = [None, "lpn", None, None, "lpp", None, "vss", "vdd"]
+    upper_fixed = [None, "lpp", None, None, "lpn", None, "vss", "vdd"]
+
+    # the slow capacitor's free plates mirror each other about the axis, on one track
+    upper_twins = [("xlpamp_slowa", "xlpamp_slowb_plate")]
 
     # channel below the device row, its height from a trial routing first
     scratch = gdstk.Cell("scratch")
@@ -655,7 +716,7 @@ def main() -> None:
     row_top = row_bottom + row_height
     every_cap_pin = [pin for pins in cap_pins for pin in pins]
     trial, _ = draw_channel(scratch, [Pin(p.net, p.x, 0, p.layer) for p in row_pins_up + every_cap_pin],
-                            spines, 0.0, 1, upper_fixed, pairs)
+                            spines, 0.0, 1, upper_fixed, pairs, upper_twins)
     cap_bottoms = []
     for item, offset in zip(top_row, cap_placements):
         x0, x1 = offset + item.left, offset + item.left + item.width
@@ -672,7 +733,7 @@ def main() -> None:
     upper_pins = [Pin(pin.net, pin.x, pin.y + row_bottom, pin.layer) for pin in row_pins_up]
     for pins, bottom in zip(cap_pins, cap_bottoms):
         upper_pins += [Pin(pin.net, pin.x, pin.y + bottom, pin.layer) for pin in pins]
-    upper_tracks, _ = draw_channel(top, upper_pins, spines, row_top, 1, upper_fixed, pairs)
+    upper_tracks, _ = draw_channel(top, upper_pins, spines, row_top, 1, upper_fixed, pairs, upper_twins)
 
     # spines between the channels
     for net, spine_x in spines:

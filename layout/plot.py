@@ -13,6 +13,9 @@ from matplotlib.collections import PolyCollection
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# the datasheet's limit for its own plots
+SIZE_LIMIT = 150_000
+
 # drawing order, bottom first: (layer, datatype), colour, opacity
 LAYERS = [
     ((64, 20), "#c8e6c9", 0.5),   # nwell
@@ -54,7 +57,10 @@ def main() -> None:
     axes.set_title(f"bakdet_core, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
-    print(f"wrote {target.relative_to(ROOT)}, {target.stat().st_size // 1024} kB")
+    size = target.stat().st_size
+    if size > SIZE_LIMIT:
+        sys.exit(f"{target.relative_to(ROOT)} is {size} bytes, over {SIZE_LIMIT}")
+    print(f"wrote {target.relative_to(ROOT)}, {size // 1024} kB")
 
 
 if __name__ == "__main__":
