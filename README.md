@@ -160,7 +160,7 @@ The drawn core, `bakdet_core`, holds the squarer, its replica, the low-pass ampl
 
 ![The drawn core](doc/layout.png)
 
-*The drawn core, plotted by `make layout-plot` on commit 1a8cb8a. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
+*The drawn core, plotted by `make layout-plot` on commit 14f5670. The transistor groups and gate resistors sit in one row between two routing channels, and the capacitors and load resistors in a row above.*
 
 Each transistor group sits in its own tap ring. Every net has one metal-3 track in each channel that it needs: devices reach their tracks on metal-1 stubs, the capacitors and load resistors on metal-4 stubs, and a metal-2 spine joins the two tracks of a net that needs both channels. The low-pass pair, its plate switches and its output equalizer are drawn upside down at the top of the row, so that their drains meet the capacitors in the upper channel without a spine, and each capacitor sits just above the tracks that pass under it.
 
@@ -174,23 +174,23 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 | Load resistors | dummy, RLP, dummy, RLN, dummy, under one vdd strap |
 | Pole capacitors | CSLOWA CGP CFIXA, the load resistors, then CFIXB CGN CSLOWB as their mirror image |
 | Input capacitors | CCP CRA, then CRB CCN as their mirror image |
-| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpn on the inner one; in the extracted netlist lpp and lpn see 16.7 and 16.9 fF to vss, sq and rp 8.4 and 8.6 fF, where lpn saw 18.8 fF against 15.5 fF and rp 10.8 fF against 7.9 fF before |
+| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpp on the inner one; in the extracted netlist lpp and lpn see 16.6 and 18.0 fF to vss, and 43.6 and 44.9 fF to ground in fast mode with each slow plate counted with its own output, sq and rp 8.8 and 9.2 fF to vss |
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` in the fresh-clone run of `.ci/run` on commit 1a8cb8a, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
+These figures come from `make layout` on commit 14f5670, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
-| Area, `bakdet_core.area_um2` | 15,257 um2 (190 x 80 um) |
-| Wiring capacitance, `bakdet_core.wiring_fF` | 829 fF |
-| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.22, 28.20, 35.62 MHz |
-| pole_slow at ss_cold, tt, ff_hot | 5.66, 7.08, 9.45 MHz |
+| Area, `bakdet_core.area_um2` | 16,259 um2 (202 x 80 um) |
+| Wiring capacitance, `bakdet_core.wiring_fF` | 907 fF |
+| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 22.03, 26.75, 33.87 MHz |
+| pole_slow at ss_cold, tt, ff_hot | 5.58, 6.97, 9.30 MHz |
 | DRC errors, KLayout and Magic | 0 |
 | LVS | match |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
 
-The extracted core adds about 60 fF to each low-pass output, much of it Magic's plate-to-plate capacitance of the MIM capacitors on top of the model's own, so the pole capacitors were sized on the extracted view (doc/notes/extracted-pole.md). The core's schematic holds no wire-load estimates any more, and `signoff/bakdet.toml` simulates the extracted core in every bench.
+The extracted core adds about 85 fF to each low-pass output, counted as in doc/notes/extracted-pole.md, much of it Magic's plate-to-plate capacitance of the MIM capacitors on top of the model's own, so the pole capacitors were sized on the extracted view. The core's schematic holds no wire-load estimates any more, and `signoff/bakdet.toml` simulates the extracted core in every bench.
 
 ## Noise and threshold margins
 
