@@ -1,6 +1,6 @@
 * bakdet low-pass amplifier
 .subckt bakdet_lpamp vdd vss sq rp vbn awake slow slowb eq eqb dump_gate lpp lpn
-.param win=36 lin=1 lload=42 wfix=5.4 wground=5.9 wslow=14.3 wdump=9 wdump_plate=18
+.param win=36 lin=1 lload=42 wfix=5.4 wground=5.3 wslow=14.3 wdump=9 wdump_plate=18
 
 * input pair
 * W*L = 36 um2 for offset; 1.7 uA/um at L = 1 um at tt gives gm/ID near 14 (tables/nfet_01v8_gmid.csv)
@@ -17,11 +17,11 @@ XMTAIL tail vbn foot vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * sleep footer
 XMFOOT foot awake vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=15
 
-* fixed pole capacitors, about 75 fF from each output to vss and two mirrored halves of 63 fF across
+* fixed pole capacitors, about 60 fF from each output to vss and two mirrored halves of 63 fF across
 * The comparator kicks both outputs by 15 to 30 mV of common mode at every clock edge. The grounded
 * part holds that kick down, and is kept small so that the common mode settles fast at release.
-* Sized on the extracted core, whose wiring and MIM fringes add about 60 fF to each output: the fast
-* pole reads 23.3, 28.3 and 35.0 MHz at ss_cold, tt and ff_hot there, central in the window.
+* Sized on the extracted core, whose wiring, MIM fringes and dump switches add about 85 fF to each output:
+* the fast pole reads 23.3, 28.2 and 35.5 MHz at ss_cold, tt and ff_hot there, central in the window.
 XCGP lpp vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
 XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w={wground} l={wground}
 XCFIXA lpp lpn sky130_fd_pr__cap_mim_m3_1 w={wfix} l={wfix}
@@ -59,7 +59,7 @@ XMEQLP lpp eqb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * dump switches, lpp to lpn and each slow-capacitor half plate to plate
 * lvt PMOS alone, as the outputs sit too high for an NMOS at ss. Two devices across the outputs, drain
 * and source swapped, load both alike. 9 and 18 um leave under 2% of a symbol after a 1.3 ns dump at ss_cold
-* in both modes; their junctions took 3.7% of the fast pole, paid back by the smaller ground capacitors.
+* in both modes. Their junctions and wiring took 5% of the fast pole, paid back from the ground capacitors.
 XMDUMPA lpp dump_gate lpn vdd sky130_fd_pr__pfet_01v8_lvt w={wdump} l=0.35 ad={0.29*wdump} as={0.29*wdump} pd={2*(wdump+0.29)} ps={2*(wdump+0.29)}
 XMDUMPB lpn dump_gate lpp vdd sky130_fd_pr__pfet_01v8_lvt w={wdump} l=0.35 ad={0.29*wdump} as={0.29*wdump} pd={2*(wdump+0.29)} ps={2*(wdump+0.29)}
 XMDUMPSA slowa dump_gate lpp vdd sky130_fd_pr__pfet_01v8_lvt w={wdump_plate} l=0.35 ad={0.29*wdump_plate} as={0.29*wdump_plate} pd={2*(wdump_plate+0.29)} ps={2*(wdump_plate+0.29)}
