@@ -498,8 +498,8 @@ clone's ``.ci/run``, read the netlists, the layout script, the logic and its flo
 on the extracted core with nominal devices, a Monte Carlo of the logic's search in noise and OpenSTA's
 ``report_power`` on a synthesis of the logic. A second reviewer then read the plan of the repairs against
 the design as built, without simulating, and its findings follow in the same table (R1 to R7). The
-findings on strong signals and on the bias's current are repaired in the work that adds the dump mode and
-in the work that draws every block, and stay open here.
+findings on strong signals (3, R1, R2) are repaired by the dump mode, and those on the bias's current (8,
+R5) stay open for the work that draws every block.
 
 .. list-table::
    :header-rows: 1
@@ -540,8 +540,12 @@ in the work that draws every block, and stay open here.
        slow mode at 0.8 Vpp, every error a zero after a one, because a one's residue grows with the
        square of the amplitude against a threshold fixed in steps.
      - serious
-     - Open: a dump mode that starts each symbol from rest is the next piece of work.
-     - none yet
+     - A ``dump`` pin. With it high the low-pass outputs and each slow-capacitor half are shorted for about
+       1.3 ns (ss_cold) after every deciding edge, so each symbol starts from rest, and dump mode has its
+       own threshold steps, 6.5 fast and 5.5 slow, from its margins at 400 mVpp and 1.4 Vpp. The mode
+       without dump is unchanged, and the datasheet gives each mode's window of amplitudes.
+     - rows dump_fast_errors and dump_slow_errors at 400 mVpp and 1.4 Vpp, every corner; ``residue_pct``
+       of ``fast_ber`` and the dump benches; windows from ``make sensitivity`` and the model
    * - 4
      - lpn's track ran beside vss in the core: extracted lpn to vss 18.8 fF against 15.5 fF for lpp, and
        rp to vss 10.8 fF against 7.9 fF for sq.
@@ -581,14 +585,24 @@ in the work that draws every block, and stay open here.
      - A dump through the release equalizer leaves 30 to 46% of the state in fast mode and 77 to 84% in
        slow mode at ss_cold.
      - serious
-     - Open, with finding 3.
-     - none yet
+     - The dump has its own line, ``dump_gate``, and its own lvt PMOS switches: two of 9 µm across the
+       outputs, drain and source swapped, and one of 18 µm across each slow-capacitor half. Their
+       junctions and wiring took 5% of the fast pole, which the ground capacitors gave back (5.3 µm a
+       side, from 6.7 µm), so pole_fast reads 23.3 MHz at ss_cold again. ``eq`` serves the release alone.
+     - rows dump_state_left_fast and dump_state_left_slow (at most 2% at ss_cold), pole_fast and its
+       temperature ends; doc/notes/dump-mode.md
    * - R2
      - A dump started on the latch's completion overlaps the next symbol's first pulse by a
        data-dependent amount.
      - serious
-     - Open, with finding 3.
-     - none yet
+     - The dump starts a fixed delay after the deciding edge, from the comparator's gated clock through
+       a delay line, about 0.7 ns at ss_cold. With the comparator alone at ss_cold, an input taken away
+       from 0.3 ns after the edge changed no decision of inputs down to 0.5 mV. Dump mode decides 1.0 ns
+       after the centre of a symbol's last pulse, which leaves the dump's end before the next symbol's
+       first pulse at every corner; the benches delay the pulses by that much.
+     - rows dump_before_pulse_fast and dump_before_pulse_slow; the dump benches print
+       ``dump_start_ns``, ``dump_end_ns``, ``first_pulse_ns`` and ``state_left_pct``; planted fault
+       ``dump_late``
    * - R3
      - A dlclkp alone leaves the flops that watch start and sleep, and the gate, on the clock: 6.7 to
        8.4 µA at ff_100C_1v95 and 60 MHz from the Liberty.
@@ -621,3 +635,10 @@ in the work that draws every block, and stay open here.
      - minor
      - Once done the code follows the held trim and ``slow`` without a clock.
      - ``logic_bench`` cases of a change of mode after done with unequal steps
+
+While the dump mode was built, a tail that no dump reaches turned up. A strong symbol pumps charge onto
+the squarer's gate-bias node, which recovers over several nanoseconds and lifts the next symbol through
+the squarer and the low-pass stage after the dump has let go: at ss_cold in fast mode a zero after a
+one at 1.4 Vpp sits 2.7% of the one's level above a settled zero, against about 9% without dump. It is
+why fast dump mode takes 6.5 steps and not fewer, and it sets dump mode's upper edge of amplitude
+(doc/notes/dump-threshold.md). It is open, and the model, which has no memory in dump mode, leaves it out.
