@@ -21,10 +21,11 @@ tables: $(PYTHON)
 
 typ: layout-gds
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "MODE must be fast or slow, not '$(MODE)'" >&2; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) $(MODE)_ber --corner tt --samples 0
+	@case "$(DUMP)" in ""|0|1) ;; *) echo "DUMP must be 0 or 1, not '$(DUMP)'" >&2; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) $(MODE)$(if $(filter 1,$(DUMP)),_dump)_ber --corner tt --samples 0
 
 corners: layout-gds
-	for bench in fast_ber slow_ber pole noise release sleep startup; do \
+	for bench in fast_ber slow_ber fast_dump_ber slow_dump_ber pole noise release sleep startup; do \
 	  for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \

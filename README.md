@@ -88,7 +88,7 @@ The project needs ngspice (with its XSPICE code models and the `ivlng` plug-ins 
 On a fresh machine two commands do everything:
 
 ```
-make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 symbols (MODE=slow: 24 symbols)
+make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 symbols (MODE=slow: 24 symbols, DUMP=1: dump mode)
 make test               # unit tests, make layout (signoff/core.toml), then signoff run signoff/bakdet.toml
 ```
 
