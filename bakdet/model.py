@@ -23,15 +23,17 @@ edge before, is
 
 with v_s the symbol's own pulses alone, delayed against the clock by the dump mode's pulse delay, so that
 the edge comes a fixed time after the centre of the last pulse. A zero's level is zero, and a dump that
-would take more than 1e-3 of a symbol's pulses fails the model. The static parts
-of the output, the trimmed offset and the threshold's steps, start from zero at t_d and recover with the
-low-pass pole f_lp, so at the edge they carry
+would take more than 1e-3 of a symbol's pulses fails the model. The threshold's steps move the static
+level of the output, which starts from zero at t_d and recovers with the low-pass pole f_lp, so at the edge
+they carry
 
     r = 1 - exp(-2π·f_lp·(T - t_d))
 
 of their settled value: the threshold is N_d steps times the step times r, with N_d the dump mode's own
-steps, and the trimmed offset's range is scaled by r too. No symbol before adds to the level, and the
-error rate is the mean of a one's and a zero's. The noise is the mode's sigma as without dump.
+steps. The trimmed offset keeps the specification's bound at the comparator input, since the trim runs in
+dump mode too. No symbol before adds to the level, and the error rate is the mean of a one's and a zero's.
+The noise is the mode's sigma as without dump. The tail that a strong symbol leaves on the squarer's gate
+bias past the dump is left out, so the transistors' upper edge in dump mode lies below the model's.
 
 The noise sigma is an estimate from .noise at the released operating point, with the comparator's own
 noise added in power. ngspice has no periodic noise analysis, so every error rate here rests on that
@@ -201,11 +203,6 @@ class Model:
         recovered = self.recovery(pole)
         return self.dump_threshold_steps[pole] * self.step * recovered
 
-    def offset_range(self, pole: str, dump: bool = False) -> tuple:
-        """The trimmed offset's range at the deciding edge."""
-        scale = self.recovery(pole) if dump else 1.0
-        return -self.offset_bound * scale, self.offset_bound * scale
-
     def pole(self, pole: str) -> float:
         if pole not in POLES:
             raise ModelError(f"the pole is 'fast' or 'slow', not {pole!r}")
@@ -271,7 +268,7 @@ class Model:
         decided one last; in dump mode of a zero and a one alone."""
         if not (math.isfinite(amplitude_pp) and amplitude_pp >= 0):
             raise ModelError(f"an amplitude of {amplitude_pp} Vpp is not usable")
-        offsets = self.offset_range(pole, dump)
+        offsets = (-self.offset_bound, self.offset_bound)
         threshold = self.decision_threshold(pole, dump)
         errors = {}
         for bits in itertools.product((0, 1), repeat=1 if dump else MEMORY + 1):

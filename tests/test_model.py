@@ -253,7 +253,6 @@ def test_recovery_after_the_dump_against_a_hand_value(model):
     assert model.decision_threshold("fast", dump=True) == pytest.approx(4.5 * 7.1e-3 * 0.92633, rel=1e-4)
     assert model.decision_threshold("slow", dump=True) == pytest.approx(4.5 * 7.1e-3 * 0.93222, rel=1e-4)
     assert model.decision_threshold("fast") == model.threshold == pytest.approx(5 * 7.1e-3)
-    assert model.offset_range("slow", dump=True) == pytest.approx((-9.3222e-3, 9.3222e-3), rel=1e-4)
     with pytest.raises(ModelError, match="pole"):
         model.recovery("medium")
 
@@ -294,7 +293,7 @@ def test_a_dump_one_is_a_lone_one_read_its_pulse_delay_before_the_end_of_its_sym
 def test_case_errors_in_dump_mode_against_their_margins(cold):
     own, = cold.symbol_response(4, "fast", dump=True)
     r = cold.recovery("fast")
-    amplitude, sigma, threshold, offset = 0.3, 2.60474e-3, 4.5 * 5.3388e-3 * r, 10e-3 * r
+    amplitude, sigma, threshold, offset = 0.3, 2.60474e-3, 4.5 * 5.3388e-3 * r, 10e-3
     errors = cold.case_errors(amplitude, 4, "fast", dump=True)
     assert set(errors) == {(0,), (1,)}
     assert errors[1, ] == pytest.approx(tail((amplitude**2 * own - offset - threshold) / sigma), rel=1e-9)
@@ -393,7 +392,9 @@ def test_the_bench_gives_both_edges_and_says_where_a_window_ends_below_400_mvpp(
     assert figures["slow_400mv_rate"] == pytest.approx(cold.error_rate(0.4, 16, "slow"))
     assert figures["fast_400mv_rate"] > 1e-6 and figures["slow_400mv_rate"] > 1e-6
     assert sorted(line.split()[0] for line in lines if "ends below 400 mVpp" in line) == ["fast", "slow"]
-    assert len(figures) == 10 + 6
+    # at 4.5 steps the fast dump's zeros sit 4.65 sigma inside the offset's bound, short of 1e-6
+    assert len(figures) == 10 + 5
+    assert any(line.startswith("fast_dump_1e6_mvpp not reached") for line in lines)
 
     # in dump mode each window is open at the top, at the dump's own threshold
     dump = cold.window(1e-6, 16, "slow", dump=True)
@@ -401,7 +402,7 @@ def test_the_bench_gives_both_edges_and_says_where_a_window_ends_below_400_mvpp(
     assert "slow_dump_1e6_high_mvpp" not in figures and "fast_dump_1e3_high_mvpp" not in figures
     assert figures["fast_dump_400mv_rate"] == pytest.approx(cold.error_rate(0.4, 4, "fast", dump=True))
     assert sorted(line.split()[0] for line in lines if "not reached" in line) == [
-        f"{mode}_dump_1e{exponent}_high_mvpp" for mode in ("fast", "slow") for exponent in (3, 6)]
+        "fast_dump_1e3_high_mvpp", "fast_dump_1e6_mvpp", "slow_dump_1e3_high_mvpp", "slow_dump_1e6_high_mvpp"]
 
     figures, lines = bench.sensitivity_figures(model)
     assert figures["fast_1e6_high_mvpp"] > 400 and figures["fast_400mv_rate"] < 1e-6
