@@ -21,6 +21,10 @@ The `slow` pin sets the rate. In slow mode a switch adds a second capacitor acro
 |---|---|---|---|---|
 | fast (`slow` low) | 60 Mb/s | 4 | 30 MHz | trim + 5.5 steps |
 | slow (`slow` high) | 16 Mb/s | 16 | 7.5 MHz | trim + 5.5 steps |
+| fast with dump (`dump` high) | 60 Mb/s | 4 | 30 MHz | trim + 6.5 steps |
+| slow with dump (`slow` and `dump` high) | 16 Mb/s | 16 | 7.5 MHz | trim + 5.5 steps |
+
+The `dump` pin is for strong signals. Without it the low-pass output keeps part of each symbol at the next deciding edge, and a one's residue grows with the square of the amplitude, so the window of amplitudes closes a few dB above 400 mVpp. With `dump` high, switches short the low-pass outputs and each half of the slow capacitor for about a nanosecond, from a fixed delay after every deciding edge, so each symbol starts from rest. Dump mode needs its own clock phase: the deciding edge comes 1.0 ns after the centre of the symbol's last pulse, 1.08 ns (fast) or 0.95 ns (slow) earlier against the pulses than without dump, so that the dump ends before the next symbol's first pulse. The trim runs in the mode that will be used.
 
 The trim is found at 1.8 V and 27 C with zero input, through the comparator's own decision. `half_step` moves the ladder by half a step, so together with the code it sets a position on a grid of half steps. The trim logic (`logic/trim_search.sv`) first runs a successive approximation with `half_step` high, which finds the code nearest the comparator's null, then counts twelve decisions at each of up to three neighbouring positions and keeps the one nearest the null, so that the noise on each decision dithers the count instead of flipping a bit of the search. It runs this search on the part itself and in every transistor bench, where the trim's decisions carry seeded noise drawn from the noise estimate at the trim condition. The trim is then held at every supply and temperature, and the threshold is the trim plus 5.5 steps, applied with the half step as its lowest bit, which keeps both noise margins at 400 mVpp above 4.75 sigma at every corner with the symbol before counted. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
 
@@ -33,6 +37,7 @@ The trim is found at 1.8 V and 27 C with zero input, through the comparator's ow
 | `vref` | in | 1.2 V reference, full scale of the trim ladder |
 | `clk` | in | symbol clock, 60 MHz (fast) or 16 MHz (slow), deciding on its rising edge |
 | `slow` | in | high selects slow mode |
+| `dump` | in | high shorts the low-pass outputs just after each deciding edge; the deciding edge then comes 1.0 ns after the centre of the symbol's last pulse |
 | `sleep` | in | high power-gates every block and holds `dout` low |
 | `code6` to `code0` | in | ladder code, the trim plus the threshold steps |
 | `half_step` | in | high moves the replica's gate bias up by half a step, the lowest bit of the trim search's positions and of the threshold |
@@ -61,7 +66,7 @@ $reading
 
 The specification's main figure is the smallest pulse that the detector decides without error. We give it two ways. The model, with the noise estimate below, gives the amplitudes at which the symbol error rate is 1e-3 or less and 1e-6 or less, and the rate at 400 mVpp. Each rate holds over a window of amplitude, not from one amplitude up, because the residue of the ones before a zero grows with the amplitude and lifts that zero towards the threshold. The window can end below 400 mVpp, where the binding rows are judged. The transistors give the noiseless window, the smallest and the largest amplitude at which a run on the extracted core decides every symbol, found by bisection with `make sensitivity`, the smallest in 10 mV steps and the largest in 200 mV steps from 400 mVpp up to 2000 mVpp. It is found at ss_cold, the corner at 1.62 V that the specification names for this figure, and at ff_hot, where the settled signal at the comparator is smallest and the threshold sits furthest above the zeros (see the figures that no row judges, above).
 
-In dump mode (`fast_dump` and `slow_dump` below) the low-pass outputs are shorted for about a nanosecond after every deciding edge, so each symbol starts from rest and no residue of the symbol before reaches it. The deciding edge comes nearer the symbol's last pulse, so that the dump ends before the next symbol's first pulse, and the threshold has steps of its own.
+In dump mode (`fast_dump` and `slow_dump` below) the low-pass outputs are shorted for about a nanosecond after every deciding edge, so the residue of the symbol before no longer sits in them. A strong symbol still leaves a tail on the squarer's gate bias that the dump can't reach, which lifts a zero after a one at 1.4 Vpp by about 2.7% of the one's level in fast mode at ss_cold. The model leaves that tail out and has no upper edge in dump mode; the transistors' upper edge shows it. The deciding edge comes nearer the symbol's last pulse, so that the dump ends before the next symbol's first pulse, and the threshold has steps of its own.
 
 $model_sensitivity
 
