@@ -1,7 +1,17 @@
+import importlib.util
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bakdet import dump, measure, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+_spec = importlib.util.spec_from_file_location("ber_bench", ROOT / "benches" / "ber.py")
+ber = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ber)
 
 PERIOD = 1 / 60e6
 BITS = [0, 0, 1, 0, 0, 1, 1, 0]
@@ -83,3 +93,10 @@ def test_a_residue_needs_matching_levels_and_every_kind_of_symbol():
         dump.residue([0.0, 0.0, 0.0], [0, 0, 0])
     with pytest.raises(measure.MeasurementError):
         dump.residue([0.0, -0.1, 0.0, 0.0], [0, 1, 0, 0])
+
+
+def test_the_slow_plates_are_named_as_in_the_netlist_that_runs():
+    extracted = "X38 lpp xlpamp_slowa sky130_fd_pr__cap_mim_m3_1 l=14.3 w=14.3\n"
+    assert ber.plate_signals(extracted) == ["v(xdut.xcore.xlpamp_slowa)", "v(xdut.xcore.xlpamp_slowb_plate)"]
+    schematic = (ROOT / "spice" / "lpamp.spice").read_text()
+    assert ber.plate_signals(schematic) == ["v(xdut.xcore.xlpamp.slowa)", "v(xdut.xcore.xlpamp.slowb_plate)"]
