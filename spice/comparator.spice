@@ -165,11 +165,14 @@ Xdump_en_pa dump_en_mid sleep_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 
 Xdump_en_pb dump_enable dump_b dump_en_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * dump delay line from the gated clock
-* The first two stages set the start, about 0.7 ns after the edge at ss_cold, where the StrongARM no longer needs
+* The first stage is a NAND with the enable, so that the line rests in the mode without dump. The first
+* two stages set the start, about 0.7 ns after the edge at ss_cold, where the StrongARM no longer needs
 * its input. The three L = 0.8 um stages set the length, 1.3 ns at ss_cold and 0.8 ns at ff_hot, so that the
 * switches let go before the next symbol's first pulse in slow mode (2.4 ns after the edge).
-Xdump_delay1_n dump_delay1 clk_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xdump_delay1_p dump_delay1 clk_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay1_na dump_delay1 clk_int dump_delay1_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay1_nb dump_delay1_mid dump_enable vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay1_pa dump_delay1 clk_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_delay1_pb dump_delay1 dump_enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xdump_delay2_n dump_start dump_delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdump_delay2_p dump_start dump_delay1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xdump_delay3_n dump_delay3 dump_start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -180,12 +183,10 @@ Xdump_delay5_n dump_stop_n dump_delay4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=
 Xdump_delay5_p dump_stop_n dump_delay4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * dump pulse, from the start tap high to the stop tap low
-Xdump_nand_na dump_pulse_n dump_start dump_nand_mid1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xdump_nand_nb dump_nand_mid1 dump_stop_n dump_nand_mid2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xdump_nand_nc dump_nand_mid2 dump_enable vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_na dump_pulse_n dump_start dump_nand_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdump_nand_nb dump_nand_mid dump_stop_n vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xdump_nand_pa dump_pulse_n dump_start vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xdump_nand_pb dump_pulse_n dump_stop_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xdump_nand_pc dump_pulse_n dump_enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * dump pulse driver, to the core's own buffer
 Xdump_drv_n dump_pulse dump_pulse_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
