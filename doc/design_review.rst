@@ -601,8 +601,7 @@ R5) stay open for the work that draws every block.
        after the centre of a symbol's last pulse, which leaves the dump's end before the next symbol's
        first pulse at every corner; the benches delay the pulses by that much.
      - rows dump_before_pulse_fast and dump_before_pulse_slow; the dump benches print
-       ``dump_start_ns``, ``dump_end_ns``, ``first_pulse_ns`` and ``state_left_pct``; planted fault
-       ``dump_late``
+       ``dump_start_ns``, ``dump_end_ns``, ``first_pulse_ns`` and ``state_left_pct``
    * - R3
      - A dlclkp alone leaves the flops that watch start and sleep, and the gate, on the clock: 6.7 to
        8.4 µA at ff_100C_1v95 and 60 MHz from the Liberty.
