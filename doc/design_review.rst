@@ -641,3 +641,10 @@ the squarer and the low-pass stage after the dump has let go: at ss_cold in fast
 one at 1.4 Vpp sits 2.7% of the one's level above a settled zero, against about 9% without dump. It is
 why fast dump mode takes 6.5 steps and not fewer, and it sets dump mode's upper edge of amplitude
 (doc/notes/dump-threshold.md). It is open, and the model, which has no memory in dump mode, leaves it out.
+
+Drawing the dump switches renumbered the extracted core's devices, and with them the mismatch that each
+of the 30 offset samples draws. On that new set of parts offset_trimmed read 10.02 mV at ff_hot against
+10 mV, where the set before had read 9.61 mV, with the circuit's nominal offset unchanged. The row had no
+margin. Two changes to the trim search did not help, and the row stands in ``signoff/pending`` with its
+best figure. The frozen flicker of the squarer and replica is its largest term (doc/notes/offset-margin.md),
+and it is open for the work that cuts and draws the bias, which also sizes the squarer's copies.
