@@ -13,3 +13,9 @@ The pulse is now a behavioural source, the fifth derivative of the Gaussian writ
 ## Trim search
 
 Each probe of the trim search was a fresh ngspice run, and reading the netlist and the kit's models took about 7 s of each 12 s probe. The search now runs in one ngspice process in pipe mode (`detector.Session`): the deck is read once, and each probe sets the code with `alter` and runs its transient. The circuit is not read again, so the mismatch draw stays that of the header's seed, as it was across fresh runs of the same deck. `signoff sim signoff/bakdet.toml offset --corner tt --samples 2` read the same trim codes and trimmed offsets, to the last printed digit, as the run of commit 8dec55d (94 and 71, -4.3435 and -4.84401 mV).
+
+## Dump mode's runs
+
+The dump rows add twelve trimmed runs, `fast_dump_ber` and `slow_dump_ber` at 400 mVpp and 1.4 Vpp at every corner, about 2,300 core-seconds. The drawn dump switches and the comparator's sequencer also made every transistor run slower: in the fresh-clone run of commit eea0247 `fast_ber` averaged 165 s a run against 123 s before, and `offset` 60 s against 46 s. That run took 38 minutes, its spec phase 1,813 s and its planted faults 333 s, of which a fault in the dump's delay line, judged by three `fast_dump_ber` runs, took nearly all.
+
+The delay line now rests without dump, which cut the fast trim transient at tt from 8,560 to 7,975 timepoints, and the planted dump fault moved into the trim logic (`dump_steps_fast`, dump steps taken in slow mode only), which the logic bench catches in about 20 s. No sample, corner or row was dropped.
