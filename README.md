@@ -212,7 +212,7 @@ The comparator's own noise is added in power. The preamplifier's devices are rea
 | Preamplifier, referred to its input | 0.37 mV | 0.34 mV | 0.40 mV |
 | StrongARM, referred to the preamplifier's input | 0.088 mV | 0.090 mV | 0.091 mV |
 
-These come from `signoff sim signoff/bakdet.toml fast_ber slow_ber noise --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4` on commit ca37427, whose circuit is that of the run in Results, with nominal devices and the extracted core. At ff_hot in fast mode the largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 10.5% and `xr_gsq_bottom` 10.3% of the power) and the squarer and replica fingers (eight extracted fingers at 8.0 to 8.2% each, 65% together). Most of the fingers' share is flicker noise, whose 1/f corner at the low-pass output sits near 5 MHz, so the lower slow pole cuts the white noise of every device but not theirs. The same estimate, run at the trim condition and at each sample's null, sizes the noise of every trim (see How the detector is trimmed and judged). At ff, 1.8 V and 27 C it gives 3.87 mV on each decision in fast mode, of which about 2.1 mV is flicker slower than a whole search and stays frozen over it. No count of decisions can see that part, so it is the largest term of the trimmed offset.
+These come from `signoff sim signoff/bakdet.toml fast_ber slow_ber noise --corner tt,ss_cold,ff_hot --samples 0 --at vin_pp=0.4` on commit ca37427, with nominal devices and the extracted core, before the dump switches were drawn; they were not rerun with them. At ff_hot in fast mode the largest contributors are the bottom resistors of the two gate-bias dividers in the trim block (`xr_grep_bottom` 10.5% and `xr_gsq_bottom` 10.3% of the power) and the squarer and replica fingers (eight extracted fingers at 8.0 to 8.2% each, 65% together). Most of the fingers' share is flicker noise, whose 1/f corner at the low-pass output sits near 5 MHz, so the lower slow pole cuts the white noise of every device but not theirs. The same estimate, run at the trim condition and at each sample's null, sizes the noise of every trim (see How the detector is trimmed and judged). At ff, 1.8 V and 27 C it gives 3.87 mV on each decision in fast mode, of which about 2.1 mV is flicker slower than a whole search and stays frozen over it. No count of decisions can see that part, so it is the largest term of the trimmed offset.
 
 The threshold is chosen from these figures. Both margins, the lowest one above the threshold and the threshold above the highest zero, each less the trimmed offset of the noisy trim, must be at least 4.75 sigma of the noise, which for Gaussian noise is about 1e-6 a symbol. The symbol before counts: a one leaves about a tenth of its level at the next deciding edge at ss_cold, where the fast pole is lowest, so the zeros after a one sit nearest the threshold there, and the ones after a zero at ff_hot, where the signal is smallest. No whole number of steps holds both, so the threshold is 5.5 steps above the trim, and the gate-bias dividers' bottom resistors were cut from 2.46 to 1.46 kΩ for 3% less noise (doc/notes/threshold-intersymbol.md, with the attempts that led there).
 
@@ -279,10 +279,10 @@ In every failing run the highest zero sat more than 23 mV below the threshold, s
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `squarer.spice`, `lpamp.spice`, `core.spice` (cell `bakdet_core`), `comparator.spice`, `trim.spice`, `bias.spice`, and the top level `bakdet.spice` |
-| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, `model.py`, and `noise.py`, which no row judges and which also gives every trim its spectrum |
+| `benches/` | the benches behind the rows: `ber.py` (fast_ber, slow_ber, and with `--dump` fast_dump_ber and slow_dump_ber), `offset.py`, `pole.py`, `loop.py`, `release.sp`, `sleep.sp`, `startup.sp`, `model.py`, and `noise.py`, which no row judges and which also gives every trim its spectrum |
 | `logic/` | the trim search `trim_search.sv` and its clock gate `clock_gate.sv`, its d_cosim wrapper under `cosim/`, its Icarus bench, behavioural detector, model of the comparator's clock gate and reset test under `bench/`, and `icarus.py`, which runs them |
 | `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC, the post-tree repair, the timing report, and the gate-level bench and power session of the sleep figure (`power_bench.sv`, `power.tcl`), run by `run.py` |
-| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`), draw the trim's noise at the deciding edges (`trim_noise.py`), judge threshold margins (`margins.py`), the model of errors and noise (`model.py`), the sensitivity bisection (`sensitivity.py`) and the datasheet's reading of a sign-off run (`datasheet.py`) |
+| `bakdet/` | stimulus, deck writer and the measurements that pick pole, trim code, offset, errors and settling, integrate noise spectra (`noise.py`), draw the trim's noise at the deciding edges (`trim_noise.py`), judge threshold margins (`margins.py`), read what a dump leaves (`dump.py`), the model of errors and noise (`model.py`), the sensitivity bisection (`sensitivity.py`) and the datasheet's reading of a sign-off run (`datasheet.py`) |
 | `layout/` | `core.py`, which draws the core, and `plot.py`, which plots it |
 | `signoff/` | the configurations, the locked limits (copied unchanged) and the pending list |
 | `tables/` | gm/ID, fT, gds and inverter delay tables, written by `scripts/tables.py`, `threshold_runs.csv`, the levels, offset and noise behind the margin table, written by `scripts/threshold_runs.py`, and `sensitivity.csv`, every run of `make sensitivity` |
