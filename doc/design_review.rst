@@ -648,3 +648,7 @@ of the 30 offset samples draws. On that new set of parts offset_trimmed read 10.
 margin. Two changes to the trim search did not help, and the row stands in ``signoff/pending`` with its
 best figure. The frozen flicker of the squarer and replica is its largest term (doc/notes/offset-margin.md),
 and it is open for the work that cuts and draws the bias, which also sizes the squarer's copies.
+
+Dump mode slows the release. With ``dump`` held high from the start, the release bench at ss_cold settled
+within 1 mV only after 152 ns in fast mode, against 46 ns without dump (doc/notes/dump-mode.md, one run).
+The release rows judge the mode without dump, and this is open.
