@@ -1,6 +1,7 @@
 """Smallest and largest amplitude that a noiseless run decides without error, by bisection on grids of amplitude."""
 
 import csv
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,6 +42,16 @@ class Run:
     @property
     def passed(self) -> bool:
         return self.errors == 0 and self.undecided == 0
+
+
+def only_rows_missed(output: str) -> bool:
+    """Whether signoff sim's output says that the run ended with rows missed and nothing else wrong. A one-off
+    run judges every row that reads one of its figures, also rows that the whole run judges at another
+    amplitude or corner only, so a clean stream at 2 Vpp can still miss the dump's state-left row."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    missed = [line for line in lines if re.match(r"^row \S+, missed\b", line)]
+    others = [line for line in lines if not line.startswith("row ")]
+    return bool(missed) and not any(re.search(r"error|traceback|fail|crash|time-?out", line, re.I) for line in others)
 
 
 def run_from_log(mode: str, corner: str, amplitude_mv: int, text: str, edge: str = "lower") -> Run:

@@ -58,16 +58,16 @@ class Runner:
             try:
                 result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
                                         timeout=TIMEOUT)
-                status = result.returncode
+                status, output = result.returncode, result.stdout + result.stderr
             except subprocess.TimeoutExpired:
-                status = f"time-out after {TIMEOUT} s"
+                status, output = f"time-out after {TIMEOUT} s", ""
         logs = sorted(folder.glob(f"spec/{self.mode}_ber/{self.corner}_*/command.log"))
         try:
             if len(logs) != 1:
                 raise sensitivity.RunError(f"{len(logs)} bench logs under {folder}, exit {status}")
             run = sensitivity.run_from_log(self.mode, self.corner, amplitude_mv, logs[0].read_text(errors="replace"),
                                            self.edge)
-            if status != 0 and run.passed:
+            if status != 0 and run.passed and not (status == 1 and sensitivity.only_rows_missed(output)):
                 raise sensitivity.RunError(f"signoff sim ended with {status} after a clean run in {folder}")
         except sensitivity.RunError as error:
             self.record(sensitivity.Run(self.mode, self.corner, amplitude_mv, self.edge, outcome=f"crashed: {error}"))

@@ -219,3 +219,13 @@ def test_a_crashed_run_in_the_table_fails(tmp_path):
 def test_garbled_tables_fail(name, message):
     with pytest.raises(measure.MeasurementError, match=message):
         sensitivity.read_table(CASES / name)
+
+
+def test_a_run_that_only_misses_rows_is_not_a_crash():
+    missed = ("row dump_state_left_fast, missed on the schematic: 6.1 % (at most 2) at ff_hot vin_pp=2\n"
+              "row dump_fast_errors, met on the schematic: 0 errors (at most 0) at ff_hot vin_pp=2\n"
+              "Not a sign-off. Schematic of bakdet_comparator, bakdet_trim, bakdet_bias; runs in /tmp/x/spec\n")
+    assert sensitivity.only_rows_missed(missed)
+    assert not sensitivity.only_rows_missed(missed.replace("missed on", "met on"))
+    assert not sensitivity.only_rows_missed(missed + "error: the bench fast_dump_ber crashed\n")
+    assert not sensitivity.only_rows_missed("")
