@@ -19,7 +19,7 @@ A second pin, `dump`, is for strong signals. Without it the low-pass output keep
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 1a8cb8a, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. Every trim in those runs carries seeded noise at the comparator input, drawn from the noise estimate at the trim condition, and the symbol and held runs after it are noiseless. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN, with one row missed, our own release aim of three symbols in fast mode at 85 C, which stands in `signoff/pending` after three recorded attempts. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 3d501a7, with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In `signoff run signoff/bakdet.toml` the core (squarer, replica, low-pass amplifier and their sleep devices) is extracted from its layout with capacitance, and the comparator, trim ladder and bias are schematics, so each transistor figure is from the extracted core with schematic blocks around it. signoff's table calls that "met on the schematic", because not every block is drawn. Every trim in those runs carries seeded noise at the comparator input, drawn from the noise estimate at the trim condition, and the symbol and held runs after it are noiseless. The model's figure compares the model, fitted at each corner from its own runs on the same netlists, with those transistors. The logic's figures come from its RTL in Icarus and from its routed netlist. The worst value over corners and samples is given, with where it occurred. The verdict was SIGNOFF OPEN, with three rows missed, each standing in `signoff/pending` with its reason: our own release aim of three symbols in fast mode at 85 C, after three recorded attempts, and offset_trimmed with our own offset_trimmed_slow, which read 10.02 mV at ff_hot against 10 mV after three recorded runs (doc/notes/offset-margin.md). The trimmed offset had read 9.61 mV in the run of commit 1a8cb8a, before the dump switches were drawn. Its nominal value did not move, but drawing the switches renumbered the extracted core's devices and so drew a new set of 30 mismatch samples, and on that set the row has no margin. `signoff run signoff/core.toml` on the same run ended SIGNOFF PASS (see Layout).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -27,51 +27,75 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit 1a
 | function_corners: the same at every corner | 0 | 0 | every corner | extracted core | met |
 | fast_errors: after trim, 4 mismatch samples a corner | 0 | 0 | every sample | extracted core | met |
 | slow_errors: slow mode, 24 symbols, 3 samples a corner | 0 | 0 | every sample | extracted core | met |
-| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C in noise and held, mean and 3 sigma of 30 | ±10 mV | 9.61 mV | ff_hot (-6.44 mV at ss_cold) | extracted core | met |
-| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | 9.61 mV | ff_hot (-6.44 mV at ss_cold) | extracted core | met |
-| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | 6.91 mV | tt | extracted core | met |
-| pole_fast | 21 to 39 MHz | 23.22 MHz | ss_cold (35.62 MHz at ff_hot) | extracted core | met |
-| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.29 MHz | ss_cold at 85 C (36.40 MHz at most) | extracted core | met |
-| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.45 MHz | ff_hot (5.66 MHz at ss_cold) | extracted core | met |
+| offset_trimmed: comparator input, fast mode, trimmed at 1.8 V and 27 C in noise and held, mean and 3 sigma of 30 | ±10 mV | 10.02 mV | ff_hot (5.57 mV at ss_cold) | extracted core | missed, pending after three recorded runs (doc/notes/offset-margin.md) |
+| offset_trimmed_slow (our own row): the same in slow mode | ±10 mV | 10.02 mV | ff_hot (5.57 mV at ss_cold) | extracted core | missed, pending with offset_trimmed |
+| offset_untrimmed: replica gate, mean and 3 sigma of 30 | ±10 mV | -9.63 mV | tt | extracted core | met |
+| pole_fast | 21 to 39 MHz | 23.30 MHz | ss_cold (35.54 MHz at ff_hot) | extracted core | met |
+| pole_fast_temperature_ends (our own row): every corner at -20 and 85 C | 21 to 39 MHz | 22.40 MHz | ss_cold at 85 C (36.27 MHz at most) | extracted core | met |
+| pole_slow (our own row) | 5.25 to 9.75 MHz | 9.42 MHz | ff_hot (5.66 MHz at ss_cold) | extracted core | met |
 | pole_slow_temperature_ends (our own row) | 5.25 to 9.75 MHz | 5.45 MHz | ss_cold at 85 C | extracted core | met |
-| release_fast | 66.67 ns | 45.93 ns | ss_cold | extracted core | met |
-| release_fast_temperature_ends (our own row) | 66.67 ns | 51.92 ns | ss_cold at 85 C | extracted core | met |
-| release_slow | 250 ns | 129.1 ns | ss_cold | extracted core | met |
-| release_slow_temperature_ends (our own row) | 250 ns | 133.7 ns | ss_cold at 85 C | extracted core | met |
-| release_fast_three_symbols (our own row) | 50 ns | 45.93 ns | ss_cold | extracted core | met |
-| release_fast_three_symbols_temperature_ends (our own row) | 50 ns | 51.92 ns | ss_cold at 85 C | extracted core | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
-| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 129.1 ns, 133.7 ns at 85 C | ss_cold | extracted core | met |
+| release_fast | 66.67 ns | 45.73 ns | ss_cold | extracted core | met |
+| release_fast_temperature_ends (our own row) | 66.67 ns | 51.67 ns | ss_cold at 85 C | extracted core | met |
+| release_slow | 250 ns | 130.2 ns | ss_cold | extracted core | met |
+| release_slow_temperature_ends (our own row) | 250 ns | 134.7 ns | ss_cold at 85 C | extracted core | met |
+| release_fast_three_symbols (our own row) | 50 ns | 45.73 ns | ss_cold | extracted core | met |
+| release_fast_three_symbols_temperature_ends (our own row) | 50 ns | 51.67 ns | ss_cold at 85 C | extracted core | missed, pending after three attempts (doc/notes/release-extracted-core.md) |
+| release_slow_three_symbols (our own row, with its temperature ends) | 187 ns | 130.2 ns, 134.7 ns at 85 C | ss_cold | extracted core | met |
 | power_fast, supply and reference | 4 mW | 2.11 mW | tt | extracted core | met |
-| sleep_current, analog blocks, clock running | 5 µA | 1.61 µA | ff_hot | extracted core | met |
-| logic_sleep (our own row): routed trim logic asleep, clock running, ff_100C_1v95 | 2 µA | 1.65 µA | one run | routed netlist, Icarus and OpenSTA | met |
+| sleep_current, analog blocks, clock running | 5 µA | 1.74 µA | ff_hot | extracted core | met |
+| logic_sleep (our own row): routed trim logic asleep, clock running, ff_100C_1v95 | 2 µA | 1.64 µA | one run | routed netlist, Icarus and OpenSTA | met |
 | startup_ramp, beta-multiplier branch | at least 5 µA | 7.33 µA | ss_cold | extracted core | met |
 | startup_release | at least 5 µA | 7.33 µA | ss_cold | extracted core | met |
 | vcm_loop_margin (our own row) | at least 45° | 72.7° | tt | extracted core | met |
-| model_agreement: peak low-pass output of a 4-pulse burst, model against transistors | 15% | 4.25% | ss_cold (2.87% at tt, 1.34% at ff_hot) | model against the extracted core | met |
-| logic_bench: failed checks of 664 cases | 0 | 0 | one run | RTL in Icarus | met |
+| model_agreement: peak low-pass output of a 4-pulse burst, model against transistors | 15% | 4.36% | ss_cold (2.84% at tt, 1.41% at ff_hot) | model against the extracted core | met |
+| logic_bench: failed checks of 808 cases | 0 | 0 | one run | RTL in Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | one run | RTL in Icarus | met |
-| logic_slack_slow: worst setup and hold slack at ss_n40C_1v60 and ss_100C_1v60, 5% derate | at least 0 ns | 0.256 ns | hold at ss_n40C_1v60 | routed netlist, OpenSTA | met |
-| logic_slack_fast: the same at ff_n40C_1v95 and ff_100C_1v95 | at least 0 ns | 0.178 ns | hold at ff_100C_1v95 | routed netlist, OpenSTA | met |
+| logic_slack_slow: worst setup and hold slack at ss_n40C_1v60 and ss_100C_1v60, 5% derate | at least 0 ns | 0.300 ns | ss corners | routed netlist, OpenSTA | met |
+| logic_slack_fast: the same at ff_n40C_1v95 and ff_100C_1v95 | at least 0 ns | 0.118 ns | ff corners | routed netlist, OpenSTA | met |
 | logic_route: routing DRC and antenna violations | 0 | 0 | one run | routed design | met |
 | fast_300mv (stretch) | 0 | 0 | every corner | extracted core | met, gates nothing |
+| dump_fast_errors (our own row): dump mode, fast, 64 symbols at 400 mVpp and 1.4 Vpp after a trim in dump mode, nominal devices | 0 | 0 | every corner, both amplitudes | extracted core | met |
+| dump_slow_errors (our own row): the same in slow mode, 24 symbols | 0 | 0 | every corner, both amplitudes | extracted core | met |
+| dump_state_left_fast (our own row): what a dump leaves of a symbol, 400 mVpp | 2% | 1.24% | ss_cold | extracted core | met |
+| dump_state_left_slow (our own row): the same across the outputs and each slow-capacitor half | 2% | 1.36% | ss_cold | extracted core | met |
+| dump_before_pulse_fast (our own row): the dump's end to the next symbol's first pulse | at least 0 ns | 0.53 ns | ss_cold | extracted core | met |
+| dump_before_pulse_slow (our own row) | at least 0 ns | 0.28 ns | ss_cold | extracted core | met |
 
-The part's sleep current is the analog blocks' and the logic's together, 1.61 µA and 1.65 µA, 3.26 µA against the specification's 5 µA. The first comes from `sleep.sp` on the extracted core at ff_hot, the second from the routed logic's gate-level activity with `report_power` at ff_100C_1v95, where no pin of the logic moves in sleep and the figure is its leakage. Awake after done the logic draws 2.74 µA, and 101 µA while it searches.
+The part's sleep current is the analog blocks' and the logic's together, 1.74 µA and 1.64 µA, 3.38 µA against the specification's 5 µA. The first comes from `sleep.sp` on the extracted core at ff_hot, the second from the routed logic's gate-level activity with `report_power` at ff_100C_1v95, where no pin of the logic moves in sleep and the figure is its leakage. Awake after done the logic draws 2.72 µA, and 100 µA while it searches.
 
-The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, `short_load` (the low-pass load resistors drawn 24 µm long in place of 42 µm, which moves the model's pole and conversion) failed pole_fast, `half_step_dropped` (the logic drops the half step of the threshold once done, so the threshold sits half a step low whenever its position is odd) failed logic_bench, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
+The planted faults were caught: `ungated_clock` (the comparator's clock gate tied on) failed sleep_current, `short_load` (the low-pass load resistors drawn 24 µm long in place of 42 µm, which moves the model's pole and conversion) failed pole_fast, `half_step_dropped` (the logic drops the half step of the threshold once done, so the threshold sits half a step low whenever its position is odd) and `dump_steps_fast` (the logic takes dump mode's steps in slow mode only) failed logic_bench, and `crowded_islands` (transistor islands 0.2 µm apart in the layout script) failed DRC.
 
 The fast bench also prints figures that are not rows but show the budgets, here with nominal devices at the trim condition's process (gains, trim) and at the corner (the rest), from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Squarer gain, gate to sq - rp | 5.11 | 4.79 | 5.40 |
-| Chain gain, replica gate to the comparator input | 45.2 | 42.0 | 47.6 |
-| Noise on each decision of the trim, estimate | 3.49 mV | 3.12 mV | 3.84 mV |
+| Chain gain, replica gate to the comparator input | 45.2 | 42.1 | 47.6 |
+| Noise on each decision of the trim, estimate | 3.49 mV | 3.13 mV | 3.84 mV |
 | sq, settled over quiet symbols at the corner | 1.535 V | 1.421 V | 1.625 V |
-| Settled signal at the comparator, 400 mVpp | 90.2 mV | 85.7 mV | 75.0 mV |
-| Lowest one and highest zero against the threshold (5.5 steps), whatever the symbol before | 46.8 / -32.4 mV | 47.8 / -21.2 mV | 33.2 / -37.5 mV |
-| dout after the rising edge of `clk_logic` | 0.95 to 0.97 ns | 1.41 to 1.49 ns | 0.71 to 0.80 ns |
-| Power | 2.11 mW | 1.31 mW | 3.40 mW |
+| Settled signal at the comparator, 400 mVpp | 90.1 mV | 85.7 mV | 74.9 mV |
+| Lowest one and highest zero against the threshold (5.5 steps), whatever the symbol before | 46.8 / -32.4 mV | 47.8 / -21.3 mV | 33.2 / -37.4 mV |
+| What a one lifts the zero after it by, as a share of its level (`residue_pct`) | 6.0% | 9.6% | 2.8% |
+| dout after the rising edge of `clk_logic` | 0.94 to 0.98 ns | 1.42 to 1.49 ns | 0.71 to 0.83 ns |
+| Power | 2.11 mW | 1.31 mW | 3.41 mW |
 | Loop gain at DC, crossing, phase margin | 56.1 dB, 123 MHz, 72.7° | 39.5 dB, 101 MHz, 76.8° | 53.3 dB, 152 MHz, 75.3° |
+
+The dump benches print, from the same run with nominal devices, where the dump sits against the deciding edge and what it leaves. Its start and end are where the core's `dump_gate` crosses half the supply, the first pulse is where the next symbol's first pulse starts in the benches (5.5 sigma before its centre), and the residue is what a one lifts the zero after it by.
+
+| Figure, dump mode | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Dump, latest start and end after the edge | 0.54 to 1.52 ns | 0.77 to 2.15 ns | 0.43 to 1.23 ns |
+| Next symbol's first pulse, fast and slow | 2.68, 2.42 ns | 2.68, 2.42 ns | 2.68, 2.42 ns |
+| State left at 400 mVpp, fast and slow | 3.0%, 3.6% | 1.24%, 1.36% | 5.7%, 7.4% |
+| State left at 1.4 Vpp, fast and slow | 3.4%, 3.5% | 2.10%, 1.75% | 5.8%, 6.2% |
+| Residue at 400 mVpp, fast and slow | 0.80%, 0.33% | 0.76%, 0.25% | 0.60%, 0.24% |
+| Residue at 1.4 Vpp, fast and slow | 1.62%, 0.42% | 2.16%, 0.45% | 0.89%, 0.26% |
+| Lowest one and highest zero, fast, 400 mVpp (6.5 steps) | 49.9 / -37.9 mV | 49.5 / -28.1 mV | 38.3 / -41.5 mV |
+| Lowest one and highest zero, slow, 400 mVpp (5.5 steps) | 49.9 / -35.2 mV | 51.1 / -26.2 mV | 31.8 / -42.0 mV |
+| Highest zero at 1.4 Vpp, fast and slow | -30.1, -33.2 mV | -19.7, -24.4 mV | -37.2, -40.8 mV |
+| Power, fast and slow, 400 mVpp | 2.14, 2.07 mW | 1.34, 1.28 mW | 3.45, 3.35 mW |
+
+The 2% of state left is held where the switches are weakest, at ss_cold. At ff_hot the dump is shorter, 0.75 ns, and leaves up to 7.4%, but the faster pole takes it under 0.2% of a one by the next edge. Dump mode costs 0.03 mW in fast mode at tt (2.14 against 2.11 mW). The residue of dump mode is mostly the squarer's tail on its gate bias, which the dump does not reach (doc/notes/dump-threshold.md). With `dump` high from the start, the release bench at ss_cold settles in 152 ns in fast mode where it takes 46 ns without dump; no row judges that (doc/notes/dump-mode.md).
 
 The chain gain reads about 3% above the runs without noise in the trim, because the comparator's decisions kick the low-pass output by up to 0.3 mV and the gain is read from two probes one step apart (doc/notes/trim-noise.md).
 
@@ -79,7 +103,7 @@ The offset bench prints, beside the trim position that the logic found in noise,
 
 The datasheet, doc/datasheet.md, gathers every row with its minimum, typical and maximum, the sensitivity and the main curves, written by `make datasheet` from this run. The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
 
-The whole `.ci/run` took 1,312 s (22 minutes) of wall time on 8 cores, within the aim of 30 minutes, of which the logic's flow took 4.4 minutes on two threads. The counted search makes each trim transient up to 90 symbols where it was 45, and the noise run before it adds about 10 s, but the offset bench now runs no logic at tt, the trim transient halts one symbol after the logic is done, its step cap is a 16th of a symbol, and the pulses' breakpoints sit 60 ps apart (doc/notes/trim-noise.md, doc/notes/bench-cost.md). Each ngspice run is single-threaded, and no sample, corner or row was dropped.
+The whole `.ci/run` took 1,606 s (27 minutes) of wall time on 8 cores, within the aim of 35 minutes, while `make sensitivity` ran beside it with five to six ngspice runs at once for most of that time. The dump rows add twelve trimmed runs, and the drawn dump switches make every transistor run slower; the first run with them took 38 minutes, most of the difference a planted fault judged by three dump runs, which moved into the logic (doc/notes/bench-cost.md). Each ngspice run is single-threaded, and no sample, corner or row was dropped.
 
 ## Tools and set-up
 
@@ -235,31 +259,36 @@ Every run in the table decided all its symbols without error.
 
 `bakdet/model.py` writes the low-pass output as lp(t) = G·k·(h_sq ∗ h_lp ∗ v²)(t) + V_os. Here v is the source's open-circuit differential voltage, h_sq and h_lp are one-pole responses of unit DC gain at the squarer node's pole and the low-pass pole of the mode, G·k is the conversion from the source's mean square to volts at the comparator input, and V_os is the trimmed offset. A symbol is decided at its end against the threshold, 5.5 steps above the trim, with Gaussian noise of the mode's sigma from the noise estimate and the trimmed offset at the end of its range that hurts that symbol. What is left of the three symbols before adds to its level, and the error rate is the mean over the 16 histories, as on random data. The noise is an estimate from .noise, so every error rate of the model is an estimate too.
 
-The `model` bench fits the model at each corner from its own runs on the same netlists as every other bench, then checks it on a burst of 4 pulses at 400 mVpp in fast mode on the whole detector with the trim held, after a trim with noise like every other bench's. The conversion comes from a 4 GHz tone held for 40 ns through 2 × 50 Ω and the coupling capacitors, at the mean square of the burst's symbol (51.7 mV peak), because an AC run is linear and can't give a second-order term, and a tone at the pulses' crest compresses the low-pass stage (doc/notes/model-tone-amplitude.md). The squarer node's pole is read with the inputs driven, so that the gates' common mode does not leak into it (doc/notes/model-squarer-pole.md). The model takes the specification's 10 mV bound as its 3-sigma trimmed offset, because the bench runs with nominal devices. The figures below come from the run of commit 1a8cb8a that the Results give.
+The `model` bench fits the model at each corner from its own runs on the same netlists as every other bench, then checks it on a burst of 4 pulses at 400 mVpp in fast mode on the whole detector with the trim held, after a trim with noise like every other bench's. The conversion comes from a 4 GHz tone held for 40 ns through 2 × 50 Ω and the coupling capacitors, at the mean square of the burst's symbol (51.7 mV peak), because an AC run is linear and can't give a second-order term, and a tone at the pulses' crest compresses the low-pass stage (doc/notes/model-tone-amplitude.md). The squarer node's pole is read with the inputs driven, so that the gates' common mode does not leak into it (doc/notes/model-squarer-pole.md). The model takes the specification's 10 mV bound as its 3-sigma trimmed offset, because the bench runs with nominal devices. The figures below come from the run of commit 3d501a7 that the Results give.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Conversion G·k | 62.6 V/V² | 60.5 V/V² | 51.1 V/V² |
-| Squarer node's pole | 287 MHz | 270 MHz | 313 MHz |
-| Low-pass pole, fast and slow | 28.20, 7.08 MHz | 23.22, 5.66 MHz | 35.62, 9.45 MHz |
+| Squarer node's pole | 285 MHz | 268 MHz | 311 MHz |
+| Low-pass pole, fast and slow | 28.21, 7.06 MHz | 23.30, 5.66 MHz | 35.54, 9.42 MHz |
 | Chain gain and threshold step at the comparator | 44.2, 6.89 mV | 34.4, 5.42 mV | 46.7, 7.20 mV |
 | Trimmed offset of the nominal part | -0.03 mV | -0.02 mV | 0.03 mV |
+| Dump's end after the edge, `dump_end_ns` | 1.51 ns | 2.15 ns | 1.23 ns |
 | Noise sigma, fast and slow, estimate | 3.51, 2.77 mV | 2.53, 2.00 mV | 4.13, 3.26 mV |
-| Burst peak, transistors and model | 90.2, 92.8 mV | 79.9, 83.3 mV | 81.1, 82.2 mV |
-| burst_error_pct | 2.87% | 4.25% | 1.34% |
+| Burst peak, transistors and model | 90.2, 92.7 mV | 80.0, 83.5 mV | 81.0, 82.2 mV |
+| burst_error_pct | 2.84% | 4.36% | 1.41% |
 
 The error rate is not monotonic in amplitude. It falls while the ones clear the threshold, and rises again once the residue of the ones before a zero lifts that zero towards it, so each rate is reached over a window of amplitudes (doc/notes/model-error-rate-window.md). Fast mode has 4 pulses a symbol at the fast pole, slow mode 16 at the slow pole.
 
 | Model, offset at its 10 mV bound | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Fast mode, error rate 1e-3 | 329 to 801 mVpp | 309 to 533 mVpp | 370 to 1300 mVpp |
-| Fast mode, error rate 1e-6 | 347 to 650 mVpp | 323 to 430 mVpp | 391 to 1006 mVpp |
-| Fast mode, error rate at 400 mVpp | 4.2e-12 | 1.1e-7 | 1.9e-8 |
-| Slow mode, error rate 1e-3 | 322 to 770 mVpp | 303 to 502 mVpp | 359 to 1360 mVpp |
-| Slow mode, error rate 1e-6 | 336 to 668 mVpp | 315 to 434 mVpp | 376 to 1152 mVpp |
-| Slow mode, error rate at 400 mVpp | 9.2e-17 | 1.5e-8 | 1.6e-13 |
+| Fast mode, error rate 1e-3 | 329 to 802 mVpp | 308 to 534 mVpp | 369 to 1294 mVpp |
+| Fast mode, error rate 1e-6 | 347 to 650 mVpp | 323 to 431 mVpp | 391 to 1001 mVpp |
+| Fast mode, error rate at 400 mVpp | 4.2e-12 | 1.0e-7 | 1.8e-8 |
+| Slow mode, error rate 1e-3 | 322 to 768 mVpp | 303 to 502 mVpp | 359 to 1353 mVpp |
+| Slow mode, error rate 1e-6 | 336 to 667 mVpp | 315 to 434 mVpp | 376 to 1146 mVpp |
+| Slow mode, error rate at 400 mVpp | 9.6e-17 | 1.6e-8 | 1.5e-13 |
+| Fast dump mode, error rate 1e-6 | from 342 mVpp | from 318 mVpp | from 381 mVpp |
+| Fast dump mode, error rate at 400 mVpp | 3.9e-20 | 2.1e-17 | 2.0e-11 |
+| Slow dump mode, error rate 1e-6 | from 328 mVpp | from 304 mVpp | from 369 mVpp |
+| Slow dump mode, error rate at 400 mVpp | 1.4e-20 | 8.1e-17 | 1.7e-16 |
 
-`make model` runs the bench at the three corners with nominal devices.
+In dump mode the model holds no memory: a symbol's level is its own pulses' response from rest at the dump mode's deciding edge, and the threshold's steps count at the share r = 1 - exp(-2π·f_lp·(T - t_d)) that the static level regains between the dump's end t_d and the next edge. It leaves out the squarer's tail, so its dump windows have no upper edge up to 2 Vpp, the highest amplitude it takes; the transistors' upper edge is in Sensitivity. `make model` runs the bench at the three corners with nominal devices.
 
 ## Sensitivity
 
