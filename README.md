@@ -101,7 +101,7 @@ The chain gain reads about 3% above the runs without noise in the trim, because 
 
 The offset bench prints, beside the trim position that the logic found in noise, the position nearest the analog null of the low-pass output. Over the 60 mismatch samples of ss_cold and ff_hot in the run they were equal in 27, one half step apart in 30 (the logic's higher in 16 and lower in 14) and two apart in 3. The difference holds the comparator's own offset, which the trim through its decision takes in, and the noise on the trim's decisions. Of the trimmed offset's spread at ff_hot, 3.06 mV rms, most is the flicker noise frozen over the search (about 2.1 mV rms at the trim condition), which no trim can see (doc/notes/trim-noise.md).
 
-The datasheet, doc/datasheet.md, gathers every row with its minimum, typical and maximum, the sensitivity and the main curves, written by `make datasheet` from this run. The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, and the noise estimate and the threshold margins below.
+The datasheet, doc/datasheet.md, gathers every row with its minimum, typical and maximum, the sensitivity and the main curves, written by `make datasheet` from this run. The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, from a run before the dump switches were drawn that we have not repeated with them, and the noise estimate and the threshold margins below.
 
 The whole `.ci/run` took 1,606 s (27 minutes) of wall time on 8 cores, within the aim of 35 minutes, while `make sensitivity` ran beside it with five to six ngspice runs at once for most of that time. The dump rows add twelve trimmed runs, and the drawn dump switches make every transistor run slower; the first run with them took 38 minutes, most of the difference a planted fault judged by three dump runs, which moved into the logic (doc/notes/bench-cost.md). Each ngspice run is single-threaded, and no sample, corner or row was dropped.
 
