@@ -203,23 +203,23 @@ Each transistor group sits in its own tap ring. Every net has one metal-3 track 
 | Load resistors | dummy, RLP, dummy, RLN, dummy, under one vdd strap |
 | Pole capacitors | CSLOWA CGP CFIXA, the load resistors, then CFIXB CGN CSLOWB as their mirror image |
 | Input capacitors | CCP CRA, then CRB CCN as their mirror image |
-| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpp on the inner one; in the extracted netlist lpp and lpn see 16.6 and 18.0 fF to vss, and 43.6 and 44.9 fF to ground in fast mode with each slow plate counted with its own output, sq and rp 8.8 and 9.2 fF to vss |
+| sq, rp, lpp, lpn | each pair's tracks of one length and with the same neighbours: sq and rp on neighbouring tracks with an empty track outside each, lpp and lpn each between two empty tracks, two apart, lpp on the inner one; in the extracted netlist of the run in Results lpp and lpn see 15.0 and 16.4 fF to vss, sq and rp 8.8 and 9.2 fF; with 6.7 µm ground capacitors, before they shrank to 5.3 µm, lpp and lpn saw 43.6 and 44.9 fF to ground in fast mode with each slow plate counted with its own output |
 
 A device that the schematic draws 7 um wide or more keeps fingers of 7 um or more, so that the fingers share its model bin. The squarer and replica are extracted with `l=0.18`, which stays in the 0.18 to 0.25 um length bin.
 
-These figures come from `make layout` on commit 14f5670, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
+These figures come from `signoff run signoff/core.toml` in the run of commit 3d501a7 that the Results give, which ended SIGNOFF PASS. The pole is measured on the extracted core, with capacitance, and the bias, trim ladder and comparator as schematics.
 
 | Figure | Value |
 |---|---|
-| Area, `bakdet_core.area_um2` | 16,259 um2 (202 x 80 um) |
-| Wiring capacitance, `bakdet_core.wiring_fF` | 907 fF |
-| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 22.03, 26.75, 33.87 MHz |
-| pole_slow at ss_cold, tt, ff_hot | 5.58, 6.97, 9.30 MHz |
+| Area, `bakdet_core.area_um2` | 16,147 um2 |
+| Wiring capacitance, `bakdet_core.wiring_fF` | 905 fF |
+| pole_fast at ss_cold, tt, ff_hot, limit 21 to 39 MHz | 23.30, 28.21, 35.54 MHz |
+| pole_slow at ss_cold, tt, ff_hot | 5.66, 7.06, 9.42 MHz |
 | DRC errors, KLayout and Magic | 0 |
 | LVS | match |
 | Planted fault `crowded_islands` (islands 0.2 um apart) | caught by DRC |
 
-The extracted core adds about 85 fF to each low-pass output, counted as in doc/notes/extracted-pole.md, much of it Magic's plate-to-plate capacitance of the MIM capacitors on top of the model's own, so the pole capacitors were sized on the extracted view. The core's schematic holds no wire-load estimates any more, and `signoff/bakdet.toml` simulates the extracted core in every bench.
+The dump switches and their wiring took about 5% of the fast pole, which the ground capacitors gave back by shrinking from 6.7 to 5.3 µm a side. The extracted core adds about 85 fF to each low-pass output, counted as in doc/notes/extracted-pole.md, much of it Magic's plate-to-plate capacitance of the MIM capacitors on top of the model's own, so the pole capacitors were sized on the extracted view. The core's schematic holds no wire-load estimates any more, and `signoff/bakdet.toml` simulates the extracted core in every bench.
 
 ## Noise and threshold margins
 
