@@ -38,3 +38,7 @@ The benches read what a dump leaves as the difference between ones and settled z
 The dump line and its buffer switch an estimated 0.2 pF every symbol. Power with dump and without it at typical is in the README's table of results.
 
 The release rows judge the mode without dump. We ran `release.sp` once with `dump` held high from the start, in a scratch copy (`signoff sim signoff/bakdet.toml release --corner ss_cold --samples 0`, the circuit of commit 75c10fb, with the deck's dump resistor taken to vdd). Fast mode then settled within 1 mV at the same clock phase only after 152 ns, against 46 ns without dump, and slow mode after 99 ns against 129 ns. We have not traced the cause; the switches kick the outputs' common mode by tens of millivolts at every symbol, and the slower part is likely how long their mean takes to settle after release, about nine fast symbols. It is a millivolt against a threshold of about 32 mV in fast dump mode at ss_cold, and no row judges it.
+
+## First cuts
+
+Sizes and timing were found on the extracted core with the dump devices added to its netlist by hand, before they were drawn. With 8 and 16 µm switches and the length stages at L = 0.8 µm, slow mode at ss_cold and 1.4 Vpp left 2.5% of the outputs' state and 2.8% across a slow-capacitor half, timed on the comparator's `dump_pulse`. Stages of L = 0.95 µm brought it to 0.9%, but the switches then let go 2.44 ns after the edge, after the slow mode's first pulse had started at 2.42 ns. The stages went back to 0.8 µm and the switches to 9 and 18 µm, and the benches now time the dump on `dump_gate`, where the switches are. Before it was gated, the delay line also toggled without dump; gating it with the enable cut the fast trim transient at tt from 8,560 to 7,975 timepoints.
