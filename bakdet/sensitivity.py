@@ -50,8 +50,10 @@ def only_rows_missed(output: str) -> bool:
     amplitude or corner only, so a clean stream at 2 Vpp can still miss the dump's state-left row."""
     lines = [line.strip() for line in output.splitlines() if line.strip()]
     missed = [line for line in lines if re.match(r"^row \S+, missed\b", line)]
-    others = [line for line in lines if not line.startswith("row ")]
-    return bool(missed) and not any(re.search(r"error|traceback|fail|crash|time-?out", line, re.I) for line in others)
+    # the first line gives the bench's figures, among them its error count, as "name=value" pairs
+    others = [line for line in lines if not line.startswith("row ") and not re.search(r":\s*\w+=", line)]
+    return bool(missed) and not any(re.search(r"\berror\b|traceback|fail|crash|time-?out", line, re.I)
+                                    for line in others)
 
 
 def run_from_log(mode: str, corner: str, amplitude_mv: int, text: str, edge: str = "lower") -> Run:

@@ -222,10 +222,12 @@ def test_garbled_tables_fail(name, message):
 
 
 def test_a_run_that_only_misses_rows_is_not_a_crash():
-    missed = ("row dump_state_left_fast, missed on the schematic: 6.1 % (at most 2) at ff_hot vin_pp=2\n"
+    missed = ("fast_dump_ber ff_hot vin_pp=2: errors=0, undecided=0, trim_code=63, state_left_pct=6.1\n"
+              "row dump_state_left_fast, missed on the schematic: 6.1 % (at most 2) at ff_hot vin_pp=2\n"
               "row dump_fast_errors, met on the schematic: 0 errors (at most 0) at ff_hot vin_pp=2\n"
               "Not a sign-off. Schematic of bakdet_comparator, bakdet_trim, bakdet_bias; runs in /tmp/x/spec\n")
     assert sensitivity.only_rows_missed(missed)
     assert not sensitivity.only_rows_missed(missed.replace("missed on", "met on"))
     assert not sensitivity.only_rows_missed(missed + "error: the bench fast_dump_ber crashed\n")
     assert not sensitivity.only_rows_missed("")
+    assert not sensitivity.only_rows_missed(missed + "Traceback (most recent call last):\n")
