@@ -33,7 +33,7 @@ of their settled value: the threshold is N_d steps times the step times r, with 
 steps. The trimmed offset keeps the specification's bound at the comparator input, since the trim runs in
 dump mode too. No symbol before adds to the level, and the error rate is the mean of a one's and a zero's.
 The noise is the mode's sigma as without dump. The tail that a strong symbol leaves on the squarer's gate
-bias past the dump is left out, so the transistors' upper edge in dump mode lies below the model's.
+bias past the dump is left out, so a zero after a strong one sits lower in the model than on the transistors.
 
 The noise sigma is an estimate from .noise at the released operating point, with the comparator's own
 noise added in power. ngspice has no periodic noise analysis, so every error rate here rests on that
