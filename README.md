@@ -292,16 +292,22 @@ In dump mode the model holds no memory: a symbol's level is its own pulses' resp
 
 ## Sensitivity
 
-The detector's main figure is the smallest pulse decided without error at 1.62 V. The model gives it with noise, from the table above: at ss_cold, the corner at 1.62 V, an error rate of 1e-6 needs 323 mVpp in fast mode and 315 mVpp in slow mode, with the offset at its 10 mV bound. The transistors give it without noise in the symbols: `make sensitivity` bisects in 10 mV steps on `fast_ber` and `slow_ber` with nominal devices on the extracted core, each run after its own trim in noise, and keeps every run in `tables/sensitivity.csv`. On commit f8ff302, whose circuit is that of the run above, it found:
+The detector's main figure is the smallest pulse decided without error at 1.62 V. The model gives it with noise, from the table above: at ss_cold, the corner at 1.62 V, an error rate of 1e-6 needs 323 mVpp in fast mode and 315 mVpp in slow mode, with the offset at its 10 mV bound, and the window closes again at 431 and 434 mVpp, where the residue of the ones before lifts the zeros. With `dump` it needs 318 and 304 mVpp and stays open up to 2 Vpp, the model's highest amplitude, because the model leaves out the squarer's tail.
 
-| Mode | Corner | No error from | Errors one step below |
-|---|---|---|---|
-| fast | ss_cold | 260 mVpp | 2 of 64 and 2 undecided at 250 mVpp |
-| fast | ff_hot | 300 mVpp | 15 of 64 at 290 mVpp |
-| slow | ss_cold | 240 mVpp | 8 of 24 at 230 mVpp |
-| slow | ff_hot | 290 mVpp | 8 of 24 at 280 mVpp |
+The transistors give the window without noise in the symbols: `make sensitivity` bisects on `fast_ber`, `slow_ber`, `fast_dump_ber` and `slow_dump_ber` with nominal devices on the extracted core, each run after its own trim in noise, the lower edge in 10 mV steps and the upper edge in 200 mV steps from 400 mVpp up to a cap of 2,000 mVpp, and keeps every run in `tables/sensitivity.csv`. On commit c31751a, whose circuit is that of the run above, it found:
 
-In every failing run the highest zero sat more than 23 mV below the threshold, so every error was a one read as a zero, and the threshold sets the figure: the lowest one after a zero must clear 5.5 steps. At ff_hot in fast mode it cleared them by 1.62 mV at 300 mVpp, so the stretch row's 300 mVpp is met there at the edge. At 250 mVpp at ss_cold in fast mode the lowest one sat 0.77 mV above the threshold and still failed, within the comparator's own offset. The nominal slow trims drew a frozen flicker value that left them half a step below the null, so their threshold sits lower than the fast trims' and slow mode reaches 10 mV lower here, a figure of that one draw.
+| Mode | Corner | No error from | to | Errors just outside |
+|---|---|---|---|---|
+| fast | ss_cold | 260 mVpp | 800 mVpp | 3 of 64 and 3 undecided at 250 mVpp, 15 of 64 at 1,000 mVpp |
+| fast | ff_hot | 300 mVpp | 2,000 mVpp, the cap | 15 of 64 at 290 mVpp |
+| slow | ss_cold | 240 mVpp | 600 mVpp | 8 of 24 at 230 mVpp, 7 of 24 at 800 mVpp |
+| slow | ff_hot | 290 mVpp | 2,000 mVpp, the cap | 8 of 24 at 280 mVpp |
+| fast with dump | ss_cold | 250 mVpp | 2,000 mVpp, the cap | 31 of 64 at 240 mVpp |
+| fast with dump | ff_hot | 300 mVpp | 2,000 mVpp, the cap | 31 of 64 at 290 mVpp |
+| slow with dump | ss_cold | 240 mVpp | 2,000 mVpp, the cap | 14 of 24 at 230 mVpp |
+| slow with dump | ff_hot | 310 mVpp | 2,000 mVpp, the cap | 14 of 24 at 300 mVpp |
+
+Without dump the window at ss_cold closes at 800 mVpp in fast mode and 600 mVpp in slow mode, every error a zero after a one. With dump no run up to 2 Vpp errs. The lower edges are set by the threshold: in dump mode it sits at 6.5 steps in fast mode, one step higher than without dump, so fast dump mode starts 10 mV lower at ss_cold only because its ones are not lowered by a zero before them. The doc/datasheet.md table gives each mode's window at 1e-6 from the model beside these.
 
 ## Layout of the project
 
