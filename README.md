@@ -307,7 +307,7 @@ The transistors give the window without noise in the symbols: `make sensitivity`
 | slow with dump | ss_cold | 240 mVpp | 2,000 mVpp, the cap | 14 of 24 at 230 mVpp |
 | slow with dump | ff_hot | 310 mVpp | 2,000 mVpp, the cap | 14 of 24 at 300 mVpp |
 
-Without dump the window at ss_cold closes at 800 mVpp in fast mode and 600 mVpp in slow mode, every error a zero after a one. With dump no run up to 2 Vpp errs. The lower edges are set by the threshold: in dump mode it sits at 6.5 steps in fast mode, one step higher than without dump, so fast dump mode starts 10 mV lower at ss_cold only because its ones are not lowered by a zero before them. The doc/datasheet.md table gives each mode's window at 1e-6 from the model beside these.
+Without dump the window at ss_cold closes at 800 mVpp in fast mode and 600 mVpp in slow mode, every error a zero after a one. With dump no run up to 2 Vpp errs. The lower edges are set by the threshold. In dump mode a step counts at about 0.9 of its static size at the deciding edge (4.96 against 5.42 mV at ss_cold), so 6.5 steps there sit near the 5.5 steps of the mode without dump, and the lower edges come out within 10 mV of each other. The doc/datasheet.md table gives each mode's window at 1e-6 from the model beside these.
 
 ## Layout of the project
 
