@@ -638,7 +638,8 @@ R5) stay open for the work that draws every block.
 While the dump mode was built, a tail that no dump reaches turned up. A strong symbol pumps charge onto
 the squarer's gate-bias node, which recovers over several nanoseconds and lifts the next symbol through
 the squarer and the low-pass stage after the dump has let go: at ss_cold in fast mode a zero after a
-one at 1.4 Vpp sits 2.7% of the one's level above a settled zero, against about 9% without dump. It is
+one at 1.4 Vpp sits 2.2% of the one's level above a settled zero (``residue_pct`` of ``fast_dump_ber``
+in the run of commit 3d501a7), against 9.6% at 400 mVpp without dump. It is
 why fast dump mode takes 6.5 steps and not fewer, and it sets dump mode's upper edge of amplitude
 (doc/notes/dump-threshold.md). It is open, and the model, which has no memory in dump mode, leaves it out.
 

@@ -66,7 +66,7 @@ $reading
 
 The specification's main figure is the smallest pulse that the detector decides without error. We give it two ways. The model, with the noise estimate below, gives the amplitudes at which the symbol error rate is 1e-3 or less and 1e-6 or less, and the rate at 400 mVpp. Each rate holds over a window of amplitude, not from one amplitude up, because the residue of the ones before a zero grows with the amplitude and lifts that zero towards the threshold. The window can end below 400 mVpp, where the binding rows are judged. The transistors give the noiseless window, the smallest and the largest amplitude at which a run on the extracted core decides every symbol, found by bisection with `make sensitivity`, the smallest in 10 mV steps and the largest in 200 mV steps from 400 mVpp up to 2000 mVpp. It is found at ss_cold, the corner at 1.62 V that the specification names for this figure, and at ff_hot, where the settled signal at the comparator is smallest and the threshold sits furthest above the zeros (see the figures that no row judges, above).
 
-In dump mode (`fast_dump` and `slow_dump` below) the low-pass outputs are shorted for about a nanosecond after every deciding edge, so the residue of the symbol before no longer sits in them. A strong symbol still leaves a tail on the squarer's gate bias that the dump can't reach, which lifts a zero after a one at 1.4 Vpp by about 2.7% of the one's level in fast mode at ss_cold. The model leaves that tail out and has no upper edge in dump mode. The noiseless transistor runs decide every symbol up to 2 Vpp in dump mode, so the tail shows in the margins that noise needs (doc/notes/dump-threshold.md), not in these runs. The deciding edge comes nearer the symbol's last pulse, so that the dump ends before the next symbol's first pulse, and the threshold has steps of its own.
+In dump mode (`fast_dump` and `slow_dump` below) the low-pass outputs are shorted for about a nanosecond after every deciding edge, so the residue of the symbol before no longer sits in them. A strong symbol still leaves a tail on the squarer's gate bias that the dump can't reach, which lifts a zero after a one at 1.4 Vpp by 2.2% of the one's level in fast mode at ss_cold (`residue_pct` of `fast_dump_ber` in the run above). The model leaves that tail out and has no upper edge in dump mode. The noiseless transistor runs decide every symbol up to 2 Vpp in dump mode, so the tail shows in the margins that noise needs (doc/notes/dump-threshold.md), not in these runs. The deciding edge comes nearer the symbol's last pulse, so that the dump ends before the next symbol's first pulse, and the threshold has steps of its own.
 
 $model_sensitivity
 
