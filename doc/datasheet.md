@@ -128,7 +128,7 @@ The benches also print figures that no row judges, which show where the budgets 
 
 The specification's main figure is the smallest pulse that the detector decides without error. We give it two ways. The model, with the noise estimate below, gives the amplitudes at which the symbol error rate is 1e-3 or less and 1e-6 or less, and the rate at 400 mVpp. Each rate holds over a window of amplitude, not from one amplitude up, because the residue of the ones before a zero grows with the amplitude and lifts that zero towards the threshold. The window can end below 400 mVpp, where the binding rows are judged. The transistors give the noiseless window, the smallest and the largest amplitude at which a run on the extracted core decides every symbol, found by bisection with `make sensitivity`, the smallest in 10 mV steps and the largest in 200 mV steps from 400 mVpp up to 2000 mVpp. It is found at ss_cold, the corner at 1.62 V that the specification names for this figure, and at ff_hot, where the settled signal at the comparator is smallest and the threshold sits furthest above the zeros (see the figures that no row judges, above).
 
-In dump mode (`fast_dump` and `slow_dump` below) the low-pass outputs are shorted for about a nanosecond after every deciding edge, so the residue of the symbol before no longer sits in them. A strong symbol still leaves a tail on the squarer's gate bias that the dump can't reach, which lifts a zero after a one at 1.4 Vpp by about 2.7% of the one's level in fast mode at ss_cold. The model leaves that tail out and has no upper edge in dump mode. The noiseless transistor runs decide every symbol up to 2 Vpp in dump mode, so the tail shows in the margins that noise needs (doc/notes/dump-threshold.md), not in these runs. The deciding edge comes nearer the symbol's last pulse, so that the dump ends before the next symbol's first pulse, and the threshold has steps of its own.
+In dump mode (`fast_dump` and `slow_dump` below) the low-pass outputs are shorted for about a nanosecond after every deciding edge, so the residue of the symbol before no longer sits in them. A strong symbol still leaves a tail on the squarer's gate bias that the dump can't reach, which lifts a zero after a one at 1.4 Vpp by 2.2% of the one's level in fast mode at ss_cold (`residue_pct` of `fast_dump_ber` in the run above). The model leaves that tail out and has no upper edge in dump mode. The noiseless transistor runs decide every symbol up to 2 Vpp in dump mode, so the tail shows in the margins that noise needs (doc/notes/dump-threshold.md), not in these runs. The deciding edge comes nearer the symbol's last pulse, so that the dump ends before the next symbol's first pulse, and the threshold has steps of its own.
 
 The model's sensitivity comes from the `model` bench of the run of commit 3d501a7. It takes the noise estimate below and the trimmed offset at the specification's bound of 10 mV, set against each decision, and being built on an estimate of the noise it is an estimate too.
 
@@ -190,16 +190,16 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ![Symbol error rate against amplitude](error_rate.png)
 
-*Symbol error rate of the model against amplitude, with the parameters that the `model` bench printed at each corner in the sign-off run of commit 1a8cb8a. Its noise is the estimate from .noise, so the curves are estimates too. Each curve rises again where the residue of the ones before a zero lifts it towards the threshold, and the dotted line marks the binding rows' 400 mVpp.*
+*Symbol error rate of the model against amplitude, with the parameters that the `model` bench printed at each corner in the sign-off run of commit 3d501a7. Its noise is the estimate from .noise, so the curves are estimates too. Each curve rises again where the residue of the ones before a zero lifts it towards the threshold, and the dotted line marks the binding rows' 400 mVpp.*
 
 ![Comparator input and dout in fast mode](transient.png)
 
-*Fast mode at tt, 400 mVpp, nominal devices, from a fresh `signoff sim signoff/bakdet.toml fast_ber --corner tt --samples 0 --at vin_pp=0.4` on commit f8ff302, on the extracted core with the comparator, trim ladder and bias as schematics. The trim is code 64 and the threshold code 69 with the half step, 5.5 steps above it, applied at the replica gate, so the threshold is zero at the comparator input. The bits sent are marked above each symbol, and each grey line is a deciding clock edge. The run decided all 64 symbols without error.*
+*Fast mode at tt, 400 mVpp, nominal devices, from a fresh `signoff sim signoff/bakdet.toml fast_ber --corner tt --samples 0 --at vin_pp=0.4` on commit d36fd15, on the extracted core with the comparator, trim ladder and bias as schematics. The trim is code 64 and the threshold code 69 with the half step, 5.5 steps above it, applied at the replica gate, so the threshold is zero at the comparator input. The bits sent are marked above each symbol, and each grey line is a deciding clock edge. The run decided all 64 symbols without error.*
 
 ![Low-pass pole over the corners and the temperature ends](poles.png)
 
-*Low-pass pole from the `pole` bench of the sign-off run of commit 1a8cb8a, on the extracted core with the comparator, trim ladder and bias as schematics, nominal devices. Each corner keeps its own process, supply and passives at -20 C and 85 C, and its own temperature where that is one of them.*
+*Low-pass pole from the `pole` bench of the sign-off run of commit 3d501a7, on the extracted core with the comparator, trim ladder and bias as schematics, nominal devices. Each corner keeps its own process, supply and passives at -20 C and 85 C, and its own temperature where that is one of them.*
 
 ![The drawn core](layout.png)
 
-*The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on commit 27284af.*
+*The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on commit db4261d.*
