@@ -99,7 +99,7 @@ The 2% of state left is held where the switches are weakest, at ss_cold. At ff_h
 
 The chain gain reads about 3% above the runs without noise in the trim, because the comparator's decisions kick the low-pass output by up to 0.3 mV and the gain is read from two probes one step apart (doc/notes/trim-noise.md).
 
-The offset bench prints, beside the trim position that the logic found in noise, the position nearest the analog null of the low-pass output. Over the 60 mismatch samples of ss_cold and ff_hot in the run they were equal in 27, one half step apart in 30 (the logic's higher in 16 and lower in 14) and two apart in 3. The difference holds the comparator's own offset, which the trim through its decision takes in, and the noise on the trim's decisions. Of the trimmed offset's spread at ff_hot, 3.06 mV rms, most is the flicker noise frozen over the search (about 2.1 mV rms at the trim condition), which no trim can see (doc/notes/trim-noise.md).
+The offset bench prints, beside the trim position that the logic found in noise, the position nearest the analog null of the low-pass output. Over the 60 mismatch samples of ss_cold and ff_hot in the run they were equal in 27, one half step apart in 30 (the logic's higher in 5 and lower in 25) and two apart in 3, all lower. The difference holds the comparator's own offset, which the trim through its decision takes in, and the noise on the trim's decisions. The lean to lower positions is new with this set of samples; the run of commit 1a8cb8a, on another draw, leaned neither way (16 higher, 14 lower). Of the trimmed offset's spread at ff_hot, 2.83 mV rms, most is the flicker noise frozen over the search (about 2.0 mV rms in the draws), which no trim can see (doc/notes/trim-noise.md, doc/notes/offset-margin.md).
 
 The datasheet, doc/datasheet.md, gathers every row with its minimum, typical and maximum, the sensitivity and the main curves, written by `make datasheet` from this run. The crossings of the specification's ranges, on the extracted core, are in doc/crossings.md, from a run before the dump switches were drawn that we have not repeated with them, and the noise estimate and the threshold margins below.
 
