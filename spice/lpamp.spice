@@ -58,8 +58,9 @@ XMEQLP lpp eqb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * dump switches, lpp to lpn and each slow-capacitor half plate to plate
 * lvt PMOS alone, as the outputs sit too high for an NMOS at ss. Two devices across the outputs, drain
-* and source swapped, load both alike. 9 and 18 um leave under 2% of a symbol after a 1.3 ns dump at ss_cold
-* in both modes. Their junctions and wiring took 5% of the fast pole, paid back from the ground capacitors.
+* and source swapped, load both alike. 9 and 18 um leave under 2% of a 400 mVpp symbol after a 1.3 ns
+* dump at ss_cold in both modes. Their junctions and wiring took 5% of the fast pole, paid back from the
+* ground capacitors.
 XMDUMPA lpp dump_gate lpn vdd sky130_fd_pr__pfet_01v8_lvt w={wdump} l=0.35 ad={0.29*wdump} as={0.29*wdump} pd={2*(wdump+0.29)} ps={2*(wdump+0.29)}
 XMDUMPB lpn dump_gate lpp vdd sky130_fd_pr__pfet_01v8_lvt w={wdump} l=0.35 ad={0.29*wdump} as={0.29*wdump} pd={2*(wdump+0.29)} ps={2*(wdump+0.29)}
 XMDUMPSA slowa dump_gate lpp vdd sky130_fd_pr__pfet_01v8_lvt w={wdump_plate} l=0.35 ad={0.29*wdump_plate} as={0.29*wdump_plate} pd={2*(wdump_plate+0.29)} ps={2*(wdump_plate+0.29)}

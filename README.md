@@ -12,7 +12,7 @@ A second pin, `dump`, is for strong signals. Without it the low-pass output keep
  inn ──Cc──┴ pair     │      ├───┤ low-pass amp   │  C,Cs │         ─ SR latch  │
      (triode PMOS loads)     │   │ RL, tail       │ ──────┤                     │
  vgrep ──── replica pair ─ rp┘   └────────────────┘   lpn └─────────┬───────────┘
-    │                                   ▲ slow                      clk
+    │                                   ▲ slow, dump_pulse          clk, dump
  trim ladder ◄── code, half_step, vref  │
  beta-multiplier bias ──► vcm, vbn, vgp ┘               sleep gates every block
 ```
