@@ -10,7 +10,7 @@ bakdet is a power-gated pseudo energy detector on SKY130 for a non-coherent impu
  inn ──Cc──┴ pair     │      ├───┤ low-pass amp   │  C,Cs │         ─ SR latch  │
      (triode PMOS loads)     │   │ RL, tail       │ ──────┤                     │
  vgrep ──── replica pair ─ rp┘   └────────────────┘   lpn └─────────┬───────────┘
-    │                                   ▲ slow                      clk
+    │                                   ▲ slow, dump_pulse          clk, dump
  trim ladder ◄── code, half_step, vref  │
  beta-multiplier bias ──► vcm, vbn, vgp ┘               sleep gates every block
 ```
@@ -202,4 +202,4 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ![The drawn core](layout.png)
 
-*The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on commit db4261d.*
+*The drawn core, plotted from build/layout/bakdet_core.gds by `make layout-plot` on commit 12006bd.*
