@@ -518,11 +518,11 @@ R5) stay open for the work that draws every block.
        ff_hot at 10.5 mV (white) and 11.7 mV (with flicker), and 1 to 3% of parts more than a step off.
      - serious
      - The search keeps its successive approximation and then walks a grid of half steps, counting 12
-       decisions at each of up to three positions and keeping the one nearest the null from the counts,
-       so that noise dithers a count instead of flipping a bit. The threshold takes the half step as its
-       lowest bit. Every trimming bench draws seeded noise at the comparator input from ``.noise`` at the
-       trim condition, at the code just below the sample's null, white and flicker folded onto the
-       deciding edges, in its own copy of the top level.
+       decisions at each of up to three positions and keeping the upper of the last two only when their
+       counts add to more than 12, so that noise dithers a count instead of flipping a bit. The threshold
+       takes the half step as its lowest bit. Every trimming bench draws seeded noise at the comparator
+       input from ``.noise`` at the trim condition, at the code just below the sample's null, white and
+       flicker folded onto the deciding edges, in its own copy of the top level.
      - rows offset_trimmed and offset_trimmed_slow under the noisy trim; ``logic_bench`` figures of
        1,000 noisy trials in each mode
    * - 2

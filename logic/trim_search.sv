@@ -3,11 +3,11 @@
 // Trim search of the detector's offset, and the threshold that follows from it.
 // Positions count half steps, p = 2 * code + half_step. With the RF input quiet, a successive approximation
 // on dout with half_step high finds the code c nearest the null. A counted walk then starts at position 2c
-// and moves one position at a time towards the null, up to three positions, and keeps the position nearest
-// the null from the counts of ones at the last two. The threshold is that trim plus the mode's steps and one
-// half step, saturated at position 255, and once done it follows slow and dump without a clock. The steps
-// depend on the rate and on dump, in which the detector shorts its low-pass outputs just after every deciding
-// edge, but the search itself does not read dump.
+// and moves one position at a time towards the null, up to three positions, and keeps the upper of the last
+// two only when their counts of ones add to more than 12, the lower otherwise. The threshold is that trim
+// plus the mode's steps and one half step, saturated at position 255, and once done it follows slow and dump
+// without a clock. The steps depend on the rate and on dump, in which the detector shorts its low-pass outputs
+// just after every deciding edge, but the search itself does not read dump.
 // A search begins when start is seen high at a rising edge of clk after it was seen low at the edge before,
 // so start must be held across a rising edge, and a reset does not begin one. A finished trim is kept
 // through any sleep of the detector.

@@ -26,7 +26,7 @@ The `slow` pin sets the rate. In slow mode a switch adds a second capacitor acro
 
 The `dump` pin is for strong signals. Without it the low-pass output keeps part of each symbol at the next deciding edge, and a one's residue grows with the square of the amplitude, so the window of amplitudes closes a few dB above 400 mVpp. With `dump` high, switches short the low-pass outputs and each half of the slow capacitor for about a nanosecond, from a fixed delay after every deciding edge, so each symbol starts from rest. Dump mode needs its own clock phase: the deciding edge comes 1.0 ns after the centre of the symbol's last pulse, 1.08 ns (fast) or 0.95 ns (slow) earlier against the pulses than without dump, so that the dump ends before the next symbol's first pulse. The trim runs in the mode that will be used.
 
-The trim is found at 1.8 V and 27 C with zero input, through the comparator's own decision. `half_step` moves the ladder by half a step, so together with the code it sets a position on a grid of half steps. The trim logic (`logic/trim_search.sv`) first runs a successive approximation with `half_step` high, which finds the code nearest the comparator's null, then counts twelve decisions at each of up to three neighbouring positions and keeps the one nearest the null, so that the noise on each decision dithers the count instead of flipping a bit of the search. It runs this search on the part itself and in every transistor bench, where the trim's decisions carry seeded noise drawn from the noise estimate at the trim condition. The trim is then held at every supply and temperature, and the threshold is the trim plus 5.5 steps, applied with the half step as its lowest bit, which keeps both noise margins at 400 mVpp above 4.75 sigma at every corner with the symbol before counted. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
+The trim is found at 1.8 V and 27 C with zero input, through the comparator's own decision. `half_step` moves the ladder by half a step, so together with the code it sets a position on a grid of half steps. The trim logic (`logic/trim_search.sv`) first runs a successive approximation with `half_step` high, which finds the code nearest the comparator's null, then counts twelve decisions at each of up to three neighbouring positions and keeps the upper of the last two positions only when their counts add to more than twelve, so that with little noise it keeps the lower one, up to a half step from the null. Counting lets the noise on each decision dither the count instead of flipping a bit of the search. It runs this search on the part itself and in every transistor bench, where the trim's decisions carry seeded noise drawn from the noise estimate at the trim condition. The trim is then held at every supply and temperature, and the threshold is the trim plus 5.5 steps, applied with the half step as its lowest bit, which keeps both noise margins at 400 mVpp above 4.75 sigma at every corner with the symbol before counted. One step is 156 µV at the replica gate, about 7 mV at the comparator input at typical.
 
 ## Ports
 
@@ -56,7 +56,7 @@ Every row below runs at the three corners of the sign-off run unless it names fe
 
 ## Electrical characteristics
 
-Every row comes from one `signoff run signoff/bakdet.toml` of commit 3d501a7, whose verdict was SIGNOFF OPEN. Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so every trim carries seeded noise at the comparator input drawn from the noise estimate at the trim condition, and the error counts of the symbol runs are noiseless.
+Every row comes from one `signoff run signoff/bakdet.toml` of commit 3d501a7, whose verdict was SIGNOFF OPEN. Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so every trim carries seeded noise at the comparator input drawn from the noise estimate at the trim condition, and the error counts of the symbol runs are noiseless. The release rows are read at code 67, three steps above mid-scale. The release time moves with the code, and in slow mode a release at a threshold code takes longer.
 
 | Row | Min | Typ | Max | Unit | Limit | Status | Source, bench |
 |---|---|---|---|---|---|---|---|
