@@ -95,7 +95,7 @@ The dump benches print, from the same run with nominal devices, where the dump s
 | Highest zero at 1.4 Vpp, fast and slow | -30.1, -33.2 mV | -19.7, -24.4 mV | -37.2, -40.8 mV |
 | Power, fast and slow, 400 mVpp | 2.14, 2.07 mW | 1.34, 1.28 mW | 3.45, 3.35 mW |
 
-The 2% of state left is held where the switches are weakest, at ss_cold. At ff_hot the dump is shorter, 0.75 ns, and leaves up to 7.4%, but the faster pole takes it under 0.2% of a one by the next edge. Dump mode costs 0.03 mW in fast mode at tt (2.14 against 2.11 mW). The residue of dump mode is mostly the squarer's tail on its gate bias, which the dump does not reach (doc/notes/dump-threshold.md). With `dump` high from the start, the release bench at ss_cold settles in 152 ns in fast mode where it takes 46 ns without dump; no row judges that (doc/notes/dump-mode.md).
+The 2% of state left is held where the switches are weakest, at ss_cold. At ff_hot the dump is shorter, 0.75 ns, and leaves up to 7.4%, but the faster pole takes it under 0.2% of a one by the next edge. Dump mode costs 0.03 mW in fast mode at tt (2.14 against 2.11 mW). The residue of dump mode is mostly the squarer's tail on its gate bias, which the dump does not reach (doc/notes/dump-threshold.md). With `dump` high from the start, one run of the release bench at ss_cold on a scratch copy of the circuit of commit 75c10fb, schematic blocks around the extracted core, settled in 152 ns in fast mode where it takes 46 ns without dump, past the specification's four symbols (66.67 ns). No row judges dump mode's release yet, so it stands in `signoff/pending` as `release_dump`, beside `sleep_dump`, the sleep current with `dump` high, which has not been run (doc/notes/dump-mode.md).
 
 The chain gain reads about 3% above the runs without noise in the trim, because the comparator's decisions kick the low-pass output by up to 0.3 mV and the gain is read from two probes one step apart (doc/notes/trim-noise.md).
 

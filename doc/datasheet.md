@@ -56,7 +56,7 @@ Every row below runs at the three corners of the sign-off run unless it names fe
 
 ## Electrical characteristics
 
-Every row comes from one `signoff run signoff/bakdet.toml` of commit 3d501a7, whose verdict was SIGNOFF OPEN. Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so every trim carries seeded noise at the comparator input drawn from the noise estimate at the trim condition, and the error counts of the symbol runs are noiseless. The release rows are read at code 67, three steps above mid-scale. The release time moves with the code, and in slow mode a release at a threshold code takes longer.
+Every row comes from one `signoff run signoff/bakdet.toml` of commit 3d501a7, whose verdict was SIGNOFF OPEN. Minimum and maximum are taken over every corner, temperature end and mismatch sample of the row, and typical is the value at tt with nominal devices. For a mismatch row judged on mean and 3 sigma, the minimum is the lowest mean less 3 sigma over its corners, the maximum the highest mean plus 3 sigma, and typical the mean at tt. The source says whether a row comes from the model, from schematics, or from the core extracted from its layout with capacitance and the comparator, trim ladder and bias as schematics around it. ngspice's devices are silent in a transient, so every trim carries seeded noise at the comparator input drawn from the noise estimate at the trim condition, and the error counts of the symbol runs are noiseless. The release rows are read at code 67, three steps above mid-scale. The release time moves with the code, and in slow mode a release at a threshold code takes longer. No row judges the release in dump mode yet. One run with `dump` high at ss_cold, on the circuit of commit 75c10fb, settled in fast mode only after more than four symbols, and it stands in `signoff/pending` as `release_dump`.
 
 | Row | Min | Typ | Max | Unit | Limit | Status | Source, bench |
 |---|---|---|---|---|---|---|---|

@@ -37,7 +37,7 @@ The benches read what a dump leaves as the difference between ones and settled z
 
 The dump line and its buffer switch an estimated 0.2 pF every symbol. Power with dump and without it at typical is in the README's table of results.
 
-The release rows judge the mode without dump. We ran `release.sp` once with `dump` held high from the start, in a scratch copy (`signoff sim signoff/bakdet.toml release --corner ss_cold --samples 0`, the circuit of commit 75c10fb, with the deck's dump resistor taken to vdd). Fast mode then settled within 1 mV at the same clock phase only after 152 ns, against 46 ns without dump, and slow mode after 99 ns against 129 ns. We have not traced the cause; the switches kick the outputs' common mode by tens of millivolts at every symbol, and the slower part is likely how long their mean takes to settle after release, about nine fast symbols. It is a millivolt against a threshold of about 32 mV in fast dump mode at ss_cold, and no row judges it. In the same symbols after release the first dumps, as the release equalizer lets go, lift both outputs up to 77 mV above the supply at ss_cold (`fast_dump_ber` at 1.4 Vpp in the run of commit 73fe911); from the third symbol on they stay below 1.45 V. `sleep.sp` holds `dump` low; a sleep with `dump` high, where the enable holds the sequencer still, was not run.
+The release rows judge the mode without dump. We ran `release.sp` once with `dump` held high from the start, in a scratch copy (`signoff sim signoff/bakdet.toml release --corner ss_cold --samples 0`, the circuit of commit 75c10fb, with the deck's dump resistor taken to vdd). Fast mode then settled within 1 mV at the same clock phase only after 152 ns, against 46 ns without dump, and slow mode after 99 ns against 129 ns. We have not traced the cause; the switches kick the outputs' common mode by tens of millivolts at every symbol, and the slower part is likely how long their mean takes to settle after release, about nine fast symbols. It is a millivolt against a threshold of about 32 mV in fast dump mode at ss_cold, and no row judges it. It is past the specification's four symbols, 66.67 ns in fast mode, and stands in `signoff/pending` as `release_dump`. In the same symbols after release the first dumps, as the release equalizer lets go, lift both outputs up to 77 mV above the supply at ss_cold (`fast_dump_ber` at 1.4 Vpp in the run of commit 73fe911); from the third symbol on they stay below 1.45 V. `sleep.sp` holds `dump` low; a sleep with `dump` high, where the enable holds the sequencer still, was not run, and stands in `signoff/pending` as `sleep_dump`.
 
 ## First cuts
 
