@@ -69,6 +69,7 @@ check: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: check layout
+	cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 layout-gds: $(PYTHON)

@@ -113,7 +113,7 @@ On a fresh machine two commands do everything:
 
 ```
 make typ MODE=fast      # the whole detector at typical: trim, then 64 PRBS7 symbols (MODE=slow: 24 symbols, DUMP=1: dump mode)
-make test               # unit tests, make layout (signoff/core.toml), then signoff run signoff/bakdet.toml
+make test               # unit tests, make layout (signoff/core.toml), the pending list, then signoff run signoff/bakdet.toml
 ```
 
 `make typ` and `make test` create `.venv` with numpy, pytest, gdstk and matplotlib on first use. `make layout` draws the core and runs `signoff run signoff/core.toml` on it, and `make layout-plot` redraws `doc/layout.png`. `make tables` rewrites the gm/ID and delay tables under `tables/`, `make corners` runs every bench with nominal devices at each corner, and `make mc` runs the offset bench with its mismatch samples. `make crossings` runs the short benches (pole, release, sleep, startup, loop) once with nominal devices at the crossings of the specification's ranges that the three corners leave out, and fast_ber at ss, 1.62 V, 85 C; its configuration `scripts/crossings.toml` adds two corners of typical transistors with the passives at either end, and stays outside `signoff/` so that CI does not run it. The results are in `doc/crossings.md`. `make model` runs the model bench at the three corners, `make logic` the logic's Icarus bench and reset test, and `make flow` the logic's OpenROAD flow. `make sensitivity` finds the noiseless sensitivity by bisection on the transistors, outside CI, and `make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/bakdet`.
